@@ -1,0 +1,37 @@
+import argparse
+import sys
+
+from . import DacresError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="dacres", description=__import__("dacres").__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    views = commands.add_parser("views", help="schematics and layout parameters from the design file")
+    views.add_argument("--design", default="design/cells.toml")
+    views.add_argument("--out", default="build/views", help="folder for the generated views")
+
+    char = commands.add_parser("char", help="unit current, sub-unit ratios and switch drop at every locked corner")
+    char.add_argument("--design", default="design/cells.toml")
+    char.add_argument("--limits", default="signoff/dac10.limits.toml")
+    char.add_argument("--netlist", default="build/xschem/dac10_unit.spice")
+    char.add_argument("--switch-netlist", default="build/xschem/dac10_switch.spice")
+    char.add_argument("--build", default="build")
+    char.add_argument("--jobs", type=int, default=0, help="worker processes (0: one per core)")
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "views":
+            from . import views as module
+        else:
+            from . import characterise as module
+        module.main(args)
+    except DacresError as error:
+        print(f"dacres {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,175 @@
+Design review
+=============
+
+These tables hold the findings of the Design review of the architecture (R1 to R9) and the cases of
+later reviews of the plan that held (S1 onward), each with its fix and the test or run that covers
+it. The fixes are part of the design in DACRES architecture, sections Sizer, Self-measurement and
+pre-correction, and Layout. Where the covering part is not built yet, the row names the issue that
+will build it. Later issues fill in their rows as they build them.
+
+Review of the architecture
+--------------------------
+
+.. list-table:: Findings of the Design review of the architecture
+   :header-rows: 1
+   :widths: 4 36 7 28 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The redundancy row gives I_1 <= I_0, so the search of figure 4.6 in "Concepts for Smart AD
+       and DA Converters" never turns source 0 on for j = 1 and returns omega_1 = 0. By induction
+       every source whose redundancy is below I_0 gets omega = 0. Behavioural runs at k = 13 gave
+       weights [1, 0, ..., 0], INL up to 511 LSB and a linearity yield of 0.
+     - high
+     - Each search starts with all smaller sources on, which the row guarantees covers I_j, and
+       turns source i off while I_sum - I_i >= I_j. The first comparison is the gap test. Figure
+       4.6 is kept for the thesis mode only.
+     - Not built yet. Issue 7 (Self-measurement, pre-correction and the linearity yield that picks
+       k) builds the search and its pytest on a design that meets the row (no zero weight, weights
+       within one omega_0 of the currents) and the behavioural yield. The linearity row comes with
+       issue 8 (Core schematic and the Monte Carlo bench).
+   * - R2
+     - The pre-correction leaves every code within ±alpha_0/2, so adjacent codes can differ from
+       one LSB by alpha_0, and alpha_0 <= 0.6 LSB cannot hold DNL <= 0.5 LSB. With exact weights,
+       alpha_0 = 0.575 LSB gives a DNL of 0.55 LSB. At sigma_u = 1% the linearity yield was 1.3%
+       (k = 13), 64% (k = 14) and 99.8% (k = 15).
+     - high
+     - k is the least count, at most 16, whose 10,000-draw behavioural linearity yield (with the
+       search and the comparator model) reaches 99%. alpha_0 plus the measurement error stays
+       below 0.5 LSB.
+     - Not built yet. Issue 7 (Self-measurement, pre-correction and the linearity yield that picks
+       k) adds a sizer test at the yield boundary (just below refused, just above accepted). The
+       linearity row comes with issue 8 (Core schematic and the Monte Carlo bench).
+   * - R3
+     - The sigma rows left out the reference device's mismatch, which scales every source alike.
+       Kit Monte Carlo with a one-unit reference gave sigma(I_MSB)/I_MSB = 1.37% against 0.16%
+       predicted, so std(zsig_msb0) is about 8 against the limit of 1.25. Even M = 1 gives 1.22.
+     - high
+     - The prediction is s_j,pred^2 = s_j^2 + s_ref^2, plus the share of the cascode bias device.
+       s_ref comes from the mismatch fit at the reference's area and gm/ID and is written into the
+       design file.
+     - Not built yet. Issue 6 (Sizer: cascode, switch, bias, and the noise and output-resistance
+       predictions) adds s_ref and a pytest (fixed seed) that holds a kit Monte Carlo of one unit
+       with its reference against the prediction. The sigma rows come with issue 8 (Core
+       schematic and the Monte Carlo bench).
+   * - R4
+     - With its body on the VDD n-well (about 1.8 V of body bias) the on switch stays saturated.
+       Rout is then 52 MOhm with a 2 um cascode and 13.7 MOhm with 0.4 um, so the short-cascode
+       fault cannot fail the 1 MOhm row, and the sizer's Rout model was 25 times off. With the
+       body on its own source the switch is in triode (2.2 MOhm against 0.34 MOhm). A 3.4/1.0 um
+       unit with a 6.8/0.4 um cascode still holds 6 MOhm at ss_hot, so the kit's minimum cascode
+       length may already meet the row.
+     - high
+     - The sizer models the switch in Rout and headroom and chooses its body connection by Rout,
+       compliance and area. The switch pair dac10_switch brings its body out as port B. The
+       cascode is the shortest that holds 2 MOhm at every corner. Where the short-cascode fault
+       cannot fail the row, it stays as a listed miss with both figures, and the design is not
+       changed to catch it.
+     - Port B of dac10_switch is built. The switch-drop table of ``make char`` shows the two
+       regions at 0.4 mA: 0.16 to 0.24 V with the body on S, 0.61 to 0.70 V with it on VDD. The
+       rest is not built yet. Issue 6 (Sizer: cascode, switch, bias, and the noise and
+       output-resistance predictions) models the switch. Issue 9 (Full-scale, output-resistance, noise and
+       compliance benches) holds the rout bench against the prediction at tt. Issue 12 (The
+       required faults and the CI time budget) adds the short-cascode fault.
+   * - R5
+     - The area law misses the kit's 3 nm width and length spread, which does not shrink with
+       area. In a 300-run kit Monte Carlo a 0.5/18.2 um sub-unit device measured 0.69% against
+       0.44% predicted (ratio 1.57), so the sigma rows of the sub-unit sources fail.
+     - high
+     - Fit (s_W/W)^2 + (s_L/L)^2 together with A_VT and A_beta, and use all four in the sizer. The
+       fit is tested at a sub-unit geometry that it did not use.
+     - Not built yet. Issue 4 (Mismatch coefficients fitted from the kit's Monte Carlo) builds the
+       fit and its test at a narrow, long geometry held back from the fit. Issue 5 (Sizer:
+       redundant ratios, unit cells and worst-case confidence) uses the terms for the sub-unit
+       spread. The sigma_lsb rows come with issue 8 (Core schematic and the Monte Carlo bench).
+   * - R6
+     - In the thesis's weights (section 5.4.2) 1+1+2+4+6+10+18+35+74 = 151 = omega_9, so source
+       9 came out all ones only through the tie rule. With 0.05 LSB of comparator noise one seed
+       gave weights 1, 0, 0, 1, 1, 1, 3, 6, 12, 25. Sources 1 to 3 are ties as well and were
+       flagged. At k = 13 and sigma_u = 1% the plain all-ones flag fired in 508 of 1000 runs that
+       had no gap.
+     - high
+     - I_9 is fed as 151.5. A noiseless tie counts as "not larger", so equal sums are no gap. The
+       gap test is repeated and decided by majority, with the count set from the comparator
+       noise, and the behavioural Monte Carlo counts false flags.
+     - Not built yet. Issue 7 (Self-measurement, pre-correction and the linearity yield that picks
+       k) adds the pytest (decisions for source 9 all ones and flags exactly {9}, noiseless and
+       with noise) and the false-flag rate in the sizer report.
+   * - R7
+     - With the n-tap ring as the n-well's only tie, about 56 inner cells of an 88 x 82 um array
+       lie more than 20 um from a tie and fail latch-up rule LU.a. The lone dac10_unit has no tie
+       at all, which fails DRC and leaves a floating well in LVS.
+     - high
+     - An n-tap in every unit cell. The guard ring's p-tap ring is the array's only substrate tie
+       and carries VSS, so an array without the ring fails LVS. N+ in the bias gets a p-tap
+       within 20 um (LU.b).
+     - Unit cell: built. The drc and lvs steps of ``signoff run signoff/dac10.toml`` pass on
+       dac10_unit alone with the n-tap inside the cell, and the fault ``unit_tap_removed`` (the
+       cell drawn without its n-tap) must fail rule LU.a there. A probe run of that fault also
+       failed lvs on the floating well. Array: not built yet. Issue 10 (Source array layout: unit
+       cells, dummies, taps, guard ring and common centroid) adds dac10_csa with the guard ring
+       as the only VSS tie and the guard-ring fault, which must fail LVS. The p-tap near N+ in the
+       bias (LU.b) comes with the bias layout of issue 11 (Core layout, extraction and post-layout
+       sign-off).
+   * - R8
+     - The min-to-max swap in the worst-case confidence could not fail the redundancy row. With the
+       ratios rebuilt at each unit area, every source meets lambda by construction and min or max
+       changes nothing. With the 99% acceptance Monte Carlo judging all draws, the patched sizer
+       rejects every candidate and ends with no design, which is a crash and not a catch.
+     - high
+     - The ratios are built and truncated once per trial, and the unit area shrinks while the least
+       confidence over sources and corners stays at least lambda. The acceptance Monte Carlo
+       judges linearity over gap-free draws and records the gap rate beside it, so the confidence
+       alone guards redundancy.
+     - Not built yet. Issue 5 (Sizer: redundant ratios, unit cells and worst-case confidence) adds
+       a pytest that applies the patch to a copy (least confidence falls below lambda). Issue 12
+       (The required faults and the CI time budget) adds the sizer min-to-max fault to signoff.
+   * - R9
+     - The plan's VB filter of 1 MOhm with 1.6 pF gives 32 to 36 pA/rtHz at 1 MHz against the
+       30 pA/rtHz row. A 100 kHz corner needs R of about 28 kOhm or less with 57 pF or more.
+     - medium
+     - The sizer chooses the mirror ratio and the filter by noise and area, counting the filter
+       resistor's noise times the array's gm. A low mirror ratio without a filter is a candidate.
+     - Not built yet. Issue 6 (Sizer: cascode, switch, bias, and the noise and output-resistance
+       predictions) chooses M and the filter. Issue 9 (Full-scale, output-resistance, noise and
+       compliance benches) holds the noise bench against the prediction at every corner.
+
+Later reviews
+-------------
+
+.. list-table:: Cases of later reviews of the plan that held
+   :header-rows: 1
+   :widths: 4 26 22 7 21 20
+
+   * - Row
+     - Case
+     - First simulation
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - delta_j covers the ratio error of a sub-unit source, but an error common to all sub-unit
+       sources nearly cancels among them and counts in full against the first source made of unit
+       cells, whose delta_j is zero. Sub-unit sources adding up to 8.6 LSB against one 8 LSB cell
+       leave r = 0.60 LSB, which just meets 4 x 0.14 + 0.04. With 3% less current in the
+       long-channel devices r falls to 0.34 LSB (2.4 sigma), so about 0.8% of chips have a gap,
+       while 40 runs at a corner still pass with about 72% probability.
+     - The sub-unit ratio table of ``make char`` (Unit current cell and switch pair, section
+       Characterisation) holds, at each corner, the
+       ratio of three sub-unit candidates to the unit cell's 3.4/1.0 um source device at the same
+       VB and VSD = 0.77 V. Against tt, a single narrow device (W = 0.5 um, L = 1.3 um) moves by
+       -6.40% at ss_hot and +6.78% at ff_cold, a 0.5/2.5 um device moves by -5.42% to +5.92%, and
+       a series stack of eight source devices moves by at most 0.32%. The case holds, with a
+       common error about twice the 3% above.
+     - high
+     - For every source j, including those made of unit cells, delta_j covers the summed ratio
+       error of all sub-unit sources i <= j, taken at the worst corner from simulated ratios.
+       Sub-unit sources built as series stacks of the unit cell's own device track it over
+       corners and are the candidate that keeps this margin small.
+     - Not built yet. Issue 5 (Sizer: redundant ratios, unit cells and worst-case confidence)
+       builds the rule in the sizer, and the redundancy row at tt, ss_hot and ff_cold covers the
+       case. It is on the pending list as ``brief:sizer:ratios:subunit_margin``.

@@ -1,0 +1,41 @@
+# Draws every cell from the parameters that `dacres views` wrote, and writes
+# each as build/mag/CELL.mag and build/gds/CELL.gds. Run from the project's
+# root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/build.tcl
+
+set here [file dirname [file normalize [info script]]]
+source $here/devices.tcl
+source $here/dac10_unit.tcl
+source $here/dac10_switch.tcl
+
+proc write_cell {name body} {
+    load $name -silent
+    if {[catch {uplevel #0 $body} message]} {
+        puts stderr "layout: $name: $message"
+        quit -noprompt
+        exit 1
+    }
+    select top cell
+    puts "layout: $name is [box width] x [box height] um"
+    # Magic names a cell after the path it is saved to, so write from inside each folder.
+    set root [pwd]
+    cd $root/build/gds
+    gds write $name.gds
+    cd $root/build/mag
+    save $name.mag
+    cd $root
+}
+
+if {[catch {source build/views/layout/params.tcl} message]} {
+    puts stderr "layout: $message (run dacres views first)"
+    exit 1
+}
+file mkdir build/mag build/gds
+
+write_cell dac10_unit {
+    dac10_unit $unit_source_w $unit_source_l $unit_source_fingers \
+        $unit_cascode_w $unit_cascode_l $unit_cascode_fingers
+}
+write_cell dac10_switch {
+    dac10_switch $switch_w $switch_l $switch_fingers
+}
+quit -noprompt

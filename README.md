@@ -1,0 +1,60 @@
+# DACRES
+
+DACRES sizes redundant current-steering DAC cores on the 3.3 V devices of IHP SG13G2, and proves the
+sizing on a real block: a 10-bit core with a 1 mA full scale, made of k PMOS current sources with
+sub-binary ratios, a start-up self-measurement of their weights and a digital pre-correction. The
+method is the one of "Concepts for Smart AD and DA Converters", chapters 4 and 5.
+
+The product is the Python package `dacres` and the circuit views it generates: xschem schematics,
+Magic layouts built from Tcl scripts, and ngspice benches. Everything it builds goes into `build/`.
+
+## Set-up
+
+```
+python3 -m venv .venv
+.venv/bin/pip install -e '.[test]'
+```
+
+Then `make` runs the main job and `make test` runs the tests. The package needs numpy, scipy and
+jinja2, and the tests need pytest. All four come from PyPI, so nothing is replaced.
+
+The flow also needs these tools on PATH, and the IHP SG13G2 kit under `$PDK_ROOT` (default
+`/opt/pdk`): ngspice 45, xschem, Magic 8.3, KLayout and netgen. The Makefile sets `PDK=ihp-sg13g2`.
+
+## Sign-off
+
+Sign-off is the `signoff` command, a tool the project needs but does not hold. Its configuration is
+`signoff/dac10.toml`, which includes the locked specification `signoff/dac10.limits.toml`:
+
+```
+make signoff        # signoff run signoff/dac10.toml
+```
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`, which names every row, cell and fault not yet
+built, with its reason.
+
+## Make targets
+
+| Target | Does |
+|---|---|
+| `make` | views, netlists, layouts and the characterisation |
+| `make test` | the tests (pytest) |
+| `make views` | schematics and layout parameters from `design/cells.toml` into `build/views/` |
+| `make schematics` | copies the generated schematics into `xschem/`, where they are committed |
+| `make netlists` | SPICE netlists of the schematics into `build/xschem/` (xschem with the kit's xschemrc) |
+| `make layout` | GDS and .mag of every cell into `build/gds/` and `build/mag/` (Magic in batch) |
+| `make char` | unit current, sub-unit ratios and switch drop at the five locked corners into `build/char/` |
+| `make signoff` | the sign-off run |
+
+## Folders
+
+| Folder | Holds |
+|---|---|
+| `dacres/` | the package: ngspice runner, corners, design file, view generators, characterisation |
+| `design/` | `cells.toml`, the provisional cell sizes |
+| `xschem/` | cell symbols and the generated schematics |
+| `layout/` | Magic Tcl that draws the cells |
+| `signoff/` | `dac10.toml`, the copy of the locked limits, and `pending` |
+| `tests/` | pytest; `tests/cases/` holds inputs that the project writes |
+| `doc/` | design notes and the design-review table |

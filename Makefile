@@ -38,7 +38,11 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 layout: $(CELLS:%=build/gds/%.gds)
 
 $(CELLS:%=build/gds/%.gds) &: build/views/layout/params.tcl $(wildcard layout/*.tcl)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl </dev/null
+	@mkdir -p build/layout
+	@rm -f $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/mag/%.mag)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl </dev/null >build/layout/magic.log 2>&1 \
+		|| { tail -n 20 build/layout/magic.log >&2; exit 1; }
+	@grep '^layout:' build/layout/magic.log
 	@for cell in $(CELLS); do test -s build/gds/$$cell.gds || { echo "layout: no build/gds/$$cell.gds" >&2; exit 1; }; done
 
 # CHARACTERISATION

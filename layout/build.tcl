@@ -11,7 +11,6 @@ proc write_cell {name body} {
     load $name -silent
     if {[catch {uplevel #0 $body} message]} {
         puts stderr "layout: $name: $message"
-        quit -noprompt
         exit 1
     }
     select top cell

@@ -4,7 +4,7 @@
 
 proc dac10_switch {w l fingers} {
     if {$fingers % 2} {
-        error "dac10_switch: each device needs an even finger count to end on the common source, not $fingers"
+        error "each device needs an even finger count to end on the common source, not $fingers"
     }
     set wf [expr {$w / $fingers}]
     set margin $hv::well_over

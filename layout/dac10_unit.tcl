@@ -5,10 +5,10 @@
 proc dac10_unit {source_w source_l source_fingers cascode_w cascode_l cascode_fingers} {
     set wf [expr {$cascode_w / $cascode_fingers}]
     if {abs($source_w / $source_fingers - $wf) > 1e-6} {
-        error "dac10_unit: source fingers ([expr {$source_w / $source_fingers}] um) and cascode fingers ($wf um) must be equally wide"
+        error "source fingers ([expr {$source_w / $source_fingers}] um) and cascode fingers ($wf um) must be equally wide"
     }
     if {$source_fingers % 2 == 0 || $cascode_fingers % 2} {
-        error "dac10_unit: the strip needs an odd source and an even cascode finger count, not $source_fingers and $cascode_fingers"
+        error "the strip needs an odd source and an even cascode finger count, not $source_fingers and $cascode_fingers"
     }
     set margin $hv::well_over
     set tap_x0 $margin
@@ -72,7 +72,7 @@ proc dac10_unit {source_w source_l source_fingers cascode_w cascode_l cascode_fi
     set d_y0 [expr {$vdd_y1 + 0.3}]
     set d_y1 [expr {$m_y0 - 0.3}]
     if {$d_y1 - $d_y0 < 0.4} {
-        error "dac10_unit: a finger of $wf um leaves no room for the output line"
+        error "a finger of $wf um leaves no room for the output line"
     }
     hv::rect metal2 [expr {[lindex $d_columns 0] - 0.2}] $d_y0 [expr {[lindex $d_columns end] + 0.2}] $d_y1
     foreach cx $d_columns {hv::via1 $cx $d_y0 $d_y1}

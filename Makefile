@@ -1,6 +1,3 @@
-# DACRES main job and tests. `make` builds every view and layout into build/,
-# `make test` runs the tests, `make signoff` runs the project's sign-off.
-
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2

@@ -1,10 +1,10 @@
 import dataclasses
 import math
 import re
-import tomllib
 from pathlib import Path
 
 from . import DacresError
+from .design import read_toml
 from .spice import KIT, kit_problem, pdk_root
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -33,14 +33,7 @@ class Corner:
 def load_corners(path):
     """Read the kit and the [[corner]] tables of a limits file."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise DacresError(f"{path}: no such limits file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DacresError(f"{path}: cannot read the limits file ({error})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DacresError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, "limits file")
 
     # kit
     kit = data.get("kit")

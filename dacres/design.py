@@ -34,16 +34,21 @@ FINGER_W_MIN_UM = 0.3
 GRID_UM = 0.005
 
 
-def load_cells(path):
+def read_toml(path, what):
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise DacresError(f"{path}: no such design file") from None
+        raise DacresError(f"{path}: no such {what}") from None
     except (OSError, UnicodeDecodeError) as error:
-        raise DacresError(f"{path}: cannot read the design file ({error})") from None
+        raise DacresError(f"{path}: cannot read the {what} ({error})") from None
     except tomllib.TOMLDecodeError as error:
         raise DacresError(f"{path}: not valid TOML ({error})") from None
+
+
+def load_cells(path):
+    path = Path(path)
+    data = read_toml(path, "design file")
     return Cells(
         unit_current_ua=_number(data, path, "unit", "current_ua"),
         source=_device(data, path, "unit", "source"),

@@ -138,7 +138,7 @@ Each kind of figure here has a second check in ``tests/test_characterise.py``:
   and below 1/U_T;
 - switch drop from the forced current against the drop where a swept S reaches the same current,
   within 1%;
-- ratio c at tt between 0.12 and 0.13, against 1/8 by hand.
+- ratio c at tt between 0.12 and 0.13, around its nominal 1/8.
 
 Layout
 ------

@@ -1,12 +1,9 @@
-# Draws every cell from the parameters that `dacres views` wrote, and writes
-# each as build/mag/CELL.mag and build/gds/CELL.gds. Run from the project's
-# root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/build.tcl
-
 set here [file dirname [file normalize [info script]]]
 source $here/devices.tcl
 source $here/dac10_unit.tcl
 source $here/dac10_switch.tcl
 
+# Each cell goes to build/gds/CELL.gds and build/mag/CELL.mag.
 proc write_cell {name body} {
     load $name -silent
     if {[catch {uplevel #0 $body} message]} {

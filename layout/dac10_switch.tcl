@@ -1,7 +1,5 @@
-# Differential switch pair: the OUTP device above the OUTN device, in an n-well
-# of their own tied to B by a tap along the left side. Source columns run
-# through both strips and meet on a metal2 line between them.
-
+# The OUTP device sits above the OUTN device, in an n-well of their own tied
+# to B along the left side. Source columns run through both strips.
 proc dac10_switch {w l fingers} {
     if {$fingers % 2} {
         error "each device needs an even finger count to end on the common source, not $fingers"

@@ -1,7 +1,5 @@
-# Unit current cell: common-source device and cascode in one strip, with an
-# n-tap beside it. VB runs along the bottom and VC along the top on metal1,
-# VDD along metal2, so that cells placed side by side share all three lines.
-
+# VB runs along the bottom and VC along the top on metal1, VDD across on
+# metal2, so that unit cells placed side by side share all three lines.
 proc dac10_unit {source_w source_l source_fingers cascode_w cascode_l cascode_fingers} {
     set wf [expr {$cascode_w / $cascode_fingers}]
     if {abs($source_w / $source_fingers - $wf) > 1e-6} {

@@ -1,5 +1,4 @@
-# Drawing helpers for thick-oxide PMOS cells. Every size is in um.
-
+# sizes in um
 namespace eval hv {
     variable sd_end     0.34   ;# outer source/drain: Cnt.c 0.07 + contact 0.16 + Cnt.f 0.11
     variable sd_inner   0.38   ;# source/drain between gates: 0.11 + 0.16 + 0.11

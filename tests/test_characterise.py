@@ -87,6 +87,13 @@ def test_netlist_missing(tmp_path):
 
 # SWITCH DROP
 
+# ngspice lines that find where the vector current first reaches at
+CROSSING = """let index = 0
+while current[index] < at
+  let index = index + 1
+end
+let fraction = (at - current[index - 1]) / (current[index] - current[index - 1])"""
+
 SWITCH_NETLIST = CASES / "dac10_switch.spice"
 
 SWEEP = """* switch pair with its body on S, S swept
@@ -102,11 +109,7 @@ xpair {pins} dac10_switch
 dc vs {v_out} {top} 0.001
 let current = -i(vs)
 let at = {current}e-6
-let index = 0
-while current[index] < at
-  let index = index + 1
-end
-let fraction = (at - current[index - 1]) / (current[index] - current[index - 1])
+{crossing}
 let vsd = v(s)[index - 1] + fraction * (v(s)[index] - v(s)[index - 1]) - {v_out}
 print vsd
 .endc
@@ -124,7 +127,7 @@ def test_switch_drop_against_sweep(tmp_path):
     nodes = {"S": "s", "SP": "0", "SN": "vdd", "OUTP": "outp", "OUTN": "outn", "B": "s"}
     pins = " ".join(nodes[pin] for pin in cell_pins(SWITCH_NETLIST, "dac10_switch", SWITCH_PINS))
     deck = SWEEP.format(netlist=SWITCH_NETLIST, pins=pins, v_out=cells.v_out, top=cells.v_out + 1.0,
-                        current=cells.switch_current_ua)
+                        current=cells.switch_current_ua, crossing=CROSSING)
     swept = run(Run("tt sweep", tmp_path / "sweep", deck, ("vsd",)))
 
     assert figures["vsd_tied"] == pytest.approx(swept["vsd"], rel=0.01)
@@ -153,11 +156,7 @@ let current = i(vg)
 let vsg = 3.3 - v(g)
 let slope = deriv(current) / deriv(vsg)
 let at = {current}e-6
-let index = 0
-while current[index] < at
-  let index = index + 1
-end
-let fraction = (at - current[index - 1]) / (current[index] - current[index - 1])
+{crossing}
 let gm_id = (slope[index - 1] + fraction * (slope[index] - slope[index - 1])) / at
 print gm_id
 .endc
@@ -171,7 +170,8 @@ def test_gm_id_against_sweep(tmp_path):
     cells = load_cells(CELLS)
     tt = next(corner for corner in load_corners(LOCKED) if corner.name == "tt")
     stepped = run(unit_current_run(cells, tt, NETLIST, tmp_path / "step"))["gm_id_source"]
-    deck = DIODE_SWEEP.format(parameters=device_parameters(cells.source), current=cells.unit_current_ua)
+    deck = DIODE_SWEEP.format(parameters=device_parameters(cells.source), current=cells.unit_current_ua,
+                              crossing=CROSSING)
     swept = run(Run("tt diode sweep", tmp_path / "sweep", deck, ("gm_id",)))["gm_id"]
 
     assert stepped == pytest.approx(swept, rel=0.02)

@@ -3,8 +3,7 @@ import math
 import re
 from pathlib import Path
 
-from . import DacresError
-from .design import read_toml
+from . import DacresError, read_toml
 from .spice import KIT, kit_problem, pdk_root
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")

@@ -1,9 +1,8 @@
 import dataclasses
 import math
-import tomllib
 from pathlib import Path
 
-from . import DacresError
+from . import DacresError, read_toml
 
 
 @dataclasses.dataclass(frozen=True)
@@ -32,18 +31,6 @@ class Cells:
 PMOS_L_MIN_UM = 0.4
 FINGER_W_MIN_UM = 0.3
 GRID_UM = 0.005
-
-
-def read_toml(path, what):
-    path = Path(path)
-    try:
-        return tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise DacresError(f"{path}: no such {what}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DacresError(f"{path}: cannot read the {what} ({error})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DacresError(f"{path}: not valid TOML ({error})") from None
 
 
 def load_cells(path):

@@ -1,22 +1,50 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+
+# PYTHON ENVIRONMENT
+# The package and its test extras are installed into .venv, and again whenever
+# pyproject.toml is newer than the stamp. PYTHON=... on the command line is
+# used as it is, with no venv step.
+BASE_PYTHON ?= python3
+VENV := .venv
+ifeq ($(origin PYTHON),command line)
+VENV_STAMP :=
+else
+PYTHON := $(VENV)/bin/python
+VENV_STAMP := $(VENV)/dacres.stamp
+endif
+VENV_MISSING = echo "make: $(BASE_PYTHON) has no working venv module; install the package python3-venv \
+(python3.$$($(BASE_PYTHON) -c 'import sys; print(sys.version_info[1])')-venv for this Python on Debian and Ubuntu) \
+or name another Python with BASE_PYTHON=..." >&2
 DACRES := $(PYTHON) -m dacres
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := dac10_unit dac10_switch
 TEMPLATES := $(wildcard dacres/templates/*.j2)
 
-.PHONY: all views schematics netlists layout char test signoff clean
+.PHONY: all venv views schematics netlists layout char test signoff clean
 
 all: views netlists layout char
+
+venv: $(VENV_STAMP)
+
+$(VENV)/dacres.stamp: pyproject.toml
+	@command -v $(BASE_PYTHON) >/dev/null 2>&1 \
+		|| { echo "make: $(BASE_PYTHON) is not found; name a Python 3.11 or newer with BASE_PYTHON=..." >&2; exit 1; }
+	@$(BASE_PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' \
+		|| { echo "make: $(BASE_PYTHON) is not Python 3.11 or newer, which dacres needs; name another with BASE_PYTHON=..." >&2; exit 1; }
+	@$(BASE_PYTHON) -c 'import venv, ensurepip' 2>/dev/null || { $(VENV_MISSING); exit 1; }
+	$(BASE_PYTHON) -m venv $(VENV) || { rm -rf $(VENV); $(VENV_MISSING); exit 1; }
+	$(VENV)/bin/python -m pip install --disable-pip-version-check -e '.[test]' \
+		|| { echo "make: pip could not install dacres and its test extras (numpy, scipy, jinja2, pytest from PyPI) into $(VENV)" >&2; exit 1; }
+	@touch $@
 
 # VIEWS
 # The schematics under xschem/ are generated and committed; `make schematics`
 # renews them, and signoff holds them to the ones built here.
 views: build/views/layout/params.tcl
 
-build/views/layout/params.tcl $(CELLS:%=build/views/xschem/%.sch) &: design/cells.toml $(TEMPLATES) dacres/views.py dacres/design.py
+build/views/layout/params.tcl $(CELLS:%=build/views/xschem/%.sch) &: design/cells.toml $(TEMPLATES) dacres/views.py dacres/design.py | $(VENV_STAMP)
 	$(DACRES) views --design design/cells.toml --out build/views
 
 schematics: views
@@ -43,12 +71,12 @@ $(CELLS:%=build/gds/%.gds) &: build/views/layout/params.tcl $(wildcard layout/*.
 	@for cell in $(CELLS); do test -s build/gds/$$cell.gds || { echo "layout: no build/gds/$$cell.gds" >&2; exit 1; }; done
 
 # CHARACTERISATION
-char: build/xschem/dac10_unit.spice build/xschem/dac10_switch.spice
+char: build/xschem/dac10_unit.spice build/xschem/dac10_switch.spice | $(VENV_STAMP)
 	$(DACRES) char --design design/cells.toml --limits signoff/dac10.limits.toml \
 		--netlist build/xschem/dac10_unit.spice \
 		--switch-netlist build/xschem/dac10_switch.spice --build build
 
-test:
+test: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q
 
 signoff:

@@ -11,15 +11,23 @@ Magic layouts built from Tcl scripts, and ngspice benches. Everything it builds 
 ## Set-up
 
 ```
-python3 -m venv .venv
-.venv/bin/pip install -e '.[test]'
+make test
+make
 ```
 
-Then `make` runs the main job and `make test` runs the tests. The package needs numpy, scipy and
-jinja2, and the tests need pytest. All four come from PyPI, so nothing is replaced.
+On a fresh clone these two commands do all the set-up, in either order. The first of them creates the
+venv `.venv` with `python3` (3.11 or newer) and installs the package with its test extras into it:
+numpy, scipy and jinja2 for the package and pytest for the tests, all four from PyPI. The venv is installed again whenever `pyproject.toml` is newer than its stamp
+`.venv/dacres.stamp`. `make test` then runs the tests and `make` runs the main job.
+
+`BASE_PYTHON=...` names another Python to create the venv with. `PYTHON=...` on the command line
+runs that interpreter as it is, with no venv step, so it must already have the packages. A Python
+without its venv module stops with a message that names the package to install (`python3-venv` on
+Debian and Ubuntu).
 
 The flow also needs these tools on PATH, and the IHP SG13G2 kit under `$PDK_ROOT` (default
 `/opt/pdk`): ngspice 45, xschem, Magic 8.3, KLayout and netgen. The Makefile sets `PDK=ihp-sg13g2`.
+Sign-off needs the `signoff` command (see below).
 
 ## Sign-off
 
@@ -40,6 +48,7 @@ built, with its reason.
 |---|---|
 | `make` | views, netlists, layouts and the characterisation |
 | `make test` | the tests (pytest) |
+| `make venv` | only the venv `.venv` with the package and its test extras |
 | `make views` | schematics and layout parameters from `design/cells.toml` into `build/views/` |
 | `make schematics` | copies the generated schematics into `xschem/`, where they are committed |
 | `make netlists` | SPICE netlists of the schematics into `build/xschem/` (xschem with the kit's xschemrc) |

@@ -15,10 +15,11 @@ make test
 make
 ```
 
-On a fresh clone these two commands do all the set-up, in either order. The first of them creates the
-venv `.venv` with `python3` (3.11 or newer) and installs the package with its test extras into it:
-numpy, scipy and jinja2 for the package and pytest for the tests, all four from PyPI. The venv is installed again whenever `pyproject.toml` is newer than its stamp
-`.venv/dacres.stamp`. `make test` then runs the tests and `make` runs the main job.
+On a fresh clone these two commands do all the set-up, in either order. The first of them creates
+the venv `.venv` with `python3` (3.11 or newer) and installs the package with its test extras into
+it: numpy, scipy and jinja2 for the package and pytest for the tests, all four from PyPI. The venv
+is installed again whenever `pyproject.toml` is newer than its stamp `.venv/dacres.stamp`.
+`make test` then runs the tests and `make` runs the main job.
 
 `BASE_PYTHON=...` names another Python to create the venv with. `PYTHON=...` on the command line
 runs that interpreter as it is, with no venv step, so it must already have the packages. A Python

@@ -22,9 +22,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := dac10_unit dac10_switch
 TEMPLATES := $(wildcard dacres/templates/*.j2)
 
-.PHONY: all venv views schematics netlists layout char test signoff clean
+.PHONY: all venv tables views schematics netlists layout char test signoff clean
 
-all: views netlists layout char
+all: tables views netlists layout char
 
 venv: $(VENV_STAMP)
 
@@ -36,8 +36,19 @@ $(VENV)/dacres.stamp: pyproject.toml
 	@$(BASE_PYTHON) -c 'import venv, ensurepip' 2>/dev/null || { $(VENV_MISSING); exit 1; }
 	$(BASE_PYTHON) -m venv $(VENV) || { rm -rf $(VENV); $(VENV_MISSING); exit 1; }
 	$(VENV)/bin/python -m pip install --disable-pip-version-check -e '.[test]' \
-		|| { echo "make: pip could not install dacres and its test extras (numpy, scipy, jinja2, pytest from PyPI) into $(VENV)" >&2; exit 1; }
+		|| { echo "make: pip could not install dacres and its test extras (numpy, scipy, jinja2, matplotlib, pytest from PyPI) into $(VENV)" >&2; exit 1; }
 	@touch $@
+
+# GM/ID TABLES
+# Both hv devices at every locked corner, checked against direct operating points; the
+# tables are written only when the check passes.
+TABLES := build/tables/sg13_hv_nmos.npz build/tables/sg13_hv_pmos.npz
+
+tables: $(TABLES)
+
+$(TABLES) &: signoff/dac10.limits.toml dacres/gmid.py dacres/plots.py dacres/spice.py \
+		dacres/templates/gmid_sweep.sp.j2 dacres/templates/gmid_check.sp.j2 | $(VENV_STAMP)
+	$(DACRES) tables --limits signoff/dac10.limits.toml --out build/tables --plots build/plots
 
 # VIEWS
 # The schematics under xschem/ are generated and committed; `make schematics`

@@ -4,14 +4,11 @@ import re
 import sys
 from pathlib import Path
 
-import jinja2
-
 from . import DacresError
 from .corners import load_corners
 from .design import Device, load_cells
-from .spice import Run, run_all
+from .spice import Run, deck_template, run_all
 
-TEMPLATES = Path(__file__).parent / "templates"
 UNIT_PINS = ("VDD", "VB", "VC", "D")
 SWITCH_PINS = ("S", "SP", "SN", "OUTP", "OUTN", "B")
 
@@ -55,18 +52,6 @@ def subunit_candidates(cells):
 
 # DECKS
 
-def _template(name):
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        trim_blocks=True,
-        lstrip_blocks=True,
-        keep_trailing_newline=True,
-    )
-    environment.filters["g"] = lambda value: f"{value:.10g}"
-    return environment.get_template(name)
-
-
 def cell_pins(netlist, cell="dac10_unit", expected=UNIT_PINS):
     """Return the pins of a cell in the netlist's own order."""
     netlist = Path(netlist)
@@ -92,7 +77,7 @@ def cell_pins(netlist, cell="dac10_unit", expected=UNIT_PINS):
 def unit_current_run(cells, corner, netlist, folder, seed=1):
     # xschem takes the pin order from the symbol, and the instance follows it by name
     nodes = {"VDD": "vdd", "VB": "vb", "VC": "vc", "D": "d"}
-    deck = _template("unit_current.sp.j2").render(
+    deck = deck_template("unit_current.sp.j2").render(
         corner=corner,
         netlist=Path(netlist).resolve(),
         pins=[nodes[pin] for pin in cell_pins(netlist)],
@@ -109,7 +94,7 @@ def switch_drop_run(cells, corner, netlist, folder, seed=1):
     pins = cell_pins(netlist, "dac10_switch", SWITCH_PINS)
     tied = {"S": "s_tied", "SP": "0", "SN": "vdd", "OUTP": "outp_tied", "OUTN": "outn_tied", "B": "s_tied"}
     well = {"S": "s_well", "SP": "0", "SN": "vdd", "OUTP": "outp_well", "OUTN": "outn_well", "B": "vdd"}
-    deck = _template("switch_drop.sp.j2").render(
+    deck = deck_template("switch_drop.sp.j2").render(
         corner=corner,
         netlist=Path(netlist).resolve(),
         tied=[tied[pin] for pin in pins],
@@ -122,7 +107,7 @@ def switch_drop_run(cells, corner, netlist, folder, seed=1):
 
 def subunit_ratio_run(cells, corner, folder, seed=1):
     candidates = subunit_candidates(cells)
-    deck = _template("subunit_ratio.sp.j2").render(
+    deck = deck_template("subunit_ratio.sp.j2").render(
         corner=corner,
         source=device_parameters(cells.source),
         unit_current_ua=cells.unit_current_ua,

@@ -20,10 +20,19 @@ def main(argv=None):
     char.add_argument("--build", default="build")
     char.add_argument("--jobs", type=int, default=0, help="worker processes (0: one per core)")
 
+    tables = commands.add_parser("tables", help="gm/ID tables of the hv devices at every locked corner")
+    tables.add_argument("--limits", default="signoff/dac10.limits.toml")
+    tables.add_argument("--out", default="build/tables", help="folder for the tables, the runs and the check")
+    tables.add_argument("--plots", default="build/plots")
+    tables.add_argument("--devices", nargs="+", help="devices to sweep (default: both)")
+    tables.add_argument("--jobs", type=int, default=0, help="worker processes (0: one per core)")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "views":
             from . import views as module
+        elif args.command == "tables":
+            from . import gmid as module
         else:
             from . import characterise as module
         module.main(args)

@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import jinja2
+
 from . import DacresError
 
 KIT = "ihp-sg13g2"
@@ -16,6 +18,7 @@ DEFAULT_PDK_ROOT = "/opt/pdk"
 DECK = "deck.sp"
 CONTROL = "control.sp"
 LOG = "ngspice.log"
+TEMPLATES = Path(__file__).parent / "templates"
 
 # log lines that void a run even when ngspice exits with 0
 VOIDING_PATTERNS = [re.compile(pattern, re.IGNORECASE) for pattern in (
@@ -56,6 +59,20 @@ def kit_problem():
     if not (folder / "models" / "cornerMOShv.lib").is_file():
         return f"{folder / 'models'} holds no cornerMOShv.lib"
     return None
+
+
+# DECKS
+
+def deck_template(name):
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        trim_blocks=True,
+        lstrip_blocks=True,
+        keep_trailing_newline=True,
+    )
+    environment.filters["g"] = lambda value: f"{value:.10g}"
+    return environment.get_template(name)
 
 
 # ONE RUN
@@ -149,6 +166,14 @@ def read_figures(text, wanted):
 
 # MANY RUNS
 
+def usable_cores():
+    """Cores this process may run on, which taskset or a container can hold below the machine's."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except (AttributeError, OSError):
+        return os.cpu_count() or 1
+
+
 def run_all(runs, jobs=0, label="run"):
     """Run decks over a process pool and return their figures in the order given."""
     runs = list(runs)
@@ -161,7 +186,7 @@ def run_all(runs, jobs=0, label="run"):
     if not runs:
         return []
 
-    workers = min(jobs or os.cpu_count() or 1, len(runs))
+    workers = min(jobs or usable_cores(), len(runs))
     results = [None] * len(runs)
     failures = {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:

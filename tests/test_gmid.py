@@ -1,0 +1,492 @@
+import dataclasses
+import math
+
+import numpy
+import pytest
+
+from dacres import DacresError, cli, gmid
+from dacres.gmid import (
+    Comparison, Grid, Lookup, Slope, Table, branch_problem, compare, direct_values, load_table,
+    noise_quantities, read_noise, read_sweep, save_table, slopes, table_quantities, thermal_voltage,
+)
+
+U_T = thermal_voltage(27)
+
+
+# SYNTHETIC TABLES
+# A smooth long-channel model: gm/ID = (1 - exp(-x)) / (n U_T x) with x = sqrt(ID / I_spec),
+# so gm/ID falls steadily from 1/(n U_T) and every quantity is known in closed form.
+
+def synthetic_table(corners=("tt",), temps=(27.0,), widths=(0.5, 5.0), kit="ihp-sg13g2"):
+    l_um = numpy.array([0.5, 1.0, 2.0])
+    vsb = numpy.array([0.0, 0.5, 1.0])
+    vds = numpy.array([0.5, 1.0, 2.0])
+    vgs = numpy.round(numpy.arange(0, 3.3001, 0.025), 9)
+    w_um = numpy.array(widths)
+    n = 1.3
+    shape = (len(corners), len(w_um), len(l_um), len(vsb), len(vds), len(vgs))
+    grids = numpy.meshgrid(numpy.arange(len(corners)), w_um, l_um, vsb, vds, vgs, indexing="ij")
+    _, w, l, b, d, g = grids
+    vt = 0.6 + 0.3 * (numpy.sqrt(0.7 + b) - math.sqrt(0.7)) + 0.02 / l
+    spec = 2 * n * U_T ** 2 * 2e-4 / l * (1 + 0.02 * w)
+    inversion = numpy.log1p(numpy.exp((g - vt) / (2 * n * U_T))) ** 2
+    id_w = spec * inversion * (1 + 0.05 * d / l)
+    root = numpy.sqrt(inversion)
+    gm_id = (1 - numpy.exp(-root)) / (n * U_T * root) * numpy.ones(shape)
+    values = {
+        "id_w": id_w,
+        "gm_id": gm_id,
+        "gds_id": 0.05 / l / (1 + 0.05 * d / l),
+        "gmb_gm": 0.2 + 0.0 * g,
+        "vth": vt,
+        "vdsat": 2 * n * U_T * (root + 1) + 0.0 * g,
+        "cgg_w": 4e-15 * l + 0.0 * g,
+    }
+    noise = {
+        "noise_thermal_w": 4 * 1.38e-23 * 300 * gm_id[:, :, :, 0, 1] * id_w[:, :, :, 0, 1],
+        "noise_flicker_w": 1e-24 * id_w[:, :, :, 0, 1] / l[:, :, :, 0, 1],
+    }
+    return Table(device="sg13_hv_pmos", kit=kit, corners=tuple(corners), temps=numpy.array(temps),
+                 w_um=w_um, l_um=l_um, vsb=vsb, vds=vds, vgs=vgs, noise_vds=1.0, noise_frequency=1e6,
+                 values=values, noise=noise)
+
+
+@pytest.fixture(scope="module")
+def table():
+    return synthetic_table()
+
+
+def saved(tmp_path, table, **changes):
+    path = tmp_path / "table.npz"
+    save_table(table, path)
+    if changes:
+        with numpy.load(path) as archive:
+            data = {name: archive[name] for name in archive.files}
+        for name, value in changes.items():
+            if value is None:
+                del data[name]
+            else:
+                data[name] = value
+        numpy.savez(path, **data)
+    return path
+
+
+# LOOKUP
+
+def test_point_on_the_grid_matches_the_model(table):
+    lookup = Lookup(table, "tt", 5.0)
+    point = lookup.point(gm_id=10, l_um=1.0, vds=1.0, current=10e-6, vsb=0.0)
+    index = (0, 1, 1, 0, 1)
+    curve = table.values["gm_id"][index]
+    vgs = numpy.interp(-10, -curve[int(numpy.argmax(curve)):], table.vgs[int(numpy.argmax(curve)):])
+    assert point.vgs == pytest.approx(vgs, abs=1e-9)
+    id_w = numpy.interp(vgs, table.vgs, table.values["id_w"][index])
+    assert point.w_um == pytest.approx(10e-6 / id_w, rel=0.01)
+    assert point.gm == pytest.approx(1e-4)
+    assert point.gds == pytest.approx(0.05 / 1.05 * 10e-6, rel=1e-9)
+    assert point.fingers == pytest.approx(point.w_um / 5.0)
+    assert point.w_over_l == pytest.approx(point.w_um / 1.0)
+
+
+def test_width_is_one_of_the_tables(table):
+    narrow = Lookup(table, "tt", 0.5).point(10, 1.0, 1.0, 1e-6)
+    wide = Lookup(table, "tt", 5.0).point(10, 1.0, 1.0, 1e-6)
+    assert narrow.id_w < wide.id_w
+    with pytest.raises(DacresError, match="no finger width of 2 um"):
+        Lookup(table, "tt", 2.0)
+
+
+def test_between_grid_lines_lies_between_the_neighbours(table):
+    lookup = Lookup(table, "tt", 5.0)
+    for key, low, middle, high in (("l_um", 1.0, 1.4, 2.0), ("vds", 1.0, 1.5, 2.0), ("vsb", 0.0, 0.3, 0.5)):
+        values = {"gm_id": 10, "l_um": 1.0, "vds": 1.0, "current": 1e-6, "vsb": 0.0}
+        points = [lookup.point(**{**values, key: value}) for value in (low, middle, high)]
+        for name in ("vgs", "w_um", "gds", "vth"):
+            ends = sorted((getattr(points[0], name), getattr(points[2], name)))
+            assert ends[0] <= getattr(points[1], name) <= ends[1], (key, name)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("l_um", 0.4999, "L 0.4999 um is outside"),
+    ("l_um", 2.0001, "L 2.0001 um is outside"),
+    ("vds", 0.4999, "VDS 0.4999 V is outside"),
+    ("vds", 2.0001, "VDS 2.0001 V is outside"),
+    ("vsb", -0.0001, "VSB -0.0001 V is outside"),
+    ("vsb", 1.0001, "VSB 1.0001 V is outside"),
+    ("current", 0.0, "current must be positive"),
+    ("gm_id", -1.0, "gm/ID must be positive"),
+    ("gm_id", float("nan"), "gm/ID must be a number"),
+    ("l_um", "1", "L must be a number"),
+])
+def test_point_just_outside_each_edge_fails(table, key, value, message):
+    values = {"gm_id": 10, "l_um": 1.0, "vds": 1.0, "current": 1e-6, "vsb": 0.0}
+    with pytest.raises(DacresError, match=message):
+        Lookup(table, "tt", 5.0).point(**{**values, key: value})
+
+
+def test_edges_themselves_are_inside(table):
+    lookup = Lookup(table, "tt", 5.0)
+    for l_um, vds, vsb in ((0.5, 0.5, 0.0), (2.0, 2.0, 1.0)):
+        lookup.point(10, l_um, vds, 1e-6, vsb)
+
+
+def test_gm_id_just_past_the_greatest_and_the_least_fails(table):
+    lookup = Lookup(table, "tt", 5.0)
+    curve = table.values["gm_id"][0, 1, 1, 0, 1]
+    greatest, least = curve.max(), curve[-1]
+    lookup.point(greatest * 0.9999, 1.0, 1.0, 1e-6)
+    lookup.point(least * 1.0001, 1.0, 1.0, 1e-6)
+    with pytest.raises(DacresError, match="above its greatest"):
+        lookup.point(greatest * 1.0001, 1.0, 1.0, 1e-6)
+    with pytest.raises(DacresError, match="below its least"):
+        lookup.point(least * 0.9999, 1.0, 1.0, 1e-6)
+
+
+def one_curve_table(curve):
+    """A table whose every VGS sweep is the given gm/ID curve, on a VGS grid of 0.1 V steps."""
+    base = synthetic_table(widths=(5.0,))
+    vgs = numpy.round(numpy.arange(len(curve)) * 0.1, 9)
+    shape = base.values["id_w"].shape[:-1] + (len(curve),)
+    values = {name: numpy.broadcast_to(numpy.linspace(1, 2, len(curve)), shape).copy()
+              for name in gmid.QUANTITIES}
+    values["gm_id"] = numpy.broadcast_to(numpy.array(curve, dtype=float), shape).copy()
+    noise = {name: numpy.ones(shape[:3] + (len(curve),)) for name in gmid.NOISE_QUANTITIES}
+    return dataclasses.replace(base, vgs=vgs, values=values, noise=noise)
+
+
+@pytest.mark.parametrize("curve, expected", [
+    ([5, 20, 30, 25, 10, 2], 0.3 + 0.1 * 3 / 15),   # greatest in the middle: the rising side is not used
+    ([30, 25, 10, 2, 1, 0.5], 0.1 + 0.1 * 3 / 15),   # greatest first
+])
+def test_branch_starts_at_the_greatest_gm_id(curve, expected):
+    point = Lookup(one_curve_table(curve), "tt", 5.0).point(22, 1.0, 1.0, 1e-6)
+    assert point.vgs == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_neighbours_of_l_in_both_orders(order):
+    # vth rising with L in one case and falling in the other: the point follows its neighbours
+    base = synthetic_table(widths=(5.0,))
+    vth = base.values["vth"].copy()
+    vth[:, :, :, ...] = numpy.array([0.5, 0.6, 0.8])[::order][None, None, :, None, None, None]
+    lookup = Lookup(dataclasses.replace(base, values={**base.values, "vth": vth}), "tt", 5.0)
+    point = lookup.point(10, math.sqrt(2.0), 1.0, 1e-6)   # half way between 1 and 2 um in log L
+    assert point.vth == pytest.approx(0.7 if order == 1 else 0.55)
+
+
+def test_noise_scales_with_current(table):
+    lookup = Lookup(table, "tt", 5.0)
+    small = lookup.point(10, 1.0, 1.0, 1e-6)
+    large = lookup.point(10, 1.0, 1.0, 4e-6)
+    assert large.noise_thermal == pytest.approx(4 * small.noise_thermal)
+    assert large.noise_flicker == pytest.approx(4 * small.noise_flicker)
+    assert large.noise_density == pytest.approx(2 * small.noise_density)
+    assert small.noise_thermal == pytest.approx(4 * 1.38e-23 * 300 * 10 * 1e-6, rel=1e-3)
+
+
+def test_with_width_scales_every_extensive_value(table):
+    point = Lookup(table, "tt", 5.0).point(10, 1.0, 1.0, 1e-6)
+    double = point.with_width(2 * point.w_um)
+    for name in ("current", "gm", "gds", "gmb", "cgg", "noise_thermal", "noise_flicker"):
+        assert getattr(double, name) == pytest.approx(2 * getattr(point, name))
+    assert double.gm_id == point.gm_id and double.vgs == point.vgs
+
+
+# TABLE FILES
+
+def test_round_trip(tmp_path, table):
+    loaded = load_table(saved(tmp_path, table))
+    assert loaded.corners == ("tt",)
+    numpy.testing.assert_allclose(loaded.values["gm_id"], table.values["gm_id"], rtol=1e-6)
+    assert Lookup(loaded, "tt").point(10, 1.0, 1.0, 1e-6).vgs == pytest.approx(
+        Lookup(table, "tt").point(10, 1.0, 1.0, 1e-6).vgs, abs=1e-5)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(DacresError, match="no such table"):
+        load_table(tmp_path / "nothing.npz")
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "garbled.npz"
+    path.write_bytes(b"PK\x03\x04 not a zip archive at all")
+    with pytest.raises(DacresError, match="not a readable table"):
+        load_table(path)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"gm_id": None}, "no gm_id"),
+    ({"kit": numpy.array("nokit")}, "kit 'nokit', which is not installed here"),
+    ({"l_um": numpy.array([1.0, 0.5, 2.0])}, "grid l_um is not a rising list"),
+    ({"vgs": numpy.array(["a", "b"])}, "grid vgs is not a list of numbers"),
+    ({"w_um": numpy.array([-1.0, 5.0])}, "grid w_um holds a value that is not positive"),
+    ({"id_w": numpy.zeros(3)}, "id_w has shape"),
+    ({"temps": numpy.array([27.0, 125.0])}, "corners and their temperatures do not match"),
+])
+def test_bad_table_fails(tmp_path, table, changes, message):
+    with pytest.raises(DacresError, match=message):
+        load_table(saved(tmp_path, table, **changes))
+
+
+def test_table_with_a_value_that_is_not_finite_fails(tmp_path, table):
+    gds = table.values["gds_id"].copy()
+    gds[0, 0, 0, 0, 0, 5] = numpy.nan
+    with pytest.raises(DacresError, match="gds_id holds values that are not finite"):
+        load_table(saved(tmp_path, table, gds_id=gds))
+
+
+def test_table_whose_gm_id_rises_again_fails(tmp_path, table):
+    gm_id = table.values["gm_id"].copy()
+    gm_id[0, 0, 0, 0, 0, -3] = gm_id[0, 0, 0, 0, 0, -4] + 0.01
+    with pytest.raises(DacresError, match="does not fall steadily"):
+        load_table(saved(tmp_path, table, gm_id=gm_id))
+
+
+def test_missing_corner_fails(table):
+    with pytest.raises(DacresError, match="no corner 'ss_hot'"):
+        Lookup(table, "ss_hot")
+
+
+# READING THE RUNS
+
+GRID = Grid("sg13_hv_nmos", +1, (1.0,), w_um=(5.0,), vgs_step=0.5, vgs_stop=1.0, vds=(0.5, 1.0), vsb=(0.0,))
+
+
+def sweep_text(rows=None, sign=+1):
+    lines = []
+    for vds in GRID.vds:
+        for vgs in GRID.vgs:
+            lines.append(" ".join(f"{value:.6e}" for value in
+                                  (sign * vgs, 1e-6 * (1 + vgs), 1e-5, 1e-7, 1e-6, 0.6, 0.2, 1e-14)))
+    return "\n".join(lines[:rows]) + "\n"
+
+
+def test_sweep_is_read_in_grid_order(tmp_path):
+    path = tmp_path / "sweep.dat"
+    path.write_text(sweep_text())
+    raw = read_sweep(path, GRID)
+    assert raw["ide"].shape == (1, 2, 3)
+    assert raw["ide"][0, 1, 2] == pytest.approx(2e-6)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no sweep output"),
+    (sweep_text(rows=5), "stopped short"),
+    (sweep_text().replace("1.000000e-05", "garbled", 1), "unreadable sweep output"),
+    (sweep_text().replace("1.000000e-05", "nan", 1), "not finite"),
+    (sweep_text(sign=-1), "gate voltages of the sweep are not the grid's"),
+])
+def test_bad_sweep_fails(tmp_path, text, message):
+    path = tmp_path / "sweep.dat"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(DacresError, match=message):
+        read_sweep(path, GRID)
+
+
+def noise_text(points=3, flicker=True, total=True, extra=""):
+    blocks = []
+    for index in range(points):
+        blocks.append(f"noise_point {index}\nfrequency = 1.000000e+06\ninoise_spectrum = 1.0e-08\n")
+        if flicker:
+            blocks.append("onoise_n.xdut.nsg13_hv_nmos_flicker = 0.000000e+00\n"
+                          "onoise_n.xdut.nsg13_hv_nmos_flicker = 3.000000e-12\n")
+        blocks.append("onoise_n.xdut.nsg13_hv_nmos_idid = 4.000000e-12\n")
+        if total:
+            blocks.append("onoise_spectrum = 5.000000e-12\n")
+        blocks.append(extra)
+    return "".join(blocks)
+
+
+def test_noise_points_are_split_into_white_and_flicker(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text(noise_text())
+    total, flicker = read_noise(path, GRID)
+    assert total == pytest.approx([25e-24] * 3)
+    assert flicker == pytest.approx([9e-24] * 3)
+    values = noise_quantities(total, flicker, 5.0, "run")
+    assert values["noise_thermal_w"] == pytest.approx([16e-24 / 5] * 3)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no noise output"),
+    (noise_text(points=2), "2 noise points, expected 3"),
+    (noise_text(flicker=False), "no flicker contribution"),
+    (noise_text(total=False), "no onoise_spectrum"),
+    (noise_text(extra="Warning: something odd\n"), "unparsed line"),
+    (noise_text().replace("4.000000e-12", "4.0e-1x"), "not a number"),
+    (noise_text().replace("noise_point 1", "noise_point 2"), "expected noise_point 1"),
+    (noise_text().replace("1.000000e+06", "2.000000e+06"), "is not at 1e\\+06 Hz"),
+])
+def test_bad_noise_output_fails(tmp_path, text, message):
+    path = tmp_path / "noise.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(DacresError, match=message):
+        read_noise(path, GRID)
+
+
+def test_white_part_lost_in_flicker_fails():
+    total = numpy.array([1.0, 1.0])
+    noise_quantities(total, numpy.array([0.0, 1 - 1.1e-5]), 1.0, "run")
+    with pytest.raises(DacresError, match="noise point 1 the white part is lost"):
+        noise_quantities(total, numpy.array([0.0, 1 - 0.9e-5]), 1.0, "run")
+
+
+def raw_sweep(ide):
+    ide = numpy.array(ide, dtype=float)[None, None, :]
+    gm = numpy.array([1e-6, 4e-6, 2e-6, 1e-6])[None, None, :]
+    return {"ide": ide, "gm": gm, "gds": 0.01 * ide, "gmb": 0.2 * gm, "vth": -0.6 + 0 * ide,
+            "vdss": -0.2 + 0 * ide, "cgg": 1e-14 + 0 * ide}
+
+
+def test_table_quantities_are_magnitudes_per_width():
+    values = table_quantities(raw_sweep([1e-7, 2e-7, 3e-7, 4e-7]), 2.0, "run")
+    assert values["id_w"][0, 0, 1] == pytest.approx(1e-7)
+    assert values["gm_id"][0, 0, 1] == pytest.approx(20)
+    assert values["vth"][0, 0, 0] == pytest.approx(0.6)
+    assert values["vdsat"][0, 0, 0] == pytest.approx(0.2)
+
+
+def test_drain_current_that_is_not_positive_fails():
+    with pytest.raises(DacresError, match="drain current is not positive at grid index"):
+        table_quantities(raw_sweep([1e-7, 0.0, 3e-7, 4e-7]), 2.0, "run")
+
+
+def test_gm_id_that_rises_after_its_greatest_fails():
+    raw = raw_sweep([1e-7, 2e-7, 3e-7, 4e-7])
+    raw["gm"] = numpy.array([1e-6, 4e-6, 2e-6, 4e-6])[None, None, :]
+    with pytest.raises(DacresError, match="does not fall steadily"):
+        table_quantities(raw, 2.0, "run")
+
+
+def test_branch_with_gds_that_is_not_positive_fails():
+    values = {"gm_id": numpy.array([[5.0, 20.0, 10.0, 2.0]]), "gds_id": numpy.array([[-1.0, 0.1, 0.1, 0.0]])}
+    assert "gds is not positive" in branch_problem(values)
+    values["gds_id"][0, 3] = 0.1
+    assert branch_problem(values) is None
+
+
+# SECOND CHECK
+
+def check_figures(**changes):
+    figures = {"id_direct": 1e-6, "id_gate_up": 1.01e-6, "id_gate_down": 0.99e-6, "id_drain_up": 1.00002e-6,
+               "id_drain_down": 0.99998e-6, "sid_direct": 4e-24, "sfl_direct": 3e-18, "ef_direct": 1.0}
+    figures.update(changes)
+    return figures
+
+
+def test_direct_values_from_central_differences():
+    direct = direct_values(check_figures(), 1e6)
+    assert direct["gm"] == pytest.approx(1e-5)
+    assert direct["gds"] == pytest.approx(2e-8)
+    assert direct["noise_flicker"] == pytest.approx(3e-24)
+    assert direct_values(check_figures(ef_direct=1.1), 1e6)["noise_flicker"] == pytest.approx(3e-18 / 1e6 ** 1.1)
+
+
+def test_direct_run_without_a_figure_or_current_fails():
+    figures = check_figures()
+    del figures["sfl_direct"]
+    with pytest.raises(DacresError, match="gave no sfl_direct"):
+        direct_values(figures, 1e6)
+    with pytest.raises(DacresError, match="drain current is not positive"):
+        direct_values(check_figures(id_direct=0.0), 1e6)
+
+
+@pytest.mark.parametrize("ratio, passed", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_comparison_just_inside_and_past_the_tolerance(ratio, passed):
+    assert Comparison("d", "ID", ratio * 1e-6, 1e-6, 0.01).passed is passed
+    assert Comparison("d", "ID", ratio * 1e-6, 1e-6, None).passed
+
+
+def test_compare_sets_table_against_direct(table):
+    point = Lookup(table, "tt", 5.0).point(10, 1.0, 1.0, 1e-6)
+    direct = {"id": point.current * 1.02, "gm": point.gm, "gds": point.gds,
+              "noise_thermal": point.noise_thermal * 2, "noise_flicker": point.noise_flicker}
+    rows = {row.quantity: row for row in compare(point, direct, 0.01, "W 5 um", noise=True)}
+    assert not rows["W 5 um ID"].passed and rows["W 5 um ID"].error == pytest.approx(1 / 1.02 - 1)
+    assert not rows["W 5 um gm/ID"].passed          # gm/ID follows the direct current too
+    assert rows["W 5 um gds"].passed
+    assert not rows["W 5 um thermal noise"].passed   # a factor of 2 is caught
+    assert rows["W 5 um thermal noise"].tolerance == gmid.CHECK_THERMAL_TOLERANCE
+    assert rows["W 5 um flicker noise"].passed
+    assert len(compare(point, direct, 0.01)) == 3
+
+
+@pytest.mark.parametrize("factor, passed", [(0.999, True), (1.001, False)])
+def test_slope_factor_just_either_side_of_one(factor, passed):
+    assert Slope("d", "tt", 27.0, factor / U_T, "").passed is passed
+
+
+@pytest.mark.parametrize("position", [0, -1])
+def test_slopes_pick_the_greatest_gm_id_in_both_orders(table, position):
+    values = table.values["gm_id"].copy()
+    values[0, 0, 0, 0, 0, position] = 35.0
+    rows = slopes(dataclasses.replace(table, values={**table.values, "gm_id": values}))
+    assert rows[0].gm_id == 35.0
+    assert rows[0].where.endswith(f"VGS = {table.vgs[position]:g} V")
+
+
+def test_slopes_of_every_corner():
+    rows = slopes(synthetic_table(corners=("tt", "ff_cold"), temps=(27.0, -40.0)))
+    assert [row.corner for row in rows] == ["tt", "ff_cold"]
+    assert rows[1].n == pytest.approx(rows[0].n * (27 + 273.15) / (-40 + 273.15))
+
+
+# COMMAND
+
+def test_kit_that_is_not_here_fails(tmp_path, capsys):
+    status = cli.main(["tables", "--limits", "tests/cases/nokit.limits.toml", "--out", str(tmp_path)])
+    assert status == 1
+    assert "kit 'nokit' is not installed here" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
+def test_unknown_device_fails(capsys):
+    assert cli.main(["tables", "--devices", "sg13_lv_nmos"]) == 1
+    assert "no grid for sg13_lv_nmos" in capsys.readouterr().err
+
+
+SMALL_GRIDS = {
+    device: dataclasses.replace(grid, w_um=(5.0,), l_um=(1.0, 1.3), vds=(0.4, 1.0), vsb=(0.0, 0.5))
+    for device, grid in gmid.GRIDS.items()
+}
+
+
+def test_small_tables_against_direct_runs(tmp_path, monkeypatch, capsys):
+    # real ngspice runs of both devices on a small grid, through the whole command
+    monkeypatch.setattr(gmid, "GRIDS", SMALL_GRIDS)
+    out, plots = tmp_path / "tables", tmp_path / "plots"
+    status = cli.main(["tables", "--limits", "tests/cases/tt.limits.toml", "--out", str(out),
+                       "--plots", str(plots), "--jobs", "2"])
+    captured = capsys.readouterr()
+    assert status == 0, captured.err
+    report = (out / "check.txt").read_text()
+    assert report.count("pass") == 2 * 5 + 2, report
+    assert "FAIL" not in report
+
+    for device in SMALL_GRIDS:
+        table = load_table(out / f"{device}.npz")
+        assert table.values["gm_id"].shape == (1, 1, 2, 2, 2, 133)
+        for name in ("w5", "corners"):
+            assert (plots / f"gmid_{device}_{name}.png").stat().st_size > 10000
+        point = Lookup(table, "tt").point(8, 1.0, 1.0, 10e-6)
+        assert 0.5 < point.vgs < 1.2 and point.noise_thermal > 0 and point.noise_flicker > 0
+
+
+def test_gm_of_zero_fails_as_a_value_that_is_not_finite():
+    raw = raw_sweep([1e-7, 2e-7, 3e-7, 4e-7])
+    raw["gm"] = numpy.array([0.0, 4e-6, 2e-6, 1e-6])[None, None, :]
+    with pytest.raises(DacresError, match="gmb_gm is not finite at grid index"):
+        table_quantities(raw, 2.0, "run")
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"temps": numpy.array(["hot"])}, "temps is not a list of numbers"),
+    ({"noise_vds": numpy.array("one volt")}, "noise_vds is not a list of numbers"),
+    ({"noise_vds": numpy.array(0.7)}, "noise VDS 0.7 V is not on the VDS grid"),
+    ({"noise_frequency": numpy.array(-1.0)}, "noise frequency -1 Hz is not positive"),
+])
+def test_garbled_figures_of_a_table_fail(tmp_path, table, changes, message):
+    with pytest.raises(DacresError, match=message):
+        load_table(saved(tmp_path, table, **changes))

@@ -17,8 +17,8 @@ make
 
 On a fresh clone these two commands do all the set-up, in either order. The first of them creates
 the venv `.venv` with `python3` (3.11 or newer) and installs the package with its test extras into
-it: numpy, scipy and jinja2 for the package and pytest for the tests, all four from PyPI. The venv
-is installed again whenever `pyproject.toml` is newer than its stamp `.venv/dacres.stamp`.
+it: numpy, scipy, jinja2 and matplotlib for the package and pytest for the tests, all from PyPI.
+The venv is installed again whenever `pyproject.toml` is newer than its stamp `.venv/dacres.stamp`.
 `make test` then runs the tests and `make` runs the main job.
 
 `BASE_PYTHON=...` names another Python to create the venv with. `PYTHON=...` on the command line
@@ -47,9 +47,10 @@ built, with its reason.
 
 | Target | Does |
 |---|---|
-| `make` | views, netlists, layouts and the characterisation |
+| `make` | gm/ID tables, views, netlists, layouts and the characterisation |
 | `make test` | the tests (pytest) |
 | `make venv` | only the venv `.venv` with the package and its test extras |
+| `make tables` | gm/ID tables of `sg13_hv_nmos` and `sg13_hv_pmos` at the five locked corners into `build/tables/`, their check against direct operating points (`build/tables/check.txt`) and plots into `build/plots/` |
 | `make views` | schematics and layout parameters from `design/cells.toml` into `build/views/` |
 | `make schematics` | copies the generated schematics into `xschem/`, where they are committed |
 | `make netlists` | SPICE netlists of the schematics into `build/xschem/` (xschem with the kit's xschemrc) |
@@ -61,7 +62,7 @@ built, with its reason.
 
 | Folder | Holds |
 |---|---|
-| `dacres/` | the package: ngspice runner, corners, design file, view generators, characterisation |
+| `dacres/` | the package: ngspice runner, corners, gm/ID tables, design file, view generators, characterisation |
 | `design/` | `cells.toml`, the provisional cell sizes |
 | `xschem/` | cell symbols and the generated schematics |
 | `layout/` | Magic Tcl that draws the cells |

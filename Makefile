@@ -22,9 +22,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := dac10_unit dac10_switch
 TEMPLATES := $(wildcard dacres/templates/*.j2)
 
-.PHONY: all venv tables views schematics netlists layout char test signoff clean
+.PHONY: all venv tables mismatch views schematics netlists layout char test signoff clean
 
-all: tables views netlists layout char
+all: tables mismatch views netlists layout char
 
 venv: $(VENV_STAMP)
 
@@ -49,6 +49,16 @@ tables: $(TABLES)
 $(TABLES) &: signoff/dac10.limits.toml dacres/gmid.py dacres/plots.py dacres/spice.py \
 		dacres/templates/gmid_sweep.sp.j2 dacres/templates/gmid_check.sp.j2 | $(VENV_STAMP)
 	$(DACRES) tables --limits signoff/dac10.limits.toml --out build/tables --plots build/plots
+
+# MISMATCH
+# Coefficients of both hv devices fitted from the kit's own Monte Carlo at tt, checked against
+# the kit's parameters and a geometry left out of the fit; the fit is written only when the
+# check passes.
+mismatch: build/mismatch.json
+
+build/mismatch.json: signoff/dac10.limits.toml dacres/mismatch.py dacres/plots.py dacres/spice.py \
+		dacres/templates/mismatch_sens.sp.j2 dacres/templates/mismatch_mc.sp.j2 | $(VENV_STAMP)
+	$(DACRES) mismatch --limits signoff/dac10.limits.toml --out build/mismatch --json $@ --plots build/plots
 
 # VIEWS
 # The schematics under xschem/ are generated and committed; `make schematics`

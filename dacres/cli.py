@@ -27,12 +27,25 @@ def main(argv=None):
     tables.add_argument("--devices", nargs="+", help="devices to sweep (default: both)")
     tables.add_argument("--jobs", type=int, default=0, help="worker processes (0: one per core)")
 
+    from .mismatch import INSTANCES, NETLISTS
+    mismatch = commands.add_parser("mismatch", help="mismatch coefficients of the hv devices fitted from the kit's Monte Carlo")
+    mismatch.add_argument("--limits", default="signoff/dac10.limits.toml")
+    mismatch.add_argument("--out", default="build/mismatch", help="folder for the runs and the check")
+    mismatch.add_argument("--json", default="build/mismatch.json", help="the fit, written only when its check passes")
+    mismatch.add_argument("--plots", default="build/plots")
+    mismatch.add_argument("--devices", nargs="+", help="devices to fit (default: both)")
+    mismatch.add_argument("--instances", type=int, default=INSTANCES, help="instances in each Monte Carlo netlist (at least 400)")
+    mismatch.add_argument("--netlists", type=int, default=NETLISTS, help="Monte Carlo netlists of each geometry, each with its own seed")
+    mismatch.add_argument("--jobs", type=int, default=0, help="worker processes (0: one per core)")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "views":
             from . import views as module
         elif args.command == "tables":
             from . import gmid as module
+        elif args.command == "mismatch":
+            from . import mismatch as module
         else:
             from . import characterise as module
         module.main(args)

@@ -96,3 +96,63 @@ def table_plots(table, folder, vds, corner="tt"):
     figure.suptitle(f"{table.device}, one finger of W = {table.w_um[iw]:g} um, every corner, VSB = 0")
     written.append(_save(pyplot, figure, folder / f"gmid_{table.device}_corners.png"))
     return written
+
+
+def mismatch_plot(fits, models, extra, folder):
+    """sigma(ID)/ID times sqrt(W L) against gm/ID: the Monte Carlo points of every geometry, the
+    fit's prediction for each (lines), and the area law alone (dashed); one panel per device.
+    extra holds the geometries left out of the fit, drawn as open markers."""
+    from .mismatch import predict
+
+    pyplot = _pyplot()
+    devices = list(fits)
+    figure, axes = pyplot.subplots(2, len(devices), figsize=(7.5 * len(devices), 9.0), squeeze=False,
+                                   gridspec_kw={"height_ratios": (2, 1)})
+    figure.subplots_adjust(left=0.07, right=0.99, bottom=0.06, top=0.92, wspace=0.18, hspace=0.28)
+    for column, device in enumerate(devices):
+        axis = axes[0, column]
+        weighted = fits[device][0]
+        model = models[device]
+        groups = {}
+        for point in weighted.points:
+            if not point.combination:
+                groups.setdefault(point.geometry, []).append(point)
+        for measured in extra.get(device, []):
+            sigma = numpy.std(measured.x, axis=0, ddof=1)
+            groups[measured.geometry] = [(float(g), float(s)) for g, s in zip(measured.gm_id, sigma)]
+        colours = pyplot.cm.tab10(numpy.arange(len(groups)) % 10)
+        span = numpy.linspace(model.span[0], model.span[1], 60)
+        for (geometry, items), colour in zip(groups.items(), colours):
+            area = numpy.sqrt(geometry.m * geometry.w_um * geometry.l_um)
+            left_out = geometry.role != "fit"
+            pairs = [(item.gm_id, item.sigma) if not isinstance(item, tuple) else item for item in items]
+            axis.plot([g for g, _ in pairs], [s * area * 100 for _, s in pairs], "o", color=colour,
+                      markerfacecolor="none" if left_out else colour,
+                      label=geometry.label + (" (left out)" if geometry.role == "held_out" else
+                                              " (check)" if geometry.role == "check" else ""))
+            line = [predict(model, geometry.w_um, geometry.l_um, float(g), m=geometry.m) * area * 100 for g in span]
+            axis.plot(span, line, color=colour, linestyle=":" if left_out else "-", linewidth=1)
+        coefficients = model.coefficients
+        law = numpy.sqrt(coefficients.a_beta ** 2 + (span * coefficients.a_vt) ** 2) * 100
+        axis.plot(span, law, "k--", linewidth=1.2, label="area law alone")
+        axis.set(xlabel="gm/ID (1/V)", ylabel="sigma(ID)/ID * sqrt(m W L)  (% um)",
+                 title=f"{device}: A_VT {coefficients.a_vt * 1000:.3g} mV um, A_beta {coefficients.a_beta * 100:.3g} % um, "
+                       f"s_W {coefficients.s_w * 1000:.3g} nm, s_L {coefficients.s_l * 1000:.3g} nm")
+        axis.title.set_fontsize(9)
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7, ncol=2)
+
+        # RESIDUALS OF BOTH FITS
+        axis = axes[1, column]
+        for result, marker, label in ((weighted, "o", "with the model's sensitivities"),
+                                      (fits[device][1], "x", "plain area law (every k = 1)")):
+            points = [point for point in result.points if not point.combination]
+            axis.plot([point.gm_id for point in points], [result.residual(point) * 100 for point in points],
+                      marker, markerfacecolor="none" if marker == "o" else None, label=label)
+        axis.axhline(0, color="k", linewidth=0.8)
+        axis.set(xlabel="gm/ID (1/V)", ylabel="fit / measured - 1 (%)", title="residuals at the fitted geometries")
+        axis.title.set_fontsize(9)
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7)
+    figure.suptitle("Mismatch of one device, kit Monte Carlo at tt: points measured, lines the fit (W/L in um)")
+    return _save(pyplot, figure, Path(folder) / "mismatch.png")

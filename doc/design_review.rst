@@ -82,10 +82,12 @@ Review of the architecture
      - high
      - Fit (s_W/W)^2 + (s_L/L)^2 together with A_VT and A_beta, and use all four in the sizer. The
        fit is tested at a sub-unit geometry that it did not use.
-     - Not built yet. Issue 4 (Mismatch coefficients fitted from the kit's Monte Carlo) builds the
-       fit and its test at a narrow, long geometry held back from the fit. Issue 5 (Sizer:
-       redundant ratios, unit cells and worst-case confidence) uses the terms for the sub-unit
-       spread. The sigma_lsb rows come with issue 8 (Core schematic and the Monte Carlo bench).
+     - ``make mismatch`` fits all four, each term weighted by the model's sensitivity to it (design
+       note Mismatch fit), and recovers the kit's 3 nm within 2.6%. Its check predicts a 0.5/18.2 um
+       device left out of the fit within 4.3% (NMOS) and 1.1% (PMOS) at gm/ID 2 to 15, 2000
+       instances each (2026-12-20). Not built yet: issue 5 (Sizer: redundant ratios, unit cells
+       and worst-case confidence) uses the terms for the sub-unit spread, and the sigma_lsb rows
+       come with issue 8 (Core schematic and the Monte Carlo bench).
    * - R6
      - In the thesis's weights (section 5.4.2) 1+1+2+4+6+10+18+35+74 = 151 = omega_9, so source
        9 came out all ones only through the tie rule. With 0.05 LSB of comparator noise one seed

@@ -47,10 +47,11 @@ built, with its reason.
 
 | Target | Does |
 |---|---|
-| `make` | gm/ID tables, views, netlists, layouts and the characterisation |
+| `make` | gm/ID tables, mismatch fit, views, netlists, layouts and the characterisation |
 | `make test` | the tests (pytest) |
 | `make venv` | only the venv `.venv` with the package and its test extras |
 | `make tables` | gm/ID tables of `sg13_hv_nmos` and `sg13_hv_pmos` at the five locked corners into `build/tables/`, their check against direct operating points (`build/tables/check.txt`) and plots into `build/plots/` |
+| `make mismatch` | mismatch coefficients of both devices fitted from the kit's Monte Carlo at tt into `build/mismatch.json`, their check against the kit's own parameters and a geometry left out of the fit (`build/mismatch/check.txt`) and a plot into `build/plots/` |
 | `make views` | schematics and layout parameters from `design/cells.toml` into `build/views/` |
 | `make schematics` | copies the generated schematics into `xschem/`, where they are committed |
 | `make netlists` | SPICE netlists of the schematics into `build/xschem/` (xschem with the kit's xschemrc) |
@@ -62,7 +63,7 @@ built, with its reason.
 
 | Folder | Holds |
 |---|---|
-| `dacres/` | the package: ngspice runner, corners, gm/ID tables, design file, view generators, characterisation |
+| `dacres/` | the package: ngspice runner, corners, gm/ID tables, mismatch fit, design file, view generators, characterisation |
 | `design/` | `cells.toml`, the provisional cell sizes |
 | `xschem/` | cell symbols and the generated schematics |
 | `layout/` | Magic Tcl that draws the cells |

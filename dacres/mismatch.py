@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -693,10 +694,14 @@ def design_record(settings, devices):
 
 
 def write_design(record, path):
+    """Write the fit, and put it in place only when it reads back whole."""
     path = Path(path)
+    partial = path.with_name(path.name + ".partial")
     try:
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(record, indent=1) + "\n")
+        partial.write_text(json.dumps(record, indent=1) + "\n")
+        load_mismatch(partial)
+        os.replace(partial, path)
     except OSError as error:
         raise DacresError(f"{path}: cannot write the mismatch fit ({error})") from None
 
@@ -892,5 +897,4 @@ def main(args):
                 "gm_id_targets": list(GM_ID_TARGETS), "gm_id_span": list(GM_ID_SPAN),
                 "instances_per_netlist": args.instances, "netlists_per_geometry": args.netlists}
     write_design(design_record(settings, records), args.json)
-    load_mismatch(args.json)
     print(f"mismatch: {args.json}", file=sys.stderr)

@@ -428,8 +428,20 @@ def design_file(tmp_path, change=None):
     if change:
         change(record)
     path = tmp_path / "mismatch.json"
-    mismatch.write_design(record, path)
+    path.write_text(json.dumps(record))
     return path
+
+
+def test_write_design_puts_only_a_whole_fit_in_place(tmp_path):
+    path = design_file(tmp_path)
+    record = json.loads(path.read_text())
+    target = tmp_path / "written" / "mismatch.json"
+    mismatch.write_design(record, target)
+    assert json.loads(target.read_text()) == record
+    record["kit"] = "nokit"
+    with pytest.raises(DacresError, match="kit 'nokit'"):
+        mismatch.write_design(record, target)
+    assert json.loads(target.read_text())["kit"] == "ihp-sg13g2"
 
 
 def test_design_file_round_trip(tmp_path):

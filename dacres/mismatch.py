@@ -73,7 +73,7 @@ class Geometry:
     w_um: float
     l_um: float
     m: int = 1
-    role: str = "fit"        # fit, held_out or check
+    role: str = "fit"        # fit, held_out, check, or sensitivity (nominal runs only)
 
     @property
     def label(self):
@@ -99,6 +99,10 @@ def geometries(device):
 
 
 DRAW_GEOMETRY = "g3"         # the draws are read back at this geometry
+
+
+def draws_geometry(device):
+    return next(geometry for geometry in geometries(device) if geometry.name == DRAW_GEOMETRY)
 
 
 def l_grid(device):
@@ -700,7 +704,11 @@ def write_design(record, path):
     try:
         path.parent.mkdir(parents=True, exist_ok=True)
         partial.write_text(json.dumps(record, indent=1) + "\n")
-        load_mismatch(partial)
+        try:
+            load_mismatch(partial)
+        except DacresError:
+            partial.unlink()
+            raise
         os.replace(partial, path)
     except OSError as error:
         raise DacresError(f"{path}: cannot write the mismatch fit ({error})") from None
@@ -824,7 +832,7 @@ def main(args):
                 folder = runs_folder / device / f"{geometry.name}_seed{run_seed}"
                 index[(device, geometry.name, netlist)] = len(jobs)
                 jobs.append((mc_run(device, corner, geometry, bias, args.instances, run_seed, folder), bias))
-        draw_geometry = next(geometry for geometry in geometries(device) if geometry.name == DRAW_GEOMETRY)
+        draw_geometry = draws_geometry(device)
         bias = bias_points(curves[device][draw_geometry.name], f"{device} {draw_geometry.label}")[:1]
         for tag, run_seed in (("first", seed(device, 90, 0)), ("again", seed(device, 90, 0)), ("other", seed(device, 90, 1))):
             folder = runs_folder / device / f"draws_{tag}_seed{run_seed}"
@@ -865,8 +873,7 @@ def main(args):
             rows += prediction_rows(device, model, item, "with m > 1:")
         draws = {tag: read_draws(jobs[index[(device, "draws", tag)]][0].folder, args.instances)
                  for tag in ("first", "again", "other")}
-        draw_geometry = next(geometry for geometry in geometries(device) if geometry.name == DRAW_GEOMETRY)
-        rows += draw_rows(device, draw_geometry, kit, draws["first"], draws["again"], draws["other"])
+        rows += draw_rows(device, draws_geometry(device), kit, draws["first"], draws["again"], draws["other"])
         rows.append(agreement_row(device, pairs))
 
         records[device] = {

@@ -442,6 +442,7 @@ def test_write_design_puts_only_a_whole_fit_in_place(tmp_path):
     with pytest.raises(DacresError, match="kit 'nokit'"):
         mismatch.write_design(record, target)
     assert json.loads(target.read_text())["kit"] == "ihp-sg13g2"
+    assert sorted(item.name for item in target.parent.iterdir()) == ["mismatch.json"]
 
 
 def test_design_file_round_trip(tmp_path):

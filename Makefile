@@ -47,7 +47,7 @@ TABLES := build/tables/sg13_hv_nmos.npz build/tables/sg13_hv_pmos.npz
 tables: $(TABLES)
 
 $(TABLES) &: signoff/dac10.limits.toml dacres/gmid.py dacres/plots.py dacres/spice.py \
-		dacres/templates/gmid_sweep.sp.j2 dacres/templates/gmid_check.sp.j2 | $(VENV_STAMP)
+		dacres/templates/gmid_sweep.sp.j2 dacres/templates/gmid_check.sp.j2 dacres/templates/gmid_finger.sp.j2 | $(VENV_STAMP)
 	$(DACRES) tables --limits signoff/dac10.limits.toml --out build/tables --plots build/plots
 
 # MISMATCH

@@ -63,12 +63,22 @@ class Grid:
         return f"n.xdut.n{self.device}"
 
 
-# The kit's models hold from L = 0.45 um (NMOS) and 0.4 um (PMOS) to 10 um. The current per
-# width of a finger changes by up to 45% between 0.5 um and 5 um, and not steadily, so every
-# finger width is swept in full and none is interpolated.
+# The kit's models hold from L = 0.45 um (NMOS) and 0.4 um (PMOS) to 10 um. L is interpolated in
+# its logarithm, so the grid is densest where the current at a given gm/ID bends fastest with L:
+# near the least length, where the threshold rolls off, and at two kinks of the NMOS model, where
+# the drain current at a fixed bias turns down within half a nanometre of L (L = 2.3717 um for a
+# 0.5 um finger and 0.6675 um for a 5 um one, at every corner). A grid line is placed just past
+# each kink. The check between grid lines holds the result.
+#
+# Every finger width is a table of its own and none is interpolated. At equal gm/ID (10 /V, L = 1 um,
+# tt) an NMOS finger of 1 um carries 28% more current per width than one of 5 um, and one of 0.5 um
+# 26% more. At equal VGS the same two fingers carry 45% and 37% more. The check report gives every
+# finger width on both bases.
 GRIDS = {
-    "sg13_hv_nmos": Grid("sg13_hv_nmos", +1, (0.45, 0.55, 0.7, 0.85, 1.0, 1.3, 1.7, 2.2, 3.0, 4.0, 5.5, 7.5, 10.0)),
-    "sg13_hv_pmos": Grid("sg13_hv_pmos", -1, (0.4, 0.5, 0.62, 0.78, 1.0, 1.3, 1.7, 2.2, 3.0, 4.0, 5.5, 7.5, 10.0)),
+    "sg13_hv_nmos": Grid("sg13_hv_nmos", +1, (0.45, 0.475, 0.5, 0.53, 0.56, 0.61, 0.668, 0.7, 0.77, 0.85, 1.0,
+                                              1.3, 1.7, 2.2, 2.372, 2.6, 3.0, 3.5, 4.0, 4.7, 5.5, 7.5, 10.0)),
+    "sg13_hv_pmos": Grid("sg13_hv_pmos", -1, (0.4, 0.45, 0.5, 0.56, 0.62, 0.7, 0.78, 1.0, 1.3, 1.7, 2.2, 3.0,
+                                              4.0, 5.5, 7.5, 10.0)),
 }
 
 
@@ -473,14 +483,15 @@ VSB_SCALE_V = 1.0
 class Lookup:
     """Device sizes and small-signal values of one device at one corner, from its table.
 
-    The device is drawn in fingers of finger_w_um, which must be one of the table's widths. A point
-    is found from gm/ID on the branch of each VGS sweep that runs from its greatest gm/ID towards
-    strong inversion, so gm/ID above a sweep's greatest value or below its value at the top of the
-    VGS grid is outside the table. L is interpolated in its logarithm, VDS linearly and VSB
-    linearly in sqrt(1 V + VSB).
+    The device is drawn in fingers of finger_w_um, given by keyword as predict() of the mismatch
+    fit takes it, and it must be one of the table's widths. A point gives the total width and the
+    number of fingers it makes. A point is found from gm/ID on the branch of each VGS sweep that
+    runs from its greatest gm/ID towards strong inversion, so gm/ID above a sweep's greatest value
+    or below its value at the top of the VGS grid is outside the table. L is interpolated in its
+    logarithm, VDS linearly and VSB linearly in sqrt(1 V + VSB).
     """
 
-    def __init__(self, table, corner, finger_w_um=5.0):
+    def __init__(self, table, corner, *, finger_w_um):
         self.table = table if isinstance(table, Table) else load_table(table)
         self.corner = corner
         if isinstance(finger_w_um, bool) or not isinstance(finger_w_um, (int, float)):
@@ -632,78 +643,151 @@ def build_table(grid, corners, folder, jobs=0):
 
 CHECK_CORNER = "tt"
 CHECK_POINT = {"gm_id": 10.0, "l_um": 1.0, "vds": 1.0, "vsb": 0.0}   # on the L, VDS and VSB grids
-CHECK_TOLERANCE = 0.01
+CHECK_LIMITS = (0.01, 0.01, 0.01)      # ID, gm/ID and gds
 CHECK_STEP_V = 0.001
-CHECK_FIGURES = ("id_direct", "id_gate_up", "id_gate_down", "id_drain_up", "id_drain_down",
-                 "sid_direct", "sfl_direct", "ef_direct")
 # The table's white noise also holds the gate and bulk resistance noise, which the model's own
 # channel figure sid leaves out; it was 1% of the white noise at the check point.
 CHECK_THERMAL_TOLERANCE = 0.05
+CHECK_FLICKER_TOLERANCE = 0.01
+# gm and gds of a direct run are central differences of its drain current, and they must match
+# the model's own gm and gds within a tenth of the limit they are held to; otherwise the run does
+# not resolve what it checks.
+RESOLUTION = 10
 
-# shown beside the check, not held to its tolerance: a point between every grid line, and
-# single fingers of widths that the table does not hold, both from the 5 um table
+# shown beside the check, not held to a limit: a point between the L, VDS and VSB grid lines at once
 SPREAD_FINGER_UM = 5.0
 SPREAD_POINTS = ({"gm_id": 10.0, "l_um": 1.15, "vds": 0.45, "vsb": 0.375},)
-SPREAD_WIDTHS_UM = (1.0, 2.0, 10.0, 20.0)
+
+# the geometric middle of every L interval, at every corner and finger width
+BETWEEN_GM_ID = (5.0, 12.0)
+BETWEEN_BIAS = {"vds": 1.0, "vsb": 0.0}
+BETWEEN_LIMITS = (0.01, 0.01, 0.03)
+
+# single fingers of other widths against one of 5 um, at the check point's bias, from direct sweeps
+FINGER_WIDTHS_UM = (0.5, 1.0, 2.0, 5.0, 10.0, 20.0)
+FINGER_REFERENCE_UM = 5.0
+FINGER_VGS_STEP = 0.001
+FINGER_VGS_STOP = 1.5
+FINGER_FILE = "finger.dat"
+
+DIRECT_FIGURES = ("id", "gm_model", "gds_model", "id_gate_up", "id_gate_down", "id_drain_up", "id_drain_down")
+NOISE_FIGURES = ("sid", "sfl", "ef")
 
 
 @dataclasses.dataclass(frozen=True)
 class Comparison:
     device: str
+    label: str           # which device or point
     quantity: str
-    table: float
-    direct: float
+    value: float
+    reference: float
     tolerance: float | None      # None: shown, not checked
 
     @property
+    def name(self):
+        return f"{self.label} {self.quantity}" if self.label else self.quantity
+
+    @property
     def error(self):
-        return self.table / self.direct - 1
+        if not self.reference or not math.isfinite(self.reference) or not math.isfinite(self.value):
+            return math.inf
+        return self.value / self.reference - 1
 
     @property
     def passed(self):
         return self.tolerance is None or abs(self.error) <= self.tolerance
 
 
-def check_run(point, corner, sign, folder, name):
-    deck = deck_template("gmid_check.sp.j2").render(point=point, corner=corner, sign=sign, step=CHECK_STEP_V)
-    return Run(name=name, folder=Path(folder), deck=deck, figures=CHECK_FIGURES)
+@dataclasses.dataclass(frozen=True)
+class Probe:
+    """One device of a direct run: its size and bias from the lookup, and what it is held to."""
+    point: Point
+    label: str
+    limits: tuple | None      # ID, gm/ID and gds; None: shown, not checked
+    noise: bool = False
 
 
-def direct_values(figures, frequency, step=CHECK_STEP_V):
-    """Drain current, gm and gds of a direct run from central differences of its drain current,
-    and the model's own noise densities at frequency."""
-    missing = [name for name in CHECK_FIGURES if name not in figures]
-    if missing:
-        raise DacresError(f"the direct run gave no {', '.join(missing)}")
-    current = figures["id_direct"]
+def direct_run(probes, corner, sign, folder, name):
+    devices = {probe.point.device for probe in probes}
+    if len(devices) != 1:
+        raise DacresError(f"run {name}: a direct run holds devices of one kind, not {len(devices)}")
+    device = devices.pop()
+    deck = deck_template("gmid_check.sp.j2").render(device=device, probes=probes, corner=corner, sign=sign,
+                                                    step=CHECK_STEP_V)
+    figures = tuple(f"{figure}_{index}" for index, probe in enumerate(probes)
+                    for figure in DIRECT_FIGURES + (NOISE_FIGURES if probe.noise else ()))
+    return Run(name=name, folder=Path(folder), deck=deck, figures=figures)
+
+
+def direct_values(figures, index, frequency, noise=False, step=CHECK_STEP_V):
+    """Drain current of device index of a direct run, gm and gds as central differences of it
+    beside the model's own, and the model's noise densities at frequency where asked."""
+    def figure(name):
+        key = f"{name}_{index}"
+        if key not in figures:
+            raise DacresError(f"the direct run gave no {key}")
+        return figures[key]
+
+    current = figure("id")
     if not current > 0:
-        raise DacresError(f"the direct run's drain current is not positive: {current:g} A")
-    return {
+        raise DacresError(f"the direct run's drain current {index} is not positive: {current:g} A")
+    values = {
         "id": current,
-        "gm": (figures["id_gate_up"] - figures["id_gate_down"]) / (2 * step),
-        "gds": (figures["id_drain_up"] - figures["id_drain_down"]) / (2 * step),
-        "noise_thermal": figures["sid_direct"],
-        "noise_flicker": figures["sfl_direct"] / frequency ** figures["ef_direct"],
+        "gm": (figure("id_gate_up") - figure("id_gate_down")) / (2 * step),
+        "gds": (figure("id_drain_up") - figure("id_drain_down")) / (2 * step),
+        "gm_model": figure("gm_model"),
+        "gds_model": figure("gds_model"),
     }
-
-
-def compare(point, direct, tolerance, label="", noise=False):
-    """Set the table's drain current, gm/ID and gds, and its noise where asked, against a direct
-    run of the same device."""
-    prefix = f"{label} " if label else ""
-    rows = [
-        Comparison(point.device, f"{prefix}ID", point.current, direct["id"], tolerance),
-        Comparison(point.device, f"{prefix}gm/ID", point.gm_id, direct["gm"] / direct["id"], tolerance),
-        Comparison(point.device, f"{prefix}gds", point.gds, direct["gds"], tolerance),
-    ]
     if noise:
-        thermal = None if tolerance is None else CHECK_THERMAL_TOLERANCE
+        values["noise_thermal"] = figure("sid")
+        values["noise_flicker"] = figure("sfl") / frequency ** figure("ef")
+    return values
+
+
+def compare(probe, direct):
+    """The lookup's drain current, gm/ID and gds against a direct run of the same device, the run's
+    differences against the model's own gm and gds, and the noise where the probe asks for it."""
+    point, limits, label = probe.point, probe.limits, probe.label
+
+    def limit(index, divisor=1):
+        return None if limits is None else limits[index] / divisor
+
+    rows = [
+        Comparison(point.device, label, "ID", point.current, direct["id"], limit(0)),
+        Comparison(point.device, label, "gm/ID", point.gm_id, direct["gm"] / direct["id"], limit(1)),
+        Comparison(point.device, label, "gds", point.gds, direct["gds"], limit(2)),
+        Comparison(point.device, label, "gm difference/model", direct["gm"], direct["gm_model"],
+                   limit(1, RESOLUTION)),
+        Comparison(point.device, label, "gds difference/model", direct["gds"], direct["gds_model"],
+                   limit(2, RESOLUTION)),
+    ]
+    if probe.noise:
+        shown = limits is None
         rows += [
-            Comparison(point.device, f"{prefix}thermal noise", point.noise_thermal, direct["noise_thermal"], thermal),
-            Comparison(point.device, f"{prefix}flicker noise", point.noise_flicker, direct["noise_flicker"], tolerance),
+            Comparison(point.device, label, "thermal noise", point.noise_thermal, direct["noise_thermal"],
+                       None if shown else CHECK_THERMAL_TOLERANCE),
+            Comparison(point.device, label, "flicker noise", point.noise_flicker, direct["noise_flicker"],
+                       None if shown else CHECK_FLICKER_TOLERANCE),
         ]
     return rows
 
+
+def between_probes(table, corner):
+    """Probes at the geometric middle of every L interval of one corner, for every finger width."""
+    probes = {}
+    for width in table.w_um:
+        lookup = Lookup(table, corner, finger_w_um=float(width))
+        group = []
+        for low, high in zip(table.l_um[:-1], table.l_um[1:]):
+            l_um = float(math.sqrt(low * high))
+            for gm_id in BETWEEN_GM_ID:
+                point = lookup.point(gm_id=gm_id, l_um=l_um, current=1e-6, **BETWEEN_BIAS).with_width(float(width))
+                group.append(Probe(point, f"{low:g}-{high:g}", BETWEEN_LIMITS))
+        probes[float(width)] = group
+    return probes
+
+
+# SLOPE FACTOR
 
 @dataclasses.dataclass(frozen=True)
 class Slope:
@@ -736,60 +820,237 @@ def slopes(table):
     return rows
 
 
+
+# FINGER WIDTH
+
+@dataclasses.dataclass(frozen=True)
+class Finger:
+    device: str
+    w_um: float
+    gm_id_basis: float    # ID/W over that of the reference finger at equal gm/ID, less 1
+    vgs_basis: float      # the same at equal VGS
+
+
+def finger_run(device, sign, corner, w_um, folder):
+    deck = deck_template("gmid_finger.sp.j2").render(
+        device=device, sign=sign, corner=corner, w_um=w_um, l_um=CHECK_POINT["l_um"], vds=CHECK_POINT["vds"],
+        vsb=CHECK_POINT["vsb"], vgs_stop=FINGER_VGS_STOP, vgs_step=FINGER_VGS_STEP, sweep_file=FINGER_FILE)
+    return Run(name=f"{device} finger W={w_um:g}u", folder=Path(folder), deck=deck, figures=("finger_done",))
+
+
+def read_finger(path):
+    """VGS (magnitude), drain current and gm of one finger sweep."""
+    path = Path(path)
+    count = round(FINGER_VGS_STOP / FINGER_VGS_STEP) + 1
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except FileNotFoundError:
+        raise DacresError(f"{path}: no finger sweep output") from None
+    except (OSError, ValueError) as error:
+        raise DacresError(f"{path}: unreadable finger sweep output ({error})") from None
+    if data.shape != (count, 3):
+        raise DacresError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, expected {count} rows of 3")
+    if not numpy.all(numpy.isfinite(data)):
+        raise DacresError(f"{path}: the finger sweep holds values that are not finite")
+    vgs = numpy.abs(data[:, 0])
+    if not numpy.allclose(vgs, numpy.arange(count) * FINGER_VGS_STEP, rtol=0, atol=1e-6):
+        raise DacresError(f"{path}: the gate voltages are not 0 to {FINGER_VGS_STOP:g} V in "
+                          f"{FINGER_VGS_STEP * 1000:g} mV steps")
+    return vgs, data[:, 1], data[:, 2]
+
+
+def at_gm_id(vgs, current, gm, gm_id, where):
+    """VGS and drain current where a sweep reaches gm_id on its branch from the greatest gm/ID."""
+    if numpy.any(current <= 0):
+        raise DacresError(f"{where}: the drain current is not positive everywhere")
+    curve = gm / current
+    start = int(numpy.argmax(curve))
+    branch = curve[start:]
+    if not branch[-1] <= gm_id <= branch[0]:
+        raise DacresError(f"{where}: gm/ID {gm_id:g} /V is not on the sweep's branch, "
+                          f"{branch[-1]:.4g} to {branch[0]:.4g} /V")
+    upper = start + int(numpy.argmax(branch <= gm_id))
+    lower = max(upper - 1, start)
+    fraction = 0.0 if upper == lower else (curve[lower] - gm_id) / (curve[lower] - curve[upper])
+    level = math.log(current[lower]) + fraction * (math.log(current[upper]) - math.log(current[lower]))
+    return vgs[lower] + fraction * (vgs[upper] - vgs[lower]), math.exp(level)
+
+
+def at_vgs(vgs, current, value, where):
+    """Drain current at a gate voltage, interpolated in its logarithm."""
+    if not vgs[0] <= value <= vgs[-1]:
+        raise DacresError(f"{where}: VGS {value:g} V is outside the sweep, {vgs[0]:g} to {vgs[-1]:g} V")
+    return math.exp(float(numpy.interp(value, vgs, numpy.log(current))))
+
+
+def finger_rows(device, sweeps, gm_id):
+    """Every finger's ID/W against the reference finger's, at equal gm/ID and at equal VGS."""
+    if FINGER_REFERENCE_UM not in sweeps:
+        raise DacresError(f"{device}: no sweep of the {FINGER_REFERENCE_UM:g} um reference finger")
+    reference = sweeps[FINGER_REFERENCE_UM]
+    where = f"{device} finger W = {FINGER_REFERENCE_UM:g} um"
+    reference_vgs, reference_current = at_gm_id(*reference, gm_id, where)
+    reference_id_w = reference_current / FINGER_REFERENCE_UM
+    rows = []
+    for width, (vgs, current, gm) in sorted(sweeps.items()):
+        where = f"{device} finger W = {width:g} um"
+        _, equal_gm_id = at_gm_id(vgs, current, gm, gm_id, where)
+        equal_vgs = at_vgs(vgs, current, reference_vgs, where)
+        rows.append(Finger(device, width, equal_gm_id / width / reference_id_w - 1,
+                           equal_vgs / width / reference_id_w - 1))
+    return rows
+
+
+# CHECK RUNS
+
+@dataclasses.dataclass
+class Check:
+    points: list        # Comparison rows at the check point and the spread points
+    between: list       # (Probe, its Comparison rows), one per point between L grid lines
+    fingers: list       # Finger rows from direct sweeps
+    table_fingers: list  # (device, width, ID/W over the reference's less 1) from the tables
+
+    def failed(self):
+        rows = self.points + [row for _, rows in self.between for row in rows]
+        return [row for row in rows if not row.passed]
+
+
 def check_tables(tables, corners, folder, jobs=0):
-    """Direct runs at the check point and the spread points of every table."""
-    corner = {corner.name: corner for corner in corners}.get(CHECK_CORNER)
-    if corner is None:
+    """Direct runs at the check point, the spread points and between every pair of L grid lines,
+    and direct sweeps of single fingers."""
+    by_name = {corner.name: corner for corner in corners}
+    if CHECK_CORNER not in by_name:
         raise DacresError(f"the limits have no corner {CHECK_CORNER}, where the tables are checked")
     folder = Path(folder)
 
-    cases = []      # (point, label, tolerance, noise)
-    runs = []
+    runs, groups = [], []       # groups: (kind, device, probes or finger width), in the order of runs
     for table in tables:
         grid = GRIDS[table.device]
-        points = []
+        probes = []
         for width in table.w_um:
-            lookup = Lookup(table, CHECK_CORNER, width)
-            points.append((lookup.point(current=1e-6, **CHECK_POINT).with_width(width), f"W {width:g} um",
-                           CHECK_TOLERANCE, True))
-
-        lookup = Lookup(table, CHECK_CORNER, SPREAD_FINGER_UM)
+            lookup = Lookup(table, CHECK_CORNER, finger_w_um=float(width))
+            point = lookup.point(current=1e-6, **CHECK_POINT).with_width(float(width))
+            probes.append(Probe(point, f"W {width:g} um", CHECK_LIMITS, noise=True))
+        lookup = Lookup(table, CHECK_CORNER, finger_w_um=SPREAD_FINGER_UM)
         for index, values in enumerate(SPREAD_POINTS, start=1):
-            between = lookup.point(current=1e-6, **values).with_width(SPREAD_FINGER_UM)
-            points.append((between, f"W {SPREAD_FINGER_UM:g} um between grid lines {index}", None, False))
-        base = lookup.point(current=1e-6, **CHECK_POINT)
-        for width in SPREAD_WIDTHS_UM:
-            points.append((base.with_width(width), f"W {width:g} um from the {SPREAD_FINGER_UM:g} um table", None, True))
+            point = lookup.point(current=1e-6, **values).with_width(SPREAD_FINGER_UM)
+            probes.append(Probe(point, f"W {SPREAD_FINGER_UM:g} um between grid lines {index}", None))
+        runs.append(direct_run(probes, by_name[CHECK_CORNER], grid.sign, folder / table.device / "point",
+                               f"{table.device} check point"))
+        groups.append(("point", table.device, probes))
 
-        for point, label, tolerance, noise in points:
-            name = f"{table.device} check {label}"
-            tag = re.sub(r"[^A-Za-z0-9.]+", "_", label).strip("_")
-            runs.append(check_run(point, corner, grid.sign, folder / table.device / tag, name))
-            cases.append((point, label, tolerance, noise))
+        for corner in corners:
+            for width, probes in between_probes(table, corner.name).items():
+                tag = f"between_{corner.name}_W{width:g}"
+                runs.append(direct_run(probes, corner, grid.sign, folder / table.device / tag,
+                                       f"{table.device} between grid lines {corner.name} W={width:g}u"))
+                groups.append(("between", table.device, probes))
 
-    figures = run_all(runs, jobs, label="tables check")
-    comparisons = []
-    for (point, label, tolerance, noise), values in zip(cases, figures):
-        direct = direct_values(values, point.noise_frequency)
-        comparisons.extend(compare(point, direct, tolerance, label, noise))
-    return comparisons
+        for width in FINGER_WIDTHS_UM:
+            runs.append(finger_run(table.device, grid.sign, by_name[CHECK_CORNER], width,
+                                   folder / table.device / f"finger_W{width:g}"))
+            groups.append(("finger", table.device, width))
+
+    results = run_all(runs, jobs, label="tables check")
+    check = Check(points=[], between=[], fingers=[], table_fingers=[])
+    sweeps = {}
+    for job, (kind, device, item), figures in zip(runs, groups, results):
+        if kind == "finger":
+            sweeps.setdefault(device, {})[item] = read_finger(job.folder / FINGER_FILE)
+            continue
+        for index, probe in enumerate(item):
+            direct = direct_values(figures, index, probe.point.noise_frequency, noise=probe.noise)
+            rows = compare(probe, direct)
+            if kind == "point":
+                check.points.extend(rows)
+            else:
+                check.between.append((probe, rows))
+
+    for table in tables:
+        check.fingers += finger_rows(table.device, sweeps[table.device], CHECK_POINT["gm_id"])
+        reference = Lookup(table, CHECK_CORNER, finger_w_um=FINGER_REFERENCE_UM).point(current=1e-6, **CHECK_POINT)
+        for width in table.w_um:
+            point = Lookup(table, CHECK_CORNER, finger_w_um=float(width)).point(current=1e-6, **CHECK_POINT)
+            check.table_fingers.append((table.device, float(width), point.id_w / reference.id_w - 1))
+    return check
 
 
-def check_report(tables, comparisons):
+def worst_between(between):
+    """For every device and quantity, the point between L grid lines with the greatest error."""
+    worst = {}
+    for probe, rows in between:
+        for row in rows[:3]:
+            key = (row.device, row.quantity)
+            if key not in worst or abs(row.error) > abs(worst[key][1].error):
+                worst[key] = (probe, row)
+    return worst
+
+
+# REPORT
+
+def _percent(row, digits=3):
+    return f"{row.error * 100:+{6 + digits}.{digits}f}%"
+
+
+def check_report(tables, check):
     lines = [
         f"Tables against direct operating points at corner {CHECK_CORNER}: gm/ID = {CHECK_POINT['gm_id']:g} /V, "
         f"L = {CHECK_POINT['l_um']:g} um, VDS = {CHECK_POINT['vds']:g} V, VSB = {CHECK_POINT['vsb']:g} V, "
         f"one finger of W um. gm and gds of the direct runs are central differences over "
-        f"{CHECK_STEP_V * 1000:g} mV. Their noise is the model's own: sid for the white part and sfl "
-        f"over f^ef for flicker. The table's white part is held to sid within {CHECK_THERMAL_TOLERANCE:.0%}, "
-        f"because it also holds gate and bulk resistance noise.",
+        f"{CHECK_STEP_V * 1000:g} mV of a drain current solved to 1e-8 and printed with 12 digits, and each "
+        f"must match the model's own gm or gds within a tenth of its limit. The direct noise is the "
+        f"model's own: sid for the white part and sfl over f^ef for flicker. The table's white part is "
+        f"held to sid within {CHECK_THERMAL_TOLERANCE:.0%}, because it also holds gate and bulk resistance noise.",
         "",
-        f"{'device':14s} {'quantity':40s} {'table':>12s} {'direct':>12s} {'error':>9s}  result",
+        f"{'device':14s} {'quantity':52s} {'value':>13s} {'against':>13s} {'error':>10s}  result",
     ]
-    for row in comparisons:
-        result = "shown" if row.tolerance is None else ("pass" if row.passed else f"FAIL (limit {row.tolerance:.0%})")
-        lines.append(f"{row.device:14s} {row.quantity:40s} {row.table:12.5g} {row.direct:12.5g} "
-                     f"{row.error * 100:+8.3f}%  {result}")
+    for row in check.points:
+        result = "shown" if row.tolerance is None else ("pass" if row.passed else f"FAIL (limit {row.tolerance:.2%})")
+        lines.append(f"{row.device:14s} {row.name:52s} {row.value:13.7g} {row.reference:13.7g} "
+                     f"{_percent(row, 4)}  {result}")
+
+    low, high = BETWEEN_LIMITS[0], BETWEEN_LIMITS[2]
+    lines += [
+        "",
+        f"Lookup between L grid lines against direct operating points: the geometric middle of every L "
+        f"interval, gm/ID = {', '.join(f'{value:g}' for value in BETWEEN_GM_ID)} /V, "
+        f"VDS = {BETWEEN_BIAS['vds']:g} V, VSB = {BETWEEN_BIAS['vsb']:g} V, one finger of W um, every corner. "
+        f"Limits: ID and gm/ID {low:.0%}, gds {high:.0%}; the columns gm res and gds res are the central "
+        f"differences against the model's own gm and gds, limits {BETWEEN_LIMITS[1] / RESOLUTION:.1%} "
+        f"and {high / RESOLUTION:.1%}.",
+        "",
+        f"{'device':14s} {'corner':8s} {'W':>4s} {'L':>7s} {'L interval':>12s} {'gm/ID':>5s} {'ID':>9s} "
+        f"{'gm/ID':>9s} {'gds':>9s} {'gm res':>10s} {'gds res':>10s}  result",
+    ]
+    for probe, rows in check.between:
+        point = probe.point
+        failed = [row.quantity for row in rows if not row.passed]
+        lines.append(f"{point.device:14s} {point.corner:8s} {point.finger_w_um:4g} {point.l_um:7.4f} "
+                     f"{probe.label:>12s} {point.gm_id:5g} " + " ".join(_percent(row) for row in rows[:3]) + " "
+                     + " ".join(_percent(row, 4) for row in rows[3:5])
+                     + ("  pass" if not failed else f"  FAIL ({', '.join(failed)})"))
+    lines += ["", "Greatest error between L grid lines", ""]
+    for (device, quantity), (probe, row) in worst_between(check.between).items():
+        point = probe.point
+        lines.append(f"{device:14s} {quantity:6s} {_percent(row)}  at {point.corner}, W = {point.finger_w_um:g} um, "
+                     f"L = {point.l_um:.4f} um (between {probe.label} um), gm/ID = {point.gm_id:g} /V")
+
+    lines += [
+        "",
+        f"Current per width of one finger over that of a {FINGER_REFERENCE_UM:g} um finger, less 1, at corner "
+        f"{CHECK_CORNER}, L = {CHECK_POINT['l_um']:g} um, VDS = {CHECK_POINT['vds']:g} V, VSB = "
+        f"{CHECK_POINT['vsb']:g} V, from direct sweeps in {FINGER_VGS_STEP * 1000:g} mV steps: at equal gm/ID "
+        f"({CHECK_POINT['gm_id']:g} /V) and at equal VGS (where the {FINGER_REFERENCE_UM:g} um finger has that "
+        f"gm/ID). The tables' own figure at equal gm/ID is shown beside the widths they hold.",
+        "",
+        f"{'device':14s} {'W':>5s} {'equal gm/ID':>12s} {'equal VGS':>10s} {'tables':>9s}",
+    ]
+    from_tables = {(device, width): value for device, width, value in check.table_fingers}
+    for row in check.fingers:
+        table_value = from_tables.get((row.device, row.w_um))
+        lines.append(f"{row.device:14s} {row.w_um:5g} {row.gm_id_basis * 100:+11.1f}% {row.vgs_basis * 100:+9.1f}% "
+                     + (f"{table_value * 100:+8.1f}%" if table_value is not None else f"{'':>9s}"))
+
     lines += ["", "Greatest gm/ID of every corner against 1/U_T (the slope factor n must be at least 1)", "",
               f"{'device':14s} {'corner':8s} {'temp':>6s} {'gm/ID':>8s} {'1/U_T':>8s} {'n':>6s}  result  where"]
     for table in tables:
@@ -821,8 +1082,8 @@ def main(args):
               f"and {len(grid.vgs)} noise points", file=sys.stderr, flush=True)
         tables.append(build_table(grid, corners, out / "runs", args.jobs))
 
-    comparisons = check_tables(tables, corners, out / "check", args.jobs)
-    report = check_report(tables, comparisons)
+    check = check_tables(tables, corners, out / "check", args.jobs)
+    report = check_report(tables, check)
     try:
         out.mkdir(parents=True, exist_ok=True)
         (out / "check.txt").write_text(report)
@@ -830,12 +1091,12 @@ def main(args):
         raise DacresError(f"{out / 'check.txt'}: cannot write the check report ({error})") from None
     sys.stdout.write(report)
 
-    written = []
+    written = [plots.between_plot(check.between, tables, BETWEEN_LIMITS, Path(args.plots))]
     for table in tables:
         written += plots.table_plots(table, Path(args.plots), PLOT_VDS, CHECK_CORNER)
     print(f"tables: plots written to {args.plots} ({len(written)} files)", file=sys.stderr)
 
-    failed = [row for row in comparisons if not row.passed]
+    failed = check.failed()
     failed += [row for table in tables for row in slopes(table) if not row.passed]
     if failed:
         raise DacresError(f"{len(failed)} check(s) of the tables failed; see {out / 'check.txt'}; no table was written")

@@ -523,25 +523,50 @@ class DeviceModel:
     span: tuple = GM_ID_SPAN
 
 
-def predict(model, w_um, l_um, gm_id, m=1, fingers=1):
-    """sigma(ID)/ID of one kit device of total width w_um (fingers of w_um / fingers), length l_um
-    and multiplier m at a gm/ID, by the fit. The kit draws one width and one length for all m
-    copies of an instance, so only the area terms fall with m."""
-    for name, value in (("W", w_um), ("L", l_um), ("gm/ID", gm_id)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+def predict(model, l_um, gm_id, *, finger_w_um=None, total_w_um=None, fingers=1, m=1):
+    """sigma(ID)/ID of one kit device of length l_um, drawn as fingers of one width with multiplier
+    m, at a gm/ID, by the fit. The width is given by keyword, either as the finger width, as
+    Lookup takes it, or as the total width of all fingers, never both. The kit draws one width and
+    one length for all m copies of an instance, so only the area terms fall with m."""
+    for name, value in (("L", l_um), ("gm/ID", gm_id)):
+        if not _positive(value):
             raise DacresError(f"{name} must be a positive number, not {value!r}")
     for name, value in (("m", m), ("fingers", fingers)):
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:
             raise DacresError(f"{name} must be a whole number of 1 or more, not {value!r}")
+    if (finger_w_um is None) == (total_w_um is None):
+        raise DacresError("give the width either as finger_w_um or as total_w_um")
+    if finger_w_um is not None:
+        if not _positive(finger_w_um):
+            raise DacresError(f"finger width must be a positive number, not {finger_w_um!r}")
+        total_w_um = finger_w_um * fingers
+    else:
+        if not _positive(total_w_um):
+            raise DacresError(f"total width must be a positive number, not {total_w_um!r}")
+        finger_w_um = total_w_um / fingers
     low, high = model.span
     if not low * (1 - SPAN_MARGIN) <= gm_id <= high * (1 + SPAN_MARGIN):
         raise DacresError(f"gm/ID {gm_id:g} is outside the span of the fit, {low:g} to {high:g}")
+
+    # the kit draws the total width, and the model's sensitivity to it depends on the finger width
     sensitivity = model.sensitivity
-    k_w = sensitivity.at("k_w", w_um / fingers, gm_id)
+    k_w = sensitivity.at("k_w", finger_w_um, gm_id)
     k_l = sensitivity.at("k_l", l_um, gm_id)
     k_beta = sensitivity.at("k_beta", l_um, gm_id)
-    vector = loadings(Geometry("p", w_um, l_um, m), gm_id, k_beta=k_beta, k_w=k_w, k_l=k_l)
+    vector = loadings(Geometry("p", total_w_um, l_um, m), gm_id, k_beta=k_beta, k_w=k_w, k_l=k_l)
     return math.sqrt(float(vector ** 2 @ model.coefficients.squares()))
+
+
+def _positive(value):
+    return _finite(value) and value > 0
+
+
+def predicted_curves(model, geometries, count=60):
+    """predict() over the span of the fit for each single-finger geometry, as the plot draws it."""
+    span = numpy.linspace(model.span[0], model.span[1], count)
+    return {geometry: (span, numpy.array([predict(model, geometry.l_um, float(gm_id), finger_w_um=geometry.w_um,
+                                                  m=geometry.m) for gm_id in span]))
+            for geometry in geometries}
 
 
 # CHECKS
@@ -575,7 +600,7 @@ def prediction_rows(device, model, measured, what):
     for b, gm_id in enumerate(measured.gm_id):
         geometry = measured.geometry
         sigma = float(numpy.std(measured.x[:, b], ddof=1))
-        predicted = predict(model, geometry.w_um, geometry.l_um, float(gm_id), m=geometry.m)
+        predicted = predict(model, geometry.l_um, float(gm_id), finger_w_um=geometry.w_um, m=geometry.m)
         rows.append(ratio_row(device, f"{what} {geometry.label} at gm/ID {gm_id:.3g}, predicted sigma(ID)/ID",
                               predicted, sigma, PREDICTION_TOLERANCE, " %", 100.0))
     return rows
@@ -679,7 +704,7 @@ def _prediction_records(model, measured):
     for b, gm_id in enumerate(measured.gm_id):
         geometry = measured.geometry
         sigma = float(numpy.std(measured.x[:, b], ddof=1))
-        predicted = predict(model, geometry.w_um, geometry.l_um, float(gm_id), m=geometry.m)
+        predicted = predict(model, geometry.l_um, float(gm_id), finger_w_um=geometry.w_um, m=geometry.m)
         records.append({"w_um": geometry.w_um, "l_um": geometry.l_um, "m": geometry.m, "gm_id": round(float(gm_id), 4),
                         "instances": int(measured.x.shape[0]), "sigma_pct": round(sigma * 100, 5),
                         "predicted_pct": round(predicted * 100, 5), "error_pct": round((predicted / sigma - 1) * 100, 3)})
@@ -892,8 +917,11 @@ def main(args):
     except OSError as error:
         raise DacresError(f"{out / 'check.txt'}: cannot write the check report ({error})") from None
     sys.stdout.write(report)
-    models = {device: DeviceModel(device, fits[device][0].coefficients, tables[device]) for device in devices}
-    written = plots.mismatch_plot(fits, models, extra, Path(args.plots))
+    curves = {}
+    for device in devices:
+        model = DeviceModel(device, fits[device][0].coefficients, tables[device])
+        curves[device] = predicted_curves(model, geometries(device))
+    written = plots.mismatch_plot(fits, curves, extra, Path(args.plots))
     print(f"mismatch: plot written to {written}", file=sys.stderr)
 
     failed = [row for row in rows if not row.passed]

@@ -98,12 +98,51 @@ def table_plots(table, folder, vds, corner="tt"):
     return written
 
 
-def mismatch_plot(fits, models, extra, folder):
-    """sigma(ID)/ID times sqrt(W L) against gm/ID: the Monte Carlo points of every geometry, the
-    fit's prediction for each (lines), and the area law alone (dashed); one panel per device.
-    extra holds the geometries left out of the fit, drawn as open markers."""
-    from .mismatch import predict
+def between_plot(between, tables, limits, folder):
+    """Error of the lookup against direct runs between L grid lines, against L: one row per device,
+    one column per quantity, every corner and finger width, with the grid lines and the limits."""
+    pyplot = _pyplot()
+    grids = {table.device: table.l_um for table in tables}
+    devices = [device for device in grids if any(probe.point.device == device for probe, _ in between)]
+    if not devices:
+        raise DacresError("between-grid plot: no points to draw")
+    quantities = ("ID", "gm/ID", "gds")
+    figure, axes = pyplot.subplots(len(devices), 3, figsize=(16, 4.2 * len(devices)), squeeze=False)
+    figure.subplots_adjust(left=0.05, right=0.99, bottom=0.08, top=0.86, wspace=0.22, hspace=0.35)
+    corners = sorted({probe.point.corner for probe, _ in between})
+    colours = dict(zip(corners, pyplot.cm.tab10(numpy.arange(len(corners)))))
+    for row, device in enumerate(devices):
+        for column, (quantity, limit) in enumerate(zip(quantities, limits)):
+            axis = axes[row, column]
+            for length in grids[device]:
+                axis.axvline(length, color="0.85", linewidth=0.6)
+            for probe, rows in between:
+                point = probe.point
+                if point.device != device:
+                    continue
+                error = next(item.error for item in rows if item.quantity == quantity)
+                axis.plot(point.l_um, error * 100, "o" if point.gm_id < 8 else "^", color=colours[point.corner],
+                          markerfacecolor="none" if point.finger_w_um < 1 else colours[point.corner], markersize=4)
+            for sign in (1, -1):
+                axis.axhline(sign * limit * 100, color="r", linestyle="--", linewidth=0.8)
+            axis.set_xscale("log")
+            axis.set(xlabel="L (um)", ylabel=f"{quantity}: lookup / direct - 1 (%)", title=f"{device}, {quantity}")
+            axis.grid(True, axis="y", alpha=0.3)
+    handles = [pyplot.Line2D([], [], color=colours[name], marker="s", linestyle="", label=name) for name in corners]
+    handles += [pyplot.Line2D([], [], color="k", marker=marker, linestyle="", markerfacecolor=face, label=label)
+                for marker, face, label in (("o", "k", "gm/ID 5 /V"), ("^", "k", "gm/ID 12 /V"),
+                                            ("o", "k", "filled: 5 um finger"), ("o", "none", "open: 0.5 um finger"))]
+    figure.legend(handles=handles, loc="upper center", bbox_to_anchor=(0.5, 0.955), ncol=len(handles), fontsize=8)
+    figure.suptitle("Lookup between L grid lines (grey) against direct operating points, VDS = 1 V, VSB = 0, "
+                    "limits dashed")
+    return _save(pyplot, figure, Path(folder) / "gmid_between.png")
 
+
+def mismatch_plot(fits, curves, extra, folder):
+    """sigma(ID)/ID times sqrt(W L) against gm/ID: the Monte Carlo points of every geometry, the
+    fit's prediction for each (lines, given in curves as gm/ID and sigma(ID)/ID per geometry), and
+    the area law alone (dashed); one panel per device. extra holds the geometries left out of the
+    fit, drawn as open markers."""
     pyplot = _pyplot()
     devices = list(fits)
     figure, axes = pyplot.subplots(2, len(devices), figsize=(7.5 * len(devices), 9.0), squeeze=False,
@@ -112,7 +151,6 @@ def mismatch_plot(fits, models, extra, folder):
     for column, device in enumerate(devices):
         axis = axes[0, column]
         weighted = fits[device][0]
-        model = models[device]
         groups = {}
         for point in weighted.points:
             if not point.combination:
@@ -121,7 +159,6 @@ def mismatch_plot(fits, models, extra, folder):
             sigma = numpy.std(measured.x, axis=0, ddof=1)
             groups[measured.geometry] = [(float(g), float(s)) for g, s in zip(measured.gm_id, sigma)]
         colours = pyplot.cm.tab10(numpy.arange(len(groups)) % 10)
-        span = numpy.linspace(model.span[0], model.span[1], 60)
         for (geometry, items), colour in zip(groups.items(), colours):
             area = numpy.sqrt(geometry.m * geometry.w_um * geometry.l_um)
             left_out = geometry.role != "fit"
@@ -130,9 +167,13 @@ def mismatch_plot(fits, models, extra, folder):
                       markerfacecolor="none" if left_out else colour,
                       label=geometry.label + (" (left out)" if geometry.role == "held_out" else
                                               " (check)" if geometry.role == "check" else ""))
-            line = [predict(model, geometry.w_um, geometry.l_um, float(g), m=geometry.m) * area * 100 for g in span]
-            axis.plot(span, line, color=colour, linestyle=":" if left_out else "-", linewidth=1)
-        coefficients = model.coefficients
+            if geometry not in curves[device]:
+                raise DacresError(f"mismatch plot: no predicted curve for {device} {geometry.label}")
+            span, sigma = curves[device][geometry]
+            axis.plot(span, numpy.asarray(sigma) * area * 100, color=colour, linestyle=":" if left_out else "-",
+                      linewidth=1)
+        coefficients = weighted.coefficients
+        span = next(iter(curves[device].values()))[0]
         law = numpy.sqrt(coefficients.a_beta ** 2 + (span * coefficients.a_vt) ** 2) * 100
         axis.plot(span, law, "k--", linewidth=1.2, label="area law alone")
         axis.set(xlabel="gm/ID (1/V)", ylabel="sigma(ID)/ID * sqrt(m W L)  (% um)",

@@ -257,13 +257,16 @@ Prediction
 ----------
 
 ``dacres.mismatch.load_mismatch("build/mismatch.json")`` gives one model per device, and
-``predict(model, w_um, l_um, gm_id, m=1, fingers=1)`` the relative spread sigma(ID)/ID of one
-device by the formula above. The sensitivities are looked up by finger width (k_W, on the width
-grid at L = 10 um) and by length (k_L and k_beta, on the length grid at W = 10 um), linearly in
-the logarithm of the size and in gm/ID; that the two are separable is an approximation, which the
-left-out geometry and the m = 4 device test. gm/ID outside 2 to 15, a finger width outside 0.5 to
-10 um, a length outside the kit's least to 30 um, and a multiplier or finger count that is not a
-whole number of 1 or more are refused.
+``predict(model, l_um, gm_id, finger_w_um=W, fingers=1, m=1)`` the relative spread sigma(ID)/ID of
+one device by the formula above. The width is a keyword, either ``finger_w_um`` (as
+``dacres.gmid.Lookup`` takes it) or ``total_w_um``, the width of all fingers together, and never
+both, so a finger width cannot be read as a total width. The kit draws the total width, so the
+width term is s_W over the total width, with k_W looked up at the finger width. The sensitivities
+are looked up by finger width (k_W, on the width grid at L = 10 um) and by length (k_L and k_beta,
+on the length grid at W = 10 um), linearly in the logarithm of the size and in gm/ID. That the two
+are separable is an approximation, which the left-out geometry and the m = 4 device test. gm/ID
+outside 2 to 15, a finger width outside the fitted 0.5 to 10 um, a length outside the kit's least
+to 30 um, and a multiplier or finger count that is not a whole number of 1 or more are refused.
 
 The kit draws one width and one length for all m copies of an instance, so with m the area terms
 fall as 1/m and the width and length terms do not, and ``predict()`` follows the kit. m copies

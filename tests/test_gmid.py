@@ -5,10 +5,14 @@ import numpy
 import pytest
 
 from dacres import DacresError, cli, gmid
+from dacres import plots as gmid_plots
+from dacres.corners import Corner
 from dacres.gmid import (
-    Comparison, Grid, Lookup, Slope, Table, branch_problem, compare, direct_values, load_table,
-    noise_quantities, read_noise, read_sweep, save_table, slopes, table_quantities, thermal_voltage,
+    BETWEEN_LIMITS, Comparison, Grid, Lookup, Probe, Slope, Table, at_gm_id, between_probes, branch_problem,
+    compare, direct_run, direct_values, finger_rows, load_table, noise_quantities, read_finger, read_noise,
+    read_sweep, save_table, slopes, table_quantities, thermal_voltage, worst_between,
 )
+from dacres.spice import read_figures
 
 U_T = thermal_voltage(27)
 
@@ -74,7 +78,7 @@ def saved(tmp_path, table, **changes):
 # LOOKUP
 
 def test_point_on_the_grid_matches_the_model(table):
-    lookup = Lookup(table, "tt", 5.0)
+    lookup = Lookup(table, "tt", finger_w_um=5.0)
     point = lookup.point(gm_id=10, l_um=1.0, vds=1.0, current=10e-6, vsb=0.0)
     index = (0, 1, 1, 0, 1)
     curve = table.values["gm_id"][index]
@@ -89,15 +93,22 @@ def test_point_on_the_grid_matches_the_model(table):
 
 
 def test_width_is_one_of_the_tables(table):
-    narrow = Lookup(table, "tt", 0.5).point(10, 1.0, 1.0, 1e-6)
-    wide = Lookup(table, "tt", 5.0).point(10, 1.0, 1.0, 1e-6)
+    narrow = Lookup(table, "tt", finger_w_um=0.5).point(10, 1.0, 1.0, 1e-6)
+    wide = Lookup(table, "tt", finger_w_um=5.0).point(10, 1.0, 1.0, 1e-6)
     assert narrow.id_w < wide.id_w
     with pytest.raises(DacresError, match="no finger width of 2 um"):
-        Lookup(table, "tt", 2.0)
+        Lookup(table, "tt", finger_w_um=2.0)
+
+
+def test_finger_width_is_given_by_keyword_only(table):
+    with pytest.raises(TypeError):
+        Lookup(table, "tt", 5.0)
+    point = Lookup(table, "tt", finger_w_um=0.5).point(10, 1.0, 1.0, 4e-6)
+    assert point.finger_w_um == 0.5 and point.fingers == pytest.approx(point.w_um / 0.5)
 
 
 def test_between_grid_lines_lies_between_the_neighbours(table):
-    lookup = Lookup(table, "tt", 5.0)
+    lookup = Lookup(table, "tt", finger_w_um=5.0)
     for key, low, middle, high in (("l_um", 1.0, 1.4, 2.0), ("vds", 1.0, 1.5, 2.0), ("vsb", 0.0, 0.3, 0.5)):
         values = {"gm_id": 10, "l_um": 1.0, "vds": 1.0, "current": 1e-6, "vsb": 0.0}
         points = [lookup.point(**{**values, key: value}) for value in (low, middle, high)]
@@ -121,17 +132,17 @@ def test_between_grid_lines_lies_between_the_neighbours(table):
 def test_point_just_outside_each_edge_fails(table, key, value, message):
     values = {"gm_id": 10, "l_um": 1.0, "vds": 1.0, "current": 1e-6, "vsb": 0.0}
     with pytest.raises(DacresError, match=message):
-        Lookup(table, "tt", 5.0).point(**{**values, key: value})
+        Lookup(table, "tt", finger_w_um=5.0).point(**{**values, key: value})
 
 
 def test_edges_themselves_are_inside(table):
-    lookup = Lookup(table, "tt", 5.0)
+    lookup = Lookup(table, "tt", finger_w_um=5.0)
     for l_um, vds, vsb in ((0.5, 0.5, 0.0), (2.0, 2.0, 1.0)):
         lookup.point(10, l_um, vds, 1e-6, vsb)
 
 
 def test_gm_id_just_past_the_greatest_and_the_least_fails(table):
-    lookup = Lookup(table, "tt", 5.0)
+    lookup = Lookup(table, "tt", finger_w_um=5.0)
     curve = table.values["gm_id"][0, 1, 1, 0, 1]
     greatest, least = curve.max(), curve[-1]
     lookup.point(greatest * 0.9999, 1.0, 1.0, 1e-6)
@@ -159,7 +170,7 @@ def one_curve_table(curve):
     ([30, 25, 10, 2, 1, 0.5], 0.1 + 0.1 * 3 / 15),   # greatest first
 ])
 def test_branch_starts_at_the_greatest_gm_id(curve, expected):
-    point = Lookup(one_curve_table(curve), "tt", 5.0).point(22, 1.0, 1.0, 1e-6)
+    point = Lookup(one_curve_table(curve), "tt", finger_w_um=5.0).point(22, 1.0, 1.0, 1e-6)
     assert point.vgs == pytest.approx(expected)
 
 
@@ -169,13 +180,13 @@ def test_neighbours_of_l_in_both_orders(order):
     base = synthetic_table(widths=(5.0,))
     vth = base.values["vth"].copy()
     vth[:, :, :, ...] = numpy.array([0.5, 0.6, 0.8])[::order][None, None, :, None, None, None]
-    lookup = Lookup(dataclasses.replace(base, values={**base.values, "vth": vth}), "tt", 5.0)
+    lookup = Lookup(dataclasses.replace(base, values={**base.values, "vth": vth}), "tt", finger_w_um=5.0)
     point = lookup.point(10, math.sqrt(2.0), 1.0, 1e-6)   # half way between 1 and 2 um in log L
     assert point.vth == pytest.approx(0.7 if order == 1 else 0.55)
 
 
 def test_noise_scales_with_current(table):
-    lookup = Lookup(table, "tt", 5.0)
+    lookup = Lookup(table, "tt", finger_w_um=5.0)
     small = lookup.point(10, 1.0, 1.0, 1e-6)
     large = lookup.point(10, 1.0, 1.0, 4e-6)
     assert large.noise_thermal == pytest.approx(4 * small.noise_thermal)
@@ -185,7 +196,7 @@ def test_noise_scales_with_current(table):
 
 
 def test_with_width_scales_every_extensive_value(table):
-    point = Lookup(table, "tt", 5.0).point(10, 1.0, 1.0, 1e-6)
+    point = Lookup(table, "tt", finger_w_um=5.0).point(10, 1.0, 1.0, 1e-6)
     double = point.with_width(2 * point.w_um)
     for name in ("current", "gm", "gds", "gmb", "cgg", "noise_thermal", "noise_flicker"):
         assert getattr(double, name) == pytest.approx(2 * getattr(point, name))
@@ -198,8 +209,8 @@ def test_round_trip(tmp_path, table):
     loaded = load_table(saved(tmp_path, table))
     assert loaded.corners == ("tt",)
     numpy.testing.assert_allclose(loaded.values["gm_id"], table.values["gm_id"], rtol=1e-6)
-    assert Lookup(loaded, "tt").point(10, 1.0, 1.0, 1e-6).vgs == pytest.approx(
-        Lookup(table, "tt").point(10, 1.0, 1.0, 1e-6).vgs, abs=1e-5)
+    assert Lookup(loaded, "tt", finger_w_um=5.0).point(10, 1.0, 1.0, 1e-6).vgs == pytest.approx(
+        Lookup(table, "tt", finger_w_um=5.0).point(10, 1.0, 1.0, 1e-6).vgs, abs=1e-5)
 
 
 def test_missing_table_fails(tmp_path):
@@ -244,7 +255,7 @@ def test_table_whose_gm_id_rises_again_fails(tmp_path, table):
 
 def test_missing_corner_fails(table):
     with pytest.raises(DacresError, match="no corner 'ss_hot'"):
-        Lookup(table, "ss_hot")
+        Lookup(table, "ss_hot", finger_w_um=5.0)
 
 
 # READING THE RUNS
@@ -369,48 +380,254 @@ def test_branch_with_gds_that_is_not_positive_fails():
 
 # SECOND CHECK
 
-def check_figures(**changes):
-    figures = {"id_direct": 1e-6, "id_gate_up": 1.01e-6, "id_gate_down": 0.99e-6, "id_drain_up": 1.00002e-6,
-               "id_drain_down": 0.99998e-6, "sid_direct": 4e-24, "sfl_direct": 3e-18, "ef_direct": 1.0}
+def check_figures(index=0, noise=True, **changes):
+    figures = {"id": 1e-6, "gm_model": 1e-5, "gds_model": 2e-8, "id_gate_up": 1.01e-6, "id_gate_down": 0.99e-6,
+               "id_drain_up": 1.00002e-6, "id_drain_down": 0.99998e-6}
+    if noise:
+        figures.update({"sid": 4e-24, "sfl": 3e-18, "ef": 1.0})
     figures.update(changes)
-    return figures
+    return {f"{name}_{index}": value for name, value in figures.items()}
 
 
 def test_direct_values_from_central_differences():
-    direct = direct_values(check_figures(), 1e6)
+    direct = direct_values(check_figures(index=3), 3, 1e6, noise=True)
     assert direct["gm"] == pytest.approx(1e-5)
     assert direct["gds"] == pytest.approx(2e-8)
+    assert direct["gm_model"] == 1e-5 and direct["gds_model"] == 2e-8
     assert direct["noise_flicker"] == pytest.approx(3e-24)
-    assert direct_values(check_figures(ef_direct=1.1), 1e6)["noise_flicker"] == pytest.approx(3e-18 / 1e6 ** 1.1)
+    assert direct_values(check_figures(ef=1.1), 0, 1e6, noise=True)["noise_flicker"] == pytest.approx(3e-18 / 1e6 ** 1.1)
+    assert "noise_thermal" not in direct_values(check_figures(noise=False), 0, 1e6)
 
 
 def test_direct_run_without_a_figure_or_current_fails():
     figures = check_figures()
-    del figures["sfl_direct"]
-    with pytest.raises(DacresError, match="gave no sfl_direct"):
-        direct_values(figures, 1e6)
-    with pytest.raises(DacresError, match="drain current is not positive"):
-        direct_values(check_figures(id_direct=0.0), 1e6)
+    del figures["sfl_0"]
+    with pytest.raises(DacresError, match="gave no sfl_0"):
+        direct_values(figures, 0, 1e6, noise=True)
+    with pytest.raises(DacresError, match="gave no id_1"):
+        direct_values(check_figures(), 1, 1e6)
+    with pytest.raises(DacresError, match="drain current 0 is not positive"):
+        direct_values(check_figures(id=0.0), 0, 1e6)
+
+
+def direct_log(count=2, drop=None, replace=None):
+    lines = ["Circuit: * direct operating points"]
+    for index in range(count):
+        for name, value in check_figures(index, noise=False).items():
+            lines.append(f"{name} = {value:.12e}")
+    text = "\n".join(line for line in lines if drop is None or not line.startswith(drop + " ")) + "\n"
+    return text.replace(*replace) if replace else text
+
+
+def probes(count=2):
+    table = synthetic_table()
+    point = Lookup(table, "tt", finger_w_um=5.0).point(10, 1.0, 1.0, 1e-6)
+    return [Probe(point, f"p{index}", BETWEEN_LIMITS) for index in range(count)]
+
+
+def test_direct_run_output_is_read_whole(tmp_path):
+    run = direct_run(probes(), Corner("tt", "tt", 3.3, 27.0), -1, tmp_path, "direct")
+    figures = read_figures(direct_log(), run.figures)
+    assert direct_values(figures, 1, 1e6)["gds"] == pytest.approx(2e-8)
+
+
+@pytest.mark.parametrize("drop, replace, message", [
+    ("gds_model_1", None, "figure gds_model_1 not printed"),
+    ("id_drain_down_0", None, "figure id_drain_down_0 not printed"),
+    (None, ("id_gate_up_1 = 1.010000000000e-06", "id_gate_up_1 = 1.01.0e-06"), "id_gate_up_1 is not a number"),
+    (None, ("id_0 = 1.000000000000e-06", "id_0 = nan"), "id_0 is not finite"),
+])
+def test_missing_or_garbled_direct_run_output_fails(tmp_path, drop, replace, message):
+    run = direct_run(probes(), Corner("tt", "tt", 3.3, 27.0), -1, tmp_path, "direct")
+    with pytest.raises(DacresError, match=message):
+        read_figures(direct_log(drop=drop, replace=replace), run.figures)
+
+
+def test_direct_run_deck_holds_every_probe(tmp_path):
+    run = direct_run(probes(3), Corner("tt", "tt", 3.3, 27.0), -1, tmp_path, "direct")
+    assert run.deck.count("\nx") == 3 and "xdut" not in run.deck
+    assert "set numdgt=12" in run.deck and "reltol=1e-8" in run.deck
+    # a PMOS is biased with negative drain and gate voltages and its current taken out of the drain
+    assert "vd2 d2 0 -1\n" in run.deck and "let id_2 = 1 * i(vd2)" in run.deck
+    assert run.figures[:2] == ("id_0", "gm_model_0") and "sid_0" not in run.figures
+    assert run.deck.count("\nop\n") == 5
+
+
+def test_direct_run_of_two_kinds_of_device_is_refused(tmp_path):
+    mixed = probes()
+    mixed[1] = dataclasses.replace(mixed[1], point=dataclasses.replace(mixed[1].point, device="sg13_hv_nmos"))
+    with pytest.raises(DacresError, match="devices of one kind, not 2"):
+        direct_run(mixed, Corner("tt", "tt", 3.3, 27.0), -1, tmp_path, "direct")
 
 
 @pytest.mark.parametrize("ratio, passed", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
 def test_comparison_just_inside_and_past_the_tolerance(ratio, passed):
-    assert Comparison("d", "ID", ratio * 1e-6, 1e-6, 0.01).passed is passed
-    assert Comparison("d", "ID", ratio * 1e-6, 1e-6, None).passed
+    assert Comparison("d", "", "ID", ratio * 1e-6, 1e-6, 0.01).passed is passed
+    assert Comparison("d", "", "ID", ratio * 1e-6, 1e-6, None).passed
+
+
+@pytest.mark.parametrize("reference", [0.0, math.nan])
+def test_comparison_against_nothing_fails(reference):
+    assert not Comparison("d", "", "ID", 1e-6, reference, 0.01).passed
+
+
+def direct_for(point, **errors):
+    """Direct values that the lookup's point misses by the given relative errors."""
+    direct = {"id": point.current, "gm": point.gm, "gds": point.gds, "gm_model": point.gm, "gds_model": point.gds,
+              "noise_thermal": point.noise_thermal, "noise_flicker": point.noise_flicker}
+    for name, error in errors.items():
+        direct[name] = direct[name] / (1 + error)
+    return direct
+
+
+QUANTITY_KEYS = {"ID": "id", "gm/ID": "gm", "gds": "gds"}
+
+
+@pytest.mark.parametrize("quantity, limit", [("ID", 0.01), ("gm/ID", 0.01), ("gds", 0.03)])
+@pytest.mark.parametrize("sense", [1, -1])
+def test_between_grid_point_just_inside_and_past_each_limit(quantity, limit, sense):
+    point = Lookup(synthetic_table(), "tt", finger_w_um=5.0).point(10, 1.0, 1.0, 1e-6)
+    probe = Probe(point, "0.5-1", BETWEEN_LIMITS)
+    key = QUANTITY_KEYS[quantity]
+    for factor, passed in ((0.99, True), (1.01, False)):
+        error = sense * limit * factor
+        direct = direct_for(point, **{key: error})
+        if key == "id":
+            direct["gm"] = direct["gm"] / (1 + error)     # the same gm/ID at another current
+        direct["gm_model"], direct["gds_model"] = direct["gm"], direct["gds"]
+        rows = {row.quantity: row for row in compare(probe, direct)}
+        assert rows[quantity].error == pytest.approx(error, rel=1e-9)
+        assert rows[quantity].passed is passed, (quantity, error)
+        assert [row.quantity for row in rows.values() if not row.passed] == ([] if passed else [quantity])
+
+
+@pytest.mark.parametrize("quantity, key, limit", [
+    ("gm difference/model", "gm_model", 0.001), ("gds difference/model", "gds_model", 0.003)])
+def test_difference_that_misses_the_model_by_a_tenth_of_the_limit_fails(quantity, key, limit):
+    point = Lookup(synthetic_table(), "tt", finger_w_um=5.0).point(10, 1.0, 1.0, 1e-6)
+    probe = Probe(point, "0.5-1", BETWEEN_LIMITS)
+    for factor, passed in ((0.99, True), (1.01, False), (-0.99, True), (-1.01, False)):
+        direct = direct_for(point)
+        direct[key] = direct[key.split("_")[0]] / (1 + factor * limit)
+        rows = {row.quantity: row for row in compare(probe, direct)}
+        assert rows[quantity].passed is passed, (quantity, factor)
 
 
 def test_compare_sets_table_against_direct(table):
-    point = Lookup(table, "tt", 5.0).point(10, 1.0, 1.0, 1e-6)
-    direct = {"id": point.current * 1.02, "gm": point.gm, "gds": point.gds,
-              "noise_thermal": point.noise_thermal * 2, "noise_flicker": point.noise_flicker}
-    rows = {row.quantity: row for row in compare(point, direct, 0.01, "W 5 um", noise=True)}
-    assert not rows["W 5 um ID"].passed and rows["W 5 um ID"].error == pytest.approx(1 / 1.02 - 1)
-    assert not rows["W 5 um gm/ID"].passed          # gm/ID follows the direct current too
-    assert rows["W 5 um gds"].passed
-    assert not rows["W 5 um thermal noise"].passed   # a factor of 2 is caught
-    assert rows["W 5 um thermal noise"].tolerance == gmid.CHECK_THERMAL_TOLERANCE
-    assert rows["W 5 um flicker noise"].passed
-    assert len(compare(point, direct, 0.01)) == 3
+    point = Lookup(table, "tt", finger_w_um=5.0).point(10, 1.0, 1.0, 1e-6)
+    direct = direct_for(point, id=0.02, noise_thermal=1.0)
+    rows = {row.quantity: row for row in compare(Probe(point, "W 5 um", gmid.CHECK_LIMITS, noise=True), direct)}
+    assert rows["ID"].name == "W 5 um ID"
+    assert not rows["ID"].passed and rows["ID"].error == pytest.approx(0.02)
+    assert not rows["gm/ID"].passed          # gm/ID follows the direct current too
+    assert rows["gds"].passed
+    assert not rows["thermal noise"].passed   # a factor of 2 is caught
+    assert rows["thermal noise"].tolerance == gmid.CHECK_THERMAL_TOLERANCE
+    assert rows["flicker noise"].passed
+    assert len(compare(Probe(point, "", gmid.CHECK_LIMITS), direct)) == 5
+    shown = compare(Probe(point, "", None, noise=True), direct)
+    assert all(row.tolerance is None and row.passed for row in shown)
+
+
+def test_between_probes_sit_at_the_middle_of_every_interval(table):
+    groups = between_probes(table, "tt")
+    assert sorted(groups) == [0.5, 5.0]
+    group = groups[5.0]
+    assert len(group) == (len(table.l_um) - 1) * len(gmid.BETWEEN_GM_ID)
+    assert [probe.point.l_um for probe in group[::2]] == pytest.approx([math.sqrt(0.5), math.sqrt(2.0)])
+    assert [probe.point.gm_id for probe in group[:2]] == list(gmid.BETWEEN_GM_ID)
+    assert group[2].label == "1-2" and group[2].limits == BETWEEN_LIMITS
+    assert all(probe.point.w_um == 5.0 and probe.point.vds == 1.0 and probe.point.vsb == 0.0 for probe in group)
+
+
+def between_row(device, quantity, error, label):
+    point = Lookup(synthetic_table(), "tt", finger_w_um=5.0).point(10, 1.0, 1.0, 1e-6)
+    probe = Probe(dataclasses.replace(point, device=device), label, BETWEEN_LIMITS)
+    rows = [Comparison(device, label, name, 1 + (error if name == quantity else 0.001), 1.0, 0.01)
+            for name in ("ID", "gm/ID", "gds")]
+    return probe, rows
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_between_picks_the_greatest_error_in_both_orders(order):
+    items = [between_row("d", "ID", 0.004, "a"), between_row("d", "ID", -0.007, "b"), between_row("e", "gds", 0.002, "c")]
+    worst = worst_between(items[::order])
+    assert worst[("d", "ID")][0].label == "b"
+    assert worst[("d", "ID")][1].error == pytest.approx(-0.007)
+    assert worst[("e", "gds")][0].label == "c"
+    assert worst[("d", "gm/ID")][1].error == pytest.approx(0.001)
+
+
+def test_between_plot_without_points_fails(tmp_path, table):
+    with pytest.raises(DacresError, match="no points to draw"):
+        gmid_plots.between_plot([], [table], BETWEEN_LIMITS, tmp_path)
+
+
+# FINGER WIDTH
+
+def exponential_sweep(width, scale, slope=25.0, step=0.01):
+    """ID = width scale exp(slope VGS) / (1 + exp(slope (VGS - 0.7))): gm/ID falls from slope."""
+    vgs = numpy.round(numpy.arange(0, 1.5001, step), 9)
+    shape = numpy.exp(slope * vgs) / (1 + numpy.exp(slope * (vgs - 0.7)))
+    current = width * scale * shape
+    gm_id = slope - slope * numpy.exp(slope * (vgs - 0.7)) / (1 + numpy.exp(slope * (vgs - 0.7)))
+    return vgs, current, gm_id * current
+
+
+def test_at_gm_id_against_a_hand_calculation():
+    vgs, current, gm = exponential_sweep(1.0, 1e-9, step=0.0005)
+    # gm/ID = 25 / (1 + exp(25 (VGS - 0.7))) reaches 12.5 at VGS = 0.7 V, where ID = 1e-9 exp(17.5) / 2
+    at, level = at_gm_id(vgs, current, gm, 12.5, "sweep")
+    assert at == pytest.approx(0.7, abs=1e-6)
+    assert level == pytest.approx(1e-9 * math.exp(17.5) / 2, rel=1e-5)
+    with pytest.raises(DacresError, match="gm/ID 26 /V is not on the sweep's branch"):
+        at_gm_id(vgs, current, gm, 26.0, "sweep")
+
+
+def test_finger_rows_on_both_bases():
+    # the 1 um finger carries twice the current per width of the 5 um one at every VGS, and its
+    # gm/ID curve is shifted 20 mV lower, so at equal gm/ID it carries 2 f(0.68 V) / f(0.7 V) times as
+    # much, with f the shape of exponential_sweep
+    wide = exponential_sweep(5.0, 1e-9)
+    vgs, current, _ = exponential_sweep(1.0, 2e-9)
+    shifted = exponential_sweep(1.0, 2e-9)
+    gm_id = numpy.interp(vgs + 0.02, vgs, shifted[2] / shifted[1])
+    rows = finger_rows("d", {5.0: wide, 1.0: (vgs, current, gm_id * current)}, 12.5)
+    assert [row.w_um for row in rows] == [1.0, 5.0]
+    assert rows[1].gm_id_basis == pytest.approx(0.0, abs=1e-12) and rows[1].vgs_basis == pytest.approx(0.0, abs=1e-12)
+    assert rows[0].vgs_basis == pytest.approx(1.0, rel=1e-6)
+    expected = 2 * math.exp(-25 * 0.02) * (1 + math.exp(0)) / (1 + math.exp(-25 * 0.02)) - 1
+    assert rows[0].gm_id_basis == pytest.approx(expected, rel=2e-3)
+    with pytest.raises(DacresError, match="no sweep of the 5 um reference finger"):
+        finger_rows("d", {1.0: wide}, 12.5)
+
+
+def finger_text(rows=None, sign=-1):
+    vgs = numpy.arange(round(gmid.FINGER_VGS_STOP / gmid.FINGER_VGS_STEP) + 1) * gmid.FINGER_VGS_STEP
+    lines = [f"{sign * value:.8e} {1e-6 * (1 + value):.8e} {1e-5:.8e}" for value in vgs]
+    return "\n".join(lines[:rows]) + "\n"
+
+
+def test_finger_sweep_is_read(tmp_path):
+    path = tmp_path / "finger.dat"
+    path.write_text(finger_text())
+    vgs, current, gm = read_finger(path)
+    assert vgs[1] == pytest.approx(gmid.FINGER_VGS_STEP) and current[0] == pytest.approx(1e-6)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no finger sweep output"),
+    (finger_text(rows=10), "10 rows of 3 columns"),
+    (finger_text().replace("1.00000000e-05", "garbled", 1), "unreadable finger sweep output"),
+    (finger_text().replace("1.00000000e-05", "inf", 1), "not finite"),
+    (finger_text().replace("1.00000000e-03 ", "2.00000000e-03 ", 1), "gate voltages are not 0 to 1.5 V"),
+])
+def test_bad_finger_sweep_fails(tmp_path, text, message):
+    path = tmp_path / "finger.dat"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(DacresError, match=message):
+        read_finger(path)
 
 
 @pytest.mark.parametrize("factor, passed", [(0.999, True), (1.001, False)])
@@ -462,16 +679,23 @@ def test_small_tables_against_direct_runs(tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert status == 0, captured.err
     report = (out / "check.txt").read_text()
-    assert report.count("pass") == 2 * 5 + 2, report
     assert "FAIL" not in report
+    # per device: seven rows at the check point, one interval at two gm/ID, one slope
+    assert report.count("  pass") == 2 * (7 + 2 + 1), report
+    assert report.count("  shown") == 2 * 5
+    fingers = report.split("Current per width")[1].split("Greatest gm/ID")[0]
+    for device in SMALL_GRIDS:
+        assert len([line for line in report.splitlines() if line.startswith(device) and " 1-1.3 " in line and line.endswith("pass")]) == 2
+        assert len([line for line in fingers.splitlines() if line.startswith(device)]) == len(gmid.FINGER_WIDTHS_UM)
 
     for device in SMALL_GRIDS:
         table = load_table(out / f"{device}.npz")
         assert table.values["gm_id"].shape == (1, 1, 2, 2, 2, 133)
         for name in ("w5", "corners"):
             assert (plots / f"gmid_{device}_{name}.png").stat().st_size > 10000
-        point = Lookup(table, "tt").point(8, 1.0, 1.0, 10e-6)
+        point = Lookup(table, "tt", finger_w_um=5.0).point(8, 1.0, 1.0, 10e-6)
         assert 0.5 < point.vgs < 1.2 and point.noise_thermal > 0 and point.noise_flicker > 0
+    assert (plots / "gmid_between.png").stat().st_size > 10000
 
 
 def test_gm_of_zero_fails_as_a_value_that_is_not_finite():

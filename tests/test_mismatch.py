@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from dacres import DacresError, cli, mismatch
+from dacres import DacresError, cli, mismatch, plots
 from dacres.corners import load_corners
 from dacres.mismatch import (
     Coefficients, Curve, DeviceModel, Geometry, Measured, Point, Row, Sample, Sensitivity, agreement_row,
@@ -379,9 +379,9 @@ def unit_sensitivity(k=1.0):
 def test_predict_against_a_hand_calculation():
     model = DeviceModel("sg13_hv_pmos", PMOS_KIT, unit_sensitivity())
     # (0.004^2 + (10 * 0.0045)^2) / (0.5 * 18.2) + (0.003 / 0.5)^2 + (0.003 / 18.2)^2 = 2.6031e-4
-    assert predict(model, 0.5, 18.2, 10.0) == pytest.approx(0.0161341, rel=1e-5)
+    assert predict(model, 18.2, 10.0, finger_w_um=0.5) == pytest.approx(0.0161341, rel=1e-5)
     # m = 4 divides the area terms alone: 5.6071e-5 + 3.6e-5 + 2.717e-8 = 9.2098e-5
-    assert predict(model, 0.5, 18.2, 10.0, m=4) == pytest.approx(0.0095968, rel=1e-4)
+    assert predict(model, 18.2, 10.0, finger_w_um=0.5, m=4) == pytest.approx(0.0095968, rel=1e-4)
 
 
 def test_predict_looks_up_the_finger_width():
@@ -389,33 +389,74 @@ def test_predict_looks_up_the_finger_width():
     k_w = sensitivity.k_w.copy()
     k_w[0] = 0.5                 # fingers of 0.5 um
     model = DeviceModel("sg13_hv_pmos", PMOS_KIT, dataclasses.replace(sensitivity, k_w=k_w))
-    one = predict(model, 1.0, 10.0, 5.0)
-    two = predict(model, 1.0, 10.0, 5.0, fingers=2)
+    one = predict(model, 10.0, 5.0, finger_w_um=1.0)
+    two = predict(model, 10.0, 5.0, finger_w_um=0.5, fingers=2)
     area = (0.004 ** 2 + (5 * 0.0045) ** 2) / 10.0 + (0.003 / 10.0) ** 2
     assert one == pytest.approx(math.sqrt(area + 0.003 ** 2), rel=1e-3)
     assert two == pytest.approx(math.sqrt(area + (0.5 * 0.003) ** 2), rel=1e-6)
 
 
-@pytest.mark.parametrize("arguments, message", [
-    ((1.0, 1.0, 1.9), "outside the span of the fit, 2 to 15"),
-    ((1.0, 1.0, 15.2), "outside the span of the fit"),
-    ((0.4, 1.0, 5.0), "finger width 0.4 um is outside"),
-    ((1.0, 0.3, 5.0), "length 0.3 um is outside"),
-    ((1.0, 31.0, 5.0), "length 31 um is outside"),
-    ((-1.0, 1.0, 5.0), "W must be a positive number"),
-    ((1.0, math.nan, 5.0), "L must be a positive number"),
+def test_four_fingers_by_finger_width_and_by_total_width_agree():
+    sensitivity = unit_sensitivity()
+    k_w = sensitivity.k_w.copy()
+    k_w[0] = 0.5
+    model = DeviceModel("sg13_hv_pmos", PMOS_KIT, dataclasses.replace(sensitivity, k_w=k_w))
+    by_finger = predict(model, 2.0, 10.0, finger_w_um=0.5, fingers=4)
+    by_total = predict(model, 2.0, 10.0, total_w_um=2.0, fingers=4)
+    assert by_finger == by_total
+    # area terms over the whole 2 um x 2 um, the width term on the total width with k_W of a 0.5 um finger
+    expected = math.sqrt((0.004 ** 2 + (10 * 0.0045) ** 2) / 4.0 + (0.5 * 0.003 / 2.0) ** 2 + (0.003 / 2.0) ** 2)
+    assert by_finger == pytest.approx(expected, rel=1e-9)
+    # the finger width of a 4-finger device read as its total width doubles the spread
+    assert predict(model, 2.0, 10.0, total_w_um=0.5) > 1.9 * by_finger
+
+
+@pytest.mark.parametrize("arguments, keywords, message", [
+    ((1.0, 1.9), {"finger_w_um": 1.0}, "outside the span of the fit, 2 to 15"),
+    ((1.0, 15.2), {"finger_w_um": 1.0}, "outside the span of the fit"),
+    ((1.0, 5.0), {"finger_w_um": 0.4}, "finger width 0.4 um is outside"),
+    ((1.0, 5.0), {"finger_w_um": 10.5}, "finger width 10.5 um is outside"),
+    ((1.0, 5.0), {"total_w_um": 1.6, "fingers": 4}, "finger width 0.4 um is outside"),
+    ((0.3, 5.0), {"finger_w_um": 1.0}, "length 0.3 um is outside"),
+    ((31.0, 5.0), {"finger_w_um": 1.0}, "length 31 um is outside"),
+    ((1.0, 5.0), {"finger_w_um": -1.0}, "finger width must be a positive number"),
+    ((1.0, 5.0), {"total_w_um": math.inf}, "total width must be a positive number"),
+    ((math.nan, 5.0), {"finger_w_um": 1.0}, "L must be a positive number"),
+    ((1.0, 5.0), {}, "give the width either as finger_w_um or as total_w_um"),
+    ((1.0, 5.0), {"finger_w_um": 1.0, "total_w_um": 2.0}, "give the width either"),
 ])
-def test_predict_refuses_inputs_outside_its_grids(arguments, message):
+def test_predict_refuses_inputs_outside_its_grids(arguments, keywords, message):
     model = DeviceModel("sg13_hv_pmos", PMOS_KIT, unit_sensitivity())
     with pytest.raises(DacresError, match=message):
-        predict(model, *arguments)
+        predict(model, *arguments, **keywords)
+
+
+def test_predict_takes_no_width_by_position():
+    model = DeviceModel("sg13_hv_pmos", PMOS_KIT, unit_sensitivity())
+    with pytest.raises(TypeError):
+        predict(model, 0.5, 18.2, 10.0)
 
 
 @pytest.mark.parametrize("key, value", [("m", 0), ("m", 1.5), ("fingers", 0), ("m", True)])
 def test_predict_refuses_a_bad_count(key, value):
     model = DeviceModel("sg13_hv_pmos", PMOS_KIT, unit_sensitivity())
     with pytest.raises(DacresError, match=f"{key} must be a whole number"):
-        predict(model, 1.0, 1.0, 5.0, **{key: value})
+        predict(model, 1.0, 5.0, finger_w_um=1.0, **{key: value})
+
+
+def test_plot_draws_the_curves_it_is_given(tmp_path, measured):
+    # the plot takes its predicted lines as data; a geometry without one is refused
+    model = DeviceModel("sg13_hv_pmos", PMOS_KIT, unit_sensitivity())
+    curves = {geometry.name: flat_curve() for geometry in FIT_GEOMETRIES}
+    fits = {"sg13_hv_pmos": (fit(measured, curves, resamples=0), fit(measured, resamples=0))}
+    lines = mismatch.predicted_curves(model, FIT_GEOMETRIES, count=5)
+    span, sigma = lines[FIT_GEOMETRIES[2]]
+    assert sigma[1] == predict(model, 1.0, float(span[1]), finger_w_um=1.0)
+    path = plots.mismatch_plot(fits, {"sg13_hv_pmos": lines}, {}, tmp_path)
+    assert path.stat().st_size > 10000
+    del lines[FIT_GEOMETRIES[0]]
+    with pytest.raises(DacresError, match="no predicted curve for sg13_hv_pmos 0.5/0.4 um"):
+        plots.mismatch_plot(fits, {"sg13_hv_pmos": lines}, {}, tmp_path)
 
 
 # THE DESIGN FILE
@@ -450,8 +491,8 @@ def test_design_file_round_trip(tmp_path):
     model = models["sg13_hv_pmos"]
     for name in mismatch.PARAMETERS:
         assert getattr(model.coefficients, name) == pytest.approx(getattr(PMOS_KIT, name), rel=1e-12)
-    assert predict(model, 1.0, 1.0, 5.0) == pytest.approx(
-        predict(DeviceModel("sg13_hv_pmos", PMOS_KIT, unit_sensitivity(0.9)), 1.0, 1.0, 5.0), rel=1e-12)
+    assert predict(model, 1.0, 5.0, finger_w_um=1.0) == pytest.approx(
+        predict(DeviceModel("sg13_hv_pmos", PMOS_KIT, unit_sensitivity(0.9)), 1.0, 5.0, finger_w_um=1.0), rel=1e-12)
 
 
 def _set(path, value):
@@ -590,4 +631,4 @@ def test_prediction_against_a_direct_kit_monte_carlo(tmp_path, monkeypatch):
     model = DeviceModel(device, kit_parameters(device), table)
     for b, gm_id in enumerate(measured.gm_id):
         sigma = numpy.std(measured.x[:, b], ddof=1)
-        assert predict(model, 1.5, 1.5, float(gm_id), m=4) == pytest.approx(sigma, rel=0.10), gm_id
+        assert predict(model, 1.5, float(gm_id), finger_w_um=1.5, m=4) == pytest.approx(sigma, rel=0.10), gm_id

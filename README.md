@@ -50,7 +50,7 @@ built, with its reason.
 | `make` | gm/ID tables, mismatch fit, views, netlists, layouts and the characterisation |
 | `make test` | the tests (pytest) |
 | `make venv` | only the venv `.venv` with the package and its test extras |
-| `make tables` | gm/ID tables of `sg13_hv_nmos` and `sg13_hv_pmos` at the five locked corners into `build/tables/`, their check against direct operating points (`build/tables/check.txt`) and plots into `build/plots/` |
+| `make tables` | gm/ID tables of `sg13_hv_nmos` and `sg13_hv_pmos` at the five locked corners into `build/tables/`, their check against direct operating points on the grid and between its lengths (`build/tables/check.txt`) and plots into `build/plots/` |
 | `make mismatch` | mismatch coefficients of both devices fitted from the kit's Monte Carlo at tt into `build/mismatch.json`, their check against the kit's own parameters and a geometry left out of the fit (`build/mismatch/check.txt`) and a plot into `build/plots/` |
 | `make views` | schematics and layout parameters from `design/cells.toml` into `build/views/` |
 | `make schematics` | copies the generated schematics into `xschem/`, where they are committed |

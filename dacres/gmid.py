@@ -113,22 +113,29 @@ def sweep_run(grid, corner, w_um, l_um, folder):
 
 # READING THE RUNS
 
+def load_columns(path, what, rows, columns, hint=""):
+    """A whole table of finite numbers written by wrdata, or an error that names what is wrong."""
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except FileNotFoundError:
+        raise DacresError(f"{path}: no {what} output") from None
+    except (OSError, ValueError) as error:
+        raise DacresError(f"{path}: unreadable {what} output ({error})") from None
+    if data.shape != (rows, columns):
+        raise DacresError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, expected {rows} rows of "
+                          f"{columns}{hint}")
+    if not numpy.all(numpy.isfinite(data)):
+        raise DacresError(f"{path}: the {what} holds values that are not finite")
+    return data
+
+
 def read_sweep(path, grid):
     """Read the op variables of one run's DC grid, shaped (VSB, VDS, VGS)."""
     path = Path(path)
     vgs = grid.vgs
     rows = len(grid.vsb) * len(grid.vds) * len(vgs)
-    try:
-        data = numpy.loadtxt(path, ndmin=2)
-    except FileNotFoundError:
-        raise DacresError(f"{path}: no sweep output") from None
-    except (OSError, ValueError) as error:
-        raise DacresError(f"{path}: unreadable sweep output ({error})") from None
-    if data.shape != (rows, 1 + len(OP_QUANTITIES)):
-        raise DacresError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, expected "
-                          f"{rows} rows of {1 + len(OP_QUANTITIES)}; a sweep stopped short or a point did not converge")
-    if not numpy.all(numpy.isfinite(data)):
-        raise DacresError(f"{path}: the sweep holds values that are not finite")
+    data = load_columns(path, "sweep", rows, 1 + len(OP_QUANTITIES),
+                        "; a sweep stopped short or a point did not converge")
 
     shape = (len(grid.vsb), len(grid.vds), len(vgs))
     swept = grid.sign * data[:, 0].reshape(shape)
@@ -842,16 +849,7 @@ def read_finger(path):
     """VGS (magnitude), drain current and gm of one finger sweep."""
     path = Path(path)
     count = round(FINGER_VGS_STOP / FINGER_VGS_STEP) + 1
-    try:
-        data = numpy.loadtxt(path, ndmin=2)
-    except FileNotFoundError:
-        raise DacresError(f"{path}: no finger sweep output") from None
-    except (OSError, ValueError) as error:
-        raise DacresError(f"{path}: unreadable finger sweep output ({error})") from None
-    if data.shape != (count, 3):
-        raise DacresError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, expected {count} rows of 3")
-    if not numpy.all(numpy.isfinite(data)):
-        raise DacresError(f"{path}: the finger sweep holds values that are not finite")
+    data = load_columns(path, "finger sweep", count, 3)
     vgs = numpy.abs(data[:, 0])
     if not numpy.allclose(vgs, numpy.arange(count) * FINGER_VGS_STEP, rtol=0, atol=1e-6):
         raise DacresError(f"{path}: the gate voltages are not 0 to {FINGER_VGS_STOP:g} V in "

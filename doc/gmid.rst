@@ -185,8 +185,8 @@ white part also holds the gate and bulk resistance noise. Every table's greatest
 below 1/U_T at its corner's temperature, so that the slope factor n it implies is at least 1.
 
 The direct runs resolve their limits at least tenfold. Over 1 mV of VDS the drain current of a long
-device changes by about 1e-5 of itself, so the runs are solved to a relative tolerance of 1e-8 and
-print their currents with 12 digits. The model's own gm and gds are printed beside the central
+device changes by 1e-5 of itself or less, so the runs are solved to a relative tolerance of 1e-8
+and print their currents with 12 digits. The model's own gm and gds are printed beside the central
 differences, and each difference must match them within a tenth of the limit it is held to (0.1%
 here, 0.3% for gds between grid lines). The greatest mismatch over every direct run of the build
 was 0.0006% for gm and 0.008% for gds.

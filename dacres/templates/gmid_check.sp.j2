@@ -2,7 +2,7 @@
 {% for line in corner.model_lines() %}
 {{ line }}
 {% endfor %}
-* Over 1 mV of VDS a long device's drain current changes by about 1e-5 of itself, so the solution
+* Over 1 mV of VDS a long device's drain current changes by 1e-5 of itself or less, so the solution
 * is held to 1e-8 and the currents are printed with 12 digits.
 .options reltol=1e-8 abstol=1e-17 vntol=1e-10
 

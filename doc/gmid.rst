@@ -296,7 +296,7 @@ were a one-off study and are not part of the build.
 Build time
 ----------
 
-The whole build, with its checks and plots, took 64 s on 8 cores and 181 s on 2 cores, the median
+The whole build, with its checks and plots, took 63 s on 8 cores and 161 s on 2 cores, the median
 wall time of two runs of ``make tables`` each, from an empty ``build/tables``, on 2026-12-20. The
 2-core runs were pinned to two processors. The table files take 99 MB (NMOS) and 68 MB
 (PMOS), and the raw output of a run is removed once it is in the table.

@@ -22,9 +22,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := dac10_unit dac10_switch
 TEMPLATES := $(wildcard dacres/templates/*.j2)
 
-.PHONY: all venv tables mismatch views schematics netlists layout char test signoff clean
+.PHONY: all venv tables mismatch size design views schematics netlists layout char test signoff clean
 
-all: tables mismatch views netlists layout char
+all: tables mismatch size views netlists layout char
 
 venv: $(VENV_STAMP)
 
@@ -59,6 +59,19 @@ mismatch: build/mismatch.json
 build/mismatch.json: signoff/dac10.limits.toml dacres/mismatch.py dacres/plots.py dacres/spice.py \
 		dacres/templates/mismatch_sens.sp.j2 dacres/templates/mismatch_mc.sp.j2 | $(VENV_STAMP)
 	$(DACRES) mismatch --limits signoff/dac10.limits.toml --out build/mismatch --json $@ --plots build/plots
+
+# SIZING
+# The design file design/dac10.json is generated and committed; `make design`
+# renews it, and signoff holds it to the one built here.
+size: build/design/dac10.json
+
+build/design/dac10.json: design/dac10.yaml signoff/dac10.limits.toml $(TABLES) build/mismatch.json \
+		dacres/sizer.py dacres/plots.py dacres/spice.py dacres/templates/stack_ratio.sp.j2 | $(VENV_STAMP)
+	$(DACRES) size --settings design/dac10.yaml --limits signoff/dac10.limits.toml --tables build/tables \
+		--mismatch build/mismatch.json --out build/design --plots build/plots
+
+design: size
+	cp build/design/dac10.json design/dac10.json
 
 # VIEWS
 # The schematics under xschem/ are generated and committed; `make schematics`

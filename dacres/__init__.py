@@ -1,5 +1,7 @@
 """Sizing and views of redundant current-steering DAC cores on IHP SG13G2."""
 
+import json
+import os
 import tomllib
 from pathlib import Path
 
@@ -8,13 +10,36 @@ class DacresError(Exception):
     """A failure that the user can act on: a bad input, a missing tool or a failed run."""
 
 
-def read_toml(path, what):
+def read_text(path, what):
     path = Path(path)
     try:
-        return tomllib.loads(path.read_text())
+        return path.read_text()
     except FileNotFoundError:
         raise DacresError(f"{path}: no such {what}") from None
     except (OSError, UnicodeDecodeError) as error:
         raise DacresError(f"{path}: cannot read the {what} ({error})") from None
+
+
+def read_toml(path, what):
+    text = read_text(path, what)
+    try:
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise DacresError(f"{path}: not valid TOML ({error})") from None
+
+
+def write_json(record, path, reader, what):
+    """Write record as JSON, and put it in place only when reader() takes it back whole."""
+    path = Path(path)
+    partial = path.with_name(path.name + ".partial")
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial.write_text(json.dumps(record, indent=1) + "\n")
+        try:
+            reader(partial)
+        except DacresError:
+            partial.unlink()
+            raise
+        os.replace(partial, path)
+    except OSError as error:
+        raise DacresError(f"{path}: cannot write the {what} ({error})") from None

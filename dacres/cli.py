@@ -38,6 +38,15 @@ def main(argv=None):
     mismatch.add_argument("--netlists", type=int, default=NETLISTS, help="Monte Carlo netlists of each geometry, each with its own seed")
     mismatch.add_argument("--jobs", type=int, default=0, help="worker processes (0: one per core)")
 
+    size = commands.add_parser("size", help="ratios, unit cells and stacks of the source array from the tables and the fit")
+    size.add_argument("--settings", default="design/dac10.yaml")
+    size.add_argument("--limits", default="signoff/dac10.limits.toml")
+    size.add_argument("--tables", default="build/tables", help="folder of the gm/ID tables")
+    size.add_argument("--mismatch", default="build/mismatch.json")
+    size.add_argument("--out", default="build/design", help="folder for the design file, the report and the runs")
+    size.add_argument("--plots", default="build/plots")
+    size.add_argument("--jobs", type=int, default=0, help="worker processes (0: one per core)")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "views":
@@ -46,6 +55,8 @@ def main(argv=None):
             from . import gmid as module
         elif args.command == "mismatch":
             from . import mismatch as module
+        elif args.command == "size":
+            from . import sizer as module
         else:
             from . import characterise as module
         module.main(args)

@@ -1,14 +1,13 @@
 import dataclasses
 import json
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy
 
-from . import DacresError
+from . import DacresError, write_json
 from .spice import KIT, Run, deck_template, ngspice_folder, run_all
 
 # The fit, per device (not per pair of devices):
@@ -724,19 +723,7 @@ def design_record(settings, devices):
 
 def write_design(record, path):
     """Write the fit, and put it in place only when it reads back whole."""
-    path = Path(path)
-    partial = path.with_name(path.name + ".partial")
-    try:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        partial.write_text(json.dumps(record, indent=1) + "\n")
-        try:
-            load_mismatch(partial)
-        except DacresError:
-            partial.unlink()
-            raise
-        os.replace(partial, path)
-    except OSError as error:
-        raise DacresError(f"{path}: cannot write the mismatch fit ({error})") from None
+    write_json(record, path, load_mismatch, "mismatch fit")
 
 
 def load_mismatch(path):

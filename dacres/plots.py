@@ -197,3 +197,49 @@ def mismatch_plot(fits, curves, extra, folder):
         axis.legend(fontsize=7)
     figure.suptitle("Mismatch of one device, kit Monte Carlo at tt: points measured, lines the fit (W/L in um)")
     return _save(pyplot, figure, Path(folder) / "mismatch.png")
+
+
+def confidence_plot(record, confidence, path):
+    """Each source's ratio, spread and confidence at every corner, from a design file's record, with
+    lambda as a line."""
+    pyplot = _pyplot()
+    sources = record["sources"]
+    if not sources:
+        raise DacresError("confidence plot: the design holds no sources")
+    corners = record["corners"]
+    index = numpy.array([source["index"] for source in sources])
+    figure, axes = pyplot.subplots(1, 2, figsize=(14, 5.0))
+    figure.subplots_adjust(left=0.06, right=0.99, bottom=0.11, top=0.86, wspace=0.2)
+
+    # RATIOS
+    axis = axes[0]
+    colours = ["tab:orange" if source["stack"] else "tab:blue" for source in sources]
+    axis.bar(index, [source["alpha_lsb"] for source in sources], color=colours)
+    axis.set_yscale("log")
+    for source in sources:
+        label = f"{source['cells']}" if source["cells"] else f"1/{source['stack']}"
+        axis.annotate(label, (source["index"], source["alpha_lsb"]), ha="center", va="bottom", fontsize=7)
+    axis.set(xlabel="source j", ylabel="alpha_j (LSB)", xticks=index,
+             title="ratios: unit cells (blue) and stacks of source devices (orange, 1/n of a cell)")
+    axis.title.set_fontsize(9)
+    axis.grid(True, axis="y", alpha=0.3)
+
+    # CONFIDENCE
+    axis = axes[1]
+    markers = "osD^v<>"
+    for number, corner in enumerate(corners):
+        bound = [source for source in sources if source["confidence"] is not None]
+        axis.plot([source["index"] for source in bound], [source["confidence"][corner] for source in bound],
+                  markers[number % len(markers)], markerfacecolor="none", label=corner)
+    axis.axhline(confidence, color="r", linestyle="--", linewidth=1, label=f"lambda = {confidence:g}")
+    axis.set_yscale("log")
+    axis.set(xlabel="source j", ylabel="(E{r_j} - m_j) / sigma_rj", xticks=index,
+             title="confidence of every bound source at every corner")
+    axis.title.set_fontsize(9)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    least = record["least_confidence"]
+    figure.suptitle(f"k = {record['k']}, unit cell {record['unit']['w_um']:g}/{record['unit']['l_um']:g} um at "
+                    f"{record['unit']['current_ua']:g} uA; least confidence {least['value']:.3f} "
+                    f"(source {least['source']}, {least['corner']})")
+    return _save(pyplot, figure, Path(path))

@@ -85,9 +85,11 @@ Review of the architecture
      - ``make mismatch`` fits all four, each term weighted by the model's sensitivity to it (design
        note Mismatch fit), and recovers the kit's 3 nm within 2.6%. Its check predicts a 0.5/18.2 um
        device left out of the fit within 4.3% (NMOS) and 1.1% (PMOS) at gm/ID 2 to 15, 2000
-       instances each (2026-12-20). Not built yet: issue 5 (Sizer: redundant ratios, unit cells
-       and worst-case confidence) uses the terms for the sub-unit spread, and the sigma_lsb rows
-       come with issue 8 (Core schematic and the Monte Carlo bench).
+       instances each (2026-12-20). ``make size`` takes every source's spread from the fit with all
+       four terms, the sub-unit stacks included (design note Sizing of the source array). A stack
+       of n devices is taken as sigma_u / sqrt(n), which no kit Monte Carlo has checked yet
+       (``brief:sizer:stack_sigma`` in the pending list). The sigma_lsb rows come with issue 8 (Core
+       schematic and the Monte Carlo bench).
    * - R6
      - In the thesis's weights (section 5.4.2) 1+1+2+4+6+10+18+35+74 = 151 = omega_9, so source
        9 came out all ones only through the tie rule. With 0.05 LSB of comparator noise one seed
@@ -127,9 +129,13 @@ Review of the architecture
        confidence over sources and corners stays at least lambda. The acceptance Monte Carlo
        judges linearity over gap-free draws and records the gap rate beside it, so the confidence
        alone guards redundancy.
-     - Not built yet. Issue 5 (Sizer: redundant ratios, unit cells and worst-case confidence) adds
-       a pytest that applies the patch to a copy (least confidence falls below lambda). Issue 12
-       (The required faults and the CI time budget) adds the sizer min-to-max fault to signoff.
+     - ``make size`` builds and truncates the ratios once per trial and shrinks the unit cell while
+       the least confidence over sources and corners stays at least lambda. The test
+       ``test_sizer_with_max_for_min_writes_a_design_below_lambda`` applies
+       ``tests/faults/sizer_confidence_max.patch`` to a copy: the patched sizer picks a shorter unit
+       cell, and its design's true least confidence is below lambda. The acceptance Monte Carlo is
+       not built yet (issue 7). Issue 12 (The required faults and the CI time budget) adds the
+       sizer min-to-max fault to signoff.
    * - R9
      - The plan's VB filter of 1 MOhm with 1.6 pF gives 32 to 36 pA/rtHz at 1 MHz against the
        30 pA/rtHz row. A 100 kHz corner needs R of about 28 kOhm or less with 57 pF or more.
@@ -172,6 +178,9 @@ Later reviews
        error of all sub-unit sources i <= j, taken at the worst corner from simulated ratios.
        Sub-unit sources built as series stacks of the unit cell's own device track it over
        corners and are the candidate that keeps this margin small.
-     - Not built yet. Issue 5 (Sizer: redundant ratios, unit cells and worst-case confidence)
-       builds the rule in the sizer, and the redundancy row at tt, ss_hot and ff_cold covers the
-       case. It is on the pending list as ``brief:sizer:ratios:subunit_margin``.
+     - ``make size`` builds the rule with sub-unit sources as stacks of the unit cell's device. It
+       builds the margins with a budget of 1% per stack, simulates the chosen design's stacks at
+       every corner, leaves out a unit cell whose stacks miss the budget, and takes delta_j from
+       the simulated errors at the worst corner. In the k = 15 design of 2026-12-20 the worst stack
+       error is 0.977% and delta_j is 0.095 LSB from source 6 on. The redundancy row at tt, ss_hot
+       and ff_cold covers the case once the Monte Carlo bench is built (issue 8).

@@ -1,0 +1,852 @@
+import dataclasses
+import json
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy
+import yaml
+from scipy.optimize import brentq
+
+from . import DacresError, read_text, read_toml, write_json
+from .corners import load_corners
+from .design import GRID_UM
+from .gmid import Lookup, load_table
+from .mismatch import load_mismatch, predict
+from .spice import KIT, Run, deck_template, run_all
+
+DEVICE = "sg13_hv_pmos"
+CRITERIA = ("binding", "thesis")
+THESIS_ALLOWANCE_LSB = 1.0     # the thesis lets r_j fall to -1 LSB
+GM_ID_SCAN = tuple(numpy.round(numpy.geomspace(1.0, 30.0, 40), 6))
+SIGNIFICANT = 6                # digits kept in the design file
+
+
+# SETTINGS
+
+@dataclasses.dataclass(frozen=True)
+class Search:
+    unit_lsb: tuple[int, ...]      # unit cell currents to try, powers of two
+    fingers: tuple[int, ...]       # finger counts of the unit cell's source device, odd
+    finger_w_um: float             # one of the gm/ID table's finger widths
+    l_um: tuple[float, float]      # least and greatest length
+    l_steps: int                   # lengths on a geometric grid between them
+    max_stack: int                 # most devices in a sub-unit stack
+
+    def lengths(self):
+        grid = numpy.geomspace(self.l_um[0], self.l_um[1], self.l_steps)
+        return tuple(sorted({round(round(float(value) / GRID_UM) * GRID_UM, 6) for value in grid}))
+
+
+@dataclasses.dataclass(frozen=True)
+class Settings:
+    bits: int
+    full_scale_ma: float
+    criterion: str
+    confidence: float              # lambda
+    eps_sys: float
+    subunit_error: float           # budget of every stack's ratio error against 1/n, at every corner
+    alpha0_max_lsb: float
+    k: int
+    k_table: tuple[int, int]
+    v_out: float
+    source_vsd: float
+    saturation_margin: float
+    search: Search
+
+    @property
+    def levels(self):
+        return 2 ** self.bits
+
+
+SETTINGS_KEYS = {
+    "": ("bits", "full_scale_ma", "criterion", "confidence", "eps_sys", "subunit_error", "alpha0_max_lsb",
+         "k", "k_table", "v_out", "source", "search"),
+    "source": ("vsd", "saturation_margin"),
+    "search": ("unit_lsb", "fingers", "finger_w_um", "l_um", "l_steps", "max_stack"),
+}
+
+
+def load_settings(path):
+    path = Path(path)
+    text = read_text(path, "settings file")
+    try:
+        data = yaml.safe_load(text)
+    except yaml.YAMLError as error:
+        raise DacresError(f"{path}: not valid YAML ({str(error).splitlines()[0]})") from None
+
+    def fail(reason):
+        raise DacresError(f"{path}: {reason}")
+
+    for section, keys in SETTINGS_KEYS.items():
+        table = data if not section else (data or {}).get(section)
+        name = section or "the file"
+        if not isinstance(table, dict):
+            fail(f"{name} is not a table of settings" if section else "holds no table of settings")
+        missing = [key for key in keys if key not in table]
+        if missing:
+            fail(f"{name} has no {', '.join(missing)}")
+        unknown = sorted(set(map(str, table)) - set(keys))
+        if unknown:
+            fail(f"{name} has unknown keys {', '.join(unknown)} (known: {', '.join(keys)})")
+
+    def number(value, key, low=None, high=None, whole=False, open_low=False):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            fail(f"{key} must be a number, not {value!r}")
+        if whole and value != int(value):
+            fail(f"{key} must be a whole number, not {value!r}")
+        if low is not None and (value < low or (open_low and value == low)):
+            fail(f"{key} = {value!r} must be {'above' if open_low else 'at least'} {low:g}")
+        if high is not None and value > high:
+            fail(f"{key} = {value!r} must be at most {high:g}")
+        return int(value) if whole else float(value)
+
+    def numbers(value, key, count=None, **limits):
+        if not isinstance(value, list) or not value or (count and len(value) != count):
+            fail(f"{key} must be a list of {count or 'one or more'} numbers, not {value!r}")
+        return tuple(number(item, key, **limits) for item in value)
+
+    criterion = data["criterion"]
+    if criterion not in CRITERIA:
+        fail(f"criterion must be one of {', '.join(CRITERIA)}, not {criterion!r}")
+    source, search = data["source"], data["search"]
+    unit_lsb = numbers(search["unit_lsb"], "search.unit_lsb", low=1, whole=True)
+    for value in unit_lsb:
+        if value & (value - 1):
+            fail(f"search.unit_lsb = {value} is not a power of two")
+    fingers = numbers(search["fingers"], "search.fingers", low=1, whole=True)
+    for value in fingers:
+        if value % 2 == 0:
+            fail(f"search.fingers = {value} is even; the unit cell's strip takes an odd source finger count")
+    l_um = numbers(search["l_um"], "search.l_um", count=2, low=0, open_low=True)
+    if l_um[0] >= l_um[1]:
+        fail(f"search.l_um must rise, not {list(l_um)}")
+    k_table = numbers(data["k_table"], "k_table", count=2, low=2, whole=True)
+    if k_table[0] > k_table[1]:
+        fail(f"k_table must not fall, not {list(k_table)}")
+
+    bits = number(data["bits"], "bits", low=2, high=16, whole=True)
+    return Settings(
+        bits=bits,
+        full_scale_ma=number(data["full_scale_ma"], "full_scale_ma", low=0, open_low=True),
+        criterion=criterion,
+        confidence=number(data["confidence"], "confidence", low=0, open_low=True),
+        eps_sys=number(data["eps_sys"], "eps_sys", low=0, high=0.5),
+        subunit_error=number(data["subunit_error"], "subunit_error", low=0, high=0.5),
+        alpha0_max_lsb=number(data["alpha0_max_lsb"], "alpha0_max_lsb", low=0, open_low=True),
+        k=number(data["k"], "k", low=2, whole=True),
+        k_table=k_table,
+        v_out=number(data["v_out"], "v_out", low=0, open_low=True),
+        source_vsd=number(source["vsd"], "source.vsd", low=0, open_low=True),
+        saturation_margin=number(source["saturation_margin"], "source.saturation_margin", low=0),
+        search=Search(
+            unit_lsb=unit_lsb,
+            fingers=fingers,
+            finger_w_um=number(search["finger_w_um"], "search.finger_w_um", low=0, open_low=True),
+            l_um=l_um,
+            l_steps=number(search["l_steps"], "search.l_steps", low=2, whole=True),
+            max_stack=number(search["max_stack"], "search.max_stack", low=2, whole=True),
+        ),
+    )
+
+
+# LIMITS
+
+@dataclasses.dataclass(frozen=True)
+class Limits:
+    corners: tuple
+    redundancy_min_lsb: float
+    full_scale_ma: tuple[float, float]
+
+
+def load_limits(path):
+    """The corners and the rows of the specification that the sizer answers to."""
+    path = Path(path)
+    corners = tuple(load_corners(path))
+    data = read_toml(path, "limits file")
+    rows = data.get("spec")
+    if not isinstance(rows, list):
+        raise DacresError(f"{path}: no [[spec]] rows")
+
+    def row(figure, *keys):
+        found = [item for item in rows if isinstance(item, dict) and item.get("figure") == figure]
+        if len(found) != 1:
+            raise DacresError(f"{path}: {'no' if not found else 'more than one'} [[spec]] row of figure {figure}")
+        values = []
+        for key in keys:
+            value = found[0].get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise DacresError(f"{path}: the row of {figure} has no number {key}")
+            values.append(float(value))
+        return values
+
+    (redundancy,) = row("mc.redundancy_lsb", "min")
+    full_scale = tuple(row("fullscale.ifs", "min", "max"))
+    return Limits(corners=corners, redundancy_min_lsb=redundancy, full_scale_ma=full_scale)
+
+
+# UNIT CELL
+
+@dataclasses.dataclass(frozen=True)
+class Unit:
+    u_lsb: int
+    current_a: float          # u LSB of the nominal full scale
+    fingers: int
+    finger_w_um: float
+    l_um: float
+    gm_id: tuple              # per corner, in the order of the limits file
+    vdsat: tuple
+    sigma: tuple              # sigma(I)/I of the source device, per corner
+
+    @property
+    def w_um(self):
+        return self.fingers * self.finger_w_um
+
+    @property
+    def gate_area_um2(self):
+        return self.w_um * self.l_um
+
+
+def gm_id_at(lookup, l_um, vds, current, w_um):
+    """gm/ID at which a device of total width w_um carries current, from the table."""
+    points = []
+    for gm_id in GM_ID_SCAN:
+        try:
+            points.append((gm_id, lookup.point(gm_id, l_um, vds, current).w_um))
+        except DacresError:
+            continue
+    for (low, w_low), (high, w_high) in zip(points, points[1:]):
+        if (w_low - w_um) * (w_high - w_um) <= 0:
+            if w_low == w_um:
+                return low
+            return brentq(lambda gm_id: lookup.point(gm_id, l_um, vds, current).w_um - w_um, low, high, xtol=1e-9)
+    widths = [width for _, width in points]
+    reach = f"{min(widths):.3g} to {max(widths):.3g} um" if widths else "no width"
+    raise DacresError(f"{current * 1e6:.4g} uA in L = {l_um:g} um at corner {lookup.corner} needs a width the table "
+                      f"does not reach with W = {w_um:g} um (it gives {reach})")
+
+
+def unit_cell(lookups, model, settings, u_lsb, fingers, l_um):
+    """The unit cell's source device at every corner, or the reason it cannot be used."""
+    current = settings.full_scale_ma * 1e-3 * u_lsb / settings.levels
+    w_um = fingers * settings.search.finger_w_um
+    gm_ids, vdsats, sigmas = [], [], []
+    for lookup in lookups:
+        try:
+            gm_id = gm_id_at(lookup, l_um, settings.source_vsd, current, w_um)
+            point = lookup.point(gm_id, l_um, settings.source_vsd, current)
+        except DacresError as error:
+            return str(error)
+        if point.vdsat > settings.source_vsd - settings.saturation_margin:
+            return (f"VDSsat {point.vdsat:.3f} V at corner {lookup.corner} leaves less than "
+                    f"{settings.saturation_margin:g} V below VSD {settings.source_vsd:g} V")
+        try:
+            sigma = predict(model, l_um, gm_id, finger_w_um=settings.search.finger_w_um, fingers=fingers)
+        except DacresError as error:
+            return f"corner {lookup.corner}: {error}"
+        gm_ids.append(gm_id)
+        vdsats.append(point.vdsat)
+        sigmas.append(sigma)
+    return Unit(u_lsb, current, fingers, settings.search.finger_w_um, l_um, tuple(gm_ids), tuple(vdsats),
+                tuple(sigmas))
+
+
+# SOURCES
+
+@dataclasses.dataclass(frozen=True)
+class Source:
+    """Whole unit cells in parallel, or a stack of unit-cell source devices in series."""
+    cells: int = 0
+    stack: int = 0
+
+    def __post_init__(self):
+        if (self.cells > 0) == (self.stack > 0) or self.cells < 0 or self.stack < 0 or self.stack == 1:
+            raise DacresError(f"a source is whole cells or a stack of two or more, not {self}")
+
+    def alpha(self, u_lsb):
+        """Nominal ratio in LSB of the nominal full scale."""
+        return self.cells * u_lsb if self.cells else u_lsb / self.stack
+
+    def spread(self, sigma):
+        """sigma(I)/I from the unit cell's: n independent devices, in parallel or in series."""
+        return sigma / math.sqrt(self.cells or self.stack)
+
+    @property
+    def devices(self):
+        return self.cells or self.stack
+
+
+
+@dataclasses.dataclass(frozen=True)
+class Criterion:
+    confidence: float       # lambda
+    allowance: float        # LSB that r_j may fall below zero
+    eps_sys: float
+    subunit_error: float    # budget of a stack's ratio error
+    first: int              # first source that the criterion binds: 1, or 0 for the thesis
+
+    @classmethod
+    def of(cls, settings, limits):
+        if settings.criterion == "thesis":
+            return cls(settings.confidence, THESIS_ALLOWANCE_LSB, settings.eps_sys, settings.subunit_error, 0)
+        return cls(settings.confidence, -limits.redundancy_min_lsb, settings.eps_sys, settings.subunit_error, 1)
+
+
+def criterion_table(alphas, variances, deltas, criterion):
+    """(E{r_j} - m_j) / sigma_rj of the bound sources j, one row per corner.
+
+    alphas are the ratios in LSB, variances one row per corner of each source's variance in LSB^2,
+    and m_j = eps_sys * alpha_j + delta_j."""
+    alphas = numpy.asarray(alphas, dtype=float)
+    before = numpy.concatenate(([0.0], numpy.cumsum(alphas)[:-1]))
+    mean = criterion.allowance + before - alphas - criterion.eps_sys * alphas - numpy.asarray(deltas, dtype=float)
+    spread = numpy.sqrt(numpy.cumsum(numpy.atleast_2d(numpy.asarray(variances, dtype=float)), axis=1))
+    return (mean / spread)[:, criterion.first:]
+
+
+def confidences(sources, u_lsb, sigmas, criterion, deltas=None):
+    """criterion_table() of sources at the unit cell's spread of each corner, with delta_j from the
+    budget of the stacks' ratio error unless deltas gives it."""
+    alphas = [source.alpha(u_lsb) for source in sources]
+    if deltas is None:
+        deltas = numpy.cumsum([criterion.subunit_error * alpha if source.stack else 0.0
+                               for source, alpha in zip(sources, alphas)])
+    variances = [[(source.spread(sigma) * alpha) ** 2 for source, alpha in zip(sources, alphas)] for sigma in sigmas]
+    return criterion_table(alphas, variances, deltas, criterion)
+
+
+def thesis_ratios(k, sigma_u, confidence):
+    """The ratios of equation 4.15 of "Concepts for Smart AD and DA Converters": each source meets
+    E{r_j} = lambda sigma_rj exactly, with r_j allowed down to -1 LSB and a unit element of 1 LSB
+    whose relative spread is sigma_u."""
+    spread = confidence * sigma_u
+    alphas = []
+    for _ in range(k):
+        before = sum(alphas)
+        b = 2 * (1 + before) + spread ** 2
+        c = (1 + before) ** 2 - spread ** 2 * before
+        alphas.append((b - math.sqrt(b * b - 4 * c)) / 2)
+    return alphas
+
+
+@dataclasses.dataclass(frozen=True)
+class Least:
+    value: float
+    corner: int     # index into the corners
+    source: int     # index of the source
+
+
+def least_confidence(table, first):
+    """The least confidence over sources and corners, and where it is."""
+    table = numpy.asarray(table, dtype=float)
+    if table.size == 0 or not numpy.all(numpy.isfinite(table)):
+        raise DacresError("the confidence table is empty or holds a value that is not finite")
+    corner, column = numpy.unravel_index(int(numpy.argmin(table)), table.shape)
+    return Least(float(table[corner, column]), int(corner), int(column) + first)
+
+
+def _fits(sources, u_lsb, sigma, criterion):
+    """Whether the last of the sources meets the criterion at sigma."""
+    row = confidences(sources, u_lsb, (sigma,), criterion)[0]
+    return len(row) == 0 or row[-1] >= criterion.confidence
+
+
+def largest(before, u_lsb, sigma, criterion, max_stack, cells_cap=None):
+    """The largest source that meets the criterion after the sources before it: the most whole
+    cells, else the shortest stack. The criterion falls as the source grows, so both are found by
+    bisection."""
+    total = sum(source.alpha(u_lsb) for source in before)
+    most = int(math.floor((criterion.allowance + total) / u_lsb + 1e-9))
+    if cells_cap is not None:
+        most = min(most, cells_cap)
+    if most >= 1 and _fits(before + [Source(cells=1)], u_lsb, sigma, criterion):
+        low, high = 1, most
+        while low < high:
+            middle = (low + high + 1) // 2
+            if _fits(before + [Source(cells=middle)], u_lsb, sigma, criterion):
+                low = middle
+            else:
+                high = middle - 1
+        return Source(cells=low)
+    if cells_cap is not None or not _fits(before + [Source(stack=max_stack)], u_lsb, sigma, criterion):
+        return None
+    low, high = 2, max_stack
+    while low < high:
+        middle = (low + high) // 2
+        if _fits(before + [Source(stack=middle)], u_lsb, sigma, criterion):
+            high = middle
+        else:
+            low = middle + 1
+    return Source(stack=low)
+
+
+@dataclasses.dataclass(frozen=True)
+class Ratios:
+    sources: tuple
+    u_lsb: int
+    total_lsb: float          # nominal, at most the full scale and more than one cell below it
+
+    def alphas(self, levels):
+        return [source.alpha(self.u_lsb) * levels / self.total_lsb for source in self.sources]
+
+
+def build_ratios(k, u_lsb, sigma, criterion, settings):
+    """Build and truncate the k ratios once at the unit spread sigma, or return why not.
+
+    Each source after the first is the largest that meets the criterion. The first is a stack:
+    under the binding row it is the longest stack whose sequence reaches the full scale, and under
+    the thesis's criterion it is the largest that meets r_0. The last source takes whole cells up to
+    the full scale."""
+    levels = settings.levels
+    max_stack = settings.search.max_stack
+    if criterion.first == 0:
+        first = largest([], u_lsb, sigma, criterion, max_stack)
+        if first is None:
+            return f"no stack of at most {max_stack} meets the criterion as source 0"
+        starts = [first]
+    else:
+        starts = [Source(stack=count) for count in range(max_stack, 1, -1)]
+
+    reach = 0.0
+    for first in starts:
+        sources = [first]
+        while len(sources) < k - 1:
+            source = largest(sources, u_lsb, sigma, criterion, max_stack)
+            if source is None:
+                break
+            sources.append(source)
+        if len(sources) < k - 1:
+            continue
+        total = sum(source.alpha(u_lsb) for source in sources)
+        cap = int(math.floor((levels - total) / u_lsb + 1e-9))
+        if cap < 1:
+            return (f"the first {k - 1} sources already reach {total:.1f} LSB, within one cell of "
+                    f"{levels} LSB, from a stack of {first.stack}")
+        last = largest(sources, u_lsb, sigma, criterion, max_stack, cells_cap=cap)
+        if last is None or last.cells < cap:
+            reach = max(reach, total + (last.alpha(u_lsb) if last else 0.0))
+            continue
+        sources.append(last)
+        return Ratios(tuple(sources), u_lsb, total + last.alpha(u_lsb))
+    return (f"{k} sources reach at most {reach:.1f} of {levels} LSB "
+            f"with stacks of at most {max_stack} devices for source 0")
+
+
+# SEARCH
+
+@dataclasses.dataclass(frozen=True)
+class Design:
+    k: int
+    ratios: Ratios
+    unit: Unit
+    least: Least
+
+    @property
+    def devices(self):
+        return sum(source.devices for source in self.ratios.sources)
+
+    @property
+    def gate_area_um2(self):
+        return self.devices * self.unit.gate_area_um2
+
+    def alpha0_lsb(self, levels):
+        return self.ratios.alphas(levels)[0]
+
+
+def shrink(ratios, units, start, criterion):
+    """Walk the unit cell down the lengths from units[start] while the least confidence over sources
+    and corners stays at least lambda; return the last such index and its least confidence."""
+    best = None
+    for index in range(start, -1, -1):
+        unit = units[index]
+        if isinstance(unit, str):
+            break
+        least = least_confidence(confidences(ratios.sources, ratios.u_lsb, unit.sigma, criterion), criterion.first)
+        if least.value < criterion.confidence:
+            break
+        best = (index, least)
+    return best
+
+
+def geometry(unit):
+    return unit.u_lsb, unit.fingers, unit.l_um
+
+
+def search(k, settings, criterion, units_by_trial, excluded=frozenset()):
+    """The design of least source gate area over unit currents, finger counts and lengths, or the
+    commonest reason none was found, with one example of it. Unit cells in excluded are left out."""
+    best = None
+    reasons = {}
+
+    def note(kind, example):
+        count, first = reasons.get(kind, (0, example))
+        reasons[kind] = (count + 1, first)
+
+    for (u_lsb, fingers), units in units_by_trial.items():
+        units = ["its stacks miss the ratio error budget" if not isinstance(unit, str) and geometry(unit) in excluded
+                 else unit for unit in units]
+        for start, unit in enumerate(units):
+            if isinstance(unit, str):
+                note("unit cell not usable", unit)
+                continue
+            ratios = build_ratios(k, u_lsb, max(unit.sigma), criterion, settings)
+            if isinstance(ratios, str):
+                note("ratios not built", ratios)
+                continue
+            alpha0 = ratios.alphas(settings.levels)[0]
+            if alpha0 > settings.alpha0_max_lsb:
+                note(f"alpha_0 above {settings.alpha0_max_lsb:g} LSB", f"{alpha0:.3f} LSB at u = {u_lsb}")
+                continue
+            found = shrink(ratios, units, start, criterion)
+            if found is None:
+                continue
+            index, least = found
+            design = Design(k, ratios, units[index], least)
+            if best is None or design.gate_area_um2 < best.gate_area_um2 - 1e-9:
+                best = design
+    if best is None:
+        if not reasons:
+            return "no trial met lambda at any length"
+        kind, (count, example) = max(reasons.items(), key=lambda item: item[1][0])
+        return f"{kind} in {count} of {sum(count for count, _ in reasons.values())} trials, e.g. {example}"
+    return best
+
+
+def unit_trials(lookups, model, settings):
+    lengths = settings.search.lengths()
+    return {(u_lsb, fingers): [unit_cell(lookups, model, settings, u_lsb, fingers, l_um) for l_um in lengths]
+            for u_lsb in settings.search.unit_lsb for fingers in settings.search.fingers}
+
+
+# STACK RATIOS
+
+def stack_run(unit, corner, stacks, settings, folder):
+    device = f"w={unit.w_um:.10g}u l={unit.l_um:.10g}u ng={unit.fingers} m=1"
+    deck = deck_template("stack_ratio.sp.j2").render(
+        corner=corner, device=device, current_ua=unit.current_a * 1e6, vsd=settings.source_vsd, stacks=stacks)
+    figures = ("i_source",) + tuple(f"error_{count}" for count in stacks)
+    return Run(name=f"{corner.name} stacks", folder=Path(folder), deck=deck, figures=figures)
+
+
+def stack_errors(designs, corners, settings, folder, jobs=0):
+    """Simulated ratio error of every stack of each design against 1/n: one list per design, of
+    stack -> error for every corner."""
+    runs = []
+    for design in designs:
+        stacks = sorted({source.stack for source in design.ratios.sources if source.stack})
+        unit = design.unit
+        name = f"u{unit.u_lsb}_f{unit.fingers}_l{unit.l_um:g}_k{design.k}"
+        runs += [stack_run(unit, corner, stacks, settings, Path(folder) / name / corner.name) for corner in corners]
+    results = run_all(runs, jobs, label="size")
+    count = len(corners)
+    return [[{int(key.split("_")[1]): value for key, value in figures.items() if key.startswith("error_")}
+             for figures in results[index * count:(index + 1) * count]] for index in range(len(designs))]
+
+
+def measured_deltas(sources, u_lsb, errors):
+    """delta_j from simulated ratio errors: the summed error of the stacks i <= j, at the worst
+    corner."""
+    sums = []
+    for by_stack in errors:
+        parts = [abs(by_stack[source.stack]) * source.alpha(u_lsb) if source.stack else 0.0 for source in sources]
+        sums.append(numpy.cumsum(parts))
+    return numpy.max(numpy.array(sums), axis=0)
+
+
+@dataclasses.dataclass(frozen=True)
+class Checked:
+    design: Design
+    errors: list              # per corner, stack -> simulated ratio error
+    deltas: numpy.ndarray
+    table: numpy.ndarray      # confidence with the simulated deltas, corners by bound sources
+    least: Least
+    worst_error: float
+
+
+def worst_error(errors):
+    return max((abs(value) for by_stack in errors for value in by_stack.values()), default=0.0)
+
+
+def check_design(design, errors, criterion):
+    """Hold the simulated stack errors to the budget and find the confidence they leave."""
+    worst = worst_error(errors)
+    if worst > criterion.subunit_error:
+        raise DacresError(f"k = {design.k}: a stack's simulated ratio error of {worst * 100:.3f}% is past the "
+                          f"budget of {criterion.subunit_error * 100:g}% that its margins were built with")
+    ratios = design.ratios
+    deltas = measured_deltas(ratios.sources, ratios.u_lsb, errors)
+    table = confidences(ratios.sources, ratios.u_lsb, design.unit.sigma, criterion, deltas)
+    least = least_confidence(table, criterion.first)
+    if least.value < criterion.confidence:
+        raise DacresError(f"k = {design.k}: least confidence {least.value:.3f} is below {criterion.confidence:g}")
+    return Checked(design, errors, deltas, table, least, worst)
+
+
+# DESIGN FILE
+
+def _round(value):
+    return float(f"{value:.{SIGNIFICANT}g}")
+
+
+def design_record(checked, settings, limits, criterion, inputs):
+    design = checked.design
+    ratios, unit = design.ratios, design.unit
+    names = [corner.name for corner in limits.corners]
+    levels = settings.levels
+    lsb_ua = settings.full_scale_ma * 1e3 / ratios.total_lsb     # current of one nominal LSB
+    sources = []
+    for index, (source, alpha) in enumerate(zip(ratios.sources, ratios.alphas(levels))):
+        nominal = source.alpha(ratios.u_lsb) * lsb_ua
+        errors = {name: by_stack[source.stack] for name, by_stack in zip(names, checked.errors)} if source.stack else {}
+        bound = index >= criterion.first
+        sources.append({
+            "index": index,
+            "kind": "stack" if source.stack else "cells",
+            "cells": source.cells,
+            "stack": source.stack,
+            "alpha_lsb": _round(alpha),
+            "current_ua": _round(nominal * (1 + errors.get("tt", 0.0))),
+            "sigma_pct": {name: _round(source.spread(sigma) * 100) for name, sigma in zip(names, unit.sigma)},
+            "ratio_error_pct": {name: _round(value * 100) for name, value in errors.items()},
+            "delta_lsb": _round(checked.deltas[index] * levels / ratios.total_lsb),
+            "confidence": ({name: _round(row[index - criterion.first]) for name, row in zip(names, checked.table)}
+                           if bound else None),
+        })
+    return {
+        "generated": "by dacres size (make size); do not edit, make design copies it here",
+        "kit": KIT,
+        "device": DEVICE,
+        "inputs": inputs,
+        "bits": settings.bits,
+        "k": design.k,
+        "full_scale_ma": settings.full_scale_ma,
+        "criterion": settings.criterion,
+        "confidence": settings.confidence,
+        "redundancy_min_lsb": limits.redundancy_min_lsb,
+        "eps_sys": settings.eps_sys,
+        "subunit_error": settings.subunit_error,
+        "corners": names,
+        "unit": {
+            "u_lsb": _round(ratios.u_lsb * levels / ratios.total_lsb),
+            "current_ua": _round(ratios.u_lsb * lsb_ua),
+            "w_um": _round(unit.w_um),
+            "fingers": unit.fingers,
+            "finger_w_um": unit.finger_w_um,
+            "l_um": unit.l_um,
+            "vsd_v": settings.source_vsd,
+            "gm_id": {name: _round(value) for name, value in zip(names, unit.gm_id)},
+            "vdsat_v": {name: _round(value) for name, value in zip(names, unit.vdsat)},
+            "sigma_pct": {name: _round(value * 100) for name, value in zip(names, unit.sigma)},
+        },
+        "s_ref_pct": None,
+        "sources": sources,
+        "alpha0_lsb": _round(design.alpha0_lsb(levels)),
+        "cells": sum(source.cells for source in ratios.sources),
+        "stack_devices": sum(source.stack for source in ratios.sources),
+        "gate_area_um2": _round(design.gate_area_um2),
+        "least_confidence": {"value": _round(checked.least.value), "source": checked.least.source,
+                             "corner": names[checked.least.corner]},
+        "worst_stack_error_pct": _round(checked.worst_error * 100),
+    }
+
+
+def write_design(record, path):
+    """Write the design file, and put it in place only when it reads back whole."""
+    write_json(record, path, load_design, "design file")
+
+
+DESIGN_KEYS = ("kit", "device", "bits", "k", "full_scale_ma", "criterion", "confidence", "corners", "unit",
+               "sources", "least_confidence")
+
+
+def load_design(path):
+    """Read a design file back and check that its sources add up."""
+    path = Path(path)
+
+    def fail(reason):
+        raise DacresError(f"{path}: {reason}")
+
+    try:
+        record = json.loads(path.read_text())
+    except FileNotFoundError:
+        fail("no such design file (make size writes it)")
+    except (OSError, ValueError) as error:
+        fail(f"cannot read the design file ({error})")
+    if not isinstance(record, dict):
+        fail("is not a table")
+    missing = [key for key in DESIGN_KEYS if key not in record]
+    if missing:
+        fail(f"has no {', '.join(missing)}")
+    if record["kit"] != KIT:
+        fail(f"kit {record['kit']!r} is not {KIT}")
+    sources = record["sources"]
+    if not isinstance(sources, list) or len(sources) != record["k"]:
+        fail(f"holds {len(sources) if isinstance(sources, list) else 'no list of'} sources, not k = {record['k']}")
+    try:
+        total = sum(float(source["alpha_lsb"]) for source in sources)
+        for source in sources:
+            if (source["cells"] > 0) == (source["stack"] > 0):
+                fail(f"source {source['index']} is neither whole cells nor a stack")
+    except (KeyError, TypeError, ValueError) as error:
+        fail(f"a source is garbled ({error})")
+    levels = 2 ** record["bits"]
+    if abs(total - levels) > 1e-3 * levels:
+        fail(f"the sources add up to {total:g} LSB, not {levels}")
+    return record
+
+
+# REPORT
+
+def design_rows(record):
+    typical = "tt" if "tt" in record["corners"] else record["corners"][0]
+    rows = []
+    for source in record["sources"]:
+        confidence = source["confidence"]
+        least = min(confidence.values()) if confidence else None
+        rows.append({
+            "j": source["index"],
+            "made of": (f"{source['cells']} cell{'s' if source['cells'] > 1 else ''}" if source["cells"]
+                        else f"stack of {source['stack']}"),
+            "alpha_j (LSB)": f"{source['alpha_lsb']:.4f}",
+            "I_j (uA)": f"{source['current_ua']:.4f}",
+            f"sigma(I)/I {typical} (%)": f"{source['sigma_pct'][typical]:.3f}",
+            "worst sigma(I)/I (%)": f"{max(source['sigma_pct'].values()):.3f}",
+            "delta_j (LSB)": f"{source['delta_lsb']:.4f}",
+            "least confidence": "-" if least is None else f"{least:.2f}",
+            "at corner": "-" if least is None else min(confidence, key=confidence.get),
+        })
+    return rows
+
+
+def text_table(rows):
+    headers = list(rows[0])
+    cells = [headers] + [[str(row[key]) for key in headers] for row in rows]
+    widths = [max(len(line[index]) for line in cells) for index in range(len(headers))]
+    return "\n".join("  ".join(cell.rjust(width) for cell, width in zip(line, widths)) for line in cells) + "\n"
+
+
+def rst_table(rows, caption):
+    headers = list(rows[0])
+    cells = [headers] + [[str(row[key]) for key in headers] for row in rows]
+    widths = [max(len(line[index]) for line in cells) for index in range(len(headers))]
+    rule = "  ".join("=" * width for width in widths)
+    body = ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in cells]
+    lines = [rule, body[0], rule, *body[1:], rule]
+    return f".. table:: {caption}\n\n" + "".join(f"   {line}\n" for line in lines)
+
+
+def k_row(k, result, settings, limits):
+    if isinstance(result, str):
+        return {"k": k, "u (LSB)": "-", "W/L (um)": "-", "alpha_0 (LSB)": "-", "stacks": "-", "cells": "-",
+                "devices": "-", "gate area (um2)": "-", "least confidence": "-", "result": f"no design: {result}"}
+    design = result.design if isinstance(result, Checked) else result
+    least = result.least
+    unit = design.unit
+    stacks = [source.stack for source in design.ratios.sources if source.stack]
+    return {
+        "k": k,
+        "u (LSB)": design.ratios.u_lsb,
+        "W/L (um)": f"{unit.w_um:g}/{unit.l_um:g}",
+        "alpha_0 (LSB)": f"{design.alpha0_lsb(settings.levels):.4f}",
+        "stacks": "-".join(str(count) for count in stacks) or "none",
+        "cells": sum(source.cells for source in design.ratios.sources),
+        "devices": design.devices,
+        "gate area (um2)": f"{design.gate_area_um2:.1f}",
+        "least confidence": f"{least.value:.3f} (j = {least.source}, {limits.corners[least.corner].name})",
+        "result": "design" if k == settings.k else "",
+    }
+
+
+# COMMAND
+
+def load_inputs(args):
+    settings = load_settings(args.settings)
+    limits = load_limits(args.limits)
+    low, high = limits.full_scale_ma
+    if not low <= settings.full_scale_ma <= high:
+        raise DacresError(f"{args.settings}: full_scale_ma = {settings.full_scale_ma:g} is outside the fullscale row "
+                          f"of {args.limits}, {low:g} to {high:g} mA")
+    table = load_table(Path(args.tables) / f"{DEVICE}.npz")
+    models = load_mismatch(args.mismatch)
+    if DEVICE not in models:
+        raise DacresError(f"{args.mismatch}: holds no fit of {DEVICE}")
+    lookups = [Lookup(table, corner.name, finger_w_um=settings.search.finger_w_um) for corner in limits.corners]
+    return settings, limits, lookups, models[DEVICE]
+
+
+def size(settings, limits, lookups, model, stack_simulator, progress=print):
+    """Every k of the table; returns k -> Checked, or the reason there is no design.
+
+    A design whose simulated stacks miss the ratio error budget at some corner has its unit cell
+    left out, and its k is searched again, until every k has a design that holds or none."""
+    criterion = Criterion.of(settings, limits)
+    trials = unit_trials(lookups, model, settings)
+    pending = sorted(set(range(settings.k_table[0], settings.k_table[1] + 1)) | {settings.k})
+    excluded = set()
+    results = {}
+    round_ = 0
+    while pending:
+        round_ += 1
+        found = {k: search(k, settings, criterion, trials, excluded) for k in pending}
+        designs = [design for design in found.values() if isinstance(design, Design)]
+        errors = dict(zip((design.k for design in designs), stack_simulator(designs))) if designs else {}
+        pending = []
+        for k, design in found.items():
+            if isinstance(design, str):
+                results[k] = design
+            elif worst_error(errors[k]) > criterion.subunit_error:
+                excluded.add(geometry(design.unit))
+                pending.append(k)
+            else:
+                try:
+                    results[k] = check_design(design, errors[k], criterion)
+                except DacresError as error:
+                    results[k] = str(error)
+        progress(f"size: round {round_}, {len(found) - len(pending)} of {len(found)} k settled, "
+                 f"{len(excluded)} unit cells left out for their stacks")
+    return dict(sorted(results.items())), criterion
+
+
+def main(args):
+    settings, limits, lookups, model = load_inputs(args)
+    out = Path(args.out)
+    try:
+        if (out / "runs").exists():
+            shutil.rmtree(out / "runs")
+    except OSError as error:
+        raise DacresError(f"{out / 'runs'}: cannot clear the run folders ({error})") from None
+
+    def simulate(designs):
+        return stack_errors(designs, limits.corners, settings, out / "runs", args.jobs)
+
+    def progress(line):
+        print(line, file=sys.stderr, flush=True)
+
+    results, criterion = size(settings, limits, lookups, model, simulate, progress)
+    rows = [k_row(k, result, settings, limits) for k, result in results.items()]
+    chosen = results[settings.k]
+    lines = [f"Designs for k = {settings.k_table[0]} to {settings.k_table[1]} under the {settings.criterion} "
+             f"criterion, lambda = {settings.confidence:g}\n", text_table(rows)]
+    if isinstance(chosen, str):
+        sys.stdout.write("".join(lines))
+        raise DacresError(f"no design for k = {settings.k}: {chosen}")
+
+    inputs = {"settings": str(args.settings), "limits": str(args.limits),
+              "table": str(Path(args.tables) / f"{DEVICE}.npz"), "mismatch": str(args.mismatch)}
+    record = design_record(chosen, settings, limits, criterion, inputs)
+    write_design(record, out / "dac10.json")
+    table = design_rows(record)
+    caption = (f"Sources of the k = {settings.k} design, unit cell {record['unit']['w_um']:g}/"
+               f"{record['unit']['l_um']:g} um at {record['unit']['current_ua']:g} uA")
+    lines += [f"\n{caption}\n", text_table(table)]
+    try:
+        (out / "designs.rst").write_text(rst_table(rows, "Designs over k"))
+        (out / "sources.rst").write_text(rst_table(table, caption))
+        (out / "report.txt").write_text("".join(lines))
+    except OSError as error:
+        raise DacresError(f"{out}: cannot write the report ({error})") from None
+    from .plots import confidence_plot
+    confidence_plot(record, settings.confidence, Path(args.plots) / "sizer_confidence.png")
+    sys.stdout.write("".join(lines))
+    sys.stdout.write(f"\nDesign written to {out / 'dac10.json'}\n")

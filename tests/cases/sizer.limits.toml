@@ -1,0 +1,29 @@
+# Limits for the sizer tests: two corners and the rows that the sizer reads.
+
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 3.0
+temp = 125
+
+[[spec]]
+name = "redundancy"
+figure = "mc.redundancy_lsb"
+min = 0
+unit = "LSB"
+
+[[spec]]
+name = "fullscale"
+figure = "fullscale.ifs"
+min = 0.9
+max = 1.1
+unit = "mA"

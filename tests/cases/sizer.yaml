@@ -1,0 +1,24 @@
+# Sizer settings for the tests, sized to the synthetic gm/ID table of the tests (L from 0.5 to 2 um).
+
+bits: 10
+full_scale_ma: 1.0
+criterion: binding
+confidence: 4.0
+eps_sys: 0.005
+subunit_error: 0.01
+alpha0_max_lsb: 0.45
+k: 14
+k_table: [13, 15]
+v_out: 1.0
+
+source:
+  vsd: 1.0
+  saturation_margin: 0.1
+
+search:
+  unit_lsb: [4, 8]
+  fingers: [1, 3]
+  finger_w_um: 0.5
+  l_um: [0.5, 2.0]
+  l_steps: 12
+  max_stack: 32

@@ -1,0 +1,557 @@
+import argparse
+import dataclasses
+import json
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+import yaml
+
+from dacres import DacresError, cli, sizer
+from dacres.corners import Corner
+from dacres.gmid import Lookup, save_table
+from dacres.plots import confidence_plot
+from dacres.sizer import (
+    Criterion, Design, Least, Ratios, Source, Unit, build_ratios, check_design, confidences, criterion_table,
+    gm_id_at, largest, least_confidence, load_design, load_limits, load_settings, search, shrink, thesis_ratios,
+    unit_cell, write_design,
+)
+from dacres.spice import Run, deck_template, run_all
+from test_gmid import U_T, synthetic_table
+from test_mismatch import design_file
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+FIXTURES = Path(__file__).parent / "fixtures"
+SETTINGS = CASES / "sizer.yaml"
+LIMITS = CASES / "sizer.limits.toml"
+BINDING = Criterion(confidence=4.0, allowance=0.0, eps_sys=0.005, subunit_error=0.01, first=1)
+
+
+def settings_file(tmp_path, change):
+    data = yaml.safe_load(SETTINGS.read_text())
+    change(data)
+    path = tmp_path / "settings.yaml"
+    path.write_text(yaml.safe_dump(data))
+    return path
+
+
+def unit(sigma, l_um=1.0, u_lsb=8, fingers=1):
+    sigmas = tuple(sigma) if isinstance(sigma, (tuple, list)) else (sigma,)
+    return Unit(u_lsb, 1e-3 * u_lsb / 1024, fingers, 5.0, l_um, (6.0,) * len(sigmas), (0.2,) * len(sigmas), sigmas)
+
+
+# SETTINGS
+
+def test_settings_are_read():
+    settings = load_settings(SETTINGS)
+    assert (settings.bits, settings.k, settings.k_table, settings.confidence) == (10, 14, (13, 15), 4.0)
+    assert settings.levels == 1024
+    assert settings.search.unit_lsb == (4, 8)
+    lengths = settings.search.lengths()
+    assert lengths[0] == 0.5 and lengths[-1] == 2.0 and len(lengths) == 12
+    assert all(abs(value / 0.005 - round(value / 0.005)) < 1e-6 for value in lengths)
+
+
+def _drop(key):
+    return lambda data: data.pop(key)
+
+
+def _put(*path_and_value):
+    *path, value = path_and_value
+
+    def change(data):
+        target = data
+        for key in path[:-1]:
+            target = target[key]
+        target[path[-1]] = value
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (_drop("eps_sys"), "the file has no eps_sys"),
+    (_put("lambda", 4), "unknown keys lambda"),
+    (_put("search", "unit_lsb", [8, 12]), "unit_lsb = 12 is not a power of two"),
+    (_put("search", "fingers", [2]), "fingers = 2 is even"),
+    (_put("search", "l_um", [2.0, 0.5]), "l_um must rise"),
+    (_put("search", "l_um", [0.5]), "l_um must be a list of 2 numbers"),
+    (_put("criterion", "loose"), "criterion must be one of binding, thesis"),
+    (_put("confidence", -4), "confidence = -4 must be above 0"),
+    (_put("k", 14.5), "k must be a whole number"),
+    (_put("eps_sys", "0.5%"), "eps_sys must be a number"),
+    (_put("source", None), "source is not a table"),
+    (_put("k_table", [16, 11]), "k_table must not fall"),
+])
+def test_garbled_settings_fail(tmp_path, change, message):
+    with pytest.raises(DacresError, match=message):
+        load_settings(settings_file(tmp_path, change))
+
+
+def test_missing_or_broken_settings_file_fails(tmp_path):
+    with pytest.raises(DacresError, match="no such settings file"):
+        load_settings(tmp_path / "none.yaml")
+    broken = tmp_path / "broken.yaml"
+    broken.write_text("bits: [10,\n")
+    with pytest.raises(DacresError, match="not valid YAML"):
+        load_settings(broken)
+    broken.write_text("- 10\n- 11\n")
+    with pytest.raises(DacresError, match="holds no table of settings"):
+        load_settings(broken)
+
+
+# LIMITS
+
+def test_limits_are_read():
+    limits = load_limits(LIMITS)
+    assert [corner.name for corner in limits.corners] == ["tt", "ss_hot"]
+    assert limits.redundancy_min_lsb == 0 and limits.full_scale_ma == (0.9, 1.1)
+
+
+def test_kit_that_is_not_here_fails():
+    with pytest.raises(DacresError, match="kit 'nokit' is not installed here"):
+        load_limits(CASES / "nokit.limits.toml")
+
+
+def test_limits_without_a_row_or_file_fail(tmp_path):
+    with pytest.raises(DacresError, match="no such limits file"):
+        load_limits(tmp_path / "none.toml")
+    text = LIMITS.read_text()
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace('figure = "mc.redundancy_lsb"', 'figure = "mc.other"'))
+    with pytest.raises(DacresError, match="no \\[\\[spec\\]\\] row of figure mc.redundancy_lsb"):
+        load_limits(path)
+    path.write_text(text.replace("min = 0.9\n", ""))
+    with pytest.raises(DacresError, match="fullscale.ifs has no number min"):
+        load_limits(path)
+    path.write_text(text.replace("vdd = 3.0", "vdd = \"3.0 V\""))
+    with pytest.raises(DacresError, match="vdd must be a number"):
+        load_limits(path)
+
+
+# TABLE AND FIT
+
+@pytest.fixture(scope="module")
+def table():
+    return synthetic_table(corners=("tt", "ss_hot"), temps=(27.0, 125.0))
+
+
+def input_files(folder, table):
+    (folder / "tables").mkdir()
+    save_table(table, folder / "tables" / "sg13_hv_pmos.npz")
+    fit = design_file(folder)
+    return argparse.Namespace(settings=str(SETTINGS), limits=str(LIMITS), tables=str(folder / "tables"),
+                              mismatch=str(fit), out=str(folder / "design"), plots=str(folder / "plots"), jobs=2)
+
+
+@pytest.fixture
+def inputs(tmp_path, table):
+    return input_files(tmp_path, table)
+
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory, table):
+    """One sizing from the synthetic table and fit, with every stack 0.2% off."""
+    settings, limits, lookups, model = sizer.load_inputs(input_files(tmp_path_factory.mktemp("sized"), table))
+    simulate, calls = fake_stacks()
+    results, criterion = sizer.size(settings, limits, lookups, model, simulate, progress=lambda line: None)
+    return settings, limits, results, criterion, calls
+
+
+def test_inputs_are_read(inputs):
+    settings, limits, lookups, model = sizer.load_inputs(inputs)
+    assert [lookup.corner for lookup in lookups] == ["tt", "ss_hot"]
+    assert model.device == "sg13_hv_pmos"
+
+
+def test_missing_or_garbled_table_or_fit_fails(inputs, tmp_path):
+    table_path = Path(inputs.tables) / "sg13_hv_pmos.npz"
+    table_path.write_bytes(b"not an archive")
+    with pytest.raises(DacresError, match="sg13_hv_pmos.npz"):
+        sizer.load_inputs(inputs)
+    table_path.unlink()
+    with pytest.raises(DacresError, match="sg13_hv_pmos.npz"):
+        sizer.load_inputs(inputs)
+
+    good = argparse.Namespace(**vars(inputs))
+    good.tables = str(tmp_path / "other")
+    Path(good.tables).mkdir()
+    save_table(synthetic_table(corners=("tt", "ss_hot"), temps=(27.0, 125.0)), Path(good.tables) / "sg13_hv_pmos.npz")
+    Path(good.mismatch).write_text("{")
+    with pytest.raises(DacresError, match="cannot read the mismatch fit"):
+        sizer.load_inputs(good)
+    Path(good.mismatch).unlink()
+    with pytest.raises(DacresError, match="no such file"):
+        sizer.load_inputs(good)
+
+
+def test_table_without_a_corner_of_the_limits_fails(inputs, tmp_path):
+    save_table(synthetic_table(), Path(inputs.tables) / "sg13_hv_pmos.npz")
+    with pytest.raises(DacresError, match="ss_hot"):
+        sizer.load_inputs(inputs)
+
+
+def test_full_scale_outside_its_row_fails(inputs, tmp_path):
+    inputs.settings = str(settings_file(tmp_path, _put("full_scale_ma", 1.2)))
+    with pytest.raises(DacresError, match="outside the fullscale row"):
+        sizer.load_inputs(inputs)
+
+
+# UNIT CELL
+
+def test_gm_id_at_against_the_closed_form(table):
+    # the synthetic table: ID/W = I_spec x^2 (1 + 0.05 VDS / L), I_spec = 2 n U_T^2 2e-4 / L (1 + 0.02 W),
+    # gm/ID = (1 - exp(-x)) / (n U_T x); L = 1.4 um lies between grid lines
+    lookup = Lookup(table, "tt", finger_w_um=5.0)
+    n = 1.3
+    for l_um in (1.0, 1.4):
+        current, w_um, vds = 31.25e-6, 5.0, 1.0
+        spec = 2 * n * U_T ** 2 * 2e-4 / l_um * (1 + 0.02 * 5.0)
+        x = math.sqrt(current / w_um / spec / (1 + 0.05 * vds / l_um))
+        expected = (1 - math.exp(-x)) / (n * U_T * x)
+        assert gm_id_at(lookup, l_um, vds, current, w_um) == pytest.approx(expected, rel=5e-3)
+
+
+def test_gm_id_at_a_width_out_of_reach_fails(table):
+    lookup = Lookup(table, "tt", finger_w_um=5.0)
+    with pytest.raises(DacresError, match="needs a width the table does not reach"):
+        gm_id_at(lookup, 1.0, 1.0, 1e-2, 5.0)
+
+
+def test_unit_cell_just_past_the_saturation_margin_is_refused(inputs):
+    settings, limits, lookups, model = sizer.load_inputs(inputs)
+    found = unit_cell(lookups, model, settings, 8, 1, 1.0)
+    assert isinstance(found, Unit)
+    worst = max(found.vdsat)
+    for margin, usable in ((settings.source_vsd - worst - 1e-4, True), (settings.source_vsd - worst + 1e-4, False)):
+        changed = dataclasses.replace(settings, saturation_margin=margin)
+        result = unit_cell(lookups, model, changed, 8, 1, 1.0)
+        assert isinstance(result, Unit) is usable
+        if not usable:
+            assert "VDSsat" in result
+
+
+# SOURCES AND THE CRITERION
+
+def test_source_is_cells_or_a_stack():
+    assert Source(cells=3).alpha(8) == 24 and Source(stack=4).alpha(8) == 2
+    assert Source(stack=4).spread(0.02) == pytest.approx(0.01)
+    for bad in ({}, {"cells": 1, "stack": 2}, {"stack": 1}, {"cells": -1}):
+        with pytest.raises(DacresError, match="whole cells or a stack"):
+            Source(**bad)
+
+
+def test_first_three_ratios_against_a_hand_calculation():
+    # u = 8 LSB, sigma_u = 2%, lambda = 4, eps_sys = 0.5%, a stack's error budget 1%; source 0 a stack of 20
+    # (0.4 LSB, variance (0.4 * 0.02 / sqrt(20))^2 = 3.2e-6).
+    # j = 1, a stack of n: mean = 0.4 - 1.005 a - 0.01 (0.4 + a) = 0.396 - 1.015 a,
+    #   variance 3.2e-6 + a^2 4e-4 / n. n = 21: a = 0.380952, mean 0.009333, sigma 0.0024422, 3.822 < 4;
+    #   n = 22: a = 0.363636, mean 0.026909, sigma 0.0023673, 11.37.
+    # j = 2: mean = 0.763636 - 1.015 a - 0.0076364 = 0.756 - 1.015 a, variance 5.6042e-6 + a^2 4e-4 / n.
+    #   n = 11: a = 0.727273, mean 0.017818, sigma 0.0049838, 3.575 < 4; n = 12: a = 0.666667, mean 0.079333,
+    #   sigma 0.0045188, 17.56.
+    sources = [Source(stack=20)]
+    for expected in (22, 12):
+        sources.append(largest(sources, 8, 0.02, BINDING, 32))
+        assert sources[-1] == Source(stack=expected)
+    assert confidences(sources[:1] + [Source(stack=21)], 8, [0.02], BINDING)[0, -1] == pytest.approx(3.822, abs=1e-3)
+    assert confidences(sources[:2], 8, [0.02], BINDING)[0, -1] == pytest.approx(11.37, abs=1e-2)
+    assert confidences(sources[:2] + [Source(stack=11)], 8, [0.02], BINDING)[0, -1] == pytest.approx(3.575, abs=1e-3)
+    assert confidences(sources, 8, [0.02], BINDING)[0, -1] == pytest.approx(17.56, abs=1e-2)
+
+
+def test_whole_cells_are_taken_by_bisection_and_capped():
+    # sum before 12.4 LSB, sigma_u 1%: one cell leaves 12.4 - 8.04 - 0.124 = 4.24 LSB for 4 sigma,
+    # and no more than one cell fits in 12.4 LSB
+    sources = [Source(stack=2), Source(cells=1)]
+    before = sum(source.alpha(8) for source in sources) + 0.0
+    assert before == 12.0
+    assert largest(sources, 8, 0.01, BINDING, 32) == Source(cells=1)
+    assert largest(sources, 8, 0.01, BINDING, 32, cells_cap=0) is None
+
+
+def test_thesis_ratios_against_table_4_5():
+    rows = [line.split(",") for line in (FIXTURES / "thesis_table_4_5.csv").read_text().splitlines()
+            if line and not line.startswith("#")][1:]
+    printed = [float(alpha) for _, alpha in rows]
+    alphas = thesis_ratios(16, 0.075, 4.0)
+    # the table cuts the fifth decimal off
+    for value, table_value in zip(alphas, printed):
+        assert 0 <= value - table_value < 1e-4
+    # equation 4.15 for j = 0: 1 - a = 0.3 sqrt(a), so sqrt(a) = (-0.3 + sqrt(0.09 + 4)) / 2
+    assert alphas[0] == pytest.approx(((-0.3 + math.sqrt(4.09)) / 2) ** 2, rel=1e-12)
+    assert alphas[0] == pytest.approx(0.741644, abs=1e-6)
+
+
+def test_thesis_criterion_holds_equation_4_15_at_lambda():
+    thesis = Criterion(confidence=4.0, allowance=1.0, eps_sys=0.0, subunit_error=0.0, first=0)
+    alphas = thesis_ratios(16, 0.075, 4.0)
+    variances = [[0.075 ** 2 * alpha for alpha in alphas]]
+    table = criterion_table(alphas, variances, numpy.zeros(16), thesis)
+    assert table.shape == (1, 16)
+    assert numpy.allclose(table, 4.0, rtol=1e-9)
+
+
+def test_thesis_option_of_the_settings(tmp_path):
+    settings = load_settings(settings_file(tmp_path, _put("criterion", "thesis")))
+    criterion = Criterion.of(settings, load_limits(LIMITS))
+    assert (criterion.allowance, criterion.first) == (1.0, 0)
+    assert Criterion.of(load_settings(SETTINGS), load_limits(LIMITS)).allowance == 0.0
+
+
+def test_least_confidence_over_sources_and_corners_in_both_orders():
+    table = numpy.array([[5.0, 4.2, 6.0], [4.9, 7.0, 4.1]])
+    assert least_confidence(table, 1) == Least(4.1, 1, 3)
+    assert least_confidence(table[::-1, ::-1], 1) == Least(4.1, 0, 1)
+    assert least_confidence(table[:, :2], 1) == Least(4.2, 0, 2)
+    assert least_confidence(table[::-1, :2], 1) == Least(4.2, 1, 2)
+
+
+@pytest.mark.parametrize("table", [numpy.zeros((2, 0)), numpy.array([[4.5, math.nan]])])
+def test_least_confidence_of_nothing_or_not_a_number_fails(table):
+    with pytest.raises(DacresError, match="empty or holds a value that is not finite"):
+        least_confidence(table, 1)
+
+
+def _design(sigma, k=6):
+    # 1.0, 0.889, 1.6, 2.667, 4 and 8 LSB: each at most the sum of those before it
+    sources = (Source(stack=8), Source(stack=9), Source(stack=5), Source(stack=3), Source(stack=2), Source(cells=1))
+    ratios = Ratios(sources[:k], 8, sum(source.alpha(8) for source in sources[:k]))
+    return Design(k, ratios, unit(sigma), None)
+
+
+def test_design_just_below_lambda_is_refused_and_just_above_accepted():
+    errors = [{8: 0.0, 9: 0.0, 5: 0.0, 3: 0.0, 2: 0.0}] * 2
+    base = _design((0.02, 0.015))
+    least = least_confidence(confidences(base.ratios.sources, 8, base.unit.sigma, BINDING,
+                                         numpy.zeros(6)), 1).value
+    # every spread scales with sigma_u, so the confidence falls as 1/sigma_u
+    for factor, accepted in ((1 - 1e-6, True), (1 + 1e-6, False)):
+        sigma = tuple(value * least / 4.0 * factor for value in (0.02, 0.015))
+        design = _design(sigma)
+        if accepted:
+            checked = check_design(design, errors, BINDING)
+            assert 4.0 <= checked.least.value < 4.0 + 1e-4
+        else:
+            with pytest.raises(DacresError, match="below 4"):
+                check_design(design, errors, BINDING)
+
+
+def test_stack_error_just_past_its_budget_is_refused():
+    design = _design((0.001, 0.001))
+    for error, accepted in ((0.0099999, True), (0.0100001, False)):
+        errors = [{8: 0.0, 9: 0.0, 5: 0.0, 3: 0.0, 2: 0.0}, {8: 0.0, 9: 0.0, 5: -error, 3: 0.0, 2: 0.0}]
+        if accepted:
+            checked = check_design(design, errors, BINDING)
+            # delta_j sums the stacks i <= j at the worst corner: source 2 (1.6 LSB) is the only one in error
+            assert checked.deltas[2] == pytest.approx(error * 1.6)
+            assert checked.deltas[1] == 0.0
+        else:
+            with pytest.raises(DacresError, match="past the budget of 1%"):
+                check_design(design, errors, BINDING)
+
+
+def test_shrink_stops_at_the_last_length_that_holds_lambda():
+    ratios = _design(0.01).ratios
+    sigmas = [0.2, 0.06, 0.04, 0.03, 0.02, 0.01]     # shorter lengths spread more
+    units = [unit((sigma, sigma * 0.9), l_um=0.5 + index) for index, sigma in enumerate(sigmas)]
+    holds = [least_confidence(confidences(ratios.sources, 8, item.sigma, BINDING), 1).value >= 4.0 for item in units]
+    assert holds[-1] and not holds[0]
+    last_failing = max(index for index, good in enumerate(holds) if not good)
+    found = shrink(ratios, units, len(units) - 1, BINDING)
+    assert found[0] == last_failing + 1
+    units[last_failing + 1] = "not usable"
+    assert shrink(ratios, units, len(units) - 1, BINDING)[0] == last_failing + 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_search_takes_the_least_gate_area_in_both_orders(order):
+    settings = load_settings(SETTINGS)
+    lengths = settings.search.lengths()
+    small = [unit((0.02 / l_um,), l_um=l_um) for l_um in lengths]
+    large = [unit((0.02 / l_um,), l_um=l_um, fingers=3) for l_um in lengths]
+    trials = dict([((8, 1), small), ((8, 3), large)][::order])
+    design = search(14, settings, BINDING, trials)
+    assert isinstance(design, Design)
+    assert design.unit.fingers == 1
+    assert least_confidence(confidences(design.ratios.sources, 8, design.unit.sigma, BINDING), 1).value >= 4.0
+
+
+def test_build_ratios_reaches_the_full_scale_or_says_why():
+    settings = load_settings(SETTINGS)
+    ratios = build_ratios(14, 8, 0.02, BINDING, settings)
+    assert isinstance(ratios, Ratios) and len(ratios.sources) == 14
+    assert 1024 - 8 < ratios.total_lsb <= 1024
+    assert sum(ratios.alphas(1024)) == pytest.approx(1024)
+    assert least_confidence(confidences(ratios.sources, 8, [0.02], BINDING), 1).value >= 4.0
+    short = build_ratios(9, 8, 0.02, BINDING, settings)
+    assert isinstance(short, str) and "9 sources reach at most" in short
+
+
+# SIZING FROM TABLES
+
+def fake_stacks(error=0.002):
+    calls = []
+
+    def simulate(designs):
+        calls.append([design.unit for design in designs])
+        return [[{source.stack: error for source in design.ratios.sources if source.stack}] * 2 for design in designs]
+    return simulate, calls
+
+
+def test_size_from_a_table_and_a_fit(sized, tmp_path):
+    settings, limits, results, criterion, calls = sized
+    assert sorted(results) == [13, 14, 15]
+    chosen = results[14]
+    assert isinstance(chosen, sizer.Checked), chosen
+    assert chosen.least.value >= 4.0
+    assert len(calls) == 1
+
+    record = sizer.design_record(chosen, settings, limits, criterion, {"settings": "tests"})
+    path = tmp_path / "dac10.json"
+    write_design(record, path)
+    assert load_design(path) == record
+    assert record["s_ref_pct"] is None
+    assert sum(source["alpha_lsb"] for source in record["sources"]) == pytest.approx(1024, rel=1e-5)
+    least = min(min(source["confidence"].values()) for source in record["sources"] if source["confidence"])
+    assert least == pytest.approx(record["least_confidence"]["value"], rel=1e-5)
+    assert confidence_plot(record, 4.0, tmp_path / "confidence.png").stat().st_size > 0
+
+
+def test_unit_cell_whose_stacks_miss_the_budget_is_left_out(inputs):
+    settings, limits, lookups, model = sizer.load_inputs(inputs)
+    first = []
+
+    def simulate(designs):
+        if not first:
+            first.extend(sizer.geometry(design.unit) for design in designs)
+            return [[{source.stack: 0.05 for source in design.ratios.sources if source.stack}] * 2 for design in designs]
+        return fake_stacks()[0](designs)
+
+    results, _ = sizer.size(settings, limits, lookups, model, simulate, progress=lambda line: None)
+    chosen = results[14]
+    assert isinstance(chosen, sizer.Checked)
+    assert sizer.geometry(chosen.design.unit) not in first
+
+
+def test_main_writes_the_design_and_its_report(inputs, monkeypatch, capsys):
+    monkeypatch.setattr(sizer, "stack_errors", lambda designs, *rest, **keywords: fake_stacks()[0](designs))
+    assert cli.main(["size", "--settings", inputs.settings, "--limits", inputs.limits, "--tables", inputs.tables,
+                     "--mismatch", inputs.mismatch, "--out", inputs.out, "--plots", inputs.plots]) == 0
+    out = capsys.readouterr().out
+    assert "Designs for k = 13 to 15" in out and "Sources of the k = 14 design" in out
+    for name in ("dac10.json", "report.txt", "designs.rst", "sources.rst"):
+        assert (Path(inputs.out) / name).stat().st_size > 0
+    assert (Path(inputs.plots) / "sizer_confidence.png").stat().st_size > 0
+
+
+def test_main_without_a_design_for_k_fails(inputs, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sizer, "stack_errors", lambda designs, *rest, **keywords: fake_stacks()[0](designs))
+    settings = settings_file(tmp_path, _put("search", "max_stack", 2))
+    assert cli.main(["size", "--settings", str(settings), "--limits", inputs.limits, "--tables", inputs.tables,
+                     "--mismatch", inputs.mismatch, "--out", inputs.out, "--plots", inputs.plots]) == 1
+    assert "no design for k = 14" in capsys.readouterr().err
+    assert not (Path(inputs.out) / "dac10.json").exists()
+
+
+# DESIGN FILE
+
+@pytest.fixture
+def record(sized):
+    settings, limits, results, criterion, _ = sized
+    return sizer.design_record(results[14], settings, limits, criterion, {})
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda record: record.pop("unit"), "has no unit"),
+    (lambda record: record.update(kit="nokit"), "kit 'nokit' is not"),
+    (lambda record: record["sources"].pop(), "sources, not k = 14"),
+    (lambda record: record["sources"][3].update(alpha_lsb=record["sources"][3]["alpha_lsb"] + 2), "add up to"),
+    (lambda record: record["sources"][0].update(cells=2), "neither whole cells nor a stack"),
+    (lambda record: record["sources"][0].pop("stack"), "a source is garbled"),
+])
+def test_garbled_design_file_fails(tmp_path, record, change, message):
+    change(record)
+    path = tmp_path / "dac10.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(DacresError, match=message):
+        load_design(path)
+    with pytest.raises(DacresError, match=message):
+        write_design(record, tmp_path / "out" / "dac10.json")
+    assert not (tmp_path / "out" / "dac10.json").exists()
+
+
+def test_missing_design_file_fails(tmp_path):
+    with pytest.raises(DacresError, match="no such design file"):
+        load_design(tmp_path / "dac10.json")
+
+
+def test_confidence_plot_of_no_sources_fails(tmp_path, record):
+    record["sources"] = []
+    with pytest.raises(DacresError, match="holds no sources"):
+        confidence_plot(record, 4.0, tmp_path / "plot.png")
+
+
+# STACK RATIO AGAINST A SECOND DECK
+
+def test_stack_error_against_the_sub_unit_deck(tmp_path):
+    # The characterisation's sub-unit deck draws a stack of eight source devices in its own way; both
+    # must give the same ratio for the 3.4/1.0 um device at 7.8125 uA and VSD = 0.77 V.
+    corner = Corner("tt", "tt", 3.3, 27)
+    device = Unit(8, 7.8125e-6, 1, 3.4, 1.0, (6.0,), (0.2,), (0.01,))
+    settings = load_settings(SETTINGS)
+    settings = dataclasses.replace(settings, source_vsd=0.77)
+    stack = sizer.stack_run(device, corner, [2, 8], settings, tmp_path / "stacks")
+    candidate = dataclasses.make_dataclass("Candidate", ["name", "count", "parameters"])
+    deck = deck_template("subunit_ratio.sp.j2").render(
+        corner=corner, source="w=3.4u l=1u ng=1 m=1", unit_current_ua=7.8125, vsd=0.77,
+        candidates=[candidate("c", 8, "w=3.4u l=1u ng=1 m=1")])
+    other = Run(name="tt subunit", folder=tmp_path / "subunit", deck=deck, figures=("i_source", "ratio_c"))
+    first, second = run_all([stack, other], jobs=2, label="test")
+    assert first["i_source"] == pytest.approx(7.8125, rel=1e-2)
+    assert first["error_8"] == pytest.approx(second["ratio_c"] * 8 - 1, abs=2e-5)
+    assert 0 < abs(first["error_8"]) < 0.02
+
+
+# DELIBERATE TEST BUG
+
+PATCHED_SEARCH = """
+import json, sys
+from dacres import sizer
+settings = sizer.load_settings(sys.argv[1])
+criterion = sizer.Criterion(4.0, 0.0, 0.005, 0.01, 1)
+lengths = settings.search.lengths()
+units = [sizer.Unit(8, 7.8125e-6, 1, 0.5, l_um, (6.0, 6.0), (0.2, 0.2), (0.02 / l_um, 0.018 / l_um)) for l_um in lengths]
+design = sizer.search(14, settings, criterion, {(8, 1): units})
+print(json.dumps({"sources": [[source.cells, source.stack] for source in design.ratios.sources],
+                  "sigma": list(design.unit.sigma), "l_um": design.unit.l_um}))
+"""
+
+
+def run_search(package_root):
+    result = subprocess.run([sys.executable, "-c", PATCHED_SEARCH, str(SETTINGS)], cwd=package_root,
+                            capture_output=True, text=True, env={"PYTHONPATH": str(package_root), "PATH": ""})
+    assert result.returncode == 0, result.stderr
+    return json.loads(result.stdout)
+
+
+def test_sizer_with_max_for_min_writes_a_design_below_lambda(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "dacres", copy / "dacres", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "sizer_confidence_max.patch"
+    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    def true_least(found):
+        sources = [Source(cells=cells, stack=stack) for cells, stack in found["sources"]]
+        return least_confidence(confidences(sources, 8, found["sigma"], BINDING), 1).value
+
+    clean = run_search(ROOT)
+    patched = run_search(copy)
+    assert true_least(clean) >= 4.0
+    assert patched["l_um"] < clean["l_um"]
+    assert true_least(patched) < 4.0

@@ -17,7 +17,8 @@ make
 
 On a fresh clone these two commands do all the set-up, in either order. The first of them creates
 the venv `.venv` with `python3` (3.11 or newer) and installs the package with its test extras into
-it: numpy, scipy, jinja2 and matplotlib for the package and pytest for the tests, all from PyPI.
+it: numpy, scipy, jinja2, matplotlib and PyYAML for the package and pytest for the tests, all from
+PyPI.
 The venv is installed again whenever `pyproject.toml` is newer than its stamp `.venv/dacres.stamp`.
 `make test` then runs the tests and `make` runs the main job.
 
@@ -47,11 +48,13 @@ built, with its reason.
 
 | Target | Does |
 |---|---|
-| `make` | gm/ID tables, mismatch fit, views, netlists, layouts and the characterisation |
+| `make` | gm/ID tables, mismatch fit, sizing, views, netlists, layouts and the characterisation |
 | `make test` | the tests (pytest) |
 | `make venv` | only the venv `.venv` with the package and its test extras |
 | `make tables` | gm/ID tables of `sg13_hv_nmos` and `sg13_hv_pmos` at the five locked corners into `build/tables/`, their check against direct operating points on the grid and between its lengths (`build/tables/check.txt`) and plots into `build/plots/` |
 | `make mismatch` | mismatch coefficients of both devices fitted from the kit's Monte Carlo at tt into `build/mismatch.json`, their check against the kit's own parameters and a geometry left out of the fit (`build/mismatch/check.txt`) and a plot into `build/plots/` |
+| `make size` | the sized source array from `design/dac10.yaml`, the tables and the fit into `build/design/dac10.json`, with a report, the table of designs for k = 11 to 16 and a plot into `build/plots/` |
+| `make design` | copies the design file into `design/dac10.json`, where it is committed |
 | `make views` | schematics and layout parameters from `design/cells.toml` into `build/views/` |
 | `make schematics` | copies the generated schematics into `xschem/`, where they are committed |
 | `make netlists` | SPICE netlists of the schematics into `build/xschem/` (xschem with the kit's xschemrc) |
@@ -63,10 +66,10 @@ built, with its reason.
 
 | Folder | Holds |
 |---|---|
-| `dacres/` | the package: ngspice runner, corners, gm/ID tables, mismatch fit, design file, view generators, characterisation |
-| `design/` | `cells.toml`, the provisional cell sizes |
+| `dacres/` | the package: ngspice runner, corners, gm/ID tables, mismatch fit, sizer, cell file, view generators, characterisation |
+| `design/` | `dac10.yaml` (sizer settings), `dac10.json` (the sized design, generated and committed) and `cells.toml`, the provisional cell sizes |
 | `xschem/` | cell symbols and the generated schematics |
 | `layout/` | Magic Tcl that draws the cells |
 | `signoff/` | `dac10.toml`, the copy of the locked limits, and `pending` |
-| `tests/` | pytest; `tests/cases/` holds inputs that the project writes |
+| `tests/` | pytest; `tests/cases/` holds inputs that the project writes, `tests/fixtures/` data taken from the references and `tests/faults/` deliberate test bugs as patches |
 | `doc/` | design notes and the design-review table |

@@ -583,6 +583,115 @@ def check_design(design, errors, criterion):
     return Checked(design, errors, deltas, table, least, worst)
 
 
+# SPREAD AGAINST THE KIT'S MONTE CARLO
+# The unit cell and the design's shortest and longest stacks, at tt and at the corner of the least
+# confidence: the kit's own mismatch draws against the spread that the sizer predicts from the fit.
+
+SPREAD_INSTANCES = 400         # sources of each kind at each corner
+SPREAD_DEVICES = 400           # devices in one run, each run with its own seed
+SPREAD_SEED = 2001
+SPREAD_TOLERANCE = 0.15        # four standard errors of a spread from 400 samples (3.5%), rounded up
+
+
+@dataclasses.dataclass(frozen=True)
+class Spread:
+    corner: str
+    stack: int                 # 1 for the unit cell
+    predicted: float           # sigma(I)/I
+    measured: float
+    mean_ua: float
+    samples: int
+
+    @property
+    def label(self):
+        return "unit cell" if self.stack == 1 else f"stack of {self.stack}"
+
+    @property
+    def error(self):
+        return self.predicted / self.measured - 1
+
+    @property
+    def passed(self):
+        return abs(self.error) <= SPREAD_TOLERANCE
+
+
+def spread_plan(checked, corners):
+    """(corner index, stack) of every kind of source that the kit's Monte Carlo is run for."""
+    stacks = sorted({source.stack for source in checked.design.ratios.sources if source.stack})
+    kinds = sorted({1, *stacks[:1], *stacks[-1:]})
+    places = sorted({next(index for index, corner in enumerate(corners) if corner.name == "tt")
+                     if any(corner.name == "tt" for corner in corners) else 0, checked.least.corner})
+    return [(place, stack) for place in places for stack in kinds]
+
+
+def spread_parts(stack):
+    """Sources in each run for one kind of source. A stack's inner nodes slow the operating point
+    down far faster than their count (100 stacks of 32 did not finish in 16 minutes at ff_cold, 25
+    took 19 s), so a run holds at most SPREAD_DEVICES devices."""
+    size = max(1, min(100, SPREAD_DEVICES // stack))
+    counts = [size] * (SPREAD_INSTANCES // size)
+    if SPREAD_INSTANCES % size:
+        counts.append(SPREAD_INSTANCES % size)
+    return counts
+
+
+def spread_runs(checked, corners, settings, folder):
+    unit = checked.design.unit
+    device = f"w={unit.w_um:.10g}u l={unit.l_um:.10g}u ng={unit.fingers} m=1"
+    runs = []
+    for place, stack in spread_plan(checked, corners):
+        corner = corners[place]
+        for part, count in enumerate(spread_parts(stack), start=1):
+            deck = deck_template("spread_mc.sp.j2").render(
+                corner=corner, device=device, current_ua=unit.current_a * 1e6, vsd=settings.source_vsd,
+                stack=stack, count=count)
+            runs.append(Run(name=f"{corner.name} spread of {stack} part {part}",
+                            folder=Path(folder) / f"{corner.name}_{stack}_{part}", deck=deck,
+                            figures=tuple(f"i_{index}" for index in range(count)),
+                            seed=SPREAD_SEED + len(runs)))
+    return runs
+
+
+def spread_rows(checked, corners, figures):
+    """One Spread per kind of source and corner from the runs' figures, in the order of the plan."""
+    unit = checked.design.unit
+    plan = spread_plan(checked, corners)
+    expected = sum(len(spread_parts(stack)) for _, stack in plan)
+    if len(figures) != expected:
+        raise DacresError(f"spread check: {len(figures)} runs for {expected} planned")
+    rows = []
+    start = 0
+    for place, stack in plan:
+        parts = len(spread_parts(stack))
+        currents = numpy.array([value for run in figures[start:start + parts] for value in run.values()])
+        start += parts
+        name = "unit cell" if stack == 1 else f"stack of {stack}"
+        if currents.size != SPREAD_INSTANCES or not numpy.all(currents > 0):
+            raise DacresError(f"spread check: the {name} at {corners[place].name} has {currents.size} currents "
+                              f"for {SPREAD_INSTANCES}, or one that is not positive")
+        sigma = unit.sigma[place]
+        predicted = sigma if stack == 1 else Source(stack=stack).spread(sigma)
+        rows.append(Spread(corners[place].name, stack, predicted, float(numpy.std(currents, ddof=1) / currents.mean()),
+                           float(currents.mean() * 1e6), int(currents.size)))
+    return rows
+
+
+def spread_check(checked, corners, settings, folder, jobs=0):
+    runs = spread_runs(checked, corners, settings, folder)
+    return spread_rows(checked, corners, run_all(runs, jobs, label="size"))
+
+
+def spread_report(rows):
+    lines = [f"Spread of the design's sources against the kit's Monte Carlo ({SPREAD_INSTANCES} sources of each "
+             f"kind, the reference without mismatch), limit {SPREAD_TOLERANCE * 100:g}%\n",
+             f"{'corner':8} {'source':>13} {'mean (uA)':>10} {'predicted (%)':>14} {'measured (%)':>13} "
+             f"{'error':>8}  result"]
+    for row in rows:
+        lines.append(f"{row.corner:8} {row.label:>13} {row.mean_ua:10.4f} {row.predicted * 100:14.4f} "
+                     f"{row.measured * 100:13.4f} {row.error * 100:+7.2f}%  {'pass' if row.passed else 'FAIL'}")
+    return "\n".join(lines) + "\n"
+
+
 # DESIGN FILE
 
 def _round(value):
@@ -594,7 +703,9 @@ def design_record(checked, settings, limits, criterion, inputs):
     ratios, unit = design.ratios, design.unit
     names = [corner.name for corner in limits.corners]
     levels = settings.levels
-    lsb_ua = settings.full_scale_ma * 1e3 / ratios.total_lsb     # current of one nominal LSB
+    # The unit cell carries u LSB of the set full scale, as the search sized it, so the sources add up
+    # to a little less than the set full scale.
+    lsb_ua = settings.full_scale_ma * 1e3 / levels
     sources = []
     for index, (source, alpha) in enumerate(zip(ratios.sources, ratios.alphas(levels))):
         nominal = source.alpha(ratios.u_lsb) * lsb_ua
@@ -620,7 +731,8 @@ def design_record(checked, settings, limits, criterion, inputs):
         "inputs": inputs,
         "bits": settings.bits,
         "k": design.k,
-        "full_scale_ma": settings.full_scale_ma,
+        "full_scale_ma": _round(ratios.total_lsb * lsb_ua * 1e-3),
+        "full_scale_setting_ma": settings.full_scale_ma,
         "criterion": settings.criterion,
         "confidence": settings.confidence,
         "redundancy_min_lsb": limits.redundancy_min_lsb,
@@ -775,6 +887,15 @@ def load_inputs(args):
     return settings, limits, lookups, models[DEVICE]
 
 
+def full_scale_problem(ratios, settings, limits):
+    """Why the sources' nominal sum lies outside the fullscale row, or None."""
+    full_scale = settings.full_scale_ma * ratios.total_lsb / settings.levels
+    low, high = limits.full_scale_ma
+    if not low <= full_scale <= high:
+        return f"the sources add up to {full_scale:.4f} mA, outside the fullscale row, {low:g} to {high:g} mA"
+    return None
+
+
 def size(settings, limits, lookups, model, stack_simulator, progress=print):
     """Every k of the table; returns k -> Checked, or the reason there is no design.
 
@@ -795,6 +916,8 @@ def size(settings, limits, lookups, model, stack_simulator, progress=print):
         for k, design in found.items():
             if isinstance(design, str):
                 results[k] = design
+            elif full_scale_problem(design.ratios, settings, limits):
+                results[k] = full_scale_problem(design.ratios, settings, limits)
             elif worst_error(errors[k]) > criterion.subunit_error:
                 excluded.add(geometry(design.unit))
                 pending.append(k)
@@ -814,11 +937,12 @@ def main(args):
     try:
         if (out / "runs").exists():
             shutil.rmtree(out / "runs")
+        (out / "dac10.json").unlink(missing_ok=True)
     except OSError as error:
-        raise DacresError(f"{out / 'runs'}: cannot clear the run folders ({error})") from None
+        raise DacresError(f"{out}: cannot clear the last design and its runs ({error})") from None
 
     def simulate(designs):
-        return stack_errors(designs, limits.corners, settings, out / "runs", args.jobs)
+        return stack_errors(designs, limits.corners, settings, out / "runs" / "stacks", args.jobs)
 
     def progress(line):
         print(line, file=sys.stderr, flush=True)
@@ -835,18 +959,28 @@ def main(args):
     inputs = {"settings": str(args.settings), "limits": str(args.limits),
               "table": str(Path(args.tables) / f"{DEVICE}.npz"), "mismatch": str(args.mismatch)}
     record = design_record(chosen, settings, limits, criterion, inputs)
-    write_design(record, out / "dac10.json")
     table = design_rows(record)
     caption = (f"Sources of the k = {settings.k} design, unit cell {record['unit']['w_um']:g}/"
                f"{record['unit']['l_um']:g} um at {record['unit']['current_ua']:g} uA")
     lines += [f"\n{caption}\n", text_table(table)]
+
+    spreads = spread_check(chosen, limits.corners, settings, out / "runs" / "spread", args.jobs)
+    lines += ["\n", spread_report(spreads)]
     try:
+        out.mkdir(parents=True, exist_ok=True)
         (out / "designs.rst").write_text(rst_table(rows, "Designs over k"))
         (out / "sources.rst").write_text(rst_table(table, caption))
         (out / "report.txt").write_text("".join(lines))
     except OSError as error:
         raise DacresError(f"{out}: cannot write the report ({error})") from None
+    sys.stdout.write("".join(lines))
+    failed = [row for row in spreads if not row.passed]
+    if failed:
+        raise DacresError(f"the predicted spread of {len(failed)} kind(s) of source misses the kit's Monte Carlo by "
+                          f"more than {SPREAD_TOLERANCE * 100:g}% (worst {max(abs(row.error) for row in failed) * 100:.1f}%); "
+                          f"no design file is written")
+
+    write_design(record, out / "dac10.json")
     from .plots import confidence_plot
     confidence_plot(record, settings.confidence, Path(args.plots) / "sizer_confidence.png")
-    sys.stdout.write("".join(lines))
     sys.stdout.write(f"\nDesign written to {out / 'dac10.json'}\n")

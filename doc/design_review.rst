@@ -87,9 +87,11 @@ Review of the architecture
        device left out of the fit within 4.3% (NMOS) and 1.1% (PMOS) at gm/ID 2 to 15, 2000
        instances each (2026-12-20). ``make size`` takes every source's spread from the fit with all
        four terms, the sub-unit stacks included (design note Sizing of the source array). A stack
-       of n devices is taken as sigma_u / sqrt(n), which no kit Monte Carlo has checked yet
-       (``brief:sizer:stack_sigma`` in the pending list). The sigma_lsb rows come with issue 8 (Core
-       schematic and the Monte Carlo bench).
+       of n devices is taken as sigma_u / sqrt(n). Before it writes the design file, ``make size``
+       holds the unit cell and the shortest and longest stacks to a kit Monte Carlo of 400 sources
+       each at tt and at ff_cold, within 15%. Worst of the 2026-12-20 run: the stack of 32 at
+       ff_cold, 0.455% predicted against 0.527% drawn (-13.7%). The sigma_lsb rows come with issue 8
+       (Core schematic and the Monte Carlo bench).
    * - R6
      - In the thesis's weights (section 5.4.2) 1+1+2+4+6+10+18+35+74 = 151 = omega_9, so source
        9 came out all ones only through the tie rule. With 0.05 LSB of comparator noise one seed

@@ -74,8 +74,9 @@ or whose gm/ID lies outside the fit, is not used. Each trial then runs three ste
    first is the largest that meets the criterion: the most whole cells, else the shortest stack.
    Under the binding row source 0 is the longest stack whose sequence reaches the full scale, and
    the last source takes the whole cells that are left, so the sources add up to within one cell
-   of 1024 LSB. The LSB of the design is a 1024th of that total, which puts the unit cell slightly
-   above u LSB.
+   of 1024 LSB. The unit cell keeps the current of u LSB of the set full scale (1 mA), and the LSB
+   of the design is a 1024th of the sources' sum, which puts the unit cell slightly above u LSB and
+   the full scale slightly below 1 mA. The sum must lie within the fullscale row.
 #. alpha_0 must stay at most 0.45 LSB.
 #. The unit cell is shrunk down the lengths, with the ratios held, while the worst-case confidence
    (the least of (E{r_j} - m_j) / sigma_rj over the bound sources and the corners) stays at least
@@ -90,6 +91,13 @@ simulated at every corner (``stack_ratio.sp.j2``: the stacks and a single source
 same VB and VSD, VB from a diode-connected device at the unit current). Where a stack misses the
 budget at some corner, that unit cell is left out and the search runs again. The confidence in the
 design file is taken with delta_j from the simulated errors.
+
+Before the design file is written, the predicted spread is held to the kit's own mismatch. A Monte
+Carlo of 400 sources of each kind (the unit cell, the shortest stack and the longest stack), drawn
+from the kit's mismatch sections at tt and at the corner of the least confidence, must give each
+kind's sigma(I)/I within 15% of the prediction. The reference device is drawn without mismatch, so
+only the sources spread. Each run holds at most 400 devices and has its own fixed seed. A kind that
+misses the limit stops the sizer with its report written and no design file.
 
 Designs
 -------
@@ -113,40 +121,58 @@ stacks of 32 devices set the least alpha_0, and the last source takes less than 
    16  4        5/0.645   0.1337         30-32-17-9-5-3-2  254    352      1135.2           4.386 (j = 14, ff_cold)
    ==  =======  ========  =============  ================  =====  =======  ===============  =======================
 
-The design file holds k = 15. Its unit cell is one 5 um finger with L = 0.565 um at 7.857 uA
-(8.046 LSB). Its gm/ID runs from 6.36 /V (ss_hot) to 8.89 /V (ff_cold), and sigma_u from 1.91%
-(ss_hot) to 2.57% (ff_cold), 2.26% at tt. The worst stack error is 0.977% (stack of 3, fs_cold),
-against the 1% budget. The least confidence, 4.028, belongs to source 13 at ff_cold, the corner
-whose higher gm/ID gives the largest spread.
+The design file holds k = 15. Its unit cell is one 5 um finger with L = 0.565 um at 7.8125 uA, 8.046
+LSB of the sources' sum of 0.99428 mA. Its gm/ID runs from 6.36 /V (ss_hot) to 8.89 /V (ff_cold),
+and sigma_u from 1.91% (ss_hot) to 2.57% (ff_cold), 2.26% at tt. The worst stack error is 0.977%
+(stack of 3, fs_cold), against the 1% budget. The least confidence, 4.028, belongs to source 13 at
+ff_cold, the corner whose higher gm/ID gives the largest spread.
 
 .. table:: Sources of the k = 15 design (make size, 2026-12-20)
 
    ==  ===========  =============  ========  =================  ====================  =============  ================  =========
    j   made of      alpha_j (LSB)  I_j (uA)  sigma(I)/I tt (%)  worst sigma(I)/I (%)  delta_j (LSB)  least confidence  at corner
    ==  ===========  =============  ========  =================  ====================  =============  ================  =========
-   0   stack of 30  0.2682         0.2606    0.413              0.470                 0.0021         -                 -
-   1   stack of 32  0.2514         0.2443    0.400              0.455                 0.0041         6.68              ff_cold
-   2   stack of 17  0.4733         0.4599    0.548              0.624                 0.0079         10.59             ff_cold
-   3   stack of 9   0.8940         0.8684    0.754              0.857                 0.0152         9.45              ff_cold
-   4   stack of 5   1.6092         1.5616    1.011              1.150                 0.0294         11.82             ff_cold
-   5   stack of 3   2.6820         2.5994    1.305              1.485                 0.0557         16.66             ff_cold
-   6   stack of 2   4.0230         3.8973    1.599              1.819                 0.0948         23.79             ff_cold
-   7   1 cell       8.0460         7.8574    2.261              2.572                 0.0948         9.02              ff_cold
-   8   2 cells      16.0920        15.7149   1.599              1.819                 0.0948         5.37              ff_cold
-   9   3 cells      24.1381        23.5723   1.305              1.485                 0.0948         19.42             ff_cold
-   10  6 cells      48.2761        47.1447   0.923              1.050                 0.0948         13.66             ff_cold
-   11  12 cells     96.5523        94.2893   0.653              0.743                 0.0948         9.46              ff_cold
-   12  24 cells     193.1050       188.5790  0.462              0.525                 0.0948         6.36              ff_cold
-   13  48 cells     386.2090       377.1570  0.326              0.371                 0.0948         4.03              ff_cold
-   14  30 cells     241.3810       235.7230  0.413              0.470                 0.0948         232.25            ff_cold
+   0   stack of 30  0.2682         0.2591    0.413              0.470                 0.0021         -                 -
+   1   stack of 32  0.2514         0.2429    0.400              0.455                 0.0041         6.68              ff_cold
+   2   stack of 17  0.4733         0.4573    0.548              0.624                 0.0079         10.59             ff_cold
+   3   stack of 9   0.8940         0.8634    0.754              0.857                 0.0152         9.45              ff_cold
+   4   stack of 5   1.6092         1.5527    1.011              1.150                 0.0294         11.82             ff_cold
+   5   stack of 3   2.6820         2.5845    1.305              1.485                 0.0557         16.66             ff_cold
+   6   stack of 2   4.0230         3.8750    1.599              1.819                 0.0948         23.79             ff_cold
+   7   1 cell       8.0460         7.8125    2.261              2.572                 0.0948         9.02              ff_cold
+   8   2 cells      16.0920        15.6250   1.599              1.819                 0.0948         5.37              ff_cold
+   9   3 cells      24.1381        23.4375   1.305              1.485                 0.0948         19.42             ff_cold
+   10  6 cells      48.2761        46.8750   0.923              1.050                 0.0948         13.66             ff_cold
+   11  12 cells     96.5523        93.7500   0.653              0.743                 0.0948         9.46              ff_cold
+   12  24 cells     193.1050       187.5000  0.462              0.525                 0.0948         6.36              ff_cold
+   13  48 cells     386.2090       375.0000  0.326              0.371                 0.0948         4.03              ff_cold
+   14  30 cells     241.3810       234.3750  0.413              0.470                 0.0948         232.25            ff_cold
    ==  ===========  =============  ========  =================  ====================  =============  ================  =========
 
-I_j of a stack is its simulated current at tt. sigma(I)/I leaves out the shared spread s_ref of
-the reference and cascode bias devices (a field of the design file, empty until the bias is sized)
-and the cascode's share.
+I_j is u LSB of the set full scale per cell, and for a stack its simulated current at tt.
+sigma(I)/I leaves out the shared spread s_ref of the reference and cascode bias devices (a field of
+the design file, empty until the bias is sized) and the cascode's share.
 
 Checks
 ------
+
+.. table:: Spread of the k = 15 design's sources against the kit's Monte Carlo (make size, 2026-12-20)
+
+   =======  ===========  =========  =============  ============  ======
+   corner   source       mean (uA)  predicted (%)  measured (%)  error
+   =======  ===========  =========  =============  ============  ======
+   tt       unit cell    7.7890     2.2612         2.3337        -3.11%
+   tt       stack of 2   3.8640     1.5989         1.5557        +2.78%
+   tt       stack of 32  0.2423     0.3997         0.4282        -6.64%
+   ff_cold  unit cell    7.8035     2.5723         2.5005        +2.87%
+   ff_cold  stack of 2   3.8642     1.8189         1.7047        +6.70%
+   ff_cold  stack of 32  0.2416     0.4547         0.5271        -13.72%
+   =======  ===========  =========  =============  ============  ======
+
+The longest stack spreads more than the sqrt(n) law gives, by 6.6% at tt and 13.7% at ff_cold,
+against the limit of 15%. In a stack only the device at the drain is saturated and the others run
+in triode, so the devices do not share the current's error equally, and less so in the weaker
+inversion of ff_cold. The sigma_lsb rows, at tt, allow 25%.
 
 .. list-table:: Second checks of the sizer's figures (``tests/test_sizer.py``)
    :header-rows: 1
@@ -182,9 +208,8 @@ Limits of the model
 
 - The mismatch fit is made at tt and is used at every corner at that corner's gm/ID. Its
   sensitivities come from tt as well.
-- A stack's spread is taken as that of n independent devices, sigma_u / sqrt(n). In a stack only the
-  device at the drain is saturated, and the others run in triode, so this has not been checked
-  yet. The sigma_lsb rows of the Monte Carlo bench hold it.
+- A stack's spread is taken as that of n independent devices, sigma_u / sqrt(n), which the kit's
+  Monte Carlo above bounds within 15%.
 - VSD of the common-source device is held at 0.77 V at every corner until the cascode bias is
   sized.
 - The cascode's share of sigma_u and s_ref are left out until the cascode and the bias are sized.

@@ -380,6 +380,19 @@ def test_search_takes_the_least_gate_area_in_both_orders(order):
     assert least_confidence(confidences(design.ratios.sources, 8, design.unit.sigma, BINDING), 1).value >= 4.0
 
 
+@pytest.mark.parametrize("factor, inside", [(1 + 1e-6, True), (1 - 1e-6, False)])
+def test_sum_of_the_sources_just_inside_and_past_the_fullscale_row(factor, inside):
+    settings = dataclasses.replace(load_settings(SETTINGS), full_scale_ma=1.0)
+    limits = load_limits(LIMITS)
+    low = Ratios((Source(cells=1),), 8, 1024 * 0.9 * factor)
+    assert (sizer.full_scale_problem(low, settings, limits) is None) == inside
+    high = dataclasses.replace(settings, full_scale_ma=1.1 / factor)
+    message = sizer.full_scale_problem(Ratios((Source(cells=1),), 8, 1024.0), high, limits)
+    assert (message is None) == inside
+    if not inside:
+        assert "outside the fullscale row, 0.9 to 1.1 mA" in message
+
+
 def test_build_ratios_reaches_the_full_scale_or_says_why():
     settings = load_settings(SETTINGS)
     ratios = build_ratios(14, 8, 0.02, BINDING, settings)
@@ -437,8 +450,13 @@ def test_unit_cell_whose_stacks_miss_the_budget_is_left_out(inputs):
     assert sizer.geometry(chosen.design.unit) not in first
 
 
+def passing_spreads(checked, corners, *rest, **keywords):
+    return [sizer.Spread(corner.name, 1, 0.02, 0.021, 7.8, 400) for corner in corners]
+
+
 def test_main_writes_the_design_and_its_report(inputs, monkeypatch, capsys):
     monkeypatch.setattr(sizer, "stack_errors", lambda designs, *rest, **keywords: fake_stacks()[0](designs))
+    monkeypatch.setattr(sizer, "spread_check", passing_spreads)
     assert cli.main(["size", "--settings", inputs.settings, "--limits", inputs.limits, "--tables", inputs.tables,
                      "--mismatch", inputs.mismatch, "--out", inputs.out, "--plots", inputs.plots]) == 0
     out = capsys.readouterr().out
@@ -446,6 +464,20 @@ def test_main_writes_the_design_and_its_report(inputs, monkeypatch, capsys):
     for name in ("dac10.json", "report.txt", "designs.rst", "sources.rst"):
         assert (Path(inputs.out) / name).stat().st_size > 0
     assert (Path(inputs.plots) / "sizer_confidence.png").stat().st_size > 0
+    assert "Spread of the design's sources against the kit's Monte Carlo" in out
+
+
+def test_main_with_a_spread_past_the_tolerance_writes_no_design(inputs, monkeypatch, capsys):
+    monkeypatch.setattr(sizer, "stack_errors", lambda designs, *rest, **keywords: fake_stacks()[0](designs))
+    Path(inputs.out).mkdir(parents=True)
+    (Path(inputs.out) / "dac10.json").write_text("{}")
+    monkeypatch.setattr(sizer, "spread_check", lambda checked, corners, *rest, **keywords: [
+        sizer.Spread("tt", 1, 0.02, 0.021, 7.8, 400), sizer.Spread("tt", 30, 0.002, 0.0025, 0.26, 400)])
+    assert cli.main(["size", "--settings", inputs.settings, "--limits", inputs.limits, "--tables", inputs.tables,
+                     "--mismatch", inputs.mismatch, "--out", inputs.out, "--plots", inputs.plots]) == 1
+    assert "misses the kit's Monte Carlo by more than 15% (worst 20.0%)" in capsys.readouterr().err
+    assert not (Path(inputs.out) / "dac10.json").exists()
+    assert "FAIL" in (Path(inputs.out) / "report.txt").read_text()
 
 
 def test_main_without_a_design_for_k_fails(inputs, tmp_path, monkeypatch, capsys):
@@ -514,6 +546,90 @@ def test_stack_error_against_the_sub_unit_deck(tmp_path):
     assert first["i_source"] == pytest.approx(7.8125, rel=1e-2)
     assert first["error_8"] == pytest.approx(second["ratio_c"] * 8 - 1, abs=2e-5)
     assert 0 < abs(first["error_8"]) < 0.02
+
+
+# SPREAD AGAINST THE KIT'S MONTE CARLO
+
+def _checked(least_corner=1, stacks=(30, 2, 9), sigma=(0.02, 0.025)):
+    sources = tuple(Source(stack=count) for count in stacks) + (Source(cells=1), Source(cells=4))
+    design = Design(len(sources), Ratios(sources, 8, sum(source.alpha(8) for source in sources)),
+                    Unit(8, 7.8125e-6, 1, 5.0, 0.565, (7.7, 8.9), (0.2, 0.17), sigma), None)
+    return sizer.Checked(design, [], None, None, Least(4.1, least_corner, 4), 0.0)
+
+
+CORNERS = (Corner("tt", "tt", 3.3, 27), Corner("ff_cold", "ff", 3.6, -40, "bcs", "bcs"))
+
+
+def test_spread_plan_takes_the_unit_cell_and_the_shortest_and_longest_stacks():
+    assert sizer.spread_plan(_checked(), CORNERS) == [(0, 1), (0, 2), (0, 30), (1, 1), (1, 2), (1, 30)]
+    assert sizer.spread_plan(_checked(least_corner=0), CORNERS) == [(0, 1), (0, 2), (0, 30)]
+    assert sizer.spread_plan(_checked(least_corner=0, stacks=(4,)), CORNERS) == [(0, 1), (0, 4)]
+
+
+@pytest.mark.parametrize("stack", [1, 2, 3, 30, 32])
+def test_spread_runs_hold_every_source_within_their_device_count(stack):
+    counts = sizer.spread_parts(stack)
+    assert sum(counts) == sizer.SPREAD_INSTANCES
+    assert max(counts) * stack <= max(sizer.SPREAD_DEVICES, stack) and max(counts) <= 100
+
+
+def _figures(checked, scale):
+    """Currents whose spread is the prediction times scale(corner, stack), exactly."""
+    generator = numpy.random.default_rng(3)
+    figures = []
+    for place, stack in sizer.spread_plan(checked, CORNERS):
+        z = generator.standard_normal(sizer.SPREAD_INSTANCES)
+        z = (z - z.mean()) / z.std(ddof=1)
+        predicted = checked.design.unit.sigma[place] / math.sqrt(stack)
+        currents = 1e-6 * (1 + predicted * scale(place, stack) * z)
+        start = 0
+        for count in sizer.spread_parts(stack):
+            figures.append({f"i_{index}": float(value) for index, value in enumerate(currents[start:start + count])})
+            start += count
+    return figures
+
+
+@pytest.mark.parametrize("error, passed", [(0.1499, True), (0.1501, False), (-0.1499, True), (-0.1501, False)])
+@pytest.mark.parametrize("where", [(0, 1), (1, 30)])
+def test_spread_just_inside_and_past_the_tolerance_both_ways(error, passed, where):
+    checked = _checked()
+    rows = sizer.spread_rows(checked, CORNERS, _figures(
+        checked, lambda place, stack: 1 / (1 + error) if (place, stack) == where else 1.0))
+    assert [row.passed for row in rows].count(False) == (0 if passed else 1)
+    row = next(row for row in rows if (CORNERS.index(next(c for c in CORNERS if c.name == row.corner)), row.stack) == where)
+    assert row.error == pytest.approx(error, abs=1e-9)
+    assert row.samples == 400 and row.mean_ua == pytest.approx(1.0)
+
+
+def test_spread_of_missing_or_garbled_runs_fails():
+    checked = _checked()
+    figures = _figures(checked, lambda place, stack: 1.0)
+    with pytest.raises(DacresError, match="runs for .* planned"):
+        sizer.spread_rows(checked, CORNERS, figures[:-1])
+    figures[0]["i_3"] = -1e-6
+    with pytest.raises(DacresError, match="unit cell at tt has 400 currents for 400, or one that is not positive"):
+        sizer.spread_rows(checked, CORNERS, figures)
+    figures = _figures(checked, lambda place, stack: 1.0)
+    del figures[-1]["i_0"]
+    with pytest.raises(DacresError, match="stack of 30 at ff_cold has 399 currents"):
+        sizer.spread_rows(checked, CORNERS, figures)
+
+
+def test_spread_runs_of_the_kit(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizer, "SPREAD_INSTANCES", 24)
+    monkeypatch.setattr(sizer, "SPREAD_DEVICES", 24)
+    checked = _checked(least_corner=0, stacks=(3, 2))
+    settings = dataclasses.replace(load_settings(SETTINGS), source_vsd=0.77)
+    runs = sizer.spread_runs(checked, CORNERS, settings, tmp_path)
+    assert [run.name for run in runs] == ["tt spread of 1 part 1", "tt spread of 2 part 1", "tt spread of 2 part 2",
+                                         "tt spread of 3 part 1", "tt spread of 3 part 2", "tt spread of 3 part 3"]
+    assert len({run.seed for run in runs}) == len(runs)
+    rows = sizer.spread_rows(checked, CORNERS, run_all(runs, jobs=2, label="test"))
+    # 24 sources give the spread within about 15%, so only the order of the prediction is held here
+    for row in rows:
+        assert 0.5 < row.measured / row.predicted < 2
+    assert rows[0].mean_ua == pytest.approx(7.8125, rel=0.02)
+    assert rows[2].mean_ua == pytest.approx(7.8125 / 3, rel=0.05)
 
 
 # DELIBERATE TEST BUG

@@ -28,6 +28,20 @@ def read_toml(path, what):
         raise DacresError(f"{path}: not valid TOML ({error})") from None
 
 
+def read_json(path, what, maker):
+    """A JSON file that holds a table, or a DacresError that names the make target that writes it."""
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise DacresError(f"{path}: no such file ({maker} writes it)") from None
+    except (OSError, ValueError) as error:
+        raise DacresError(f"{path}: cannot read the {what} ({error})") from None
+    if not isinstance(record, dict):
+        raise DacresError(f"{path}: the {what} is not a table")
+    return record
+
+
 def write_json(record, path, reader, what):
     """Write record as JSON, and put it in place only when reader() takes it back whole."""
     path = Path(path)

@@ -1,5 +1,4 @@
 import dataclasses
-import json
 import math
 import re
 import sys
@@ -7,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from . import DacresError, write_json
+from . import DacresError, read_json, write_json
 from .spice import KIT, Run, deck_template, ngspice_folder, run_all
 
 # The fit, per device (not per pair of devices):
@@ -733,14 +732,7 @@ def load_mismatch(path):
     def fail(reason):
         raise DacresError(f"{path}: {reason}")
 
-    try:
-        record = json.loads(path.read_text())
-    except FileNotFoundError:
-        fail("no such file (make mismatch writes it)")
-    except (OSError, ValueError) as error:
-        fail(f"cannot read the mismatch fit ({error})")
-    if not isinstance(record, dict):
-        fail("is not a table")
+    record = read_json(path, "mismatch fit", "make mismatch")
     if record.get("kit") != KIT:
         fail(f"kit {record.get('kit')!r} is not {KIT}")
     devices = record.get("devices")

@@ -1,5 +1,4 @@
 import dataclasses
-import json
 import math
 import shutil
 import sys
@@ -9,7 +8,7 @@ import numpy
 import yaml
 from scipy.optimize import brentq
 
-from . import DacresError, read_text, read_toml, write_json
+from . import DacresError, read_json, read_text, read_toml, write_json
 from .corners import load_corners
 from .design import GRID_UM
 from .gmid import Lookup, load_table
@@ -277,7 +276,6 @@ class Source:
         return self.cells or self.stack
 
 
-
 @dataclasses.dataclass(frozen=True)
 class Criterion:
     confidence: float       # lambda
@@ -394,10 +392,10 @@ class Ratios:
 def build_ratios(k, u_lsb, sigma, criterion, settings):
     """Build and truncate the k ratios once at the unit spread sigma, or return why not.
 
-    Each source after the first is the largest that meets the criterion. The first is a stack:
-    under the binding row it is the longest stack whose sequence reaches the full scale, and under
-    the thesis's criterion it is the largest that meets r_0. The last source takes whole cells up to
-    the full scale."""
+    Each source after the first is the largest that meets the criterion. Under the binding row the
+    first is the longest stack whose sequence reaches the full scale, and under the thesis's
+    criterion it is the largest source that meets r_0. The last source takes whole cells up to the
+    full scale."""
     levels = settings.levels
     max_stack = settings.search.max_stack
     if criterion.first == 0:
@@ -422,7 +420,7 @@ def build_ratios(k, u_lsb, sigma, criterion, settings):
         cap = int(math.floor((levels - total) / u_lsb + 1e-9))
         if cap < 1:
             return (f"the first {k - 1} sources already reach {total:.1f} LSB, within one cell of "
-                    f"{levels} LSB, from a stack of {first.stack}")
+                    f"{levels} LSB, from source 0 of {first.alpha(u_lsb):.4g} LSB")
         last = largest(sources, u_lsb, sigma, criterion, max_stack, cells_cap=cap)
         if last is None or last.cells < cap:
             reach = max(reach, total + (last.alpha(u_lsb) if last else 0.0))
@@ -779,14 +777,7 @@ def load_design(path):
     def fail(reason):
         raise DacresError(f"{path}: {reason}")
 
-    try:
-        record = json.loads(path.read_text())
-    except FileNotFoundError:
-        fail("no such design file (make size writes it)")
-    except (OSError, ValueError) as error:
-        fail(f"cannot read the design file ({error})")
-    if not isinstance(record, dict):
-        fail("is not a table")
+    record = read_json(path, "design file", "make size")
     missing = [key for key in DESIGN_KEYS if key not in record]
     if missing:
         fail(f"has no {', '.join(missing)}")
@@ -904,12 +895,12 @@ def size(settings, limits, lookups, model, stack_simulator, progress=print):
     criterion = Criterion.of(settings, limits)
     trials = unit_trials(lookups, model, settings)
     pending = sorted(set(range(settings.k_table[0], settings.k_table[1] + 1)) | {settings.k})
-    excluded = set()
+    excluded = {k: set() for k in pending}      # the stacks differ with k, so a unit cell is left out per k
     results = {}
     round_ = 0
     while pending:
         round_ += 1
-        found = {k: search(k, settings, criterion, trials, excluded) for k in pending}
+        found = {k: search(k, settings, criterion, trials, excluded[k]) for k in pending}
         designs = [design for design in found.values() if isinstance(design, Design)]
         errors = dict(zip((design.k for design in designs), stack_simulator(designs))) if designs else {}
         pending = []
@@ -919,7 +910,7 @@ def size(settings, limits, lookups, model, stack_simulator, progress=print):
             elif full_scale_problem(design.ratios, settings, limits):
                 results[k] = full_scale_problem(design.ratios, settings, limits)
             elif worst_error(errors[k]) > criterion.subunit_error:
-                excluded.add(geometry(design.unit))
+                excluded[k].add(geometry(design.unit))
                 pending.append(k)
             else:
                 try:
@@ -927,7 +918,7 @@ def size(settings, limits, lookups, model, stack_simulator, progress=print):
                 except DacresError as error:
                     results[k] = str(error)
         progress(f"size: round {round_}, {len(found) - len(pending)} of {len(found)} k settled, "
-                 f"{len(excluded)} unit cells left out for their stacks")
+                 f"{sum(len(cells) for cells in excluded.values())} unit cells left out for their stacks")
     return dict(sorted(results.items())), criterion
 
 

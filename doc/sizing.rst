@@ -89,8 +89,8 @@ the cascode.
 The margins are built with the stack error budget. The stacks of the winning design are then
 simulated at every corner (``stack_ratio.sp.j2``: the stacks and a single source device at the
 same VB and VSD, VB from a diode-connected device at the unit current). Where a stack misses the
-budget at some corner, that unit cell is left out and the search runs again. The confidence in the
-design file is taken with delta_j from the simulated errors.
+budget at some corner, that unit cell is left out for that k and the search runs again. The
+confidence in the design file is taken with delta_j from the simulated errors.
 
 Before the design file is written, the predicted spread is held to the kit's own mismatch. A Monte
 Carlo of 400 sources of each kind (the unit cell, the shortest stack and the longest stack), drawn
@@ -214,5 +214,6 @@ Limits of the model
   sized.
 - The cascode's share of sigma_u and s_ref are left out until the cascode and the bias are sized.
 
-``make size`` took 88 s on 8 cores and 104 s on 2 cores (``taskset -c 0,1``, one run each, 2026-12-20).
-The search itself runs on one core, and the nine rounds of stack runs on all of them.
+``dacres size`` took 207 s on 8 cores and 278 s on 2 cores (``taskset -c 0,1``), one run each on
+2026-12-20. The search runs on one core. The nine rounds of stack runs and the 84 runs of the spread
+check run on all of them.

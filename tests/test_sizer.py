@@ -295,6 +295,20 @@ def test_thesis_criterion_holds_equation_4_15_at_lambda():
     assert numpy.allclose(table, 4.0, rtol=1e-9)
 
 
+def test_thesis_criterion_builds_ratios_that_bind_source_0_too():
+    thesis = Criterion(confidence=4.0, allowance=1.0, eps_sys=0.0, subunit_error=0.0, first=0)
+    settings = load_settings(SETTINGS)
+    built = {k: build_ratios(k, 1, 0.075, thesis, settings) for k in range(10, 15)}
+    ratios = next(ratios for ratios in built.values() if isinstance(ratios, Ratios))
+    # source 0 is the largest that meets 1 - alpha_0 >= 4 sigma_0: one cell (1 LSB) leaves 0, a stack of
+    # two (0.5 LSB, sigma 0.5 * 0.075 / sqrt(2) = 0.0265 LSB) leaves 0.5 LSB
+    assert ratios.sources[0] == Source(stack=2)
+    table = confidences(ratios.sources, 1, [0.075], thesis)
+    assert table.shape[1] == len(ratios.sources)
+    assert least_confidence(table, 0).value >= 4.0
+    assert 1023 < ratios.total_lsb <= 1024
+
+
 def test_thesis_option_of_the_settings(tmp_path):
     settings = load_settings(settings_file(tmp_path, _put("criterion", "thesis")))
     criterion = Criterion.of(settings, load_limits(LIMITS))
@@ -352,6 +366,31 @@ def test_stack_error_just_past_its_budget_is_refused():
         else:
             with pytest.raises(DacresError, match="past the budget of 1%"):
                 check_design(design, errors, BINDING)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_stack_error_and_delta_take_the_greatest_in_both_orders(order):
+    corners = [{8: 0.002, 9: -0.004, 5: 0.001, 3: 0.0, 2: 0.0}, {8: -0.001, 9: 0.001, 5: -0.009, 3: 0.003, 2: 0.0}]
+    errors = corners[::order]
+    assert sizer.worst_error(errors) == 0.009
+    sources = _design(0.01).ratios.sources
+    deltas = sizer.measured_deltas(sources, 8, errors)
+    # corner one sums 0.002 + 0.0035556 = 0.0055556 LSB after source 1, corner two 0.001 + 0.000889 = 0.001889;
+    # after source 2 corner two leads: 0.001889 + 0.0144 = 0.016289 against 0.0055556 + 0.0016 = 0.0071556
+    assert deltas[1] == pytest.approx(0.002 + 0.004 * 8 / 9)
+    assert deltas[2] == pytest.approx(0.001 + 0.001 * 8 / 9 + 0.009 * 1.6)
+    assert deltas[5] == deltas[4]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ratios_are_built_at_the_greatest_spread_over_corners_in_both_orders(order):
+    settings = load_settings(SETTINGS)
+    design = search(15, settings, BINDING, {(8, 1): [unit((0.02, 0.026)[::order])]})
+    assert isinstance(design, Design)
+    assert design.ratios == build_ratios(15, 8, 0.026, BINDING, settings)
+    assert design.ratios != build_ratios(15, 8, 0.02, BINDING, settings)
+    table = confidences(design.ratios.sources, 8, design.unit.sigma, BINDING)
+    assert least_confidence(table, 1).corner == (1 if order == 1 else 0)
 
 
 def test_shrink_stops_at_the_last_length_that_holds_lambda():
@@ -517,7 +556,10 @@ def test_garbled_design_file_fails(tmp_path, record, change, message):
 
 
 def test_missing_design_file_fails(tmp_path):
-    with pytest.raises(DacresError, match="no such design file"):
+    with pytest.raises(DacresError, match="no such file \\(make size writes it\\)"):
+        load_design(tmp_path / "dac10.json")
+    (tmp_path / "dac10.json").write_text("[1, 2]")
+    with pytest.raises(DacresError, match="the design file is not a table"):
         load_design(tmp_path / "dac10.json")
 
 
@@ -560,8 +602,9 @@ def _checked(least_corner=1, stacks=(30, 2, 9), sigma=(0.02, 0.025)):
 CORNERS = (Corner("tt", "tt", 3.3, 27), Corner("ff_cold", "ff", 3.6, -40, "bcs", "bcs"))
 
 
-def test_spread_plan_takes_the_unit_cell_and_the_shortest_and_longest_stacks():
-    assert sizer.spread_plan(_checked(), CORNERS) == [(0, 1), (0, 2), (0, 30), (1, 1), (1, 2), (1, 30)]
+@pytest.mark.parametrize("stacks", [(30, 2, 9), (2, 9, 30), (9, 30, 2)])
+def test_spread_plan_takes_the_unit_cell_and_the_shortest_and_longest_stacks(stacks):
+    assert sizer.spread_plan(_checked(stacks=stacks), CORNERS) == [(0, 1), (0, 2), (0, 30), (1, 1), (1, 2), (1, 30)]
     assert sizer.spread_plan(_checked(least_corner=0), CORNERS) == [(0, 1), (0, 2), (0, 30)]
     assert sizer.spread_plan(_checked(least_corner=0, stacks=(4,)), CORNERS) == [(0, 1), (0, 4)]
 

@@ -9,6 +9,8 @@ import yaml
 from scipy.optimize import brentq
 
 from . import DacresError, read_json, read_text, read_toml, write_json
+from . import characterise
+from .characterise import Column
 from .corners import load_corners
 from .design import GRID_UM
 from .gmid import Lookup, load_table
@@ -823,20 +825,11 @@ def design_rows(record):
 
 
 def text_table(rows):
-    headers = list(rows[0])
-    cells = [headers] + [[str(row[key]) for key in headers] for row in rows]
-    widths = [max(len(line[index]) for line in cells) for index in range(len(headers))]
-    return "\n".join("  ".join(cell.rjust(width) for cell, width in zip(line, widths)) for line in cells) + "\n"
+    return characterise.text_table(tuple(Column(key, key) for key in rows[0]), rows)
 
 
 def rst_table(rows, caption):
-    headers = list(rows[0])
-    cells = [headers] + [[str(row[key]) for key in headers] for row in rows]
-    widths = [max(len(line[index]) for line in cells) for index in range(len(headers))]
-    rule = "  ".join("=" * width for width in widths)
-    body = ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in cells]
-    lines = [rule, body[0], rule, *body[1:], rule]
-    return f".. table:: {caption}\n\n" + "".join(f"   {line}\n" for line in lines)
+    return characterise.rst_table(tuple(Column(key, key) for key in rows[0]), rows, caption)
 
 
 def k_row(k, result, settings, limits):

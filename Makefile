@@ -36,7 +36,7 @@ $(VENV)/dacres.stamp: pyproject.toml
 	@$(BASE_PYTHON) -c 'import venv, ensurepip' 2>/dev/null || { $(VENV_MISSING); exit 1; }
 	$(BASE_PYTHON) -m venv $(VENV) || { rm -rf $(VENV); $(VENV_MISSING); exit 1; }
 	$(VENV)/bin/python -m pip install --disable-pip-version-check -e '.[test]' \
-		|| { echo "make: pip could not install dacres and its test extras (numpy, scipy, jinja2, matplotlib, pytest from PyPI) into $(VENV)" >&2; exit 1; }
+		|| { echo "make: pip could not install dacres and its test extras (numpy, scipy, jinja2, matplotlib, PyYAML and pytest from PyPI) into $(VENV)" >&2; exit 1; }
 	@touch $@
 
 # GM/ID TABLES

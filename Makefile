@@ -66,8 +66,9 @@ build/mismatch.json: signoff/dac10.limits.toml dacres/mismatch.py dacres/plots.p
 size: build/design/dac10.json
 
 build/design/dac10.json: design/dac10.yaml signoff/dac10.limits.toml $(TABLES) build/mismatch.json \
-		dacres/__init__.py dacres/sizer.py dacres/gmid.py dacres/mismatch.py dacres/corners.py dacres/characterise.py \
-		dacres/plots.py dacres/spice.py dacres/templates/stack_ratio.sp.j2 dacres/templates/spread_mc.sp.j2 | $(VENV_STAMP)
+		dacres/__init__.py dacres/sizer.py dacres/devices.py dacres/gmid.py dacres/mismatch.py dacres/corners.py \
+		dacres/characterise.py dacres/plots.py dacres/spice.py layout/devices.tcl dacres/templates/stack_ratio.sp.j2 \
+		dacres/templates/spread_mc.sp.j2 dacres/templates/cell_check.sp.j2 dacres/templates/reference_mc.sp.j2 | $(VENV_STAMP)
 	$(DACRES) size --settings design/dac10.yaml --limits signoff/dac10.limits.toml --tables build/tables \
 		--mismatch build/mismatch.json --out build/design --plots build/plots
 

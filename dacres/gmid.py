@@ -74,11 +74,17 @@ class Grid:
 # tt) an NMOS finger of 1 um carries 28% more current per width than one of 5 um, and one of 0.5 um
 # 26% more. At equal VGS the same two fingers carry 45% and 37% more. The check report gives every
 # finger width on both bases.
+# A PMOS switch whose body is on the array's n-well sits VDD - V_OUT - VSD below it: up to 2.6 V at
+# ff_cold (VDD 3.6 V, V_OUT 1.0 V). The PMOS grid reaches 2.7 V so that the sizer can weigh that
+# body connection; the NMOS is not used in the core and keeps the shorter grid.
+PMOS_VSB = (0.0, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 2.7)
+
 GRIDS = {
     "sg13_hv_nmos": Grid("sg13_hv_nmos", +1, (0.45, 0.475, 0.5, 0.53, 0.56, 0.61, 0.668, 0.7, 0.77, 0.85, 1.0,
                                               1.3, 1.7, 2.2, 2.372, 2.6, 3.0, 3.5, 4.0, 4.7, 5.5, 7.5, 10.0)),
     "sg13_hv_pmos": Grid("sg13_hv_pmos", -1, (0.4, 0.45, 0.5, 0.56, 0.62, 0.7, 0.78, 1.0, 1.3, 1.7, 2.2, 3.0,
-                                              4.0, 5.5, 7.5, 10.0)),
+                                              4.0, 5.5, 7.5, 10.0),
+                         vsb=PMOS_VSB),
 }
 
 
@@ -482,6 +488,9 @@ class Point:
 # interpolated in the logarithm, because they span decades
 LOG_QUANTITIES = {"id_w", "gds_id", "cgg_w", "noise_thermal_w", "noise_flicker_w"}
 
+# positive on the whole grid, which load_table holds
+AT_VGS_LOG = {"id_w", "cgg_w"}
+
 # VSB is interpolated linearly in sqrt(VSB_SCALE_V + VSB), which follows the body effect far
 # closer than VSB itself.
 VSB_SCALE_V = 1.0
@@ -552,6 +561,65 @@ class Lookup:
             noise_flicker=noise["noise_flicker_w"] * noise_width,
             noise_vds=table.noise_vds, noise_frequency=table.noise_frequency,
         )
+
+    def at_vgs(self, l_um, vgs, vds, vsb=0.0):
+        """Values per width at a bias given by VGS rather than gm/ID, for operating points that are
+        solved from the currents of devices in series.
+
+        Weights are those of point(): L in its logarithm, VDS linearly, VSB in sqrt(1 V + VSB).
+        Every grid node is read at the same overdrive VGS - VTH, not at the same VGS: the node's
+        VTH at the given VGS sets its shift, and the nodes' values, the current and the gate
+        charge in their logarithm, are weighted at the shifted VGS (linearly in VGS). In the PMOS
+        table of 2026-12-20 at tt, L = 0.565 um, VDS = 0.77 V, VSB = 0.3 V and gm/ID 8 /V, equal VGS
+        put the current 2.6% below point()'s, as the threshold moves with VSB between grid lines;
+        equal overdrive put it within 0.01% of point()'s and within 0.2% of a direct operating point.
+        gds/ID is linear, because below the gm/ID branch that point() uses it may not be positive.
+        A bias outside the grid is refused. Returns id_w (A/um), gm_id, gds_id, gmb_gm, vth, vdsat
+        and cgg_w."""
+        table = self.table
+        for name, value in (("L", l_um), ("VGS", vgs), ("VDS", vds), ("VSB", vsb)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise DacresError(f"{name} must be a number, not {value!r}")
+        nodes = [(il, ib, iv, wl * wb * wv)
+                 for il, wl in _weights(table.l_um, l_um, "L", "um", table, scale=math.log)
+                 for ib, wb in _weights(table.vsb, vsb, "VSB", "V", table, scale=_body)
+                 for iv, wv in _weights(table.vds, vds, "VDS", "V", table)]
+        _weights(table.vgs, vgs, "VGS", "V", table)
+        thresholds = [self._at(il, ib, iv, vgs, ("vth",))["vth"] for il, ib, iv, _ in nodes]
+        threshold = sum(weight * value for (_, _, _, weight), value in zip(nodes, thresholds))
+        sums = dict.fromkeys(self.values, 0.0)
+        for (il, ib, iv, weight), node_threshold in zip(nodes, thresholds):
+            shifted = min(max(vgs + node_threshold - threshold, table.vgs[0]), table.vgs[-1])
+            for name, value in self._at(il, ib, iv, shifted, self.values).items():
+                sums[name] += weight * value
+        return {name: math.exp(value) if name in AT_VGS_LOG else value for name, value in sums.items()}
+
+    def _at(self, il, ib, iv, vgs, names):
+        """Values of one (L, VSB, VDS) node at vgs, linear in VGS; AT_VGS_LOG ones as logarithms."""
+        grid = self.table.vgs
+        upper = min(max(int(numpy.searchsorted(grid, vgs)), 1), len(grid) - 1)
+        lower = upper - 1
+        fraction = (vgs - grid[lower]) / (grid[upper] - grid[lower])
+        result = {}
+        for name in names:
+            low, high = float(self.values[name][il, ib, iv, lower]), float(self.values[name][il, ib, iv, upper])
+            if name in AT_VGS_LOG:
+                low, high = math.log(low), math.log(high)
+            result[name] = low + fraction * (high - low)
+        return result
+
+    def noise_at_vgs(self, l_um, vgs):
+        """Thermal and flicker drain-current noise per width (A^2/Hz/um) at the table's noise VDS,
+        VSB = 0 and noise frequency, at a bias given by VGS."""
+        table = self.table
+        l_weights = _weights(table.l_um, l_um, "L", "um", table, scale=math.log)
+        vgs_weights = _weights(table.vgs, vgs, "VGS", "V", table)
+        sums = dict.fromkeys(self.noise, 0.0)
+        for il, wl in l_weights:
+            for ig, wg in vgs_weights:
+                for name, array in self.noise.items():
+                    sums[name] += wl * wg * math.log(float(array[il, ig]))
+        return {name: math.exp(value) for name, value in sums.items()}
 
     def _node(self, il, ib, iv, gm_id, noise=False):
         """Values at one grid node where its VGS sweep reaches gm_id, logarithms where marked."""

@@ -13,6 +13,8 @@ from . import characterise
 from .characterise import Column
 from .corners import load_corners
 from .design import GRID_UM
+from . import devices
+from .devices import BODIES, DeviceSettings, RowLimits
 from .gmid import Lookup, load_table
 from .mismatch import load_mismatch, predict
 from .spice import KIT, Run, deck_template, run_all
@@ -55,6 +57,7 @@ class Settings:
     source_vsd: float
     saturation_margin: float
     search: Search
+    devices: DeviceSettings
 
     @property
     def levels(self):
@@ -63,9 +66,13 @@ class Settings:
 
 SETTINGS_KEYS = {
     "": ("bits", "full_scale_ma", "criterion", "confidence", "eps_sys", "subunit_error", "alpha0_max_lsb",
-         "k", "k_table", "v_out", "source", "search"),
+         "k", "k_table", "v_out", "source", "search", "cascode", "switch", "bias", "margins"),
     "source": ("vsd", "saturation_margin"),
     "search": ("unit_lsb", "fingers", "finger_w_um", "l_um", "l_steps", "max_stack"),
+    "cascode": ("fingers", "rout_mohm"),
+    "switch": ("l_um", "finger_ua", "bodies"),
+    "bias": ("reference_cells", "shift_l_um", "filter_khz"),
+    "margins": ("noise", "compliance_v"),
 }
 
 
@@ -127,20 +134,55 @@ def load_settings(path):
     if k_table[0] > k_table[1]:
         fail(f"k_table must not fall, not {list(k_table)}")
 
+    cascode, switch, bias, margins = data["cascode"], data["switch"], data["bias"], data["margins"]
+    cascode_fingers = numbers(cascode["fingers"], "cascode.fingers", low=1, whole=True)
+    if list(cascode_fingers) != sorted(set(cascode_fingers)):
+        fail(f"cascode.fingers must rise, not {list(cascode_fingers)}")
+    bodies = switch["bodies"]
+    if not isinstance(bodies, list) or not bodies or len(set(map(str, bodies))) != len(bodies) \
+            or any(body not in BODIES for body in bodies):
+        fail(f"switch.bodies must be a list of {' and '.join(BODIES)}, each once, not {bodies!r}")
+    reference_cells = numbers(bias["reference_cells"], "bias.reference_cells", count=2, low=1, whole=True)
+    if reference_cells[0] > reference_cells[1]:
+        fail(f"bias.reference_cells must not fall, not {list(reference_cells)}")
+    if not isinstance(bias["filter_khz"], list):
+        fail(f"bias.filter_khz must be a list of numbers, empty for no filter, not {bias['filter_khz']!r}")
+    filter_khz = tuple(number(value, "bias.filter_khz", low=0, open_low=True) for value in bias["filter_khz"])
+    v_out = number(data["v_out"], "v_out", low=0, open_low=True)
+    source_vsd = number(source["vsd"], "source.vsd", low=0, open_low=True)
+    saturation_margin = number(source["saturation_margin"], "source.saturation_margin", low=0)
+    confidence = number(data["confidence"], "confidence", low=0, open_low=True)
+    device_settings = DeviceSettings(
+        source_vsd=source_vsd,
+        saturation_margin=saturation_margin,
+        cascode_fingers=cascode_fingers,
+        rout_mohm=number(cascode["rout_mohm"], "cascode.rout_mohm", low=0, open_low=True),
+        switch_l_um=number(switch["l_um"], "switch.l_um", low=0, open_low=True),
+        switch_finger_ua=number(switch["finger_ua"], "switch.finger_ua", low=0, open_low=True),
+        bodies=tuple(bodies),
+        reference_cells=reference_cells,
+        shift_l_um=number(bias["shift_l_um"], "bias.shift_l_um", low=0, open_low=True),
+        filter_khz=filter_khz,
+        noise_share=number(margins["noise"], "margins.noise", low=0, high=1, open_low=True),
+        compliance_margin_v=number(margins["compliance_v"], "margins.compliance_v", low=0),
+        v_out=v_out,
+        confidence=confidence,
+    )
+
     bits = number(data["bits"], "bits", low=2, high=16, whole=True)
     return Settings(
         bits=bits,
         full_scale_ma=number(data["full_scale_ma"], "full_scale_ma", low=0, open_low=True),
         criterion=criterion,
-        confidence=number(data["confidence"], "confidence", low=0, open_low=True),
+        confidence=confidence,
         eps_sys=number(data["eps_sys"], "eps_sys", low=0, high=0.5),
         subunit_error=number(data["subunit_error"], "subunit_error", low=0, high=0.5),
         alpha0_max_lsb=number(data["alpha0_max_lsb"], "alpha0_max_lsb", low=0, open_low=True),
         k=number(data["k"], "k", low=2, whole=True),
         k_table=k_table,
-        v_out=number(data["v_out"], "v_out", low=0, open_low=True),
-        source_vsd=number(source["vsd"], "source.vsd", low=0, open_low=True),
-        saturation_margin=number(source["saturation_margin"], "source.saturation_margin", low=0),
+        v_out=v_out,
+        source_vsd=source_vsd,
+        saturation_margin=saturation_margin,
         search=Search(
             unit_lsb=unit_lsb,
             fingers=fingers,
@@ -149,6 +191,7 @@ def load_settings(path):
             l_steps=number(search["l_steps"], "search.l_steps", low=2, whole=True),
             max_stack=number(search["max_stack"], "search.max_stack", low=2, whole=True),
         ),
+        devices=device_settings,
     )
 
 
@@ -159,6 +202,7 @@ class Limits:
     corners: tuple
     redundancy_min_lsb: float
     full_scale_ma: tuple[float, float]
+    rows: RowLimits
 
 
 def load_limits(path):
@@ -184,7 +228,10 @@ def load_limits(path):
 
     (redundancy,) = row("mc.redundancy_lsb", "min")
     full_scale = tuple(row("fullscale.ifs", "min", "max"))
-    return Limits(corners=corners, redundancy_min_lsb=redundancy, full_scale_ma=full_scale)
+    (rout,) = row("rout.rout_dc", "min")
+    (noise,) = row("noise.in_1mhz", "max")
+    return Limits(corners=corners, redundancy_min_lsb=redundancy, full_scale_ma=full_scale,
+                  rows=RowLimits(rout_mohm=rout, noise_pa=noise, full_scale_ma=full_scale))
 
 
 # UNIT CELL
@@ -698,7 +745,7 @@ def _round(value):
     return float(f"{value:.{SIGNIFICANT}g}")
 
 
-def design_record(checked, settings, limits, criterion, inputs):
+def design_record(checked, settings, limits, criterion, inputs, sized):
     design = checked.design
     ratios, unit = design.ratios, design.unit
     names = [corner.name for corner in limits.corners]
@@ -707,6 +754,7 @@ def design_record(checked, settings, limits, criterion, inputs):
     # to a little less than the set full scale.
     lsb_ua = settings.full_scale_ma * 1e3 / levels
     sources = []
+    predicted = devices.source_sigmas(ratios.sources, sized, names)
     for index, (source, alpha) in enumerate(zip(ratios.sources, ratios.alphas(levels))):
         nominal = source.alpha(ratios.u_lsb) * lsb_ua
         errors = {name: by_stack[source.stack] for name, by_stack in zip(names, checked.errors)} if source.stack else {}
@@ -719,6 +767,7 @@ def design_record(checked, settings, limits, criterion, inputs):
             "alpha_lsb": _round(alpha),
             "current_ua": _round(nominal * (1 + errors.get("tt", 0.0))),
             "sigma_pct": {name: _round(source.spread(sigma) * 100) for name, sigma in zip(names, unit.sigma)},
+            "sigma_pred_pct": predicted[index],
             "ratio_error_pct": {name: _round(value * 100) for name, value in errors.items()},
             "delta_lsb": _round(checked.deltas[index] * levels / ratios.total_lsb),
             "confidence": ({name: _round(row[index - criterion.first]) for name, row in zip(names, checked.table)}
@@ -751,7 +800,7 @@ def design_record(checked, settings, limits, criterion, inputs):
             "vdsat_v": {name: _round(value) for name, value in zip(names, unit.vdsat)},
             "sigma_pct": {name: _round(value * 100) for name, value in zip(names, unit.sigma)},
         },
-        "s_ref_pct": None,
+        **devices.record(sized, names),
         "sources": sources,
         "alpha0_lsb": _round(design.alpha0_lsb(levels)),
         "cells": sum(source.cells for source in ratios.sources),
@@ -816,6 +865,7 @@ def design_rows(record):
             "alpha_j (LSB)": f"{source['alpha_lsb']:.4f}",
             "I_j (uA)": f"{source['current_ua']:.4f}",
             f"sigma(I)/I {typical} (%)": f"{source['sigma_pct'][typical]:.3f}",
+            f"with s_ref {typical} (%)": f"{source['sigma_pred_pct'][typical]:.3f}",
             "worst sigma(I)/I (%)": f"{max(source['sigma_pct'].values()):.3f}",
             "delta_j (LSB)": f"{source['delta_lsb']:.4f}",
             "least confidence": "-" if least is None else f"{least:.2f}",
@@ -855,6 +905,27 @@ def k_row(k, result, settings, limits):
 
 
 # COMMAND
+
+def device_checks(corner, design, sized, folder, jobs=0):
+    """The unit cell at its predicted bias in ngspice, and the kit's Monte Carlo of the reference with
+    one unit cell and a copy of its cells, at the first corner."""
+    folder = Path(folder)
+    cell_run = devices.cell_check_run(corner, design, sized, folder / "cell", deck_template, Run)
+    reference_runs = devices.reference_runs(corner, design, sized, folder / "reference", deck_template, Run)
+    figures = run_all([cell_run, *reference_runs], jobs, label="size")
+    return devices.cell_check_rows(design, sized, figures[0]) + devices.reference_rows(sized, figures[1:])
+
+
+def write_report(out, lines, tables):
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+        for name, text in tables.items():
+            (out / name).write_text(text)
+        (out / "report.txt").write_text("".join(lines))
+    except OSError as error:
+        raise DacresError(f"{out}: cannot write the report ({error})") from None
+    sys.stdout.write("".join(lines))
+
 
 def load_inputs(args):
     settings = load_settings(args.settings)
@@ -942,27 +1013,49 @@ def main(args):
 
     inputs = {"settings": str(args.settings), "limits": str(args.limits),
               "table": str(Path(args.tables) / f"{DEVICE}.npz"), "mismatch": str(args.mismatch)}
-    record = design_record(chosen, settings, limits, criterion, inputs)
-    table = design_rows(record)
-    caption = (f"Sources of the k = {settings.k} design, unit cell {record['unit']['w_um']:g}/"
-               f"{record['unit']['l_um']:g} um at {record['unit']['current_ua']:g} uA")
-    lines += [f"\n{caption}\n", text_table(table)]
+    unit = chosen.design.unit
+    caption = (f"Sources of the k = {settings.k} design, unit cell {unit.w_um:g}/{unit.l_um:g} um at "
+               f"{unit.current_a * 1e6:g} uA")
 
     spreads = spread_check(chosen, limits.corners, settings, out / "runs" / "spread", args.jobs)
     lines += ["\n", spread_report(spreads)]
-    try:
-        out.mkdir(parents=True, exist_ok=True)
-        (out / "designs.rst").write_text(rst_table(rows, "Designs over k"))
-        (out / "sources.rst").write_text(rst_table(table, caption))
-        (out / "report.txt").write_text("".join(lines))
-    except OSError as error:
-        raise DacresError(f"{out}: cannot write the report ({error})") from None
-    sys.stdout.write("".join(lines))
     failed = [row for row in spreads if not row.passed]
     if failed:
+        write_report(out, lines, {"designs.rst": rst_table(rows, "Designs over k")})
         raise DacresError(f"the predicted spread of {len(failed)} kind(s) of source misses the kit's Monte Carlo by "
                           f"more than {SPREAD_TOLERANCE * 100:g}% (worst {max(abs(row.error) for row in failed) * 100:.1f}%); "
                           f"no design file is written")
+
+    progress("size: cascode, switch and bias")
+    sized = devices.size_devices(lookups, limits.corners, chosen.design, chosen.errors, settings.devices, limits.rows,
+                                 model, progress=progress)
+    record = design_record(chosen, settings, limits, criterion, inputs, sized)
+    table = design_rows(record)
+    first = limits.corners[0]
+    comparisons = device_checks(first, chosen.design, sized, out / "runs", args.jobs)
+    tables = {
+        "designs.rst": rst_table(rows, "Designs over k"),
+        "sources.rst": rst_table(table, caption),
+        "devices.rst": rst_table(devices.device_rows(record), "Devices of the core"),
+        "predictions.rst": rst_table(devices.prediction_rows(record), "Predictions per corner at full scale"),
+        "noise.rst": rst_table(devices.noise_rows(record), "Output noise at 1 MHz by part, pA/rtHz"),
+        "bias.rst": rst_table(devices.option_rows(sized), "Bias options that hold the noise budget"),
+        "bodies.rst": rst_table(devices.body_rows(sized), "Body connections of the switch"),
+    }
+    lines += [f"\n{caption}\n", text_table(table),
+              "\nDevices of the core\n", text_table(devices.device_rows(record)),
+              "\nBody connections of the switch\n", text_table(devices.body_rows(sized)),
+              "\nBias options that hold the noise budget\n", text_table(devices.option_rows(sized)),
+              "\nPredictions per corner at full scale\n", text_table(devices.prediction_rows(record)),
+              "\nOutput noise at 1 MHz by part, pA/rtHz\n", text_table(devices.noise_rows(record)),
+              f"\nSecond checks at {first.name}: one unit cell in ngspice, and a kit Monte Carlo of "
+              f"{devices.REFERENCE_INSTANCES} references, each with one unit cell and a copy of its cells\n",
+              devices.check_report(comparisons)]
+    write_report(out, lines, tables)
+    failed = [row for row in comparisons if not row.passed]
+    if failed:
+        raise DacresError(f"{len(failed)} second check(s) of the cascode, switch and bias predictions fail: "
+                          f"{'; '.join(row.what for row in failed)}; no design file is written")
 
     write_design(record, out / "dac10.json")
     from .plots import confidence_plot

@@ -714,3 +714,33 @@ def test_gm_of_zero_fails_as_a_value_that_is_not_finite():
 def test_garbled_figures_of_a_table_fail(tmp_path, table, changes, message):
     with pytest.raises(DacresError, match=message):
         load_table(saved(tmp_path, table, **changes))
+
+
+# LOOKUP AT A GIVEN VGS
+
+def test_at_vgs_on_the_grid_is_the_table(table):
+    lookup = Lookup(table, "tt", finger_w_um=5.0)
+    index = (0, 1, 1, 1, 1)
+    vgs = float(table.vgs[40])
+    values = lookup.at_vgs(1.0, vgs, 1.0, 0.5)
+    for name in ("id_w", "gm_id", "gds_id", "vth"):
+        assert values[name] == pytest.approx(table.values[name][index][40], rel=1e-9)
+
+
+@pytest.mark.parametrize("gm_id", [6.0, 15.0])
+def test_at_vgs_between_grid_lines_agrees_with_point(table, gm_id):
+    # L, VDS and VSB all between grid lines: at equal overdrive the current per width agrees with the
+    # gm/ID path at that point's VGS
+    lookup = Lookup(table, "tt", finger_w_um=5.0)
+    point = lookup.point(gm_id, 1.4, 1.3, 10e-6, vsb=0.3)
+    assert lookup.at_vgs(1.4, point.vgs, 1.3, 0.3)["id_w"] == pytest.approx(point.id_w, rel=0.005)
+
+
+@pytest.mark.parametrize("where", [
+    {"l_um": 3.0}, {"vgs": 3.4}, {"vds": 0.4}, {"vsb": 1.1}, {"vgs": float("nan")}, {"l_um": "1"},
+])
+def test_at_vgs_outside_the_table_or_garbled_fails(table, where):
+    lookup = Lookup(table, "tt", finger_w_um=5.0)
+    bias = {"l_um": 1.0, "vgs": 1.0, "vds": 1.0, "vsb": 0.0, **where}
+    with pytest.raises(DacresError):
+        lookup.at_vgs(bias["l_um"], bias["vgs"], bias["vds"], bias["vsb"])

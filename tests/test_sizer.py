@@ -11,7 +11,7 @@ import numpy
 import pytest
 import yaml
 
-from dacres import DacresError, cli, sizer
+from dacres import DacresError, cli, devices, sizer
 from dacres.corners import Corner
 from dacres.gmid import Lookup, save_table
 from dacres.plots import confidence_plot
@@ -21,6 +21,7 @@ from dacres.sizer import (
     unit_cell, write_design,
 )
 from dacres.spice import Run, deck_template, run_all
+from test_devices import fake_sized
 from test_gmid import U_T, synthetic_table
 from test_mismatch import design_file
 
@@ -55,6 +56,10 @@ def test_settings_are_read():
     lengths = settings.search.lengths()
     assert lengths[0] == 0.5 and lengths[-1] == 2.0 and len(lengths) == 12
     assert all(abs(value / 0.005 - round(value / 0.005)) < 1e-6 for value in lengths)
+    devices_ = settings.devices
+    assert (devices_.cascode_fingers, devices_.rout_mohm, devices_.bodies) == ((1, 2), 2.0, ("source", "vdd"))
+    assert (devices_.reference_cells, devices_.filter_khz, devices_.noise_share) == ((4, 128), (100.0, 300.0), 0.9)
+    assert (devices_.source_vsd, devices_.v_out, devices_.confidence) == (1.0, 1.0, 4.0)
 
 
 def _drop(key):
@@ -85,6 +90,17 @@ def _put(*path_and_value):
     (_put("eps_sys", "0.5%"), "eps_sys must be a number"),
     (_put("source", None), "source is not a table"),
     (_put("k_table", [16, 11]), "k_table must not fall"),
+    (_drop("cascode"), "the file has no cascode"),
+    (_put("cascode", "fingers", [2, 1]), "cascode.fingers must rise"),
+    (_put("cascode", "rout_mohm", 0), "cascode.rout_mohm = 0 must be above 0"),
+    (_put("switch", "bodies", ["source", "source"]), "switch.bodies must be a list of source and vdd"),
+    (_put("switch", "bodies", ["well"]), "switch.bodies must be a list of source and vdd"),
+    (_put("switch", "finger_ua", "50 uA"), "switch.finger_ua must be a number"),
+    (_put("bias", "reference_cells", [64, 4]), "bias.reference_cells must not fall"),
+    (_put("bias", "filter_khz", 100), "bias.filter_khz must be a list of numbers"),
+    (_put("bias", "filter_khz", [0]), "bias.filter_khz = 0 must be above 0"),
+    (_put("margins", "noise", 1.1), "margins.noise = 1.1 must be at most 1"),
+    (_put("margins", "colour", 1), "margins has unknown keys colour"),
 ])
 def test_garbled_settings_fail(tmp_path, change, message):
     with pytest.raises(DacresError, match=message):
@@ -109,6 +125,7 @@ def test_limits_are_read():
     limits = load_limits(LIMITS)
     assert [corner.name for corner in limits.corners] == ["tt", "ss_hot"]
     assert limits.redundancy_min_lsb == 0 and limits.full_scale_ma == (0.9, 1.1)
+    assert (limits.rows.rout_mohm, limits.rows.noise_pa, limits.rows.full_scale_ma) == (1.0, 30.0, (0.9, 1.1))
 
 
 def test_kit_that_is_not_here_fails():
@@ -126,6 +143,12 @@ def test_limits_without_a_row_or_file_fail(tmp_path):
         load_limits(path)
     path.write_text(text.replace("min = 0.9\n", ""))
     with pytest.raises(DacresError, match="fullscale.ifs has no number min"):
+        load_limits(path)
+    path.write_text(text.replace('figure = "noise.in_1mhz"', 'figure = "noise.other"'))
+    with pytest.raises(DacresError, match="no \\[\\[spec\\]\\] row of figure noise.in_1mhz"):
+        load_limits(path)
+    path.write_text(text.replace("min = 1\n", "min = \"1 MOhm\"\n"))
+    with pytest.raises(DacresError, match="rout.rout_dc has no number min"):
         load_limits(path)
     path.write_text(text.replace("vdd = 3.0", "vdd = \"3.0 V\""))
     with pytest.raises(DacresError, match="vdd must be a number"):
@@ -462,11 +485,18 @@ def test_size_from_a_table_and_a_fit(sized, tmp_path):
     assert chosen.least.value >= 4.0
     assert len(calls) == 1
 
-    record = sizer.design_record(chosen, settings, limits, criterion, {"settings": "tests"})
+    sized_ = fake_sized(chosen.design, ["tt", "ss_hot"])
+    record = sizer.design_record(chosen, settings, limits, criterion, {"settings": "tests"}, sized_)
     path = tmp_path / "dac10.json"
     write_design(record, path)
     assert load_design(path) == record
-    assert record["s_ref_pct"] is None
+    assert record["s_ref_pct"] == {"tt": 0.4, "ss_hot": 0.4}
+    for source in record["sources"]:
+        for name in ("tt", "ss_hot"):
+            own = source["sigma_pct"][name] * 0.02 / chosen.design.unit.sigma[0 if name == "tt" else 1]
+            assert source["sigma_pred_pct"][name] == pytest.approx(math.hypot(own, 0.4), rel=1e-5)
+    assert record["bias"]["reference_cells"] == 32 and record["switch"]["body"] == "vdd"
+    assert set(record["predictions"]) == {"tt", "ss_hot"}
     assert sum(source["alpha_lsb"] for source in record["sources"]) == pytest.approx(1024, rel=1e-5)
     least = min(min(source["confidence"].values()) for source in record["sources"] if source["confidence"])
     assert least == pytest.approx(record["least_confidence"]["value"], rel=1e-5)
@@ -493,17 +523,55 @@ def passing_spreads(checked, corners, *rest, **keywords):
     return [sizer.Spread(corner.name, 1, 0.02, 0.021, 7.8, 400) for corner in corners]
 
 
+def fake_device_sizing(lookups, corners, design, *rest, **keywords):
+    return fake_sized(design, [corner.name for corner in corners])
+
+
+def passing_checks(corner, design, sized, *rest, **keywords):
+    return [devices.Comparison("unit cell current", 7.81e-6, 7.82e-6, 0.01, " uA", 1e6)]
+
+
 def test_main_writes_the_design_and_its_report(inputs, monkeypatch, capsys):
     monkeypatch.setattr(sizer, "stack_errors", lambda designs, *rest, **keywords: fake_stacks()[0](designs))
     monkeypatch.setattr(sizer, "spread_check", passing_spreads)
+    monkeypatch.setattr(devices, "size_devices", fake_device_sizing)
+    monkeypatch.setattr(sizer, "device_checks", passing_checks)
     assert cli.main(["size", "--settings", inputs.settings, "--limits", inputs.limits, "--tables", inputs.tables,
                      "--mismatch", inputs.mismatch, "--out", inputs.out, "--plots", inputs.plots]) == 0
     out = capsys.readouterr().out
     assert "Designs for k = 13 to 15" in out and "Sources of the k = 14 design" in out
-    for name in ("dac10.json", "report.txt", "designs.rst", "sources.rst"):
+    for name in ("dac10.json", "report.txt", "designs.rst", "sources.rst", "devices.rst", "predictions.rst",
+                 "noise.rst", "bias.rst", "bodies.rst"):
         assert (Path(inputs.out) / name).stat().st_size > 0
     assert (Path(inputs.plots) / "sizer_confidence.png").stat().st_size > 0
     assert "Spread of the design's sources against the kit's Monte Carlo" in out
+    assert "Predictions per corner at full scale" in out and "unit cell current: predicted 7.81 uA" in out
+
+
+def test_main_with_a_second_check_past_its_tolerance_writes_no_design(inputs, monkeypatch, capsys):
+    monkeypatch.setattr(sizer, "stack_errors", lambda designs, *rest, **keywords: fake_stacks()[0](designs))
+    monkeypatch.setattr(sizer, "spread_check", passing_spreads)
+    monkeypatch.setattr(devices, "size_devices", fake_device_sizing)
+    monkeypatch.setattr(sizer, "device_checks", lambda *rest, **keywords: [
+        devices.Comparison("unit cell noise at 1 MHz", 1.0e-12, 1.2e-12, 0.1, " pA/rtHz", 1e12)])
+    assert cli.main(["size", "--settings", inputs.settings, "--limits", inputs.limits, "--tables", inputs.tables,
+                     "--mismatch", inputs.mismatch, "--out", inputs.out, "--plots", inputs.plots]) == 1
+    assert "second check(s) of the cascode, switch and bias predictions fail: unit cell noise" in capsys.readouterr().err
+    assert not (Path(inputs.out) / "dac10.json").exists()
+    assert "FAIL" in (Path(inputs.out) / "report.txt").read_text()
+
+
+def test_main_without_devices_that_hold_writes_no_design(inputs, monkeypatch, capsys):
+    monkeypatch.setattr(sizer, "stack_errors", lambda designs, *rest, **keywords: fake_stacks()[0](designs))
+    monkeypatch.setattr(sizer, "spread_check", passing_spreads)
+
+    def refuse(*rest, **keywords):
+        raise DacresError("no cascode, switch and bias hold the specification: body on vdd: noise 28 pA/rtHz")
+    monkeypatch.setattr(devices, "size_devices", refuse)
+    assert cli.main(["size", "--settings", inputs.settings, "--limits", inputs.limits, "--tables", inputs.tables,
+                     "--mismatch", inputs.mismatch, "--out", inputs.out, "--plots", inputs.plots]) == 1
+    assert "no cascode, switch and bias hold" in capsys.readouterr().err
+    assert not (Path(inputs.out) / "dac10.json").exists()
 
 
 def test_main_with_a_spread_past_the_tolerance_writes_no_design(inputs, monkeypatch, capsys):
@@ -533,7 +601,8 @@ def test_main_without_a_design_for_k_fails(inputs, tmp_path, monkeypatch, capsys
 @pytest.fixture
 def record(sized):
     settings, limits, results, criterion, _ = sized
-    return sizer.design_record(results[14], settings, limits, criterion, {})
+    return sizer.design_record(results[14], settings, limits, criterion, {}, fake_sized(results[14].design,
+                                                                                          ["tt", "ss_hot"]))
 
 
 @pytest.mark.parametrize("change, message", [

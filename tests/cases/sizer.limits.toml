@@ -27,3 +27,15 @@ figure = "fullscale.ifs"
 min = 0.9
 max = 1.1
 unit = "mA"
+
+[[spec]]
+name = "noise"
+figure = "noise.in_1mhz"
+max = 30
+unit = "pA/rtHz"
+
+[[spec]]
+name = "rout"
+figure = "rout.rout_dc"
+min = 1
+unit = "MOhm"

@@ -22,3 +22,21 @@ search:
   l_um: [0.5, 2.0]
   l_steps: 12
   max_stack: 32
+
+cascode:
+  fingers: [1, 2]
+  rout_mohm: 2.0
+
+switch:
+  l_um: 0.4
+  finger_ua: 50.0
+  bodies: [source, vdd]
+
+bias:
+  reference_cells: [4, 128]
+  shift_l_um: 0.4
+  filter_khz: [100, 300]
+
+margins:
+  noise: 0.9
+  compliance_v: 0.3

@@ -40,6 +40,7 @@ COMPLIANCE_LOSS = 0.001             # the compliance row: full scale within 0.1%
 COMPLIANCE_STEP_V = 0.1             # scan step before bisection
 BODIES = ("source", "vdd")
 REFERENCE_CELLS_TRIAL = 32          # cells of the reference while the cascode is chosen
+NOISE_FREQUENCY = 1e6               # Hz, the noise row's in_1mhz
 
 
 # SETTINGS
@@ -591,8 +592,11 @@ def cell_spread(sigma_u, cell, cascode, model, finger_w_um, predictor=predict):
     spread, referred to its gate, moves the source device's VSD, which moves the current by gds/ID."""
     op = cell.cascode
     gm_id = op.gm / op.current
-    cascode_sigma = predictor(model, cascode.l_um, gm_id, finger_w_um=finger_w_um, fingers=cascode.fingers)
-    share = cell.source.gds / cell.source.current * cascode_sigma / gm_id
+    # Referred to its gate, sigma(I)/I over gm/ID tends to sigma(VT) towards weak inversion, so a
+    # cascode above the fit's span is taken at the span's top.
+    taken = min(gm_id, model.span[1])
+    cascode_sigma = predictor(model, cascode.l_um, taken, finger_w_um=finger_w_um, fingers=cascode.fingers)
+    share = cell.source.gds / cell.source.current * cascode_sigma / taken
     return math.sqrt(sigma_u ** 2 + share ** 2), share
 
 
@@ -710,6 +714,10 @@ def size_devices(lookups, corners, design, errors, settings, limits, model, cons
     """Weigh every body connection of the switch and keep the one with the least area estimate; on
     equal area the one with the higher least compliance."""
     constants = constants or layout_constants()
+    frequency = lookups[0].table.noise_frequency
+    if not math.isclose(frequency, NOISE_FREQUENCY, rel_tol=1e-9):
+        raise DacresError(f"{lookups[0].table.where}: its noise is taken at {frequency:g} Hz, and the noise row's "
+                          f"at {NOISE_FREQUENCY:g} Hz")
     results = {}
     trials, options = [], []
     for body in settings.bodies:
@@ -781,9 +789,6 @@ def cell_check_run(corner, design, sized, folder, deck_template, run_class):
         cascode=device_text(sized.choice.cascode), frequency=NOISE_FREQUENCY)
     return run_class(name=f"{corner.name} unit cell", folder=Path(folder), deck=deck,
                      figures=("cell_ua", "vsd", "cell_noise", "alone_noise"))
-
-
-NOISE_FREQUENCY = 1e6
 
 
 def cell_source_index(design):

@@ -243,3 +243,53 @@ def confidence_plot(record, confidence, path):
                     f"{record['unit']['current_ua']:g} uA; least confidence {least['value']:.3f} "
                     f"(source {least['source']}, {least['corner']})")
     return _save(pyplot, figure, Path(path))
+
+
+NOISE_PARTS = (("array", "source devices"), ("upper", "cascodes and switches"), ("reference", "reference times M"),
+               ("filter", "filter resistor"), ("vc", "VC (bound)"))
+
+
+def devices_plot(record, noise_limit, noise_share, rout_limit, rout_target, path):
+    """Noise by part and Rout at every corner, from a design file's record, with the rows' limits and
+    the sizer's targets as lines."""
+    pyplot = _pyplot()
+    predictions = record.get("predictions")
+    if not predictions:
+        raise DacresError("devices plot: the design holds no predictions")
+    corners = list(predictions)
+    index = numpy.arange(len(corners))
+    figure, axes = pyplot.subplots(1, 2, figsize=(12, 4.6))
+    figure.subplots_adjust(left=0.07, right=0.99, bottom=0.12, top=0.85, wspace=0.25)
+
+    # NOISE: the parts add as powers, so the bars stack their squares
+    axis = axes[0]
+    bottom = numpy.zeros(len(corners))
+    for key, label in NOISE_PARTS:
+        power = numpy.array([predictions[corner]["noise_parts_pa"][key] ** 2 for corner in corners])
+        axis.bar(index, power, bottom=bottom, label=label)
+        bottom += power
+    axis.axhline(noise_limit ** 2, color="r", linestyle="--", linewidth=1, label=f"noise row, {noise_limit:g} pA/rtHz")
+    axis.axhline((noise_share * noise_limit) ** 2, color="tab:gray", linestyle=":", linewidth=1,
+                 label=f"sizer's budget, {noise_share * noise_limit:g} pA/rtHz")
+    axis.set(xticks=index, xticklabels=corners, ylabel="noise power at 1 MHz (pA^2/Hz)",
+             title="output noise at full scale by part, as powers")
+    axis.title.set_fontsize(9)
+    axis.set_ylim(0, 1.5 * noise_limit ** 2)
+    axis.legend(fontsize=7, loc="upper center", ncol=3)
+    axis.grid(True, axis="y", alpha=0.3)
+
+    # ROUT
+    axis = axes[1]
+    axis.bar(index, [predictions[corner]["rout_mohm"] for corner in corners], color="tab:blue")
+    axis.axhline(rout_limit, color="r", linestyle="--", linewidth=1, label=f"rout row, {rout_limit:g} MOhm")
+    axis.axhline(rout_target, color="tab:gray", linestyle=":", linewidth=1, label=f"sizer's least, {rout_target:g} MOhm")
+    axis.set_yscale("log")
+    axis.set(xticks=index, xticklabels=corners, ylabel="Rout at full scale (MOhm)",
+             title=f"output resistance, switch body on {record['switch']['body']}")
+    axis.title.set_fontsize(9)
+    axis.legend(fontsize=7)
+    axis.grid(True, axis="y", alpha=0.3)
+    figure.suptitle(f"k = {record['k']}: cascode {record['cascode']['w_um']:g}/{record['cascode']['l_um']:g} um, "
+                    f"{record['bias']['reference_cells']} reference cells, M = {record['bias']['mirror_ratio']:g}",
+                    fontsize=10)
+    return _save(pyplot, figure, Path(path))

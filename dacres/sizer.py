@@ -1058,6 +1058,8 @@ def main(args):
                           f"{'; '.join(row.what for row in failed)}; no design file is written")
 
     write_design(record, out / "dac10.json")
-    from .plots import confidence_plot
+    from .plots import confidence_plot, devices_plot
     confidence_plot(record, settings.confidence, Path(args.plots) / "sizer_confidence.png")
+    devices_plot(record, limits.rows.noise_pa, settings.devices.noise_share, limits.rows.rout_mohm,
+                 settings.devices.rout_mohm, Path(args.plots) / "sizer_devices.png")
     sys.stdout.write(f"\nDesign written to {out / 'dac10.json'}\n")

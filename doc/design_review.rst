@@ -52,10 +52,14 @@ Review of the architecture
      - The prediction is s_j,pred^2 = s_j^2 + s_ref^2, plus the share of the cascode bias device.
        s_ref comes from the mismatch fit at the reference's area and gm/ID and is written into the
        design file.
-     - Not built yet. Issue 6 (Sizer: cascode, switch, bias, and the noise and output-resistance
-       predictions) adds s_ref and a pytest (fixed seed) that holds a kit Monte Carlo of one unit
-       with its reference against the prediction. The sigma rows come with issue 8 (Core
-       schematic and the Monte Carlo bench).
+     - ``make size`` writes s_ref per corner into the design file (0.333% to 0.447%; 38 reference
+       cells) and every source's prediction s_j,pred with it. Before it writes the file it holds
+       s_ref and the whole spread of one unit cell to a kit Monte Carlo of 400 references, each
+       with one unit cell and a copy of the reference's cells, fixed seeds, at tt, within 15%:
+       s_ref +0.11%, the unit cell with its reference +5.65% (run of 2026-12-20, design note
+       Sizing of the source array). The check runs in ``make size`` rather than in pytest, since
+       it needs the kit and the sized design. The sigma rows come with issue 8 (Core schematic
+       and the Monte Carlo bench).
    * - R4
      - With its body on the VDD n-well (about 1.8 V of body bias) the on switch stays saturated.
        Rout is then 52 MOhm with a 2 um cascode and 13.7 MOhm with 0.4 um, so the short-cascode
@@ -70,11 +74,16 @@ Review of the architecture
        cannot fail the row, it stays as a listed miss with both figures, and the design is not
        changed to catch it.
      - Port B of dac10_switch is built. The switch-drop table of ``make char`` shows the two
-       regions at 0.4 mA: 0.16 to 0.24 V with the body on S, 0.61 to 0.70 V with it on VDD. The
-       rest is not built yet. Issue 6 (Sizer: cascode, switch, bias, and the noise and
-       output-resistance predictions) models the switch. Issue 9 (Full-scale, output-resistance, noise and
-       compliance benches) holds the rout bench against the prediction at tt. Issue 12 (The
-       required faults and the CI time budget) adds the short-cascode fault.
+       regions at 0.4 mA: 0.16 to 0.24 V with the body on S, 0.61 to 0.70 V with it on VDD.
+       ``make size`` models the switch as it is biased in Rout, headroom and compliance, and weighs
+       both bodies (run of 2026-12-20): with the body on VDD the kit's least cascode length, 0.4 um,
+       gives at least 22 MOhm (sf_hot); with its own well the switch is in triode and 0.4 um gives
+       1.914 MOhm at sf_hot, so that option needs 0.45 um (2.55 MOhm). The body on VDD has the
+       smaller area estimate and about the same compliance (2.194 V against 2.167 V at ss_hot) and
+       is chosen. Its cascode is at the kit's least length, so the short-cascode fault cannot fail
+       the rout row and is to stand as a listed miss with both figures. Issue 9 (Full-scale,
+       output-resistance, noise and compliance benches) holds the rout bench against the prediction
+       at tt. Issue 12 (The required faults and the CI time budget) adds the short-cascode fault.
    * - R5
      - The area law misses the kit's 3 nm width and length spread, which does not shrink with
        area. In a 300-run kit Monte Carlo a 0.5/18.2 um sub-unit device measured 0.69% against
@@ -144,9 +153,14 @@ Review of the architecture
      - medium
      - The sizer chooses the mirror ratio and the filter by noise and area, counting the filter
        resistor's noise times the array's gm. A low mirror ratio without a filter is a candidate.
-     - Not built yet. Issue 6 (Sizer: cascode, switch, bias, and the noise and output-resistance
-       predictions) chooses M and the filter. Issue 9 (Full-scale, output-resistance, noise and
-       compliance benches) holds the noise bench against the prediction at every corner.
+     - ``make size`` weighs the reference without a filter and with VB filters of 100 and 300 kHz,
+       counting the reference's noise times M through the filter and the filter resistor's noise
+       times the array's gm, at every corner, and takes the least gate area that keeps the noise
+       within 0.9 of the row (run of 2026-12-20). No filter wins: 38 reference cells, M = 3.35,
+       26.87 pA/rtHz at worst (sf_hot) with 316 um2 of gate, against 7778 um2 for a 100 kHz filter
+       (4 cells, 52.2 kOhm, 27.9 pF). The noise of one unit cell agrees with an ngspice noise run
+       within 0.25% at tt. Issue 9 (Full-scale, output-resistance, noise and compliance benches)
+       holds the noise bench against the prediction at every corner.
 
 Later reviews
 -------------

@@ -28,7 +28,9 @@ devices.
      - 23 values (NMOS) and 16 (PMOS) from the kit's minimum (0.45 um NMOS, 0.4 um PMOS) to 10 um,
        densest near the minimum and at two kinks of the NMOS model (see Lengths)
    * - VSB
-     - 0, 0.25, 0.5, 0.75 and 1.0 V
+     - 0, 0.25, 0.5, 0.75 and 1.0 V (NMOS); the same and 1.5, 2.0 and 2.7 V (PMOS), so that a PMOS
+       switch with its body on the array's n-well, up to 2.6 V above its source at ff_cold, is in
+       the table
    * - VDS
      - 23 values from 0.05 to 3.3 V, 50 mV apart up to 0.4 V
    * - VGS
@@ -172,6 +174,13 @@ read as a total width.
   for, and scaled with the width that carries the current there.
 - L, VDS or VSB outside the grid, a corner or finger width that the table does not have, and a
   table built for another kit are refused with an error that names the limit.
+
+``Lookup.at_vgs(L, VGS, VDS, VSB)`` reads the table at a given VGS instead, for operating points
+that the sizer solves from the currents of devices in series. It weighs the same grid nodes, each
+read at equal overdrive VGS - VTH, because at equal VGS the threshold's move with VSB bends the
+current between grid lines: in the PMOS table at tt, L = 0.565 um, VDS = 0.77 V, VSB = 0.3 V and
+gm/ID 8 /V, equal VGS put ID/W 2.6% below the gm/ID path, and equal overdrive within 0.01% of it and
+within 0.2% of a direct operating point (one probe, 2026-12-20).
 
 Second check
 ------------

@@ -319,7 +319,7 @@ def test_body_with_less_area_then_more_compliance_in_both_orders(order):
 
 def test_cell_spread_adds_the_cascode_share_by_hand():
     class Model:
-        pass
+        span = (2.0, 15.0)
     cell = Cell(Op(0.9, 0.55, 0.0, 7.8e-6, 6e-5, 3e-7, 1e-5, 0.2, 0.0, 0.0),
                 Op(1.0, 0.3, 0.55, 7.8e-6, 7e-5, 1e-7, 1e-5, 0.2, 0.0, 0.0), 7.8e-6, 1e8)
     sigma, share = devices.cell_spread(0.02, cell, CASCODE, Model(), 5.0, predictor=lambda *args, **kw: 0.03)
@@ -407,3 +407,62 @@ def fake_sized(design, corner_names, s_ref=0.004, cell_sigma=0.02):
     sized = devices.Sized(choice, tuple(predictions), area, (cell_sigma,) * len(corner_names),
                           (1e-4,) * len(corner_names), (s_ref,) * len(corner_names), (), options, ())
     return dataclasses.replace(sized, bodies=(("vdd", sized), ("source", "no cascode holds")))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_filter_resistor_is_the_least_over_corners_in_both_orders(lookups, order):
+    # two corners with unequal room in the budget: the resistor is the one the tighter corner allows
+    predictions = [noise_prediction(12.0, 20.0), noise_prediction(20.0, 20.0, "ss_hot")][::order]
+    options = devices.bias_options(predictions, lookups[:2][::order], settings(filter_khz=(100.0,)), LIMITS, 10.0,
+                                   Device(32, 5.0, 0.4), 32, 1e6)
+    filtered = [option for option in options if option.filter_khz]
+    assert filtered
+    option = filtered[0]
+    attenuation = 1 / (1 + 10 ** 2)
+    scale = 32 / option.cells
+    gm_array = 8.0 * 1e-3
+    room = (27e-12) ** 2 - (20e-12) ** 2 - (20e-12) ** 2 * scale * attenuation
+    assert option.filter_ohm == pytest.approx(room / (KT4 * gm_array ** 2 * attenuation), rel=1e-6)
+    # the gate area counts the capacitor at the lesser density of the two corners
+    assert option.gate_area_um2 > option.cells * (10.0 + 1.0)
+
+
+def test_table_with_noise_at_another_frequency_fails(lookups):
+    table = dataclasses.replace(lookups[0].table, noise_frequency=1e5)
+    lookup = Lookup(table, "tt", finger_w_um=5.0)
+    with pytest.raises(DacresError, match="noise is taken at 100000 Hz"):
+        devices.size_devices([lookup], CORNERS[:1], small_design(), [{2: 0.0}], settings(), LIMITS, None,
+                             constants=devices.layout_constants(), progress=lambda line: None)
+
+
+def test_size_devices_of_a_small_design(lookups, tmp_path):
+    from dacres.mismatch import load_mismatch
+    from test_mismatch import design_file
+    model = load_mismatch(design_file(tmp_path))["sg13_hv_pmos"]
+    lines = []
+    limits = dataclasses.replace(LIMITS, full_scale_ma=(0.05, 0.07))    # the small design's full scale
+    sized = devices.size_devices(lookups, CORNERS, small_design(), [{2: 0.0}, {2: 0.001}],
+                                 settings(reference_cells=(2, 16)), limits, model, progress=lines.append)
+    assert sized.choice.body in ("source", "vdd")
+    assert [body for body, _ in sized.bodies] == ["source", "vdd"]
+    for prediction in sized.predictions:
+        assert devices.headroom_problem(prediction, settings()) is None
+        assert prediction.rout >= 2e6
+        assert prediction.compliance >= 1.3
+    assert sized.s_ref[0] == pytest.approx(sized.cell_sigma[0] / math.sqrt(sized.choice.bias.cells))
+    assert any("holds" in line for line in lines)
+
+
+def test_cascode_above_the_fit_is_taken_at_its_top():
+    class Model:
+        span = (2.0, 15.0)
+    asked = []
+
+    def predictor(model, l_um, gm_id, **keywords):
+        asked.append(gm_id)
+        return 0.03
+    cell = Cell(Op(0.9, 0.55, 0.0, 7.8e-6, 6e-5, 3e-7, 1e-5, 0.2, 0.0, 0.0),
+                Op(0.8, 0.3, 0.55, 7.8e-6, 20 * 7.8e-6, 1e-7, 1e-5, 0.1, 0.0, 0.0), 7.8e-6, 1e8)
+    _, share = devices.cell_spread(0.02, cell, CASCODE, Model(), 5.0, predictor=predictor)
+    assert asked == [15.0]
+    assert share == pytest.approx(3e-7 / 7.8e-6 * 0.03 / 15.0)

@@ -14,7 +14,7 @@ import yaml
 from dacres import DacresError, cli, devices, sizer
 from dacres.corners import Corner
 from dacres.gmid import Lookup, save_table
-from dacres.plots import confidence_plot
+from dacres.plots import confidence_plot, devices_plot
 from dacres.sizer import (
     Criterion, Design, Least, Ratios, Source, Unit, build_ratios, check_design, confidences, criterion_table,
     gm_id_at, largest, least_confidence, load_design, load_limits, load_settings, search, shrink, thesis_ratios,
@@ -544,6 +544,7 @@ def test_main_writes_the_design_and_its_report(inputs, monkeypatch, capsys):
                  "noise.rst", "bias.rst", "bodies.rst"):
         assert (Path(inputs.out) / name).stat().st_size > 0
     assert (Path(inputs.plots) / "sizer_confidence.png").stat().st_size > 0
+    assert (Path(inputs.plots) / "sizer_devices.png").stat().st_size > 0
     assert "Spread of the design's sources against the kit's Monte Carlo" in out
     assert "Predictions per corner at full scale" in out and "unit cell current: predicted 7.81 uA" in out
 
@@ -630,6 +631,12 @@ def test_missing_design_file_fails(tmp_path):
     (tmp_path / "dac10.json").write_text("[1, 2]")
     with pytest.raises(DacresError, match="the design file is not a table"):
         load_design(tmp_path / "dac10.json")
+
+
+def test_devices_plot_of_no_predictions_fails(tmp_path, record):
+    record = dict(record, predictions={})
+    with pytest.raises(DacresError, match="holds no predictions"):
+        devices_plot(record, 30.0, 0.9, 1.0, 2.0, tmp_path / "devices.png")
 
 
 def test_confidence_plot_of_no_sources_fails(tmp_path, record):

@@ -305,10 +305,11 @@ were a one-off study and are not part of the build.
 Build time
 ----------
 
-The whole build, with its checks and plots, took 63 s on 8 cores and 161 s on 2 cores, the median
-wall time of two runs of ``make tables`` each, from an empty ``build/tables``, on 2026-12-20. The
-2-core runs were pinned to two processors. The table files take 99 MB (NMOS) and 68 MB
-(PMOS), and the raw output of a run is removed once it is in the table.
+The whole build, with its checks and plots, took 125 s on 8 cores and 287 s on 2 cores, one run of
+``make tables`` each, from an empty ``build/tables``, on 2026-12-20, after the PMOS grid grew to
+eight VSB values. The 2-core run was pinned to two processors. With five VSB values it had taken 63
+s and 161 s (the median of two runs each). The table files take 99 MB (NMOS) and 108 MB (PMOS), and
+the raw output of a run is removed once it is in the table.
 
 Plots
 -----

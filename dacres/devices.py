@@ -739,6 +739,8 @@ def size_devices(lookups, corners, design, errors, settings, limits, model, cons
 # SECOND CHECKS
 
 CELL_CURRENT_TOLERANCE = 0.01
+ROUT_STEP_V = 0.01
+ROUT_TOLERANCE = 0.10
 CELL_VSD_TOLERANCE_V = 0.01
 NOISE_TOLERANCE = 0.10
 REFERENCE_INSTANCES = 400
@@ -778,36 +780,52 @@ def device_text(device):
     return f"w={device.w_um:.10g}u l={device.l_um:.10g}u ng={device.fingers} m=1"
 
 
-def cell_check_run(corner, design, sized, folder, deck_template, run_class):
-    """The unit cell of the smallest source of whole cells, at its predicted bias at the first corner."""
-    prediction = sized.predictions[0]
+def cell_check_runs(corners, design, sized, folder, deck_template, run_class):
+    """The unit cell of the smallest source of whole cells at its predicted bias, at every corner."""
     index = cell_source_index(design)
-    cell = prediction.cells[index]
-    deck = deck_template("cell_check.sp.j2").render(
-        corner=corner, vdd=corner.vdd, vb=prediction.reference.vb, vc=prediction.reference.vc,
-        vd=prediction.switches[index].vgs, vsd=cell.vsd, source=device_text(unit_device(design)),
-        cascode=device_text(sized.choice.cascode), frequency=NOISE_FREQUENCY)
-    return run_class(name=f"{corner.name} unit cell", folder=Path(folder), deck=deck,
-                     figures=("cell_ua", "vsd", "cell_noise", "alone_noise"))
+    runs = []
+    for corner, prediction in zip(corners, sized.predictions):
+        cell = prediction.cells[index]
+        deck = deck_template("cell_check.sp.j2").render(
+            corner=corner, vdd=corner.vdd, vb=prediction.reference.vb, vc=prediction.reference.vc,
+            vd=prediction.switches[index].vgs, vsd=cell.vsd, source=device_text(unit_device(design)),
+            cascode=device_text(sized.choice.cascode), frequency=NOISE_FREQUENCY, step=ROUT_STEP_V)
+        runs.append(run_class(name=f"{corner.name} unit cell", folder=Path(folder) / corner.name, deck=deck,
+                              figures=("cell_ua", "vsd", "cell_up_ua", "cell_down_ua", "cell_noise", "alone_noise")))
+    return runs
 
 
 def cell_source_index(design):
     return next(index for index, source in enumerate(design.ratios.sources) if source.cells)
 
 
-def cell_check_rows(design, sized, figures):
-    prediction = sized.predictions[0]
-    cell = prediction.cells[cell_source_index(design)]
-    source_share, cascode_share = cell.transfer
-    predicted_noise = math.sqrt(cell.source.noise * source_share ** 2 + cell.cascode.noise * cascode_share ** 2)
-    return [
-        Comparison("unit cell current", cell.current, figures["cell_ua"] * 1e-6, CELL_CURRENT_TOLERANCE, " uA", 1e6),
-        Comparison("source device VSD", cell.vsd, figures["vsd"], CELL_VSD_TOLERANCE_V, " V", absolute=True),
-        Comparison("source device noise at 1 MHz, alone", math.sqrt(cell.source.noise), figures["alone_noise"],
-                   NOISE_TOLERANCE, " pA/rtHz", 1e12),
-        Comparison("unit cell noise at 1 MHz", predicted_noise, figures["cell_noise"], NOISE_TOLERANCE, " pA/rtHz",
-                   1e12),
-    ]
+def cell_check_rows(design, sized, figures_by_corner):
+    """Predicted against simulated, per corner in the order of the predictions."""
+    if len(figures_by_corner) != len(sized.predictions):
+        raise DacresError(f"unit cell check: {len(figures_by_corner)} runs for {len(sized.predictions)} corners")
+    rows = []
+    for prediction, figures in zip(sized.predictions, figures_by_corner):
+        cell = prediction.cells[cell_source_index(design)]
+        source_share, cascode_share = cell.transfer
+        predicted_noise = math.sqrt(cell.source.noise * source_share ** 2 + cell.cascode.noise * cascode_share ** 2)
+        step = figures["cell_down_ua"] - figures["cell_up_ua"]
+        where = prediction.corner
+        if not step > 0:
+            raise DacresError(f"unit cell check at {where}: the current does not fall as the drain rises "
+                              f"({figures['cell_down_ua']:g} uA below, {figures['cell_up_ua']:g} uA above)")
+        rows += [
+            Comparison(f"{where}: unit cell current", cell.current, figures["cell_ua"] * 1e-6, CELL_CURRENT_TOLERANCE,
+                       " uA", 1e6),
+            Comparison(f"{where}: unit cell Rout", cell.rout, 2 * ROUT_STEP_V / (step * 1e-6), ROUT_TOLERANCE,
+                       " MOhm", 1e-6),
+            Comparison(f"{where}: source device VSD", cell.vsd, figures["vsd"], CELL_VSD_TOLERANCE_V, " V",
+                       absolute=True),
+            Comparison(f"{where}: source device noise at 1 MHz, alone", math.sqrt(cell.source.noise),
+                       figures["alone_noise"], NOISE_TOLERANCE, " pA/rtHz", 1e12),
+            Comparison(f"{where}: unit cell noise at 1 MHz", predicted_noise, figures["cell_noise"], NOISE_TOLERANCE,
+                       " pA/rtHz", 1e12),
+        ]
+    return rows
 
 
 def reference_parts(cells):

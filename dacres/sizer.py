@@ -906,14 +906,16 @@ def k_row(k, result, settings, limits):
 
 # COMMAND
 
-def device_checks(corner, design, sized, folder, jobs=0):
-    """The unit cell at its predicted bias in ngspice, and the kit's Monte Carlo of the reference with
-    one unit cell and a copy of its cells, at the first corner."""
+def device_checks(corners, design, sized, folder, jobs=0):
+    """The unit cell at its predicted bias in ngspice at every corner, and the kit's Monte Carlo of the
+    reference with one unit cell and a copy of its cells at the first corner."""
     folder = Path(folder)
-    cell_run = devices.cell_check_run(corner, design, sized, folder / "cell", deck_template, Run)
-    reference_runs = devices.reference_runs(corner, design, sized, folder / "reference", deck_template, Run)
-    figures = run_all([cell_run, *reference_runs], jobs, label="size")
-    return devices.cell_check_rows(design, sized, figures[0]) + devices.reference_rows(sized, figures[1:])
+    cell_runs = devices.cell_check_runs(corners, design, sized, folder / "cell", deck_template, Run)
+    reference_runs = devices.reference_runs(corners[0], design, sized, folder / "reference", deck_template, Run)
+    figures = run_all([*cell_runs, *reference_runs], jobs, label="size")
+    count = len(cell_runs)
+    return (devices.cell_check_rows(design, sized, figures[:count])
+            + devices.reference_rows(sized, figures[count:]))
 
 
 def write_report(out, lines, tables):
@@ -1032,7 +1034,7 @@ def main(args):
     record = design_record(chosen, settings, limits, criterion, inputs, sized)
     table = design_rows(record)
     first = limits.corners[0]
-    comparisons = device_checks(first, chosen.design, sized, out / "runs", args.jobs)
+    comparisons = device_checks(limits.corners, chosen.design, sized, out / "runs", args.jobs)
     tables = {
         "designs.rst": rst_table(rows, "Designs over k"),
         "sources.rst": rst_table(table, caption),
@@ -1048,8 +1050,9 @@ def main(args):
               "\nBias options that hold the noise budget\n", text_table(devices.option_rows(sized)),
               "\nPredictions per corner at full scale\n", text_table(devices.prediction_rows(record)),
               "\nOutput noise at 1 MHz by part, pA/rtHz\n", text_table(devices.noise_rows(record)),
-              f"\nSecond checks at {first.name}: one unit cell in ngspice, and a kit Monte Carlo of "
-              f"{devices.REFERENCE_INSTANCES} references, each with one unit cell and a copy of its cells\n",
+              f"\nSecond checks: one unit cell in ngspice at every corner, and a kit Monte Carlo of "
+              f"{devices.REFERENCE_INSTANCES} references at {first.name}, each with one unit cell and a copy of "
+              f"its cells\n",
               devices.check_report(comparisons)]
     write_report(out, lines, tables)
     failed = [row for row in comparisons if not row.passed]

@@ -81,7 +81,8 @@ Review of the architecture
        1.914 MOhm at sf_hot, so that option needs 0.45 um (2.55 MOhm). The body on VDD has the
        smaller area estimate and about the same compliance (2.194 V against 2.167 V at ss_hot) and
        is chosen. Its cascode is at the kit's least length, so the short-cascode fault cannot fail
-       the rout row and is to stand as a listed miss with both figures. Issue 9 (Full-scale,
+       the rout row and is to stand as a listed miss with both figures. The unit cell's predicted
+       Rout lies 1.8% to 6.5% below ngspice at every corner. Issue 9 (Full-scale,
        output-resistance, noise and compliance benches) holds the rout bench against the prediction
        at tt. Issue 12 (The required faults and the CI time budget) adds the short-cascode fault.
    * - R5

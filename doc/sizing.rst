@@ -357,22 +357,33 @@ against the limit of 15%: that is close to the limit. In a stack only the device
 saturated and the others run in triode, so the devices do not share the current's error equally,
 and less so in the weaker inversion of ff_cold. The sigma_lsb rows, at tt, allow 25%.
 
-.. table:: Second checks of the cascode and the bias at tt (make size, 2026-12-20)
+.. table:: Second checks of the unit cell at every corner: predicted against ngspice (make size, 2026-12-20)
 
-   ==========================================  ==========  ==========  =======  ======
-   figure                                      predicted   simulated   error    limit
-   ==========================================  ==========  ==========  =======  ======
-   unit cell current (uA)                      7.818       7.8192      -0.02%   1%
-   source device VSD (V)                       0.56077     0.56101     -0.2 mV  10 mV
-   source device noise at 1 MHz, alone         1.0874      1.0899      -0.23%   10%
-   unit cell noise at 1 MHz (pA/rtHz)          1.0818      1.0845      -0.25%   10%
-   s_ref (%)                                   0.39401     0.3936      +0.11%   15%
-   one unit cell with its reference (%)        2.4606      2.329       +5.65%   15%
-   ==========================================  ==========  ==========  =======  ======
+   =======  ==========================  ===========================  ========================  ==========================
+   corner   cell current (limit 1%)     cell Rout (limit 10%)        source VSD (limit 10 mV)  cell noise at 1 MHz (10%)
+   =======  ==========================  ===========================  ========================  ==========================
+   tt       7.8180 / 7.8192 uA, -0.02%  261.5 / 270.6 MOhm, -3.38%   -0.24 mV                  1.0818 / 1.0845 pA, -0.25%
+   ss_hot   7.8179 / 7.8264 uA, -0.11%  204.2 / 210.5 MOhm, -3.04%   -0.07 mV                  1.1404 / 1.1469 pA, -0.57%
+   ff_cold  7.8189 / 7.8158 uA, +0.04%  276.5 / 284.5 MOhm, -2.82%   -0.16 mV                  1.0161 / 1.0175 pA, -0.14%
+   sf_hot   7.8240 / 7.8286 uA, -0.06%  170.7 / 182.5 MOhm, -6.48%   -0.05 mV                  1.1419 / 1.1514 pA, -0.82%
+   fs_cold  7.8164 / 7.8211 uA, -0.06%  293.8 / 299.2 MOhm, -1.80%   -0.17 mV                  1.0125 / 1.0137 pA, -0.12%
+   =======  ==========================  ===========================  ========================  ==========================
 
-The unit cell of the smallest source of whole cells is simulated in ngspice at its predicted VB, VC
-and drain voltage, with a noiseless current sense, together with its source device alone at the
-predicted VSD. The kit's Monte Carlo draws 400 references (38 cells and the level shift, IREF from
+The source device alone agrees within 0.11% to 0.76% in noise. The Rout from the table's gds is 1.8%
+to 6.5% below the simulated one at every corner, so the Rout predictions lean low.
+
+.. table:: Second check of the reference's spread at tt (make size, 2026-12-20)
+
+   ====================================  =========  =========  ======  =====
+   figure                                predicted  simulated  error   limit
+   ====================================  =========  =========  ======  =====
+   s_ref (%)                             0.39401    0.3936     +0.11%  15%
+   one unit cell with its reference (%)  2.4606     2.329      +5.65%  15%
+   ====================================  =========  =========  ======  =====
+
+At every corner the unit cell of the smallest source of whole cells is simulated in ngspice at its
+predicted VB, VC and drain voltage, with a noiseless current sense, its Rout from the current with
+the drain 10 mV either side, together with its source device alone at the predicted VSD. The kit's Monte Carlo draws 400 references (38 cells and the level shift, IREF from
 an ideal source), each with one unit cell and a copy of the reference's 38 cells as a source, at
 most 400 devices to a run, each run with its own fixed seed. The copy and the reference are alike,
 so the copy spreads sqrt(2) s_ref, which gives s_ref without the fit. A check that misses its limit
@@ -407,7 +418,7 @@ stops the sizer with its report written and no design file.
    * - Rout of one unit cell
      - against a hand calculation r1 + r2 + (gm2 + gmb2) r1 r2 with gm, gds and gmb from the gm/ID
        path of a synthetic table, within 2%, and against the current of two more solves 10 mV
-       either side of the drain, within 5%
+       either side of the drain, within 5%; in ``make size`` against ngspice, above
    * - noise, full scale and Rout of a design
      - the reference's noise against M^2 N_R times a reference cell's, the full scale against the
        sum of the sources and Rout against the sources in parallel, on a synthetic table
@@ -438,6 +449,8 @@ Limits of the model
 - The area is an estimate: a square array, one ring of dummy cells and a 2 um guard ring, and the
   switch pairs as drawn in dac10_switch with a 1.8 um p-well between own wells (rule NW.b1).
 
-``make size`` took 268 s on 6 cores (``taskset -c 2-7``), one run on 2026-12-20: the search on one
-core, then seven rounds of stack runs, the 84 runs of the spread check, the device sizing on one
-core and the 201 runs of the second checks on all of them.
+``make size`` took 268 s on 6 cores (``taskset -c 2-7``), one run on 2026-12-20, when the unit
+cell was checked at tt only: the search on one core, then seven rounds of stack runs, the 84 runs of
+the spread check, the device sizing on one core and the 201 runs of the second checks on all of
+them. The unit cell's check at the other four corners adds four short runs; that version was not
+timed on its own.

@@ -466,3 +466,50 @@ def test_cascode_above_the_fit_is_taken_at_its_top():
     _, share = devices.cell_spread(0.02, cell, CASCODE, Model(), 5.0, predictor=predictor)
     assert asked == [15.0]
     assert share == pytest.approx(3e-7 / 7.8e-6 * 0.03 / 15.0)
+
+
+def matching_figures(design, sized, rout_factor=1.0):
+    """Simulated figures that equal the predictions, the Rout one scaled by rout_factor."""
+    figures = []
+    for prediction in sized.predictions:
+        cell = prediction.cells[devices.cell_source_index(design)]
+        source_share, cascode_share = cell.transfer
+        step = 2 * devices.ROUT_STEP_V / (cell.rout * rout_factor) * 1e6
+        figures.append({"cell_ua": cell.current * 1e6, "vsd": cell.vsd, "cell_up_ua": cell.current * 1e6 - step / 2,
+                        "cell_down_ua": cell.current * 1e6 + step / 2, "alone_noise": math.sqrt(cell.source.noise),
+                        "cell_noise": math.sqrt(cell.source.noise * source_share ** 2
+                                                + cell.cascode.noise * cascode_share ** 2)})
+    return figures
+
+
+def test_cell_check_per_corner_and_its_rout_past_the_tolerance():
+    design = small_design()
+    sized = fake_sized(design, ["tt", "ss_hot"])
+    rows = devices.cell_check_rows(design, sized, matching_figures(design, sized))
+    assert len(rows) == 10 and all(row.passed for row in rows)
+    assert rows[5].what == "ss_hot: unit cell current"
+    rows = devices.cell_check_rows(design, sized, matching_figures(design, sized, rout_factor=2.0))
+    assert [row.what for row in rows if not row.passed] == ["tt: unit cell Rout", "ss_hot: unit cell Rout"]
+
+
+def test_cell_check_of_missing_or_garbled_runs_fails():
+    design = small_design()
+    sized = fake_sized(design, ["tt", "ss_hot"])
+    figures = matching_figures(design, sized)
+    with pytest.raises(DacresError, match="1 runs for 2 corners"):
+        devices.cell_check_rows(design, sized, figures[:1])
+    figures[1] = dict(figures[1], cell_up_ua=figures[1]["cell_down_ua"])
+    with pytest.raises(DacresError, match="at ss_hot: the current does not fall as the drain rises"):
+        devices.cell_check_rows(design, sized, figures)
+
+
+def test_cell_check_decks_step_the_drain_at_every_corner(tmp_path):
+    from dacres.corners import Corner as KitCorner
+    from dacres.spice import Run, deck_template
+    design = small_design()
+    sized = fake_sized(design, ["tt", "ss_hot"])
+    corners = [KitCorner("tt", "tt", 3.3, 27.0), KitCorner("ss_hot", "ss", 3.0, 125.0, "wcs", "wcs")]
+    runs = devices.cell_check_runs(corners, design, sized, tmp_path, deck_template, Run)
+    assert [run.name for run in runs] == ["tt unit cell", "ss_hot unit cell"]
+    assert "alter vd dc = 1.21" in runs[0].deck and "alter vd dc = 1.19" in runs[0].deck
+    assert ".lib cornerMOShv.lib mos_ss" in runs[1].deck

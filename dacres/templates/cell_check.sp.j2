@@ -1,5 +1,5 @@
-* unit cell of the design at its predicted bias, corner {{ corner.name }}: current, VSD and output
-* noise of the cell, and the noise of its source device alone at the predicted VSD
+* unit cell of the design at its predicted bias, corner {{ corner.name }}: current, VSD, output
+* resistance and output noise of the cell, and the noise of its source device alone at the predicted VSD
 {% for line in corner.model_lines() %}
 {{ line }}
 {% endfor %}
@@ -28,6 +28,16 @@ op
 let cell_ua = i(vd) * 1e6
 let vsd = v(vdd) - v(m)
 print cell_ua vsd
+* the drain {{ (step * 1000) | g }} mV either side, for the cell's output resistance
+alter vd dc = {{ (vd + step) | g }}
+op
+let cell_up_ua = i(vd) * 1e6
+print cell_up_ua
+alter vd dc = {{ (vd - step) | g }}
+op
+let cell_down_ua = i(vd) * 1e6
+print cell_down_ua
+alter vd dc = {{ vd | g }}
 noise v(sense) vb lin 1 {{ frequency | g }} {{ frequency | g }} 1
 let cell_noise = onoise_spectrum
 print cell_noise

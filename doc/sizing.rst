@@ -120,7 +120,7 @@ Designs
 -------
 
 The tables of this section and the next are the ones written by ``make size`` in its run of
-2026-12-20 (build/design/*.rst), with the settings above. k = 11 to 13 give no design: most of
+2026-12-20 (the .rst files in ``build/design``), with the settings above. k = 11 to 13 give no design: most of
 their trials need an alpha_0 above 0.45 LSB to reach the full scale, as the result column says, and
 the sizer left out 14 unit cells over all k in seven rounds because their stacks missed the ratio
 error budget at some corner. From k = 15 on, stacks of 32 devices set the least alpha_0, and the

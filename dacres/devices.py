@@ -284,15 +284,15 @@ def area_estimate(constants, design, cascode, switch_l_um, fingers, body, bias_g
     has its own well."""
     unit = design.unit
     finger_w = unit.finger_w_um
-    cascode_lengths = [cascode.l_um] * cascode.fingers
-    width, height = strip_um(constants, finger_w, [unit.l_um] * unit.fingers + cascode_lengths)
+    upper = [cascode.l_um] * cascode.fingers
+    width, height = strip_um(constants, finger_w, [unit.l_um] * unit.fingers + upper)
     cell = width * height
     used = 0.0
     for source in design.ratios.sources:
         if source.cells:
             used += source.cells * cell
         else:
-            w, h = strip_um(constants, finger_w, [unit.l_um] * source.stack + cascode_lengths)
+            w, h = strip_um(constants, finger_w, [unit.l_um] * source.stack + upper)
             used += w * h
     side = math.sqrt(used) + 2 * height + 2 * GUARD_RING_UM
     switches = 0.0
@@ -1002,6 +1002,11 @@ def option_rows(sized):
             "result": "chosen" if picked else "",
         })
     return rows
+
+
+def trial_rows(sized):
+    """Every cascode tried, with each switch body, and why it did not hold."""
+    return [{"switch body": body, "cascode": cascode.label(), "result": result} for body, cascode, result in sized.trials]
 
 
 def body_rows(sized):

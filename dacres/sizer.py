@@ -1046,6 +1046,7 @@ def main(args):
     }
     lines += [f"\n{caption}\n", text_table(table),
               "\nDevices of the core\n", text_table(devices.device_rows(record)),
+              "\nCascodes tried, shortest first\n", text_table(devices.trial_rows(sized)),
               "\nBody connections of the switch\n", text_table(devices.body_rows(sized)),
               "\nBias options that hold the noise budget\n", text_table(devices.option_rows(sized)),
               "\nPredictions per corner at full scale\n", text_table(devices.prediction_rows(record)),

@@ -247,7 +247,8 @@ IREF is 296.875 uA (38 unit currents) and M = 3.35.
 With its body on VDD the on switch stays saturated and cascodes the source a second time, and the
 kit's least length, 0.4 um, already holds the 2 MOhm: the least Rout is 22 MOhm, at sf_hot. With the
 body on its own source the switch is in triode, and the cascode at 0.4 um gives 1.914 MOhm at sf_hot
-(5/0.4 um; 1.933 MOhm with two fingers), so that option needs 0.45 um for 2.55 MOhm. The two options
+(5/0.4 um; 1.933 MOhm with two fingers), so that option needs 0.45 um for 2.55 MOhm. The report
+lists every cascode tried with its result. The two options
 reach about the same compliance, since at the compliance limit both switches are in triode. The
 chosen design draws the cascode at the kit's least length, so the short-cascode fault, which sets
 the cascode to that length, changes nothing and cannot fail the rout row; it is to stay in as a

@@ -404,8 +404,9 @@ def fake_sized(design, corner_names, s_ref=0.004, cell_sigma=0.02):
     choice = devices.Choice(CASCODE, (Device(1, 5.0, 0.4),) * count, "vdd", devices.Bias(32, Device(70, 5.0, 0.4)))
     area = devices.Area(23.0, 6000.0, 700.0, 330.0)
     options = (("vdd", Option(32, None, None, None, 26.0, 330.0)),)
+    trials = (("vdd", CASCODE, "holds"),)
     sized = devices.Sized(choice, tuple(predictions), area, (cell_sigma,) * len(corner_names),
-                          (1e-4,) * len(corner_names), (s_ref,) * len(corner_names), (), options, ())
+                          (1e-4,) * len(corner_names), (s_ref,) * len(corner_names), trials, options, ())
     return dataclasses.replace(sized, bodies=(("vdd", sized), ("source", "no cascode holds")))
 
 
@@ -451,6 +452,9 @@ def test_size_devices_of_a_small_design(lookups, tmp_path):
         assert prediction.compliance >= 1.3
     assert sized.s_ref[0] == pytest.approx(sized.cell_sigma[0] / math.sqrt(sized.choice.bias.cells))
     assert any("holds" in line for line in lines)
+    rows = devices.trial_rows(sized)
+    assert [row["switch body"] for row in rows][0] == "source" and rows[-1]["result"] == "holds"
+    assert {row["switch body"] for row in rows} == {"source", "vdd"}
 
 
 def test_cascode_above_the_fit_is_taken_at_its_top():

@@ -546,6 +546,7 @@ def test_main_writes_the_design_and_its_report(inputs, monkeypatch, capsys):
     assert (Path(inputs.plots) / "sizer_confidence.png").stat().st_size > 0
     assert (Path(inputs.plots) / "sizer_devices.png").stat().st_size > 0
     assert "Spread of the design's sources against the kit's Monte Carlo" in out
+    assert "Cascodes tried, shortest first" in out
     assert "Predictions per corner at full scale" in out and "unit cell current: predicted 7.81 uA" in out
 
 

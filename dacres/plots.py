@@ -293,3 +293,53 @@ def devices_plot(record, noise_limit, noise_share, rout_limit, rout_target, path
                     f"{record['bias']['reference_cells']} reference cells, M = {record['bias']['mirror_ratio']:g}",
                     fontsize=10)
     return _save(pyplot, figure, Path(path))
+
+
+def linearity_plot(yields, inl_max, dnl_max, title, path):
+    """Histograms of the greatest |INL| and |DNL| over the draws without a gap, one outline per
+    corner, with the limits as lines. yields maps a corner's name to its selfcal.Yield."""
+    if not yields:
+        raise DacresError("linearity plot: no corners to show")
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(1, 2, figsize=(12, 4.4))
+    figure.subplots_adjust(left=0.07, right=0.99, bottom=0.12, top=0.85, wspace=0.2)
+    for axis, key, limit, name in ((axes[0], "inl_lsb", inl_max, "INL"), (axes[1], "dnl_lsb", dnl_max, "DNL")):
+        values = [getattr(found, key)[~found.gap] for found in yields.values()]
+        top = max(limit * 1.6, max(float(value.max()) for value in values if value.size) if any(
+            value.size for value in values) else limit)
+        bins = numpy.linspace(0, top, 80)
+        for corner, value in zip(yields, values):
+            axis.hist(value, bins=bins, histtype="step", label=f"{corner} ({value.size} draws)")
+        axis.axvline(limit, color="r", linestyle="--", linewidth=1, label=f"limit, {limit:g} LSB")
+        axis.set(xlabel=f"greatest |{name}| of a draw (LSB)", ylabel="draws", yscale="log",
+                 title=f"{name} after self-measurement and pre-correction")
+        axis.title.set_fontsize(9)
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=8)
+    figure.suptitle(title, fontsize=10)
+    return _save(pyplot, figure, Path(path))
+
+
+def transfer_plot(codes, before, after, title, path):
+    """One draw's transfer curve and INL: pre-corrected with the design's nominal ratios as weights
+    (before) and with the measured weights (after). before and after are selfcal transfer curves
+    of one draw in LSB."""
+    from .linearity import end_point
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(2, 1, figsize=(11, 7), sharex=True)
+    figure.subplots_adjust(left=0.08, right=0.98, bottom=0.08, top=0.92, hspace=0.1)
+    for levels, label, colour in ((before, "nominal ratios as weights", "tab:orange"),
+                                  (after, "measured weights", "tab:blue")):
+        levels = numpy.asarray(levels, dtype=float)
+        found = end_point(levels)
+        axes[0].plot(codes, levels, color=colour, linewidth=1,
+                     label=f"{label}: |INL| {found.inl_lsb:.2f}, |DNL| {found.dnl_lsb:.2f} LSB")
+        axes[1].plot(codes, found.inl, color=colour, linewidth=0.8, label=label)
+    axes[0].set(ylabel="OUTP current (LSB)", title=title)
+    axes[0].title.set_fontsize(9)
+    axes[0].legend(fontsize=8)
+    axes[1].set(xlabel="code", ylabel="INL (LSB, end-point line)")
+    axes[1].legend(fontsize=8)
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+    return _save(pyplot, figure, Path(path))

@@ -17,6 +17,7 @@ from . import devices
 from .devices import BODIES, DeviceSettings, RowLimits
 from .gmid import Lookup, load_table
 from .mismatch import load_mismatch, predict
+from .selfcal import Comparator, Plan, codes, draw_currents, gap_rule, measure, monte_carlo, transfer
 from .spice import KIT, Run, deck_template, run_all
 
 DEVICE = "sg13_hv_pmos"
@@ -51,13 +52,13 @@ class Settings:
     eps_sys: float
     subunit_error: float           # budget of every stack's ratio error against 1/n, at every corner
     alpha0_max_lsb: float
-    k: int
-    k_table: tuple[int, int]
+    k_table: tuple[int, int]       # counts of sources tried; the least whose design holds is chosen
     v_out: float
     source_vsd: float
     saturation_margin: float
     search: Search
     devices: DeviceSettings
+    plan: Plan
 
     @property
     def levels(self):
@@ -66,13 +67,15 @@ class Settings:
 
 SETTINGS_KEYS = {
     "": ("bits", "full_scale_ma", "criterion", "confidence", "eps_sys", "subunit_error", "alpha0_max_lsb",
-         "k", "k_table", "v_out", "source", "search", "cascode", "switch", "bias", "margins"),
+         "k_table", "v_out", "source", "search", "cascode", "switch", "bias", "margins", "selfcal", "linearity"),
     "source": ("vsd", "saturation_margin"),
     "search": ("unit_lsb", "fingers", "finger_w_um", "l_um", "l_steps", "max_stack"),
     "cascode": ("fingers", "rout_mohm"),
     "switch": ("l_um", "finger_ua", "bodies"),
     "bias": ("reference_cells", "shift_l_um", "filter_khz"),
     "margins": ("noise", "compliance_v"),
+    "selfcal": ("noise_lsb", "search_votes", "gap_resolution_lsb", "gap_error_rate"),
+    "linearity": ("draws", "screen_draws", "seed", "yield"),
 }
 
 
@@ -169,6 +172,24 @@ def load_settings(path):
         confidence=confidence,
     )
 
+    selfcal, linearity = data["selfcal"], data["linearity"]
+    search_votes = number(selfcal["search_votes"], "selfcal.search_votes", low=1, whole=True)
+    if search_votes % 2 == 0:
+        fail(f"selfcal.search_votes = {search_votes} is even; a plain majority needs an odd count")
+    noise_lsb = number(selfcal["noise_lsb"], "selfcal.noise_lsb", low=0)
+    resolution = number(selfcal["gap_resolution_lsb"], "selfcal.gap_resolution_lsb", low=0, open_low=True)
+    error_rate = number(selfcal["gap_error_rate"], "selfcal.gap_error_rate", low=0, high=0.1, open_low=True)
+    draws = number(linearity["draws"], "linearity.draws", low=100, whole=True)
+    plan = Plan(
+        comparator=Comparator(noise_lsb, *gap_rule(noise_lsb, resolution, error_rate), search_votes),
+        gap_resolution_lsb=resolution,
+        gap_error_rate=error_rate,
+        draws=draws,
+        screen_draws=number(linearity["screen_draws"], "linearity.screen_draws", low=100, high=draws, whole=True),
+        seed=number(linearity["seed"], "linearity.seed", low=0, whole=True),
+        required=number(linearity["yield"], "linearity.yield", low=0.5, high=1, open_low=True),
+    )
+
     bits = number(data["bits"], "bits", low=2, high=16, whole=True)
     return Settings(
         bits=bits,
@@ -178,7 +199,6 @@ def load_settings(path):
         eps_sys=number(data["eps_sys"], "eps_sys", low=0, high=0.5),
         subunit_error=number(data["subunit_error"], "subunit_error", low=0, high=0.5),
         alpha0_max_lsb=number(data["alpha0_max_lsb"], "alpha0_max_lsb", low=0, open_low=True),
-        k=number(data["k"], "k", low=2, whole=True),
         k_table=k_table,
         v_out=v_out,
         source_vsd=source_vsd,
@@ -192,6 +212,7 @@ def load_settings(path):
             max_stack=number(search["max_stack"], "search.max_stack", low=2, whole=True),
         ),
         devices=device_settings,
+        plan=plan,
     )
 
 
@@ -203,6 +224,9 @@ class Limits:
     redundancy_min_lsb: float
     full_scale_ma: tuple[float, float]
     rows: RowLimits
+    inl_max_lsb: float
+    dnl_max_lsb: float
+    linearity_corners: tuple       # indexes into corners of the linearity row's corners
 
 
 def load_limits(path):
@@ -214,10 +238,14 @@ def load_limits(path):
     if not isinstance(rows, list):
         raise DacresError(f"{path}: no [[spec]] rows")
 
-    def row(figure, *keys):
+    def find(figure):
         found = [item for item in rows if isinstance(item, dict) and item.get("figure") == figure]
         if len(found) != 1:
             raise DacresError(f"{path}: {'no' if not found else 'more than one'} [[spec]] row of figure {figure}")
+        return found[0]
+
+    def row(figure, *keys):
+        found = [find(figure)]
         values = []
         for key in keys:
             value = found[0].get(key)
@@ -230,8 +258,17 @@ def load_limits(path):
     full_scale = tuple(row("fullscale.ifs", "min", "max"))
     (rout,) = row("rout.rout_dc", "min")
     (noise,) = row("noise.in_1mhz", "max")
+    (inl,) = row("mc.inl_lsb", "max")
+    (dnl,) = row("mc.dnl_lsb", "max")
+    names = [corner.name for corner in corners]
+    judged = find("mc.linearity_pass").get("corners", names)
+    if not isinstance(judged, list) or not judged or any(name not in names for name in judged):
+        raise DacresError(f"{path}: the row of mc.linearity_pass names corners {judged!r}, not a list of the "
+                          f"file's corners ({', '.join(names)})")
     return Limits(corners=corners, redundancy_min_lsb=redundancy, full_scale_ma=full_scale,
-                  rows=RowLimits(rout_mohm=rout, noise_pa=noise, full_scale_ma=full_scale))
+                  rows=RowLimits(rout_mohm=rout, noise_pa=noise, full_scale_ma=full_scale),
+                  inl_max_lsb=inl, dnl_max_lsb=dnl,
+                  linearity_corners=tuple(names.index(name) for name in judged))
 
 
 # UNIT CELL
@@ -394,9 +431,20 @@ def least_confidence(table, first):
 
 
 def _fits(sources, u_lsb, sigma, criterion):
-    """Whether the last of the sources meets the criterion at sigma."""
-    row = confidences(sources, u_lsb, (sigma,), criterion)[0]
-    return len(row) == 0 or row[-1] >= criterion.confidence
+    """Whether the last of the sources meets the criterion at sigma: the last entry of
+    confidences(), added up in the same order in plain floats, because the ratio search calls it
+    some 10^5 times per sizing."""
+    if len(sources) <= criterion.first:
+        return True
+    before = delta = variance = 0.0
+    for number, source in enumerate(sources):
+        alpha = source.alpha(u_lsb)
+        if number < len(sources) - 1:
+            before += alpha
+        delta += criterion.subunit_error * alpha if source.stack else 0.0
+        variance += (source.spread(sigma) * alpha) ** 2
+    mean = criterion.allowance + before - alpha - criterion.eps_sys * alpha - delta
+    return mean / math.sqrt(variance) >= criterion.confidence
 
 
 def largest(before, u_lsb, sigma, criterion, max_stack, cells_cap=None):
@@ -501,18 +549,24 @@ class Design:
         return self.ratios.alphas(levels)[0]
 
 
-def shrink(ratios, units, start, criterion):
+def shrink_steps(ratios, units, start, criterion):
     """Walk the unit cell down the lengths from units[start] while the least confidence over sources
-    and corners stays at least lambda; return the last such index and its least confidence."""
-    best = None
+    and corners stays at least lambda, giving each index and its least confidence."""
     for index in range(start, -1, -1):
         unit = units[index]
         if isinstance(unit, str):
-            break
+            return
         least = least_confidence(confidences(ratios.sources, ratios.u_lsb, unit.sigma, criterion), criterion.first)
         if least.value < criterion.confidence:
-            break
-        best = (index, least)
+            return
+        yield index, least
+
+
+def shrink(ratios, units, start, criterion):
+    """The last step of shrink_steps(), or None."""
+    best = None
+    for best in shrink_steps(ratios, units, start, criterion):
+        pass
     return best
 
 
@@ -520,10 +574,10 @@ def geometry(unit):
     return unit.u_lsb, unit.fingers, unit.l_um
 
 
-def search(k, settings, criterion, units_by_trial, excluded=frozenset()):
-    """The design of least source gate area over unit currents, finger counts and lengths, or the
-    commonest reason none was found, with one example of it. Unit cells in excluded are left out."""
-    best = None
+def candidates(k, settings, criterion, units_by_trial, excluded=frozenset()):
+    """Every design over unit currents, finger counts and lengths, least source gate area first, or
+    the commonest reason none was found, with one example of it. Unit cells in excluded are left out."""
+    found = {}
     reasons = {}
 
     def note(kind, example):
@@ -531,7 +585,7 @@ def search(k, settings, criterion, units_by_trial, excluded=frozenset()):
         reasons[kind] = (count + 1, first)
 
     for (u_lsb, fingers), units in units_by_trial.items():
-        units = ["its stacks miss the ratio error budget" if not isinstance(unit, str) and geometry(unit) in excluded
+        units = ["left out for its stacks or its linearity" if not isinstance(unit, str) and geometry(unit) in excluded
                  else unit for unit in units]
         for start, unit in enumerate(units):
             if isinstance(unit, str):
@@ -545,19 +599,59 @@ def search(k, settings, criterion, units_by_trial, excluded=frozenset()):
             if alpha0 > settings.alpha0_max_lsb:
                 note(f"alpha_0 above {settings.alpha0_max_lsb:g} LSB", f"{alpha0:.3f} LSB at u = {u_lsb}")
                 continue
-            found = shrink(ratios, units, start, criterion)
-            if found is None:
-                continue
-            index, least = found
-            design = Design(k, ratios, units[index], least)
-            if best is None or design.gate_area_um2 < best.gate_area_um2 - 1e-9:
-                best = design
-    if best is None:
+            # every length down to the shrink's last one is a candidate, so that a design passed over
+            # for its stacks leaves the next longer unit cell with the same ratios in the running
+            for index, least in shrink_steps(ratios, units, start, criterion):
+                found.setdefault((geometry(units[index]), ratios.sources), Design(k, ratios, units[index], least))
+    if not found:
         if not reasons:
             return "no trial met lambda at any length"
         kind, (count, example) = max(reasons.items(), key=lambda item: item[1][0])
         return f"{kind} in {count} of {sum(count for count, _ in reasons.values())} trials, e.g. {example}"
-    return best
+    return sorted(found.values(), key=lambda design: design.gate_area_um2)
+
+
+STACK_BATCH = 8                # candidates whose stacks are simulated together
+
+
+def search(k, settings, criterion, units_by_trial, excluded=frozenset(), screen=None, full=None, skip=None,
+           prepare=None):
+    """The design of least source gate area whose linearity yield holds, or why there is none.
+
+    Candidates are taken in order of area. prepare() is given the next STACK_BATCH candidates
+    whenever the next one is not ready (its stacks not simulated yet), and a candidate for which
+    skip() is true is passed over. A candidate's yield is screened at one corner with few draws
+    first; one that screens above the plan's floor is judged with all draws at every corner of the
+    linearity row (full), with its nominal ratios. Without a screen, the first candidate that is not
+    skipped."""
+    found = candidates(k, settings, criterion, units_by_trial, excluded)
+    if isinstance(found, str):
+        return found
+    best = None
+    judged = skipped = 0
+    for position, design in enumerate(found):
+        if prepare is not None:
+            prepare(found[position:position + STACK_BATCH])
+        if skip is not None and skip(design):
+            skipped += 1
+            continue
+        if screen is None:
+            return design
+        value = screen(design)
+        if value >= settings.plan.screen_floor:
+            judged += 1
+            value = full(design)
+            if value >= settings.plan.required:
+                return design
+        if best is None or value > best[0]:
+            best = (value, design)
+    if best is None:
+        return (f"all {len(found)} designs hold a stack that missed the ratio error budget, or were refused for "
+                f"their yield with simulated stacks")
+    value, design = best
+    return (f"no design holds {settings.plan.required * 100:g}% linearity yield: {len(found) - skipped} screened, "
+            f"{judged} judged in full, best {value * 100:.2f}% (u = {design.ratios.u_lsb}, "
+            f"{design.unit.w_um:g}/{design.unit.l_um:g} um, alpha_0 {design.alpha0_lsb(settings.levels):.3f} LSB)")
 
 
 def unit_trials(lookups, model, settings):
@@ -609,6 +703,7 @@ class Checked:
     table: numpy.ndarray      # confidence with the simulated deltas, corners by bound sources
     least: Least
     worst_error: float
+    linearity: dict = None    # corner index -> selfcal.Yield, at the linearity row's corners
 
 
 def worst_error(errors):
@@ -628,6 +723,57 @@ def check_design(design, errors, criterion):
     if least.value < criterion.confidence:
         raise DacresError(f"k = {design.k}: least confidence {least.value:.3f} is below {criterion.confidence:g}")
     return Checked(design, errors, deltas, table, least, worst)
+
+
+# LINEARITY
+# The behavioural Monte Carlo of the self-measurement and pre-correction: every draw of the
+# sources' own spreads (the reference scales every source alike and leaves INL and DNL alone).
+
+def linearity_sources(design, place, levels, errors=None):
+    """Nominal ratios in LSB at one corner, with the stacks' simulated ratio errors where given, and
+    the sources' own relative spreads there."""
+    ratios = design.ratios
+    alphas = numpy.array([source.alpha(ratios.u_lsb) * (1 + (errors[place][source.stack] if errors and source.stack
+                                                              else 0.0)) for source in ratios.sources])
+    sigmas = numpy.array([source.spread(design.unit.sigma[place]) for source in ratios.sources])
+    return alphas * levels / alphas.sum(), sigmas
+
+
+def linearity_yield(design, place, draws, settings, limits, criterion, errors=None):
+    alphas, sigmas = linearity_sources(design, place, settings.levels, errors)
+    plan = settings.plan
+    return monte_carlo(alphas, sigmas, draws, plan.seed, plan.comparator, settings.bits, limits.inl_max_lsb,
+                       limits.dnl_max_lsb, mode=settings.criterion, allowance=criterion.allowance)
+
+
+def transfer_example(checked, place, settings):
+    """OUTP levels of one draw at a corner, pre-corrected with the nominal ratios as weights and with
+    the weights that its self-measurement finds."""
+    alphas, sigmas = linearity_sources(checked.design, place, settings.levels, checked.errors)
+    rng = numpy.random.default_rng(settings.plan.seed)
+    currents = draw_currents(alphas, sigmas, 1, rng)
+    found = measure(currents, settings.plan.comparator, rng, settings.criterion)
+    return transfer(alphas[None, :], currents, settings.bits)[0], transfer(found.weights, currents, settings.bits)[0]
+
+
+def screen_place(design, limits):
+    """The linearity row's corner of the widest unit spread."""
+    return max(limits.linearity_corners, key=lambda place: design.unit.sigma[place])
+
+
+def judge(checked, settings, limits, criterion):
+    """Yield of the checked design at every corner of the linearity row, with the simulated stacks."""
+    return {place: linearity_yield(checked.design, place, settings.plan.draws, settings, limits, criterion,
+                                   checked.errors)
+            for place in limits.linearity_corners}
+
+
+def least_yield(yields):
+    """The least linearity yield over corners, and its corner index."""
+    if not yields:
+        raise DacresError("no linearity yield to judge")
+    place = min(yields, key=lambda place: yields[place].linearity_yield)
+    return yields[place].linearity_yield, place
 
 
 # SPREAD AGAINST THE KIT'S MONTE CARLO
@@ -809,6 +955,33 @@ def design_record(checked, settings, limits, criterion, inputs, sized):
         "least_confidence": {"value": _round(checked.least.value), "source": checked.least.source,
                              "corner": names[checked.least.corner]},
         "worst_stack_error_pct": _round(checked.worst_error * 100),
+        "linearity": linearity_record(checked, settings, limits),
+    }
+
+
+def linearity_record(checked, settings, limits):
+    if not checked.linearity:
+        raise DacresError(f"k = {checked.design.k}: the design has no linearity yield to record")
+    plan = settings.plan
+    comparator = plan.comparator
+    corners = {}
+    for place, found in sorted(checked.linearity.items()):
+        corners[limits.corners[place].name] = {
+            "yield": _round(found.linearity_yield),
+            "gap_rate": _round(found.gap_rate),
+            "false_flag_rate": _round(found.false_flag_rate),
+            "missed_flag_rate": _round(found.missed / found.gaps if found.gaps else 0.0),
+            "inl_lsb_p99": _round(float(numpy.percentile(found.inl_lsb[~found.gap], 99))),
+            "dnl_lsb_p99": _round(float(numpy.percentile(found.dnl_lsb[~found.gap], 99))),
+        }
+    return {
+        "draws": plan.draws,
+        "seed": plan.seed,
+        "required_yield": plan.required,
+        "search": settings.criterion,
+        "comparator": {"noise_lsb": comparator.noise_lsb, "search_votes": comparator.search_votes,
+                       "gap_votes": comparator.votes, "gap_needed": comparator.needed},
+        "corners": corners,
     }
 
 
@@ -852,6 +1025,33 @@ def load_design(path):
 
 # REPORT
 
+def linearity_rows(checked, limits):
+    rows = []
+    for place, found in sorted(checked.linearity.items()):
+        clean = ~found.gap
+        inl, dnl = found.inl_lsb[clean], found.dnl_lsb[clean]
+        rows.append({
+            "corner": limits.corners[place].name,
+            "draws": found.draws,
+            "gap rate (%)": f"{found.gap_rate * 100:.2f}",
+            "false flags (%)": f"{found.false_flag_rate * 100:.2f}",
+            "gaps missed": f"{found.missed} of {found.gaps}",
+            "INL median / 99% (LSB)": f"{numpy.median(inl):.3f} / {numpy.percentile(inl, 99):.3f}" if inl.size else "-",
+            "DNL median / 99% (LSB)": f"{numpy.median(dnl):.3f} / {numpy.percentile(dnl, 99):.3f}" if dnl.size else "-",
+            "linearity yield (%)": f"{found.linearity_yield * 100:.2f}",
+        })
+    return rows
+
+
+def linearity_report(checked, settings, limits):
+    comparator = settings.plan.comparator
+    return (f"Linearity of the k = {checked.design.k} design after self-measurement ({settings.criterion} search) and "
+            f"pre-correction, over draws without a gap; comparator noise {comparator.noise_lsb:g} LSB rms, "
+            f"{comparator.search_votes} votes per search decision, gap flagged by {comparator.needed} of "
+            f"{comparator.votes} votes, seed {settings.plan.seed}\n"
+            + text_table(linearity_rows(checked, limits)))
+
+
 def design_rows(record):
     typical = "tt" if "tt" in record["corners"] else record["corners"][0]
     rows = []
@@ -882,10 +1082,11 @@ def rst_table(rows, caption):
     return characterise.rst_table(tuple(Column(key, key) for key in rows[0]), rows, caption)
 
 
-def k_row(k, result, settings, limits):
+def k_row(k, result, settings, limits, chosen=None):
     if isinstance(result, str):
         return {"k": k, "u (LSB)": "-", "W/L (um)": "-", "alpha_0 (LSB)": "-", "stacks": "-", "cells": "-",
-                "devices": "-", "gate area (um2)": "-", "least confidence": "-", "result": f"no design: {result}"}
+                "devices": "-", "gate area (um2)": "-", "least confidence": "-", "linearity yield": "-",
+                "result": f"no design: {result}"}
     design = result.design if isinstance(result, Checked) else result
     least = result.least
     unit = design.unit
@@ -900,7 +1101,10 @@ def k_row(k, result, settings, limits):
         "devices": design.devices,
         "gate area (um2)": f"{design.gate_area_um2:.1f}",
         "least confidence": f"{least.value:.3f} (j = {least.source}, {limits.corners[least.corner].name})",
-        "result": "design" if k == settings.k else "",
+        "linearity yield": (f"{least_yield(result.linearity)[0] * 100:.2f}% "
+                            f"({limits.corners[least_yield(result.linearity)[1]].name})"
+                            if isinstance(result, Checked) and result.linearity else "-"),
+        "result": "design" if k == chosen else "",
     }
 
 
@@ -956,36 +1160,102 @@ def full_scale_problem(ratios, settings, limits):
 def size(settings, limits, lookups, model, stack_simulator, progress=print):
     """Every k of the table; returns k -> Checked, or the reason there is no design.
 
-    A design whose simulated stacks miss the ratio error budget at some corner has its unit cell
-    left out, and its k is searched again, until every k has a design that holds or none."""
+    Each k takes the design of least area whose linearity yield holds with its nominal ratios (see
+    search()). The stacks of the candidates are simulated at every corner as the search reaches
+    them, STACK_BATCH candidates at a time, once for each unit cell and device count, and a
+    candidate that holds a stack past the ratio error budget at some corner is passed over. A design
+    whose yield with its simulated stacks misses the plan at a corner of the linearity row is
+    refused, and its k is searched again, until every k has a design that holds or none."""
     criterion = Criterion.of(settings, limits)
     trials = unit_trials(lookups, model, settings)
-    pending = sorted(set(range(settings.k_table[0], settings.k_table[1] + 1)) | {settings.k})
-    excluded = {k: set() for k in pending}      # the stacks differ with k, so a unit cell is left out per k
+    pending = list(range(settings.k_table[0], settings.k_table[1] + 1))
+    screened, judged = {}, {}
+    stacks = {}         # (unit cell geometry, devices) -> simulated ratio error at every corner
+    refused = set()     # designs whose yield with simulated stacks misses the plan
+
+    def key(design):
+        return design.k, geometry(design.unit), design.ratios.sources
+
+    def counts(design):
+        return sorted({source.stack for source in design.ratios.sources if source.stack})
+
+    def stack_fails(design):
+        return any(max(abs(value) for value in stacks[geometry(design.unit), count]) > criterion.subunit_error
+                   for count in counts(design))
+
+    def prepare(designs):
+        if all((geometry(designs[0].unit), count) in stacks for count in counts(designs[0])):
+            return
+        unknown = [design for design in designs
+                   if any((geometry(design.unit), count) not in stacks for count in counts(design))]
+        for design, by_corner in zip(unknown, stack_simulator(unknown)):
+            for count in counts(design):
+                stacks[geometry(design.unit), count] = tuple(errors[count] for errors in by_corner)
+        simulated.append(len(unknown))
+
+    def skip(design):
+        return key(design) in refused or stack_fails(design)
+
+    def screen(design):
+        if key(design) not in screened:
+            place = screen_place(design, limits)
+            screened[key(design)] = linearity_yield(design, place, settings.plan.screen_draws, settings, limits,
+                                                    criterion).linearity_yield
+        return screened[key(design)]
+
+    def full(design):
+        if key(design) not in judged:
+            judged[key(design)] = least_yield({place: linearity_yield(design, place, settings.plan.draws, settings,
+                                                                      limits, criterion)
+                                               for place in limits.linearity_corners})[0]
+        return judged[key(design)]
+
     results = {}
+    simulated = []
     round_ = 0
     while pending:
         round_ += 1
-        found = {k: search(k, settings, criterion, trials, excluded[k]) for k in pending}
-        designs = [design for design in found.values() if isinstance(design, Design)]
-        errors = dict(zip((design.k for design in designs), stack_simulator(designs))) if designs else {}
+        found = {}
+        for k in pending:
+            found[k] = search(k, settings, criterion, trials, screen=screen, full=full, skip=skip, prepare=prepare)
+            design = found[k]
+            what = ("no design" if isinstance(design, str) else
+                    f"u = {design.ratios.u_lsb}, {design.unit.w_um:g}/{design.unit.l_um:g} um, alpha_0 "
+                    f"{design.alpha0_lsb(settings.levels):.3f} LSB"
+                    + (f", yield {judged[key(design)] * 100:.2f}% with nominal ratios" if key(design) in judged else ""))
+            progress(f"size: round {round_}, k = {k}: {what}; so far {len(screened)} designs screened for "
+                     f"linearity, {len(judged)} judged in full, {sum(simulated)} simulated for their stacks")
         pending = []
         for k, design in found.items():
             if isinstance(design, str):
                 results[k] = design
-            elif full_scale_problem(design.ratios, settings, limits):
-                results[k] = full_scale_problem(design.ratios, settings, limits)
-            elif worst_error(errors[k]) > criterion.subunit_error:
-                excluded[k].add(geometry(design.unit))
+                continue
+            problem = full_scale_problem(design.ratios, settings, limits)
+            if problem:
+                results[k] = problem
+                continue
+            errors = [{count: stacks[geometry(design.unit), count][place] for count in counts(design)}
+                      for place in range(len(limits.corners))]
+            try:
+                checked = check_design(design, errors, criterion)
+            except DacresError as error:
+                results[k] = str(error)
+                continue
+            yields = judge(checked, settings, limits, criterion)
+            if least_yield(yields)[0] < settings.plan.required:
+                refused.add(key(design))
                 pending.append(k)
             else:
-                try:
-                    results[k] = check_design(design, errors[k], criterion)
-                except DacresError as error:
-                    results[k] = str(error)
+                results[k] = dataclasses.replace(checked, linearity=yields)
         progress(f"size: round {round_}, {len(found) - len(pending)} of {len(found)} k settled, "
-                 f"{sum(len(cells) for cells in excluded.values())} unit cells left out for their stacks")
+                 f"{len(refused)} designs refused for their yield with simulated stacks")
     return dict(sorted(results.items())), criterion
+
+
+def chosen_k(results):
+    """The least k that has a design."""
+    held = [k for k, result in results.items() if isinstance(result, Checked)]
+    return min(held) if held else None
 
 
 def main(args):
@@ -1005,18 +1275,23 @@ def main(args):
         print(line, file=sys.stderr, flush=True)
 
     results, criterion = size(settings, limits, lookups, model, simulate, progress)
-    rows = [k_row(k, result, settings, limits) for k, result in results.items()]
-    chosen = results[settings.k]
+    k = chosen_k(results)
+    rows = [k_row(count, result, settings, limits, k) for count, result in results.items()]
+    plan = settings.plan
     lines = [f"Designs for k = {settings.k_table[0]} to {settings.k_table[1]} under the {settings.criterion} "
-             f"criterion, lambda = {settings.confidence:g}\n", text_table(rows)]
-    if isinstance(chosen, str):
+             f"criterion, lambda = {settings.confidence:g}, least linearity yield {plan.required * 100:g}% over "
+             f"{plan.draws} draws\n", text_table(rows)]
+    if k is None:
         sys.stdout.write("".join(lines))
-        raise DacresError(f"no design for k = {settings.k}: {chosen}")
+        raise DacresError(f"no k from {settings.k_table[0]} to {settings.k_table[1]} has a design that holds the "
+                          f"confidence and the linearity yield of {plan.required * 100:g}%")
+    chosen = results[k]
+    lines += ["\n", linearity_report(chosen, settings, limits)]
 
     inputs = {"settings": str(args.settings), "limits": str(args.limits),
               "table": str(Path(args.tables) / f"{DEVICE}.npz"), "mismatch": str(args.mismatch)}
     unit = chosen.design.unit
-    caption = (f"Sources of the k = {settings.k} design, unit cell {unit.w_um:g}/{unit.l_um:g} um at "
+    caption = (f"Sources of the k = {k} design, unit cell {unit.w_um:g}/{unit.l_um:g} um at "
                f"{unit.current_a * 1e6:g} uA")
 
     spreads = spread_check(chosen, limits.corners, settings, out / "runs" / "spread", args.jobs)
@@ -1043,6 +1318,8 @@ def main(args):
         "noise.rst": rst_table(devices.noise_rows(record), "Output noise at 1 MHz by part, pA/rtHz"),
         "bias.rst": rst_table(devices.option_rows(sized), "Bias options that hold the noise budget"),
         "bodies.rst": rst_table(devices.body_rows(sized), "Body connections of the switch"),
+        "linearity.rst": rst_table(linearity_rows(chosen, limits), "Linearity after self-measurement and "
+                                   "pre-correction, over draws without a gap"),
     }
     lines += [f"\n{caption}\n", text_table(table),
               "\nDevices of the core\n", text_table(devices.device_rows(record)),
@@ -1062,8 +1339,17 @@ def main(args):
                           f"{'; '.join(row.what for row in failed)}; no design file is written")
 
     write_design(record, out / "dac10.json")
-    from .plots import confidence_plot, devices_plot
+    from .plots import confidence_plot, devices_plot, linearity_plot, transfer_plot
     confidence_plot(record, settings.confidence, Path(args.plots) / "sizer_confidence.png")
+    linearity_plot({limits.corners[place].name: found for place, found in sorted(chosen.linearity.items())},
+                   limits.inl_max_lsb, limits.dnl_max_lsb,
+                   f"k = {k}: {settings.plan.draws} draws at each corner, seed {settings.plan.seed}",
+                   Path(args.plots) / "sizer_linearity.png")
+    place = least_yield(chosen.linearity)[1]
+    before, after = transfer_example(chosen, place, settings)
+    transfer_plot(codes(settings.bits), before, after,
+                  f"k = {k}, one draw at {limits.corners[place].name} (seed {settings.plan.seed})",
+                  Path(args.plots) / "sizer_transfer.png")
     devices_plot(record, limits.rows.noise_pa, settings.devices.noise_share, limits.rows.rout_mohm,
                  settings.devices.rout_mohm, Path(args.plots) / "sizer_devices.png")
     sys.stdout.write(f"\nDesign written to {out / 'dac10.json'}\n")

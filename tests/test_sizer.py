@@ -11,7 +11,7 @@ import numpy
 import pytest
 import yaml
 
-from dacres import DacresError, cli, devices, sizer
+from dacres import DacresError, cli, devices, selfcal, sizer
 from dacres.corners import Corner
 from dacres.gmid import Lookup, save_table
 from dacres.plots import confidence_plot, devices_plot
@@ -50,7 +50,11 @@ def unit(sigma, l_um=1.0, u_lsb=8, fingers=1):
 
 def test_settings_are_read():
     settings = load_settings(SETTINGS)
-    assert (settings.bits, settings.k, settings.k_table, settings.confidence) == (10, 14, (13, 15), 4.0)
+    assert (settings.bits, settings.k_table, settings.confidence) == (10, (13, 16), 4.0)
+    plan = settings.plan
+    assert (plan.draws, plan.screen_draws, plan.seed, plan.required) == (400, 200, 7, 0.85)
+    assert (plan.comparator.noise_lsb, plan.comparator.search_votes) == (0.05, 9)
+    assert (plan.comparator.votes, plan.comparator.needed) == (23, 21)
     assert settings.levels == 1024
     assert settings.search.unit_lsb == (4, 8)
     lengths = settings.search.lengths()
@@ -86,7 +90,18 @@ def _put(*path_and_value):
     (_put("search", "l_um", [0.5]), "l_um must be a list of 2 numbers"),
     (_put("criterion", "loose"), "criterion must be one of binding, thesis"),
     (_put("confidence", -4), "confidence = -4 must be above 0"),
-    (_put("k", 14.5), "k must be a whole number"),
+    (_put("k", 14), "unknown keys k"),
+    (_put("k_table", [13.5, 15]), "k_table must be a whole number"),
+    (_drop("selfcal"), "the file has no selfcal"),
+    (_put("selfcal", "search_votes", 4), "selfcal.search_votes = 4 is even"),
+    (_put("selfcal", "noise_lsb", -0.05), "selfcal.noise_lsb = -0.05 must be at least 0"),
+    (_put("selfcal", "gap_error_rate", 0), "selfcal.gap_error_rate = 0 must be above 0"),
+    (_put("selfcal", "gap_resolution_lsb", 0.001), "no gap test of at most 99 votes"),
+    (_put("linearity", "yield", "99%"), "linearity.yield must be a number"),
+    (_put("linearity", "yield", 1.01), "linearity.yield = 1.01 must be at most 1"),
+    (_put("linearity", "screen_draws", 500), "linearity.screen_draws = 500 must be at most 400"),
+    (_put("linearity", "draws", 10.5), "linearity.draws must be a whole number"),
+    (_drop("linearity"), "the file has no linearity"),
     (_put("eps_sys", "0.5%"), "eps_sys must be a number"),
     (_put("source", None), "source is not a table"),
     (_put("k_table", [16, 11]), "k_table must not fall"),
@@ -479,11 +494,17 @@ def fake_stacks(error=0.002):
 
 def test_size_from_a_table_and_a_fit(sized, tmp_path):
     settings, limits, results, criterion, calls = sized
-    assert sorted(results) == [13, 14, 15]
-    chosen = results[14]
+    assert sorted(results) == [13, 14, 15, 16]
+    assert sizer.chosen_k(results) == 15
+    assert "no design holds 85% linearity yield" in results[14]
+    chosen = results[15]
     assert isinstance(chosen, sizer.Checked), chosen
     assert chosen.least.value >= 4.0
-    assert len(calls) == 1
+    # stacks are simulated in batches as the search reaches them, each unit cell once
+    assert calls and all(1 <= len(units) <= sizer.STACK_BATCH for units in calls)
+    simulated = [sizer.geometry(unit) for units in calls for unit in units]
+    assert sizer.geometry(chosen.design.unit) in simulated
+    assert all(found.linearity_yield >= 0.85 for found in chosen.linearity.values())
 
     sized_ = fake_sized(chosen.design, ["tt", "ss_hot"])
     record = sizer.design_record(chosen, settings, limits, criterion, {"settings": "tests"}, sized_)
@@ -514,7 +535,7 @@ def test_unit_cell_whose_stacks_miss_the_budget_is_left_out(inputs):
         return fake_stacks()[0](designs)
 
     results, _ = sizer.size(settings, limits, lookups, model, simulate, progress=lambda line: None)
-    chosen = results[14]
+    chosen = results[sizer.chosen_k(results)]
     assert isinstance(chosen, sizer.Checked)
     assert sizer.geometry(chosen.design.unit) not in first
 
@@ -539,7 +560,7 @@ def test_main_writes_the_design_and_its_report(inputs, monkeypatch, capsys):
     assert cli.main(["size", "--settings", inputs.settings, "--limits", inputs.limits, "--tables", inputs.tables,
                      "--mismatch", inputs.mismatch, "--out", inputs.out, "--plots", inputs.plots]) == 0
     out = capsys.readouterr().out
-    assert "Designs for k = 13 to 15" in out and "Sources of the k = 14 design" in out
+    assert "Designs for k = 13 to 16" in out and "Sources of the k = 15 design" in out
     for name in ("dac10.json", "report.txt", "designs.rst", "sources.rst", "devices.rst", "predictions.rst",
                  "noise.rst", "bias.rst", "bodies.rst"):
         assert (Path(inputs.out) / name).stat().st_size > 0
@@ -594,8 +615,122 @@ def test_main_without_a_design_for_k_fails(inputs, tmp_path, monkeypatch, capsys
     settings = settings_file(tmp_path, _put("search", "max_stack", 2))
     assert cli.main(["size", "--settings", str(settings), "--limits", inputs.limits, "--tables", inputs.tables,
                      "--mismatch", inputs.mismatch, "--out", inputs.out, "--plots", inputs.plots]) == 1
-    assert "no design for k = 14" in capsys.readouterr().err
+    assert "no k from 13 to 16 has a design" in capsys.readouterr().err
     assert not (Path(inputs.out) / "dac10.json").exists()
+
+
+# LINEARITY YIELD THAT PICKS K
+
+@pytest.fixture(scope="module")
+def trials(tmp_path_factory, table):
+    settings, limits, lookups, model = sizer.load_inputs(input_files(tmp_path_factory.mktemp("trials"), table))
+    return settings, limits, sizer.unit_trials(lookups, model, settings)
+
+
+def at_required(settings, required=0.99):
+    return dataclasses.replace(settings, plan=dataclasses.replace(settings.plan, required=required))
+
+
+@pytest.mark.parametrize("step, taken", [(-1e-6, 1), (1e-6, 0)])
+def test_search_refuses_a_yield_just_below_the_plan_and_takes_one_just_above(trials, step, taken):
+    settings, limits, units = trials
+    settings = at_required(settings)
+    found = sizer.candidates(15, settings, BINDING, units)
+    judged = []
+
+    def full(design):
+        judged.append(design)
+        return 0.99 + step if design == found[0] else 0.995
+
+    design = sizer.search(15, settings, BINDING, units, screen=lambda design: 1.0, full=full)
+    assert design == found[taken]
+    assert len(judged) == taken + 1
+
+
+@pytest.mark.parametrize("step, judged", [(-1e-6, False), (1e-6, True)])
+def test_screen_just_below_its_floor_skips_the_full_run(trials, step, judged):
+    settings, limits, units = trials
+    settings = at_required(settings)
+    calls = []
+    result = sizer.search(15, settings, BINDING, units, screen=lambda design: settings.plan.screen_floor + step,
+                          full=lambda design: calls.append(design) or 0.5)
+    assert bool(calls) == judged
+    assert isinstance(result, str) and "no design holds 99% linearity yield" in result
+    assert f"{len(calls)} judged in full" in result
+
+
+def fake_yield(value, draws=10000):
+    passed = round(value * draws)
+    return selfcal.Yield(draws=draws, gaps=0, passed=passed, false_flags=0, missed=0, inl_lsb=numpy.zeros(draws),
+                         dnl_lsb=numpy.zeros(draws), gap=numpy.zeros(draws, dtype=bool))
+
+
+@pytest.mark.parametrize("values, place", [((0.995, 0.9912), 1), ((0.9912, 0.995), 0)])
+def test_least_yield_over_corners_in_both_orders(values, place):
+    yields = {index: fake_yield(value) for index, value in enumerate(values)}
+    assert sizer.least_yield(yields) == (pytest.approx(0.9912), place)
+    with pytest.raises(DacresError, match="no linearity yield"):
+        sizer.least_yield({})
+
+
+@pytest.mark.parametrize("value, held", [(0.9899, False), (0.9901, True)])
+def test_size_refuses_a_design_whose_yield_with_its_stacks_is_just_below_the_plan(inputs, monkeypatch, value, held):
+    settings, limits, lookups, model = sizer.load_inputs(inputs)
+    settings = at_required(settings)
+
+    def least_area(k, settings, criterion, units, skip, prepare, **rest):
+        found = sizer.candidates(k, settings, criterion, units)
+        if isinstance(found, str):
+            return found
+        for position, design in enumerate(found):
+            prepare(found[position:position + sizer.STACK_BATCH])
+            if not skip(design):
+                return design
+        return "none"
+
+    monkeypatch.setattr(sizer, "search", least_area)
+    first = {}
+
+    def name(design):
+        return sizer.geometry(design.unit), design.ratios.sources
+
+    def judge(checked, *rest):
+        first.setdefault(checked.design.k, name(checked.design))
+        below = name(checked.design) == first[checked.design.k]
+        return {0: fake_yield(value if below else 0.995), 1: fake_yield(0.995)}
+
+    monkeypatch.setattr(sizer, "judge", judge)
+    results, _ = sizer.size(settings, limits, lookups, model, fake_stacks()[0], progress=lambda line: None)
+    chosen = results[15]
+    assert (name(chosen.design) == first[15]) == held
+    assert chosen.linearity[0].linearity_yield == pytest.approx(value if held else 0.995)
+
+
+def test_chosen_k_is_the_least_with_a_design(sized):
+    results = sized[2]
+    assert sizer.chosen_k({13: "none", 14: results[15], 15: results[15]}) == 14
+    assert sizer.chosen_k({16: results[15], 15: "none", 14: results[15]}) == 14
+    assert sizer.chosen_k({13: "none"}) is None
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace('figure = "mc.linearity_pass"', 'figure = "mc.linearity"'),
+     "no \\[\\[spec\\]\\] row of figure mc.linearity_pass"),
+    (lambda text: text.replace('corners = ["tt", "ss_hot"]', 'corners = ["tt", "slow_hot"]'),
+     "names corners"),
+    (lambda text: text.replace('figure = "mc.inl_lsb"\nmax = 0.5', 'figure = "mc.inl_lsb"\nmax = "half"'),
+     "the row of mc.inl_lsb has no number max"),
+])
+def test_limits_without_the_linearity_rows_fail(tmp_path, edit, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(edit(LIMITS.read_text()))
+    with pytest.raises(DacresError, match=message):
+        load_limits(path)
+
+
+def test_linearity_rows_of_the_limits_are_read():
+    limits = load_limits(LIMITS)
+    assert (limits.inl_max_lsb, limits.dnl_max_lsb, limits.linearity_corners) == (0.5, 0.5, (0, 1))
 
 
 # DESIGN FILE
@@ -603,14 +738,14 @@ def test_main_without_a_design_for_k_fails(inputs, tmp_path, monkeypatch, capsys
 @pytest.fixture
 def record(sized):
     settings, limits, results, criterion, _ = sized
-    return sizer.design_record(results[14], settings, limits, criterion, {}, fake_sized(results[14].design,
+    return sizer.design_record(results[15], settings, limits, criterion, {}, fake_sized(results[15].design,
                                                                                           ["tt", "ss_hot"]))
 
 
 @pytest.mark.parametrize("change, message", [
     (lambda record: record.pop("unit"), "has no unit"),
     (lambda record: record.update(kit="nokit"), "kit 'nokit' is not"),
-    (lambda record: record["sources"].pop(), "sources, not k = 14"),
+    (lambda record: record["sources"].pop(), "sources, not k = 15"),
     (lambda record: record["sources"][3].update(alpha_lsb=record["sources"][3]["alpha_lsb"] + 2), "add up to"),
     (lambda record: record["sources"][0].update(cells=2), "neither whole cells nor a stack"),
     (lambda record: record["sources"][0].pop("stack"), "a source is garbled"),

@@ -39,3 +39,22 @@ name = "rout"
 figure = "rout.rout_dc"
 min = 1
 unit = "MOhm"
+
+[[spec]]
+name = "linearity"
+figure = "mc.linearity_pass"
+min = 0.95
+statistic = "mean"
+corners = ["tt", "ss_hot"]
+
+[[spec]]
+name = "inl_worst"
+figure = "mc.inl_lsb"
+max = 0.5
+unit = "LSB"
+
+[[spec]]
+name = "dnl_worst"
+figure = "mc.dnl_lsb"
+max = 0.5
+unit = "LSB"

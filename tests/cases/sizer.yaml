@@ -7,8 +7,7 @@ confidence: 4.0
 eps_sys: 0.005
 subunit_error: 0.01
 alpha0_max_lsb: 0.45
-k: 14
-k_table: [13, 15]
+k_table: [13, 16]
 v_out: 1.0
 
 source:
@@ -40,3 +39,15 @@ bias:
 margins:
   noise: 0.9
   compliance_v: 0.3
+
+selfcal:
+  noise_lsb: 0.05
+  search_votes: 9
+  gap_resolution_lsb: 0.15
+  gap_error_rate: 1.0e-4
+
+linearity:
+  draws: 400
+  screen_draws: 200
+  seed: 7
+  yield: 0.85

@@ -28,10 +28,14 @@ Review of the architecture
      - Each search starts with all smaller sources on, which the row guarantees covers I_j, and
        turns source i off while I_sum - I_i >= I_j. The first comparison is the gap test. Figure
        4.6 is kept for the thesis mode only.
-     - Not built yet. Issue 7 (Self-measurement, pre-correction and the linearity yield that picks
-       k) builds the search and its pytest on a design that meets the row (no zero weight, weights
-       within one omega_0 of the currents) and the behavioural yield. The linearity row comes with
-       issue 8 (Core schematic and the Monte Carlo bench).
+     - ``dacres/selfcal.py`` searches from all smaller sources on, with the gap test first; the
+       thesis mode keeps figure 4.6, and a test shows its zero weights under the row. On 2000 draws
+       of a design that meets the row, no weight is 0 and every set ends within one I_0 above its
+       source (``tests/test_selfcal.py``). The test that every weight lies within one omega_0 of
+       its current fails and stands as a listed miss: the weights carry the excess of the sets
+       below them and drift by up to 1.18 omega_0 after scaling (note Self-measurement,
+       pre-correction and the linearity yield). The behavioural yield picks k in ``make size``.
+       The linearity row comes with issue 8 (Core schematic and the Monte Carlo bench).
    * - R2
      - The pre-correction leaves every code within ±alpha_0/2, so adjacent codes can differ from
        one LSB by alpha_0, and alpha_0 <= 0.6 LSB cannot hold DNL <= 0.5 LSB. With exact weights,
@@ -41,9 +45,14 @@ Review of the architecture
      - k is the least count, at most 16, whose 10,000-draw behavioural linearity yield (with the
        search and the comparator model) reaches 99%. alpha_0 plus the measurement error stays
        below 0.5 LSB.
-     - Not built yet. Issue 7 (Self-measurement, pre-correction and the linearity yield that picks
-       k) adds a sizer test at the yield boundary (just below refused, just above accepted). The
-       linearity row comes with issue 8 (Core schematic and the Monte Carlo bench).
+     - ``make size`` picks k as the least count whose design holds 99% over 10,000 draws at tt,
+       ss_hot and ff_cold. In the run of 2026-12-20 that wrote the committed design file, k = 14
+       and 15 reached at most 28.10% and 95.00%, and k = 16 holds 99.92% at the least (tt) with
+       alpha_0 = 0.149 LSB. alpha_0 alone was not enough: the weights' drift and the comparator
+       noise add to it, and with single comparisons the k = 16 design falls to 98.40%, so every
+       search decision is the majority of 9 comparisons. Tests in ``tests/test_sizer.py`` refuse a
+       yield just below 99% and accept one just above, in the search and with the simulated
+       stacks. The linearity row comes with issue 8 (Core schematic and the Monte Carlo bench).
    * - R3
      - The sigma rows left out the reference device's mismatch, which scales every source alike.
        Kit Monte Carlo with a one-unit reference gave sigma(I_MSB)/I_MSB = 1.37% against 0.16%
@@ -52,11 +61,11 @@ Review of the architecture
      - The prediction is s_j,pred^2 = s_j^2 + s_ref^2, plus the share of the cascode bias device.
        s_ref comes from the mismatch fit at the reference's area and gm/ID and is written into the
        design file.
-     - ``make size`` writes s_ref per corner into the design file (0.333% to 0.447%; 38 reference
+     - ``make size`` writes s_ref per corner into the design file (0.270% to 0.372%; 92 reference
        cells) and every source's prediction s_j,pred with it. Before it writes the file it holds
        s_ref and the whole spread of one unit cell to a kit Monte Carlo of 400 references, each
        with one unit cell and a copy of the reference's cells, fixed seeds, at tt, within 15%:
-       s_ref +0.11%, the unit cell with its reference +5.65% (run of 2026-12-20, design note
+       s_ref +1.80%, the unit cell with its reference +1.40% (run of 2026-12-20, design note
        Sizing of the source array). The check runs in ``make size`` rather than in pytest, since
        it needs the kit and the sized design. The sigma rows come with issue 8 (Core schematic
        and the Monte Carlo bench).
@@ -77,12 +86,12 @@ Review of the architecture
        regions at 0.4 mA: 0.16 to 0.24 V with the body on S, 0.61 to 0.70 V with it on VDD.
        ``make size`` models the switch as it is biased in Rout, headroom and compliance, and weighs
        both bodies (run of 2026-12-20): with the body on VDD the kit's least cascode length, 0.4 um,
-       gives at least 22 MOhm (sf_hot); with its own well the switch is in triode and 0.4 um gives
-       1.914 MOhm at sf_hot, so that option needs 0.45 um (2.55 MOhm). The body on VDD has the
-       smaller area estimate and about the same compliance (2.194 V against 2.167 V at ss_hot) and
+       gives at least 17.6 MOhm (sf_hot); with its own well the switch is in triode and 0.4 um gives
+       1.492 MOhm at sf_hot, so that option needs 0.45 um (2.04 MOhm). The body on VDD has the
+       smaller area estimate and about the same compliance (2.291 V against 2.264 V at ss_hot) and
        is chosen. Its cascode is at the kit's least length, so the short-cascode fault cannot fail
        the rout row and is to stand as a listed miss with both figures. The unit cell's predicted
-       Rout lies 1.8% to 6.5% below ngspice at every corner. Issue 9 (Full-scale,
+       Rout lies 1.0% to 4.1% below ngspice at every corner. Issue 9 (Full-scale,
        output-resistance, noise and compliance benches) holds the rout bench against the prediction
        at tt. Issue 12 (The required faults and the CI time budget) adds the short-cascode fault.
    * - R5
@@ -99,8 +108,9 @@ Review of the architecture
        four terms, the sub-unit stacks included (design note Sizing of the source array). A stack
        of n devices is taken as sigma_u / sqrt(n). Before it writes the design file, ``make size``
        holds the unit cell and the shortest and longest stacks to a kit Monte Carlo of 400 sources
-       each at tt and at ff_cold, within 15%. Worst of the 2026-12-20 run: the stack of 32 at
-       ff_cold, 0.455% predicted against 0.527% drawn (-13.7%). The sigma_lsb rows come with issue 8
+       each at tt and at ff_cold, within 15%. Worst of the run of 2026-12-20 that wrote the
+       committed design file: the stack of 29 at ff_cold, 0.663% predicted against 0.719% drawn
+       (-7.83%). The sigma_lsb rows come with issue 8
        (Core schematic and the Monte Carlo bench).
    * - R6
      - In the thesis's weights (section 5.4.2) 1+1+2+4+6+10+18+35+74 = 151 = omega_9, so source
@@ -112,9 +122,13 @@ Review of the architecture
      - I_9 is fed as 151.5. A noiseless tie counts as "not larger", so equal sums are no gap. The
        gap test is repeated and decided by majority, with the count set from the comparator
        noise, and the behavioural Monte Carlo counts false flags.
-     - Not built yet. Issue 7 (Self-measurement, pre-correction and the linearity yield that picks
-       k) adds the pytest (decisions for source 9 all ones and flags exactly {9}, noiseless and
-       with noise) and the false-flag rate in the sizer report.
+     - ``tests/test_selfcal.py``: decisions for source 9 all ones and flags exactly {9}, with the
+       noiseless comparator, with the noise model, and with the noise model in each of 2000
+       measurements. A plain majority cannot do this: at a tie every vote is a fair coin, and a
+       test shows the ties of sources 1 to 3 flagged in 45% to 55% of 2000 measurements. The gap
+       test therefore flags at 21 of 23 votes, set from the noise so that a tie is flagged and a
+       source 0.15 LSB short is missed each at most at 10^-4. The false-flag rate is in the sizer
+       report and the design file (0.00% at tt, ss_hot and ff_cold in the run of 2026-12-20).
    * - R7
      - With the n-tap ring as the n-well's only tie, about 56 inner cells of an 88 x 82 um array
        lie more than 20 um from a tie and fail latch-up rule LU.a. The lone dac10_unit has no tie
@@ -145,8 +159,9 @@ Review of the architecture
        the least confidence over sources and corners stays at least lambda. The test
        ``test_sizer_with_max_for_min_writes_a_design_below_lambda`` applies
        ``tests/faults/sizer_confidence_max.patch`` to a copy: the patched sizer picks a shorter unit
-       cell, and its design's true least confidence is below lambda. The acceptance Monte Carlo is
-       not built yet (issue 7). Issue 12 (The required faults and the CI time budget) adds the
+       cell, and its design's true least confidence is below lambda. The acceptance Monte Carlo of
+       ``make size`` judges linearity over the draws without a gap and records the gap rate beside
+       it, so the confidence alone guards redundancy. Issue 12 (The required faults and the CI time budget) adds the
        sizer min-to-max fault to signoff.
    * - R9
      - The plan's VB filter of 1 MOhm with 1.6 pF gives 32 to 36 pA/rtHz at 1 MHz against the
@@ -157,10 +172,10 @@ Review of the architecture
      - ``make size`` weighs the reference without a filter and with VB filters of 100 and 300 kHz,
        counting the reference's noise times M through the filter and the filter resistor's noise
        times the array's gm, at every corner, and takes the least gate area that keeps the noise
-       within 0.9 of the row (run of 2026-12-20). No filter wins: 38 reference cells, M = 3.35,
-       26.87 pA/rtHz at worst (sf_hot) with 316 um2 of gate, against 7778 um2 for a 100 kHz filter
-       (4 cells, 52.2 kOhm, 27.9 pF). The noise of one unit cell agrees with an ngspice noise run
-       within 0.25% at tt. Issue 9 (Full-scale, output-resistance, noise and compliance benches)
+       within 0.9 of the row (run of 2026-12-20). No filter wins: 92 reference cells, M = 2.78,
+       26.94 pA/rtHz at worst (sf_hot) with 1662 um2 of gate, against 15125 um2 for a 100 kHz
+       filter (4 cells, 25.1 kOhm, 48.7 pF). The noise of one unit cell agrees with an ngspice
+       noise run within 0.40% at tt. Issue 9 (Full-scale, output-resistance, noise and compliance benches)
        holds the noise bench against the prediction at every corner.
 
 Later reviews
@@ -198,6 +213,6 @@ Later reviews
      - ``make size`` builds the rule with sub-unit sources as stacks of the unit cell's device. It
        builds the margins with a budget of 1% per stack, simulates the chosen design's stacks at
        every corner, leaves out a unit cell whose stacks miss the budget, and takes delta_j from
-       the simulated errors at the worst corner. In the k = 15 design of 2026-12-20 the worst stack
-       error is 0.977% and delta_j is 0.095 LSB from source 6 on. The redundancy row at tt, ss_hot
+       the simulated errors at the worst corner. In the k = 16 design of 2026-12-20 the worst stack
+       error is 0.921% and delta_j is 0.029 LSB from source 6 on. The redundancy row at tt, ss_hot
        and ff_cold covers the case once the Monte Carlo bench is built (issue 8).

@@ -53,7 +53,7 @@ generator. A noiseless tie is "not larger", so equal sums are no gap, as the row
 Each decision of the search is the majority of 9 comparisons. Near its threshold a majority of n
 narrows the comparator's transition by about sqrt(2n/pi), so 9 votes make the 0.05 LSB of noise
 act as about 0.021 LSB. With single comparisons the weights take up more of the noise, and the
-designs below lose up to 6 points of linearity yield (see Linearity yield).
+k = 16 design below loses 1.2 to 1.6 points of linearity yield, enough to miss 99%.
 
 A plain majority cannot keep a tie from being flagged: at a tie every vote is a fair coin, so the
 majority flags it in half of the measurements whatever the count (a test shows 45% to 55% over
@@ -69,7 +69,7 @@ The weights are scaled to add up to 512. For each code c from -512 to 511 the re
 and from the largest source down a source goes to OUTP (positive) when the residue is not negative
 and to OUTN otherwise, its scaled weight leaving the residue (figure 4.8). INL and DNL are taken
 over the 1024 codes from the OUTP current, against the line through its end points, in LSB of that
-line. A run passes the linearity row's test when the greatest |INL| and the greatest |DNL| are each
+line. A run passes the linearity row's test when the greatest magnitudes of INL and DNL are each
 at most 0.5 LSB, the limits of the specification's rows of mc.inl_lsb and mc.dnl_lsb.
 
 Second checks
@@ -89,10 +89,70 @@ The model is held to the thesis and to a plain computation in ``tests/test_selfc
 - INL and DNL of 40 draws of a k = 15 design by the vectorised model and by a plain loop over
   sources and codes agree within 10^-9 LSB.
 
-A test of the search on a design that meets the row shows that every set ends within one I_0 above
-its source, and that no weight is 0. The test that every weight lies within one omega_0 of its
-current after scaling fails and stands as a listed miss (marked as an expected failure): omega_j
-adds up the weights of its set, each of which carries the excess of its own set, so the weights of
-the small sources drift from the currents by up to 1.5 omega_0 over 1800 draws of the k = 15 design
-of 2026-12-20 (a draw's worst is 0.49 omega_0 at the median). The drift is what limits the
-linearity yield below, and why the yield, rather than alpha_0 alone, picks k.
+A test of the search on a design that meets the row (2000 draws of the k = 15 design that
+``make size`` wrote on 2026-12-20 before the yield picked k) shows that every set ends within one
+I_0 above its source, and that no weight is 0. The test that every weight lies within one omega_0
+of its current after scaling fails and stands as a listed miss, marked as an expected failure:
+omega_j adds up the weights of its set, each of which carries the excess of its own set, so over
+those draws the weights drift from the currents by up to 1.18 omega_0 (a draw's worst is 0.49
+omega_0 at the median). This drift, with the comparator's noise, limits the linearity yield below,
+and is why the yield rather than alpha_0 alone picks k.
+
+Linearity yield
+---------------
+
+The sizer draws every source's current as alpha_j (1 + s_j z), with z standard normal, alpha_j the
+nominal ratio (with the stacks' simulated ratio errors once they are known) and s_j the source's own
+spread at the corner. It runs the search with the comparator model, the pre-correction and INL and
+DNL on every draw, in blocks of 1000 draws. A draw has a gap when some r_j falls below the
+criterion's least (0 LSB under the binding row). The yield is the share of the draws without a gap
+whose INL and DNL hold. The gap rate and the false-flag rate (draws without a gap in which the gap
+test flags a source) are written beside it, with the gaps that no flag caught. One seed (20500)
+serves every corner and every candidate, so the candidates are compared on the same draws.
+
+k is the least count, at most 16, whose design holds a yield of at least 99% at every corner of the
+linearity row (tt, ss_hot and ff_cold). The search that finds each k's design is in the note Sizing
+of the source array. In the run of ``make size`` of 2026-12-20 that wrote the committed design
+file, k = 14 and 15 reach at most 28.10% and 95.00% among the candidates whose stacks hold, and
+k = 16 holds with alpha_0 = 0.149 LSB.
+
+.. table:: Linearity of the k = 16 design after self-measurement and pre-correction, over draws without a gap (make size of 2026-12-20)
+
+   =======  =====  ============  ===============  ===========  ======================  ======================  ===================
+   corner   draws  gap rate (%)  false flags (%)  gaps missed  INL median / 99% (LSB)  DNL median / 99% (LSB)  linearity yield (%)
+   =======  =====  ============  ===============  ===========  ======================  ======================  ===================
+   tt       10000  0.00          0.00             0 of 0       0.245 / 0.347           0.230 / 0.395           99.92
+   ss_hot   10000  0.00          0.00             0 of 0       0.246 / 0.349           0.231 / 0.395           99.93
+   ff_cold  10000  0.00          0.00             0 of 0       0.242 / 0.343           0.229 / 0.397           99.93
+   =======  =====  ============  ===============  ===========  ======================  ======================  ===================
+
+The draws hold no gap, as the confidence of at least 4.39 at every source and corner leads one to
+expect, so the gap and false-flag rates are 0 and the gap test was not exercised by this design.
+DNL sets the yield: its 99th percentile is 0.395 LSB, against 0.347 LSB for INL.
+``build/plots/sizer_linearity.png`` shows both over the draws, and ``build/plots/sizer_transfer.png``
+shows one draw at tt pre-corrected with the nominal ratios as weights (INL 1.52 LSB, DNL 2.44 LSB)
+and with the weights that its self-measurement finds (0.25 and 0.19 LSB).
+
+.. list-table:: The k = 16 design's yield with other comparators (10,000 draws, seed 20500, nominal ratios; one probe run of 2026-12-20, not part of ``make size``)
+   :header-rows: 1
+
+   * - Corner
+     - single comparisons
+     - 9 votes per decision
+     - noiseless comparator
+   * - tt
+     - 98.40%
+     - 99.95%
+     - 99.99%
+   * - ss_hot
+     - 98.58%
+     - 99.93%
+     - 99.96%
+   * - ff_cold
+     - 98.71%
+     - 99.93%
+     - 99.97%
+
+With single comparisons the design would miss the 99%, and no k up to 16 would hold it. The model
+runs about 2600 draws a second on one core (10,000 draws of the k = 15 design above in 3.8 s with
+the noise model and 3.1 s noiseless, one run of 2026-12-20 on one core of a loaded machine).

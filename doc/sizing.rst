@@ -4,14 +4,17 @@ Sizing of the source array
 The core is sized by ``make size`` (``dacres size``). It reads its settings from
 ``design/dac10.yaml``, the corners and the rows it answers to from ``signoff/dac10.limits.toml``,
 the gm/ID table of ``sg13_hv_pmos`` and the mismatch fit, and writes the sized design to
-``build/design/dac10.json`` with a report, reStructuredText tables and two plots:
-``build/plots/sizer_confidence.png`` (ratios and confidences) and ``build/plots/sizer_devices.png``
-(noise by part and Rout at every corner, with the rows' limits). ``make design`` copies the design file to
+``build/design/dac10.json`` with a report, reStructuredText tables and four plots:
+``build/plots/sizer_confidence.png`` (ratios and confidences), ``build/plots/sizer_devices.png``
+(noise by part and Rout at every corner, with the rows' limits), ``build/plots/sizer_linearity.png``
+(INL and DNL over the behavioural Monte Carlo) and ``build/plots/sizer_transfer.png`` (one draw
+before and after self-measurement). ``make design`` copies the design file to
 ``design/dac10.json``, where it is committed, and signoff holds the committed file to the one just
 built. This note covers the ratios, the unit cell and the stacks, then the cascode, the switch and
 the bias with the predictions of full-scale current, output resistance, noise, compliance and the
-reference's shared spread. The rule that picks k from the linearity yield comes with the
-self-measurement; until then k is an input.
+reference's shared spread. k is the least source count whose design holds the linearity yield of
+the behavioural Monte Carlo; the model behind it is in the note Self-measurement, pre-correction and
+the linearity yield.
 
 Sources and the criterion
 -------------------------
@@ -55,11 +58,11 @@ so a common error of the stacks counts in full against the first source of whole
    * - ``alpha0_max_lsb``
      - 0.45
      - greatest alpha_0, 0.5 LSB less 0.05 LSB for the measurement
-   * - ``k``, ``k_table``
-     - 15, 11 to 16
-     - the source count of the design file, and the counts of the table of designs
+   * - ``k_table``
+     - 11 to 16
+     - the source counts tried; the least whose design holds is the design
    * - ``source.vsd``, ``source.saturation_margin``
-     - 0.55 V, 0.1 V
+     - 0.45 V, 0.1 V
      - VSD of the common-source device at tt, which the bias's level shift sets, and the least VSD -
        VDSsat of the source devices and the array's cascodes at every corner
    * - ``search``
@@ -79,35 +82,60 @@ so a common error of the stacks counts in full against the first source of whole
      - 0.9, 0.3 V
      - predicted noise at most 0.9 of the noise row's 30 pA/rtHz; compliance at least V_OUT plus
        0.3 V at every corner
+   * - ``selfcal``
+     - 0.05 LSB, 9 votes, 0.15 LSB, 10^-4
+     - the comparator model and the gap test (note Self-measurement, pre-correction and the
+       linearity yield)
+   * - ``linearity``
+     - 10,000 draws, screens of 1000, seed 20500, 99%
+     - the behavioural Monte Carlo and the least linearity yield at every corner of the linearity
+       row (tt, ss_hot, ff_cold)
+
+The source devices sit at VSD = 0.45 V. At 0.55 V the reference cells' cascode of the k = 16
+design's unit cell (u = 4 LSB, half the current of the earlier u = 8 LSB) fell into triode at
+ss_hot with every cascode tried (VSD 0.176 V against VDSsat 0.189 V with 5/0.4 um), since it
+sits at VSG_R - VSD_R and the smaller current lowers VSG_R.
 
 Search
 ------
 
 For each trial (u, finger count and length) the unit cell's gm/ID at every corner is found from the
 table at the cell's current, width and VSD, and a trial whose VDSsat leaves less than the margin,
-or whose gm/ID lies outside the fit, is not used. Each trial then runs three steps.
+or whose gm/ID lies outside the fit, is not used. For each k the candidates come from three steps.
 
-#. The ratios are built and truncated once, at the worst corner's sigma_u. Each source after the
-   first is the largest that meets the criterion: the most whole cells, else the shortest stack.
-   Under the binding row source 0 is the longest stack whose sequence reaches the full scale, and
-   the last source takes the whole cells that are left, so the sources add up to within one cell
-   of 1024 LSB. The unit cell keeps the current of u LSB of the set full scale (1 mA), and the LSB
-   of the design is a 1024th of the sources' sum, which puts the unit cell slightly above u LSB and
-   the full scale slightly below 1 mA. The sum must lie within the fullscale row.
+#. The ratios are built and truncated once, at the worst corner's sigma_u of the trial. Each source
+   after the first is the largest that meets the criterion: the most whole cells, else the shortest
+   stack. Under the binding row source 0 is the longest stack whose sequence reaches the full
+   scale, and the last source takes the whole cells that are left, so the sources add up to within
+   one cell of 1024 LSB. The unit cell keeps the current of u LSB of the set full scale (1 mA), and
+   the LSB of the design is a 1024th of the sources' sum, which puts the unit cell slightly above u
+   LSB and the full scale slightly below 1 mA. The sum must lie within the fullscale row.
 #. alpha_0 must stay at most 0.45 LSB.
-#. The unit cell is shrunk down the lengths, with the ratios held, while the worst-case confidence
+#. The unit cell is walked down the lengths, with the ratios held, while the worst-case confidence
    (the least of (E{r_j} - m_j) / sigma_rj over the bound sources and the corners) stays at least
-   lambda. Truncation leaves the larger sources with slack, which this reclaims.
+   lambda. Truncation leaves the larger sources with slack, which this reclaims. Every length of
+   the walk is a candidate.
 
-The design of least gate area of the source devices (cells and stack devices) wins. This area
-leaves out cascodes, taps and switches; the array area estimate below counts them once the cascode
-is sized.
+The candidates are taken in order of the gate area of their source devices (cells and stack
+devices). This area leaves out cascodes, taps and switches; the array area estimate below counts
+them once the cascode is sized. Each candidate must pass three checks, cheapest first.
 
-The margins are built with the stack error budget. The stacks of the winning design are then
-simulated at every corner (``stack_ratio.sp.j2``: the stacks and a single source device at the
-same VB and VSD, VB from a diode-connected device at the unit current). Where a stack misses the
-budget at some corner, that unit cell is left out for that k and the search runs again. The
-confidence in the design file is taken with delta_j from the simulated errors.
+#. Its stacks are simulated at every corner (``stack_ratio.sp.j2``: the stacks and a single source
+   device at the same VB and VSD, VB from a diode-connected device at the unit current), eight
+   candidates at a time as the search reaches them, each unit cell and device count once. A
+   candidate with a stack whose ratio error against 1/n passes the budget at some corner is
+   passed over.
+#. Its linearity yield is screened with 1000 draws at the corner of the linearity row with the
+   widest unit spread. A candidate below 99% less three standard errors of the screen (98.06%) is
+   passed over.
+#. Its yield is judged with 10,000 draws at each corner of the linearity row, with its nominal
+   ratios, and must be at least 99% at every one.
+
+The first candidate that passes is the design of that k, and the least k with a design is the
+design. Its confidence is taken again with delta_j from the simulated stack errors, and its yield
+with the simulated stack errors in the ratios; a design whose yield then misses 99% is refused and
+its k searched again. The draws hold every source's own spread; the reference's shared spread
+scales every source alike and leaves INL and DNL alone.
 
 Before the design file is written, the predicted spread is held to the kit's own mismatch. A Monte
 Carlo of 400 sources of each kind (the unit cell, the shortest stack and the longest stack), drawn
@@ -120,52 +148,55 @@ Designs
 -------
 
 The tables of this section and the next are the ones written by ``make size`` in its run of
-2026-12-20 (the .rst files in ``build/design``), with the settings above. k = 11 to 13 give no design: most of
-their trials need an alpha_0 above 0.45 LSB to reach the full scale, as the result column says, and
-the sizer left out 14 unit cells over all k in seven rounds because their stacks missed the ratio
-error budget at some corner. From k = 15 on, stacks of 32 devices set the least alpha_0, and the
-last source takes less than its share.
+2026-12-20 that wrote the committed design file (the .rst files in ``build/design``), with the
+settings above. k = 11 to 13 give no design: most of their trials need an alpha_0 above 0.45 LSB to
+reach the full scale, or leave the unit cell less than 0.1 V above VDSsat at VSD = 0.45 V. k = 14
+and 15 give no design either: of their candidates whose stacks hold the budget, none reaches the
+linearity yield (the best, 95.00% at k = 15, has alpha_0 = 0.268 LSB). The search simulated the
+stacks of 231 candidates and judged three in full.
 
-.. table:: Designs over k (make size, 2026-12-20)
+.. table:: Designs over k (make size of 2026-12-20)
 
-   ==  =======  ========  =============  ================  =====  =======  ===============  =======================
-   k   u (LSB)  W/L (um)  alpha_0 (LSB)  stacks            cells  devices  gate area (um2)  least confidence
-   ==  =======  ========  =============  ================  =====  =======  ===============  =======================
-   11  -        -         -              -                 -      -        -                no design
-   12  -        -         -              -                 -      -        -                no design
-   13  -        -         -              -                 -      -        -                no design
-   14  8        5/0.605   0.4473         18-20-11-6-3-2    126    186      562.6            4.046 (j = 12, ff_cold)
-   15  8        5/0.525   0.2682         30-32-17-9-5-3-2  126    224      588.0            5.094 (j = 8, ff_cold)
-   16  4        5/0.565   0.1337         30-32-17-9-5-3-2  254    352      994.4            4.195 (j = 8, ff_cold)
-   ==  =======  ========  =============  ================  =====  =======  ===============  =======================
+   ==  =======  ========  =============  ================  =====  =======  ===============  ======================  ===============  ==================================================================================================================================
+   k   u (LSB)  W/L (um)  alpha_0 (LSB)  stacks            cells  devices  gate area (um2)  least confidence        linearity yield  result
+   ==  =======  ========  =============  ================  =====  =======  ===============  ======================  ===============  ==================================================================================================================================
+   11  -        -         -              -                 -      -        -                -                       -                no design: unit cell not usable in 131 of 288 trials, e.g. VDSsat 0.352 V at corner ss_hot leaves less than 0.1 V below VSD 0.45 V
+   12  -        -         -              -                 -      -        -                -                       -                no design: alpha_0 above 0.45 LSB in 155 of 288 trials, e.g. 2.005 LSB at u = 4
+   13  -        -         -              -                 -      -        -                -                       -                no design: alpha_0 above 0.45 LSB in 157 of 288 trials, e.g. 1.336 LSB at u = 4
+   14  -        -         -              -                 -      -        -                -                       -                no design: no design holds 99% linearity yield: 4 screened, 0 judged in full, best 28.10% (u = 8, 15/0.645 um, alpha_0 0.424 LSB)
+   15  -        -         -              -                 -      -        -                -                       -                no design: no design holds 99% linearity yield: 6 screened, 0 judged in full, best 95.00% (u = 8, 15/0.645 um, alpha_0 0.268 LSB)
+   16  4        5/0.525   0.1486         27-29-15-8-5-3-2  254    343      900.4            4.392 (j = 8, ff_cold)  99.92% (tt)      design
+   ==  =======  ========  =============  ================  =====  =======  ===============  ======================  ===============  ==================================================================================================================================
 
-The design file holds k = 15. Its unit cell is one 5 um finger with L = 0.525 um at 7.8125 uA, 8.046
-LSB of the sources' sum of 0.99428 mA, with its source device at VSD = 0.55 V. Its gm/ID runs from
-6.55 /V (ss_hot) to 9.12 /V (ff_cold), and sigma_u from 2.05% (ss_hot) to 2.76% (ff_cold), 2.43% at
-tt. The worst stack error is 0.851%, against the 1% budget. The least confidence, 5.094, belongs to
-source 8 at ff_cold, the corner whose higher gm/ID gives the largest spread. The shrink stopped
-above lambda because every shorter unit cell of this k was left out for its stacks.
+The design is k = 16. Its unit cell is one 5 um finger with L = 0.525 um at 3.90625 uA (u = 4 LSB),
+4.011 LSB of the sources' sum of 0.99725 mA, with its source device at VSD = 0.45 V. Its gm/ID runs
+from 8.51 /V (ss_hot) to 12.04 /V (ff_cold), and sigma_u from 2.59% (ss_hot) to 3.57% (ff_cold),
+3.11% at tt. alpha_0 is 0.149 LSB, from a stack of 27. The worst stack error is 0.921%, against the
+1% budget. The least confidence, 4.392, belongs to source 8 at ff_cold, the corner whose higher
+gm/ID gives the largest spread. The linearity yield is 99.92% at tt and 99.93% at ss_hot and
+ff_cold (note Self-measurement, pre-correction and the linearity yield).
 
-.. table:: Sources of the k = 15 design (make size, 2026-12-20)
+.. table:: Sources of the k = 16 design (make size of 2026-12-20)
 
    ==  ===========  =============  ========  =================  =================  ====================  =============  ================  =========
    j   made of      alpha_j (LSB)  I_j (uA)  sigma(I)/I tt (%)  with s_ref tt (%)  worst sigma(I)/I (%)  delta_j (LSB)  least confidence  at corner
    ==  ===========  =============  ========  =================  =================  ====================  =============  ================  =========
-   0   stack of 30  0.2682         0.2611    0.443              0.593              0.503                 0.0023         -                 -
-   1   stack of 32  0.2514         0.2448    0.429              0.583              0.487                 0.0044         6.09              ff_cold
-   2   stack of 17  0.4733         0.4605    0.589              0.709              0.668                 0.0080         9.87              ff_cold
-   3   stack of 9   0.8940         0.8688    0.810              0.900              0.918                 0.0132         9.04              ff_cold
-   4   stack of 5   1.6092         1.5601    1.086              1.155              1.232                 0.0183         11.55             ff_cold
-   5   stack of 3   2.6820         2.5928    1.402              1.457              1.591                 0.0297         16.10             ff_cold
-   6   stack of 2   4.0230         3.8820    1.717              1.762              1.948                 0.0633         22.55             ff_cold
-   7   1 cell       8.0460         7.8125    2.429              2.461              2.755                 0.0633         8.55              ff_cold
-   8   2 cells      16.0920        15.6250   1.717              1.762              1.948                 0.0633         5.09              ff_cold
-   9   3 cells      24.1381        23.4375   1.402              1.457              1.591                 0.0633         18.19             ff_cold
-   10  6 cells      48.2761        46.8750   0.992              1.067              1.125                 0.0633         12.80             ff_cold
-   11  12 cells     96.5523        93.7500   0.701              0.804              0.795                 0.0633         8.86              ff_cold
-   12  24 cells     193.1050       187.5000  0.496              0.633              0.562                 0.0633         5.96              ff_cold
-   13  47 cells     378.1630       367.1880  0.354              0.530              0.402                 0.0633         7.53              ff_cold
-   14  31 cells     249.4270       242.1880  0.436              0.588              0.495                 0.0633         210.36            ff_cold
+   0   stack of 27  0.1486         0.1451    0.599              0.681              0.687                 0.0013         -                 -
+   1   stack of 29  0.1383         0.1351    0.578              0.662              0.663                 0.0026         5.05              ff_cold
+   2   stack of 15  0.2674         0.2610    0.803              0.866              0.922                 0.0048         4.74              ff_cold
+   3   stack of 8   0.5014         0.4887    1.100              1.146              1.262                 0.0079         6.13              ff_cold
+   4   stack of 5   0.8022         0.7806    1.391              1.428              1.596                 0.0112         16.36             ff_cold
+   5   stack of 3   1.3370         1.2977    1.796              1.825              2.061                 0.0141         16.05             ff_cold
+   6   stack of 2   2.0055         1.9431    2.199              2.223              2.524                 0.0293         19.35             ff_cold
+   7   1 cell       4.0110         3.9062    3.110              3.127              3.569                 0.0293         7.35              ff_cold
+   8   2 cells      8.0220         7.8125    2.199              2.223              2.524                 0.0293         4.39              ff_cold
+   9   3 cells      12.0331        11.7188   1.796              1.825              2.061                 0.0293         14.37             ff_cold
+   10  6 cells      24.0661        23.4375   1.270              1.310              1.457                 0.0293         10.11             ff_cold
+   11  12 cells     48.1323        46.8750   0.898              0.955              1.030                 0.0293         7.00              ff_cold
+   12  24 cells     96.2645        93.7500   0.635              0.713              0.729                 0.0293         4.72              ff_cold
+   13  47 cells     188.5180       183.5940  0.454              0.558              0.521                 0.0293         5.90              ff_cold
+   14  93 cells     373.0250       363.2810  0.323              0.457              0.370                 0.0293         5.77              ff_cold
+   15  66 cells     264.7270       257.8120  0.383              0.502              0.439                 0.0293         216.07            ff_cold
    ==  ===========  =============  ========  =================  =================  ====================  =============  ================  =========
 
 I_j is u LSB of the set full scale per cell, and for a stack its simulated current at tt.
@@ -189,7 +220,7 @@ operating point within 0.2%.
   body on VB, in an n-well of its own. IREF is drawn out of VC. The reference cells sit at the
   array's VSD, which the level shift puts at VSG_R + VSG_shift - VSG_cascode; the reference cells'
   cascode sits at VSG_R - VSD_R. With the body on its own source, the level shift's VSG lacks the
-  body effect that the cascode's has, which leaves the reference cascode 0.26 to 0.30 V of VSD over
+  body effect that the cascode's has, which leaves the reference cascode 0.28 to 0.33 V of VSD over
   the corners, and VSD_R follows the threshold of the source devices. The level shift is sized at tt for
   VSD = ``source.vsd``, in whole fingers. No resistor sets VC, so VC tracks the devices' thresholds
   over the corners rather than a resistor's spread.
@@ -221,7 +252,7 @@ on a 0.1 V scan and refined by bisection. The full-scale current at IREF = N_R u
 the mirror's systematic error: the array's cascode drains sit lower than the reference's, so each
 cell carries about 0.07% more than its reference cell at tt.
 
-.. table:: Devices of the core (make size, 2026-12-20)
+.. table:: Devices of the core (make size of 2026-12-20)
 
    ===============================  ================  ================  ================
    device                           W/L (um)          fingers           body
@@ -229,70 +260,72 @@ cell carries about 0.07% more than its reference cell at tt.
    source device (every unit cell)  5/0.525           1                 n-well on VDD
    cascode (every unit cell)        5/0.4             1                 n-well on VDD
    switch, each of a pair           5 per finger/0.4  1 to 8 by source  n-well on VDD
-   reference: 38 unit cells         as the unit cell  -                 n-well on VDD
-   level shift, VB to VC            350/0.4           70                own n-well on VB
+   reference: 92 unit cells         as the unit cell  -                 n-well on VDD
+   level shift, VB to VC            3090/0.4          618               own n-well on VB
    ===============================  ================  ================  ================
 
-IREF is 296.875 uA (38 unit currents) and M = 3.35.
+IREF is 359.375 uA (92 unit currents) and M = 2.78. The level shift must drop only
+VSD + VSG_cascode - VSG_R at 359 uA, which puts it in weak inversion at 618 fingers (1236 um2 of
+gate, most of the bias's 1662 um2). A longer device would need still more width at that VSG.
 
-.. table:: Body connections of the switch (make size, 2026-12-20)
+.. table:: Body connections of the switch (make size of 2026-12-20)
 
    ===========  =========  =================  ====================  ===================  ======
    switch body  cascode    least Rout (MOhm)  least compliance (V)  area estimate (um2)  result
    ===========  =========  =================  ====================  ===================  ======
-   source       5/0.45 um  2.55               2.167                 7312
-   vdd          5/0.4 um   22                 2.194                 6923                 chosen
+   source       5/0.45 um  2.04               2.264                 11939
+   vdd          5/0.4 um   17.6               2.291                 11936                chosen
    ===========  =========  =================  ====================  ===================  ======
 
 With its body on VDD the on switch stays saturated and cascodes the source a second time, and the
-kit's least length, 0.4 um, already holds the 2 MOhm: the least Rout is 22 MOhm, at sf_hot. With the
-body on its own source the switch is in triode, and the cascode at 0.4 um gives 1.914 MOhm at sf_hot
-(5/0.4 um; 1.933 MOhm with two fingers), so that option needs 0.45 um for 2.55 MOhm. The report
+kit's least length, 0.4 um, already holds the 2 MOhm: the least Rout is 17.6 MOhm, at sf_hot. With
+the body on its own source the switch is in triode, and the cascode at 0.4 um gives 1.492 MOhm at
+sf_hot (5/0.4 um; 1.458 MOhm with two fingers), so that option needs 0.45 um for 2.04 MOhm. The report
 lists every cascode tried with its result. The two options
 reach about the same compliance, since at the compliance limit both switches are in triode. The
 chosen design draws the cascode at the kit's least length, so the short-cascode fault, which sets
 the cascode to that length, changes nothing and cannot fail the rout row; it is to stay in as a
 listed miss with these figures (review R4).
 
-.. table:: Bias options that hold the noise budget (make size, 2026-12-20)
+.. table:: Bias options that hold the noise budget (make size of 2026-12-20)
 
    ===========  ===============  ===========================  =====================  ===============  ======
    switch body  reference cells  filter                       worst noise (pA/rtHz)  gate area (um2)  result
    ===========  ===============  ===========================  =====================  ===============  ======
-   source       38               none                         26.86                  283
-   source       4                100 kHz, 52.2 kOhm, 27.9 pF  27.00                  7776
-   source       28               300 kHz, 6.14 kOhm, 77.5 pF  27.00                  21748
-   vdd          38               none                         26.87                  316              chosen
-   vdd          4                100 kHz, 52.2 kOhm, 27.9 pF  27.00                  7778
-   vdd          26               300 kHz, 6.09 kOhm, 77.6 pF  27.00                  21755
+   source       92               none                         26.95                  1173
+   source       4                100 kHz, 25.1 kOhm, 48.7 pF  27.00                  15104
+   source       8                300 kHz, 0.217 kOhm, 133 pF  27.00                  41182
+   vdd          92               none                         26.94                  1662             chosen
+   vdd          4                100 kHz, 25.1 kOhm, 48.7 pF  27.00                  15125
+   vdd          8                300 kHz, 0.219 kOhm, 133 pF  27.00                  41182
    ===========  ===============  ===========================  =====================  ===============  ======
 
-A low mirror ratio without a filter is the smaller design by a factor of 25: a filter that lets
-the reference shrink to 4 cells needs 28 pF, and one at 300 kHz needs a resistor small enough for
-its own noise, which the capacitor then pays for (review R9).
+A low mirror ratio without a filter is the smaller design by a factor of 9: a filter that lets the
+reference shrink to 4 cells needs 49 pF, and one at 300 kHz needs a resistor small enough for its
+own noise, which the capacitor then pays for (review R9).
 
-.. table:: Predictions per corner at full scale (make size, 2026-12-20)
+.. table:: Predictions per corner at full scale (make size of 2026-12-20)
 
    =======  =======  ======  ======  ==============  ====================  ========================  ===============  ===========  ===============  ==============  =========
    corner   VDD (V)  VB (V)  VC (V)  VSD source (V)  VSD ref. cascode (V)  least cascode margin (V)  full scale (mA)  Rout (MOhm)  noise (pA/rtHz)  compliance (V)  s_ref (%)
    =======  =======  ======  ======  ==============  ====================  ========================  ===============  ===========  ===============  ==============  =========
-   tt       3.3      2.468   1.755   0.550           0.282                 0.907                     0.9948           51.5         25.45            2.513           0.394
-   ss_hot   3        2.189   1.507   0.511           0.299                 0.624                     0.9948           28.3         26.83            2.194           0.333
-   ff_cold  3.6      2.788   2.094   0.550           0.261                 1.234                     0.9949           61.6         23.91            2.840           0.447
-   sf_hot   3.3      2.584   2.005   0.449           0.267                 1.024                     0.9956           22           26.87            2.435           0.343
-   fs_cold  3.3      2.391   1.591   0.615           0.294                 0.821                     0.9946           75.7         23.82            2.495           0.432
+   tt       3.3      2.544   1.961   0.450           0.306                 1.047                     0.9978           48.2         25.70            2.650           0.324
+   ss_hot   3        2.281   1.759   0.390           0.329                 0.788                     0.9980           26.1         26.92            2.291           0.270
+   ff_cold  3.6      2.854   2.271   0.464           0.282                 1.358                     0.9979           57.1         24.28            2.953           0.372
+   sf_hot   3.3      2.673   2.251   0.331           0.296                 1.185                     0.9987           17.6         26.94            2.356           0.277
+   fs_cold  3.3      2.459   1.773   0.527           0.314                 0.949                     0.9976           71.1         24.16            2.621           0.361
    =======  =======  ======  ======  ==============  ====================  ========================  ===============  ===========  ===============  ==============  =========
 
-.. table:: Output noise at 1 MHz by part, pA/rtHz (make size, 2026-12-20)
+.. table:: Output noise at 1 MHz by part, pA/rtHz (make size of 2026-12-20)
 
    =======  ==============  =====================  =================  ===============  ==========  ===============
    corner   source devices  cascodes and switches  reference times M  filter resistor  VC (bound)  total (pA/rtHz)
    =======  ==============  =====================  =================  ===============  ==========  ===============
-   tt       12.20           0.069                  22.34              0.00             0.144       25.45
-   ss_hot   12.86           0.106                  23.54              0.00             0.231       26.83
-   ff_cold  11.46           0.056                  20.98              0.00             0.114       23.91
-   sf_hot   12.88           0.136                  23.58              0.00             0.296       26.87
-   fs_cold  11.42           0.051                  20.90              0.00             0.104       23.82
+   tt       13.22           0.068                  22.03              0.00             0.107       25.70
+   ss_hot   13.85           0.116                  23.08              0.00             0.197       26.92
+   ff_cold  12.49           0.054                  20.81              0.00             0.081       24.28
+   sf_hot   13.86           0.159                  23.10              0.00             0.274       26.94
+   fs_cold  12.43           0.049                  20.72              0.00             0.073       24.16
    =======  ==============  =====================  =================  ===============  ==========  ===============
 
 s_ref is the unit cell's spread, its cascode's share included (0.02% to 0.04%), over sqrt(N_R). The
@@ -303,7 +336,7 @@ Budgets at the design point
 
 The budgets of the architecture's hand estimates, recomputed with the table values of the run above.
 
-.. list-table:: Budgets with table values (make size, 2026-12-20)
+.. list-table:: Budgets with table values (make size of 2026-12-20)
    :header-rows: 1
 
    * - Budget
@@ -312,26 +345,25 @@ The budgets of the architecture's hand estimates, recomputed with the table valu
    * - Headroom at ss_hot, VDD 3.0 V
      - source VSD about 0.77 V, cascode VSD at least 0.9 V; full scale within 0.02% up to 1.95 V with
        a triode switch, about 0.4 V less with a saturated one
-     - source VSD 0.511 V (VDSsat 0.230 V), the least array cascode 0.624 V above its VDSsat;
-       full scale within 0.1% up to 2.194 V with the switch on VDD and 2.167 V with its own well
+     - source VSD 0.390 V (VDSsat 0.193 V), the least array cascode 0.788 V above its VDSsat;
+       full scale within 0.1% up to 2.291 V with the switch on VDD and 2.264 V with its own well
    * - Noise at 1 MHz, 30 pA/rtHz
      - array alone 10 to 12 pA/rtHz; bias within about 25 pA/rtHz in quadrature
-     - source devices 11.4 to 12.9 pA/rtHz; reference times M 20.9 to 23.6 pA/rtHz; total 23.8 to
+     - source devices 12.4 to 13.9 pA/rtHz; reference times M 20.7 to 23.1 pA/rtHz; total 24.2 to
        26.9 pA/rtHz
    * - Rout at full scale, 1 MOhm
      - 6 MOhm at ss_hot with a 3.4/1.0 um unit and a 6.8/0.4 um cascode behind an ideal switch;
        about 50 to 150 MOhm with a saturated switch
-     - 28.3 MOhm at ss_hot and 22 MOhm at sf_hot with the 5/0.525 um unit, a 5/0.4 um cascode and
-       the switch on VDD; 3.8 MOhm at ss_hot and 2.55 MOhm at sf_hot with its own well and a 5/0.45
-       um cascode
+     - 26.1 MOhm at ss_hot and 17.6 MOhm at sf_hot with the 5/0.525 um unit, a 5/0.4 um cascode
+       and the switch on VDD; 2.04 MOhm at sf_hot with its own well and a 5/0.45 um cascode
    * - Matching
      - sigma_u of 1% to 2% for a unit of 8 LSB; k of 15 or 16; about 130 unit cells
-     - sigma_u 2.05% to 2.76% for a unit of 8 LSB; k = 15 as the input; 126 unit cells and 98 stack
-       devices
+     - sigma_u 2.59% to 3.57% for a unit of 4 LSB; k = 16 from the linearity yield; 254 unit
+       cells and 89 stack devices
    * - Array area
      - about 130 unit cells of 40 um2 with dummies, taps and guard ring, below 0.02 mm2
-     - 5867 um2 for the array (unit cells of 23.3 um2 with stacks, a ring of dummy cells and a
-       2 um guard ring), 741 um2 for the switch pairs, 316 um2 of gate in the bias
+     - 9484 um2 for the array (unit cells of 23.3 um2 with stacks, a ring of dummy cells and a
+       2 um guard ring), 790 um2 for the switch pairs, 1662 um2 of gate in the bias
 
 The area estimate takes the cell's strip from the layout's own sizes (``layout/devices.tcl``): the
 3.4/1.0 um unit cell with two 3.4/0.4 um cascode fingers comes to 23.154 um2, as signoff measured
@@ -340,52 +372,52 @@ that layout.
 Checks
 ------
 
-.. table:: Spread of the k = 15 design's sources against the kit's Monte Carlo (make size, 2026-12-20)
+.. table:: Spread of the k = 16 design's sources against the kit's Monte Carlo (make size of 2026-12-20)
 
    =======  ===========  =========  =============  ============  =======
    corner   source       mean (uA)  predicted (%)  measured (%)  error
    =======  ===========  =========  =============  ============  =======
-   tt       unit cell    7.7031     2.4287         2.5090        -3.20%
-   tt       stack of 2   3.8281     1.7174         1.6728        +2.67%
-   tt       stack of 32  0.2414     0.4293         0.4600        -6.67%
-   ff_cold  unit cell    7.7185     2.7553         2.6913        +2.38%
-   ff_cold  stack of 2   3.8272     1.9483         1.8313        +6.39%
-   ff_cold  stack of 32  0.2407     0.4871         0.5672        -14.13%
+   tt       unit cell    3.8369     3.1101         3.2291        -3.69%
+   tt       stack of 2   1.9085     2.1992         2.1375        +2.89%
+   tt       stack of 29  0.1327     0.5775         0.6081        -5.03%
+   ff_cold  unit cell    3.8388     3.5694         3.6369        -1.86%
+   ff_cold  stack of 2   1.9093     2.5239         2.5211        +0.11%
+   ff_cold  stack of 29  0.1321     0.6628         0.7191        -7.83%
    =======  ===========  =========  =============  ============  =======
 
-The longest stack spreads more than the sqrt(n) law gives, by 6.7% at tt and 14.1% at ff_cold,
-against the limit of 15%: that is close to the limit. In a stack only the device at the drain is
-saturated and the others run in triode, so the devices do not share the current's error equally,
-and less so in the weaker inversion of ff_cold. The sigma_lsb rows, at tt, allow 25%.
+The longest stack spreads more than the sqrt(n) law gives, by 5.0% at tt and 7.8% at ff_cold,
+against the limit of 15%. In a stack only the device at the drain is saturated and the others run in
+triode, so the devices do not share the current's error equally, and less so in the weaker inversion
+of ff_cold. The sigma_lsb rows, at tt, allow 25%.
 
-.. table:: Second checks of the unit cell at every corner: predicted against ngspice (make size, 2026-12-20)
+.. table:: Second checks of the unit cell at every corner: predicted against ngspice (make size of 2026-12-20)
 
    =======  ==========================  ===========================  ========================  ==========================
    corner   cell current (limit 1%)     cell Rout (limit 10%)        source VSD (limit 10 mV)  cell noise at 1 MHz (10%)
    =======  ==========================  ===========================  ========================  ==========================
-   tt       7.8180 / 7.8192 uA, -0.02%  261.5 / 270.6 MOhm, -3.38%   -0.24 mV                  1.0818 / 1.0845 pA, -0.25%
-   ss_hot   7.8179 / 7.8264 uA, -0.11%  204.2 / 210.5 MOhm, -3.04%   -0.07 mV                  1.1404 / 1.1469 pA, -0.57%
-   ff_cold  7.8189 / 7.8158 uA, +0.04%  276.5 / 284.5 MOhm, -2.82%   -0.16 mV                  1.0161 / 1.0175 pA, -0.14%
-   sf_hot   7.8240 / 7.8286 uA, -0.06%  170.7 / 182.5 MOhm, -6.48%   -0.05 mV                  1.1419 / 1.1514 pA, -0.82%
-   fs_cold  7.8164 / 7.8211 uA, -0.06%  293.8 / 299.2 MOhm, -1.80%   -0.17 mV                  1.0125 / 1.0137 pA, -0.12%
+   tt       3.9091 / 3.9110 uA, -0.05%  477.9 / 498.5 MOhm, -4.13%   -0.20 mV                  0.8278 / 0.8311 pA, -0.40%
+   ss_hot   3.9101 / 3.9145 uA, -0.11%  358.5 / 362.1 MOhm, -0.99%   -0.07 mV                  0.8673 / 0.8750 pA, -0.89%
+   ff_cold  3.9096 / 3.9097 uA, -0.00%  505.1 / 519.9 MOhm, -2.84%   -0.31 mV                  0.7819 / 0.7838 pA, -0.24%
+   sf_hot   3.9133 / 3.9121 uA, +0.03%  272.2 / 279.3 MOhm, -2.57%   -0.08 mV                  0.8680 / 0.8790 pA, -1.25%
+   fs_cold  3.9083 / 3.9143 uA, -0.15%  542.4 / 553.8 MOhm, -2.04%   -0.17 mV                  0.7783 / 0.7801 pA, -0.24%
    =======  ==========================  ===========================  ========================  ==========================
 
-The source device alone agrees within 0.11% to 0.76% in noise. The Rout from the table's gds is 1.8%
-to 6.5% below the simulated one at every corner, so the Rout predictions lean low.
+The source device alone agrees within 0.23% to 1.23% in noise. The Rout from the table's gds is 1.0%
+to 4.1% below the simulated one at every corner, so the Rout predictions lean low.
 
-.. table:: Second check of the reference's spread at tt (make size, 2026-12-20)
+.. table:: Second check of the reference's spread at tt (make size of 2026-12-20)
 
    ====================================  =========  =========  ======  =====
    figure                                predicted  simulated  error   limit
    ====================================  =========  =========  ======  =====
-   s_ref (%)                             0.39401    0.3936     +0.11%  15%
-   one unit cell with its reference (%)  2.4606     2.329      +5.65%  15%
+   s_ref (%)                             0.32427    0.31853    +1.80%  15%
+   one unit cell with its reference (%)  3.1271     3.084      +1.40%  15%
    ====================================  =========  =========  ======  =====
 
 At every corner the unit cell of the smallest source of whole cells is simulated in ngspice at its
 predicted VB, VC and drain voltage, with a noiseless current sense, its Rout from the current with
-the drain 10 mV either side, together with its source device alone at the predicted VSD. The kit's Monte Carlo draws 400 references (38 cells and the level shift, IREF from
-an ideal source), each with one unit cell and a copy of the reference's 38 cells as a source, at
+the drain 10 mV either side, together with its source device alone at the predicted VSD. The kit's Monte Carlo draws 400 references (92 cells and the level shift, IREF from
+an ideal source), each with one unit cell and a copy of the reference's 92 cells as a source, at
 most 400 devices to a run, each run with its own fixed seed. The copy and the reference are alike,
 so the copy spreads sqrt(2) s_ref, which gives s_ref without the fit. A check that misses its limit
 stops the sizer with its report written and no design file.
@@ -428,6 +460,12 @@ stops the sizer with its report written and no design file.
        each saturation margin just past it, the worst cascode and the noisier corner in both orders
    * - area estimate
      - the cell's strip against signoff's area of the unit cell's layout
+   * - linearity yield and k
+     - a yield just below 99% is refused and one just above accepted, in the search and with the
+       simulated stacks; a screen just below its floor skips the full run; the least yield over
+       corners is picked with unequal values in both orders; the least k with a design is chosen.
+       The model itself is checked against the thesis and a plain computation (note
+       Self-measurement, pre-correction and the linearity yield)
 
 The deliberate test bug ``tests/faults/sizer_confidence_max.patch`` turns the least into the
 greatest. A test applies it to a copy, and the patched sizer shrinks the unit cell further and
@@ -441,17 +479,18 @@ Limits of the model
   sensitivities come from tt as well.
 - A stack's spread is taken as that of n independent devices, sigma_u / sqrt(n), which the kit's
   Monte Carlo above bounds within 15%.
-- The unit cell's gm/ID and spread are taken at VSD = 0.55 V at every corner; the bias puts the
-  source devices at 0.449 V (sf_hot) to 0.615 V (fs_cold).
-- The table's noise is taken at VDS = 1 V and equal gm/ID; the source devices sit near 0.55 V. The
-  check above holds the unit cell within 0.25% at tt.
+- The unit cell's gm/ID and spread are taken at VSD = 0.45 V at every corner; the bias puts the
+  source devices at 0.331 V (sf_hot) to 0.527 V (fs_cold).
+- The table's noise is taken at VDS = 1 V and equal gm/ID; the source devices sit near 0.45 V. The
+  check above holds the unit cell within 0.40% at tt.
 - Rout is small-signal, from the table's gds. A stack's resistance is understated. The array's
   wiring, the switch's off half and the outputs' parasitics are left out until the benches.
 - The area is an estimate: a square array, one ring of dummy cells and a 2 um guard ring, and the
   switch pairs as drawn in dac10_switch with a 1.8 um p-well between own wells (rule NW.b1).
 
-``make size`` took 268 s on 6 cores (``taskset -c 2-7``), one run on 2026-12-20, when the unit
-cell was checked at tt only: the search on one core, then seven rounds of stack runs, the 84 runs of
-the spread check, the device sizing on one core and the 201 runs of the second checks on all of
-them. The unit cell's check at the other four corners adds four short runs; that version was not
-timed on its own.
+``make size`` took 479 s on 8 cores in the run of 2026-12-20 that wrote the committed design file
+(41 minutes of processor time), while other work shared the machine: the search with its stack runs
+and yield Monte Carlo, then the 84 runs of the spread check, the device sizing on one core and the
+405 runs of the second checks. It was not timed on its own. The behavioural Monte Carlo runs about
+2600 draws a second on one core for k = 15 with the noise model (10,000 draws in 3.8 s, 2026-12-20),
+so a full judgement of one design, 10,000 draws at each of three corners, takes about 12 s.

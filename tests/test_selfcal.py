@@ -171,8 +171,9 @@ def test_search_rows_one_at_a_time_match_the_draws_together():
 
 # SEARCH ON A DESIGN THAT MEETS THE BINDING ROW
 
+# the k = 15 design that make size wrote on 2026-12-20 before k was picked by the linearity yield
 DESIGN_ALPHAS = numpy.array([0.2682, 0.2514, 0.4733, 0.8940, 1.6092, 2.6820, 4.0230, 8.0460, 16.0920, 24.1381,
-                             48.2761, 96.5523, 193.1050, 378.1630, 249.4270])    # k = 15, make size of 2026-12-20
+                             48.2761, 96.5523, 193.1050, 378.1630, 249.4270])
 DESIGN_SIGMAS = numpy.array([0.503, 0.487, 0.668, 0.918, 1.232, 1.591, 1.948, 2.755, 1.948, 1.591, 1.125, 0.795,
                              0.562, 0.402, 0.495]) / 100
 
@@ -194,8 +195,8 @@ def test_set_of_every_source_lies_within_one_source_0_above_it(design_draws):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: omega_j = sum of S_ij omega_i carries the excess of every "
-                   "set below it, so the weights drift from the currents by up to 1.5 omega_0 after scaling "
-                   "(median of a draw's worst 0.49)")
+                   "set below it, so over these 2000 draws the weights drift from the currents by up to "
+                   "1.18 omega_0 after scaling (a draw's worst is 0.49 omega_0 at the median)")
 def test_every_weight_within_one_omega_0_of_its_current(design_draws):
     found = measure(design_draws, Comparator())
     weights = scaled(found.weights, 10)

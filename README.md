@@ -53,7 +53,7 @@ built, with its reason.
 | `make venv` | only the venv `.venv` with the package and its test extras |
 | `make tables` | gm/ID tables of `sg13_hv_nmos` and `sg13_hv_pmos` at the five locked corners into `build/tables/`, their check against direct operating points on the grid and between its lengths (`build/tables/check.txt`) and plots into `build/plots/` |
 | `make mismatch` | mismatch coefficients of both devices fitted from the kit's Monte Carlo at tt into `build/mismatch.json`, their check against the kit's own parameters and a geometry left out of the fit (`build/mismatch/check.txt`) and a plot into `build/plots/` |
-| `make size` | the sized core from `design/dac10.yaml`, the tables and the fit into `build/design/dac10.json`: the source array, the cascode, the switch and the bias, with the predicted full-scale current, Rout, noise, compliance and spreads at every corner, a report, the table of designs for k = 11 to 16 and two plots into `build/plots/` |
+| `make size` | the sized core from `design/dac10.yaml`, the tables and the fit into `build/design/dac10.json`: the source array with k the least count whose behavioural linearity yield (self-measurement and pre-correction over 10,000 draws) holds, the cascode, the switch and the bias, with the predicted full-scale current, Rout, noise, compliance, spreads and linearity yield at every corner, a report, the table of designs for k = 11 to 16 and four plots into `build/plots/` |
 | `make design` | copies the design file into `design/dac10.json`, where it is committed |
 | `make views` | schematics and layout parameters from `design/cells.toml` into `build/views/` |
 | `make schematics` | copies the generated schematics into `xschem/`, where they are committed |
@@ -66,7 +66,7 @@ built, with its reason.
 
 | Folder | Holds |
 |---|---|
-| `dacres/` | the package: ngspice runner, corners, gm/ID tables, mismatch fit, sizer, cell file, view generators, characterisation |
+| `dacres/` | the package: ngspice runner, corners, gm/ID tables, mismatch fit, sizer, self-measurement and pre-correction model, INL and DNL, cell file, view generators, characterisation |
 | `design/` | `dac10.yaml` (sizer settings), `dac10.json` (the sized design, generated and committed) and `cells.toml`, the provisional cell sizes |
 | `xschem/` | cell symbols and the generated schematics |
 | `layout/` | Magic Tcl that draws the cells |

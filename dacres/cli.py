@@ -38,7 +38,7 @@ def main(argv=None):
     mismatch.add_argument("--netlists", type=int, default=NETLISTS, help="Monte Carlo netlists of each geometry, each with its own seed")
     mismatch.add_argument("--jobs", type=int, default=0, help="worker processes (0: one per core)")
 
-    size = commands.add_parser("size", help="ratios, unit cells and stacks of the source array from the tables and the fit")
+    size = commands.add_parser("size", help="ratios, unit cells, stacks, k and devices of the core from the tables and the fit")
     size.add_argument("--settings", default="design/dac10.yaml")
     size.add_argument("--limits", default="signoff/dac10.limits.toml")
     size.add_argument("--tables", default="build/tables", help="folder of the gm/ID tables")

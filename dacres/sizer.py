@@ -562,21 +562,13 @@ def shrink_steps(ratios, units, start, criterion):
         yield index, least
 
 
-def shrink(ratios, units, start, criterion):
-    """The last step of shrink_steps(), or None."""
-    best = None
-    for best in shrink_steps(ratios, units, start, criterion):
-        pass
-    return best
-
-
 def geometry(unit):
     return unit.u_lsb, unit.fingers, unit.l_um
 
 
-def candidates(k, settings, criterion, units_by_trial, excluded=frozenset()):
+def candidates(k, settings, criterion, units_by_trial):
     """Every design over unit currents, finger counts and lengths, least source gate area first, or
-    the commonest reason none was found, with one example of it. Unit cells in excluded are left out."""
+    the commonest reason none was found, with one example of it."""
     found = {}
     reasons = {}
 
@@ -585,8 +577,6 @@ def candidates(k, settings, criterion, units_by_trial, excluded=frozenset()):
         reasons[kind] = (count + 1, first)
 
     for (u_lsb, fingers), units in units_by_trial.items():
-        units = ["left out for its stacks or its linearity" if not isinstance(unit, str) and geometry(unit) in excluded
-                 else unit for unit in units]
         for start, unit in enumerate(units):
             if isinstance(unit, str):
                 note("unit cell not usable", unit)
@@ -614,8 +604,7 @@ def candidates(k, settings, criterion, units_by_trial, excluded=frozenset()):
 STACK_BATCH = 8                # candidates whose stacks are simulated together
 
 
-def search(k, settings, criterion, units_by_trial, excluded=frozenset(), screen=None, full=None, skip=None,
-           prepare=None):
+def search(k, settings, criterion, units_by_trial, screen=None, full=None, skip=None, prepare=None):
     """The design of least source gate area whose linearity yield holds, or why there is none.
 
     Candidates are taken in order of area. prepare() is given the next STACK_BATCH candidates
@@ -624,7 +613,7 @@ def search(k, settings, criterion, units_by_trial, excluded=frozenset(), screen=
     first; one that screens above the plan's floor is judged with all draws at every corner of the
     linearity row (full), with its nominal ratios. Without a screen, the first candidate that is not
     skipped."""
-    found = candidates(k, settings, criterion, units_by_trial, excluded)
+    found = candidates(k, settings, criterion, units_by_trial)
     if isinstance(found, str):
         return found
     best = None

@@ -17,7 +17,7 @@ from dacres.gmid import Lookup, save_table
 from dacres.plots import confidence_plot, devices_plot
 from dacres.sizer import (
     Criterion, Design, Least, Ratios, Source, Unit, build_ratios, check_design, confidences, criterion_table,
-    gm_id_at, largest, least_confidence, load_design, load_limits, load_settings, search, shrink, thesis_ratios,
+    gm_id_at, largest, least_confidence, load_design, load_limits, load_settings, search, shrink_steps, thesis_ratios,
     unit_cell, write_design,
 )
 from dacres.spice import Run, deck_template, run_all
@@ -431,17 +431,18 @@ def test_ratios_are_built_at_the_greatest_spread_over_corners_in_both_orders(ord
     assert least_confidence(table, 1).corner == (1 if order == 1 else 0)
 
 
-def test_shrink_stops_at_the_last_length_that_holds_lambda():
+def test_shrink_walks_down_to_the_last_length_that_holds_lambda():
     ratios = _design(0.01).ratios
     sigmas = [0.2, 0.06, 0.04, 0.03, 0.02, 0.01]     # shorter lengths spread more
     units = [unit((sigma, sigma * 0.9), l_um=0.5 + index) for index, sigma in enumerate(sigmas)]
     holds = [least_confidence(confidences(ratios.sources, 8, item.sigma, BINDING), 1).value >= 4.0 for item in units]
     assert holds[-1] and not holds[0]
     last_failing = max(index for index, good in enumerate(holds) if not good)
-    found = shrink(ratios, units, len(units) - 1, BINDING)
-    assert found[0] == last_failing + 1
+    steps = list(shrink_steps(ratios, units, len(units) - 1, BINDING))
+    assert [index for index, _ in steps] == list(range(len(units) - 1, last_failing, -1))
+    assert all(least.value >= 4.0 for _, least in steps)
     units[last_failing + 1] = "not usable"
-    assert shrink(ratios, units, len(units) - 1, BINDING)[0] == last_failing + 2
+    assert list(shrink_steps(ratios, units, len(units) - 1, BINDING))[-1][0] == last_failing + 2
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -693,6 +693,7 @@ class Checked:
     least: Least
     worst_error: float
     linearity: dict = None    # corner index -> selfcal.Yield, at the linearity row's corners
+    devices: object = None    # devices.Sized, for the design that is chosen
 
 
 def worst_error(errors):
@@ -1146,7 +1147,10 @@ def full_scale_problem(ratios, settings, limits):
     return None
 
 
-def size(settings, limits, lookups, model, stack_simulator, progress=print):
+DEVICE_TRIES = 3               # designs of the chosen k whose devices are sized before the sizer gives up
+
+
+def size(settings, limits, lookups, model, stack_simulator, progress=print, accept=None):
     """Every k of the table; returns k -> Checked, or the reason there is no design.
 
     Each k takes the design of least area whose linearity yield holds with its nominal ratios (see
@@ -1154,7 +1158,10 @@ def size(settings, limits, lookups, model, stack_simulator, progress=print):
     them, STACK_BATCH candidates at a time, once for each unit cell and device count, and a
     candidate that holds a stack past the ratio error budget at some corner is passed over. A design
     whose yield with its simulated stacks misses the plan at a corner of the linearity row is
-    refused, and its k is searched again, until every k has a design that holds or none."""
+    refused, and its k is searched again, until every k has a design that holds or none.
+
+    accept() sizes the devices of the least k's design; a design whose devices cannot be sized is
+    refused and its k searched again, at most DEVICE_TRIES times."""
     criterion = Criterion.of(settings, limits)
     trials = unit_trials(lookups, model, settings)
     pending = list(range(settings.k_table[0], settings.k_table[1] + 1))
@@ -1201,43 +1208,63 @@ def size(settings, limits, lookups, model, stack_simulator, progress=print):
 
     results = {}
     simulated = []
-    round_ = 0
-    while pending:
-        round_ += 1
-        found = {}
-        for k in pending:
-            found[k] = search(k, settings, criterion, trials, screen=screen, full=full, skip=skip, prepare=prepare)
-            design = found[k]
-            what = ("no design" if isinstance(design, str) else
-                    f"u = {design.ratios.u_lsb}, {design.unit.w_um:g}/{design.unit.l_um:g} um, alpha_0 "
-                    f"{design.alpha0_lsb(settings.levels):.3f} LSB"
-                    + (f", yield {judged[key(design)] * 100:.2f}% with nominal ratios" if key(design) in judged else ""))
-            progress(f"size: round {round_}, k = {k}: {what}; so far {len(screened)} designs screened for "
-                     f"linearity, {len(judged)} judged in full, {sum(simulated)} simulated for their stacks")
-        pending = []
-        for k, design in found.items():
-            if isinstance(design, str):
-                results[k] = design
-                continue
-            problem = full_scale_problem(design.ratios, settings, limits)
-            if problem:
-                results[k] = problem
-                continue
-            errors = [{count: stacks[geometry(design.unit), count][place] for count in counts(design)}
-                      for place in range(len(limits.corners))]
-            try:
-                checked = check_design(design, errors, criterion)
-            except DacresError as error:
-                results[k] = str(error)
-                continue
-            yields = judge(checked, settings, limits, criterion)
-            if least_yield(yields)[0] < settings.plan.required:
-                refused.add(key(design))
-                pending.append(k)
-            else:
-                results[k] = dataclasses.replace(checked, linearity=yields)
-        progress(f"size: round {round_}, {len(found) - len(pending)} of {len(found)} k settled, "
-                 f"{len(refused)} designs refused for their yield with simulated stacks")
+    rounds = []
+
+    def settle(pending):
+        while pending:
+            rounds.append(len(rounds) + 1)
+            round_ = rounds[-1]
+            found = {}
+            for k in pending:
+                found[k] = search(k, settings, criterion, trials, screen=screen, full=full, skip=skip, prepare=prepare)
+                design = found[k]
+                what = ("no design" if isinstance(design, str) else
+                        f"u = {design.ratios.u_lsb}, {design.unit.w_um:g}/{design.unit.l_um:g} um, alpha_0 "
+                        f"{design.alpha0_lsb(settings.levels):.3f} LSB"
+                        + (f", yield {judged[key(design)] * 100:.2f}% with nominal ratios"
+                           if key(design) in judged else ""))
+                progress(f"size: round {round_}, k = {k}: {what}; so far {len(screened)} designs screened for "
+                         f"linearity, {len(judged)} judged in full, {sum(simulated)} simulated for their stacks")
+            pending = []
+            for k, design in found.items():
+                if isinstance(design, str):
+                    results[k] = design
+                    continue
+                problem = full_scale_problem(design.ratios, settings, limits)
+                if problem:
+                    results[k] = problem
+                    continue
+                errors = [{count: stacks[geometry(design.unit), count][place] for count in counts(design)}
+                          for place in range(len(limits.corners))]
+                try:
+                    checked = check_design(design, errors, criterion)
+                except DacresError as error:
+                    results[k] = str(error)
+                    continue
+                yields = judge(checked, settings, limits, criterion)
+                if least_yield(yields)[0] < settings.plan.required:
+                    refused.add(key(design))
+                    pending.append(k)
+                else:
+                    results[k] = dataclasses.replace(checked, linearity=yields)
+            progress(f"size: round {round_}, {len(found) - len(pending)} of {len(found)} k settled, "
+                     f"{len(refused)} designs refused for their yield with simulated stacks or for their devices")
+
+    settle(pending)
+    tries = 0
+    while accept is not None and chosen_k(results) is not None:
+        k = chosen_k(results)
+        try:
+            results[k] = dataclasses.replace(results[k], devices=accept(results[k]))
+            break
+        except DacresError as error:
+            tries += 1
+            progress(f"size: k = {k}: the design is refused for its devices ({error})")
+            if tries >= DEVICE_TRIES:
+                raise DacresError(f"{tries} designs in a row were refused for their devices, the last with: "
+                                  f"{error}") from None
+            refused.add(key(results.pop(k).design))
+            settle([k])
     return dict(sorted(results.items())), criterion
 
 
@@ -1263,7 +1290,12 @@ def main(args):
     def progress(line):
         print(line, file=sys.stderr, flush=True)
 
-    results, criterion = size(settings, limits, lookups, model, simulate, progress)
+    def accept(checked):
+        progress(f"size: cascode, switch and bias of the k = {checked.design.k} design")
+        return devices.size_devices(lookups, limits.corners, checked.design, checked.errors, settings.devices,
+                                    limits.rows, model, progress=progress)
+
+    results, criterion = size(settings, limits, lookups, model, simulate, progress, accept)
     k = chosen_k(results)
     rows = [k_row(count, result, settings, limits, k) for count, result in results.items()]
     plan = settings.plan
@@ -1292,9 +1324,7 @@ def main(args):
                           f"more than {SPREAD_TOLERANCE * 100:g}% (worst {max(abs(row.error) for row in failed) * 100:.1f}%); "
                           f"no design file is written")
 
-    progress("size: cascode, switch and bias")
-    sized = devices.size_devices(lookups, limits.corners, chosen.design, chosen.errors, settings.devices, limits.rows,
-                                 model, progress=progress)
+    sized = chosen.devices
     record = design_record(chosen, settings, limits, criterion, inputs, sized)
     table = design_rows(record)
     first = limits.corners[0]

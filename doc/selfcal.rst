@@ -23,7 +23,10 @@ I_j + I_0. A source that the gap test flags keeps every decision at 1.
 The search of figure 4.6 of the thesis (start from nothing and keep source i on while the sum is not
 larger than I_j) is kept as the thesis mode, chosen with ``criterion: thesis``. Under the redundancy
 row it fails: I_1 <= I_0, so source 0 never goes on for j = 1, and every weight after omega_0 comes
-out 0 (a test shows it on five sources).
+out 0 (a test shows it on five sources). The thesis mode runs the same gap test, which can only
+tell whether I_j is larger than all smaller sources together, so it flags r_j < 0 although the
+thesis's criterion allows r_j down to -1 LSB. The Monte Carlo counts gaps by the active criterion,
+so under the thesis's criterion a flag on a source with -1 LSB <= r_j < 0 counts as a false flag.
 
 Comparator
 ----------

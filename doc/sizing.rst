@@ -134,7 +134,9 @@ them once the cascode is sized. Each candidate must pass three checks, cheapest 
 The first candidate that passes is the design of that k, and the least k with a design is the
 design. Its confidence is taken again with delta_j from the simulated stack errors, and its yield
 with the simulated stack errors in the ratios; a design whose yield then misses 99% is refused and
-its k searched again. The draws hold every source's own spread; the reference's shared spread
+its k searched again. The cascode, switch and bias of the chosen design are sized next (section
+Cascode, switch and bias). A design for which none holds is refused in the same way, and the
+sizer stops after three such designs in a row. The draws hold every source's own spread; the reference's shared spread
 scales every source alike and leaves INL and DNL alone.
 
 Before the design file is written, the predicted spread is held to the kit's own mismatch. A Monte
@@ -488,9 +490,11 @@ Limits of the model
 - The area is an estimate: a square array, one ring of dummy cells and a 2 um guard ring, and the
   switch pairs as drawn in dac10_switch with a 1.8 um p-well between own wells (rule NW.b1).
 
-``make size`` took 479 s on 8 cores in the run of 2026-12-20 that wrote the committed design file
-(41 minutes of processor time), while other work shared the machine: the search with its stack runs
-and yield Monte Carlo, then the 84 runs of the spread check, the device sizing on one core and the
-405 runs of the second checks. It was not timed on its own. The behavioural Monte Carlo runs about
-2600 draws a second on one core for k = 15 with the noise model (10,000 draws in 3.8 s, 2026-12-20),
-so a full judgement of one design, 10,000 draws at each of three corners, takes about 12 s.
+``make size`` took 561 s on 6 cores (``taskset -c 2-7``, 40 minutes of processor time) in a run of
+2026-12-20 that wrote the committed design file again byte for byte, while a CI run used the other
+two cores. From the times of its run folders: the 1155 stack runs of the search for 231 candidates
+took 132 s, the spread check (78 runs) 27 s, the device sizing on one core 73 s, and the
+kit Monte Carlo of the reference (400 runs of some 370 devices each, one reference to a run) 270 s.
+The behavioural Monte Carlo runs about 2600 draws a second on one core for k = 15 with the noise
+model (10,000 draws in 3.8 s, 2026-12-20), so a full judgement of one design, 10,000 draws at each
+of three corners, takes about 12 s.

@@ -600,6 +600,7 @@ def test_main_without_devices_that_hold_writes_no_design(inputs, monkeypatch, ca
 
 def test_main_with_a_spread_past_the_tolerance_writes_no_design(inputs, monkeypatch, capsys):
     monkeypatch.setattr(sizer, "stack_errors", lambda designs, *rest, **keywords: fake_stacks()[0](designs))
+    monkeypatch.setattr(devices, "size_devices", fake_device_sizing)
     Path(inputs.out).mkdir(parents=True)
     (Path(inputs.out) / "dac10.json").write_text("{}")
     monkeypatch.setattr(sizer, "spread_check", lambda checked, corners, *rest, **keywords: [
@@ -705,6 +706,38 @@ def test_size_refuses_a_design_whose_yield_with_its_stacks_is_just_below_the_pla
     chosen = results[15]
     assert (name(chosen.design) == first[15]) == held
     assert chosen.linearity[0].linearity_yield == pytest.approx(value if held else 0.995)
+
+
+def test_design_refused_for_its_devices_gives_way_to_the_next(inputs):
+    settings, limits, lookups, model = sizer.load_inputs(inputs)
+    tried = []
+
+    def accept(checked):
+        tried.append((checked.design.k, sizer.geometry(checked.design.unit), checked.design.ratios.sources))
+        if len(tried) == 1:
+            raise DacresError("no cascode, switch and bias hold the specification")
+        return "sized"
+
+    results, _ = sizer.size(settings, limits, lookups, model, fake_stacks()[0], progress=lambda line: None,
+                            accept=accept)
+    chosen = results[sizer.chosen_k(results)]
+    assert len(tried) == 2 and tried[0] != tried[1]
+    assert chosen.devices == "sized"
+    assert (chosen.design.k, sizer.geometry(chosen.design.unit), chosen.design.ratios.sources) == tried[1]
+
+
+def test_sizer_gives_up_after_three_designs_refused_for_their_devices(inputs):
+    settings, limits, lookups, model = sizer.load_inputs(inputs)
+    tried = []
+
+    def refuse(checked):
+        tried.append(checked)
+        raise DacresError("the reference cells' cascode is in triode at ss_hot")
+
+    with pytest.raises(DacresError, match="3 designs in a row were refused for their devices, the last with: the "
+                                          "reference cells' cascode is in triode"):
+        sizer.size(settings, limits, lookups, model, fake_stacks()[0], progress=lambda line: None, accept=refuse)
+    assert len(tried) == sizer.DEVICE_TRIES == 3
 
 
 def test_chosen_k_is_the_least_with_a_design(sized):

@@ -22,9 +22,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := dac10_unit dac10_switch
 TEMPLATES := $(wildcard dacres/templates/*.j2)
 
-.PHONY: all venv tables mismatch size design views schematics netlists layout char test signoff clean
+.PHONY: all venv tables mismatch size size-checks design views schematics netlists layout char test signoff clean
 
-all: tables mismatch size views netlists layout char
+all: tables mismatch size size-checks views netlists layout char
 
 venv: $(VENV_STAMP)
 
@@ -62,17 +62,25 @@ build/mismatch.json: signoff/dac10.limits.toml dacres/mismatch.py dacres/plots.p
 
 # SIZING
 # The design file design/dac10.json is generated and committed; `make design`
-# renews it, and signoff holds it to the one built here.
+# renews it once the checks of the chosen design pass, and signoff holds it to
+# the one built here. The checks run the kit's Monte Carlo, so they are a target
+# of their own that a rebuild of the design file alone does not run.
 size: build/design/dac10.json
 
-build/design/dac10.json: design/dac10.yaml signoff/dac10.limits.toml $(TABLES) build/mismatch.json \
-		dacres/__init__.py dacres/sizer.py dacres/devices.py dacres/gmid.py dacres/mismatch.py dacres/corners.py \
-		dacres/characterise.py dacres/plots.py dacres/spice.py layout/devices.tcl dacres/templates/stack_ratio.sp.j2 \
-		dacres/templates/spread_mc.sp.j2 dacres/templates/cell_check.sp.j2 dacres/templates/reference_mc.sp.j2 | $(VENV_STAMP)
+build/design/dac10.json build/design/sized.pickle &: design/dac10.yaml signoff/dac10.limits.toml $(TABLES) \
+		build/mismatch.json dacres/__init__.py dacres/sizer.py dacres/devices.py dacres/gmid.py dacres/mismatch.py \
+		dacres/corners.py dacres/design.py dacres/characterise.py dacres/plots.py dacres/selfcal.py dacres/linearity.py dacres/spice.py \
+		layout/devices.tcl dacres/templates/stack_ratio.sp.j2 | $(VENV_STAMP)
 	$(DACRES) size --settings design/dac10.yaml --limits signoff/dac10.limits.toml --tables build/tables \
 		--mismatch build/mismatch.json --out build/design --plots build/plots
 
-design: size
+size-checks: build/design/checks.txt
+
+build/design/checks.txt: build/design/sized.pickle dacres/sizer.py dacres/devices.py dacres/spice.py \
+		dacres/templates/spread_mc.sp.j2 dacres/templates/cell_check.sp.j2 dacres/templates/reference_mc.sp.j2 | $(VENV_STAMP)
+	$(DACRES) size-checks --state build/design/sized.pickle --out build/design
+
+design: size-checks
 	cp build/design/dac10.json design/dac10.json
 
 # VIEWS
@@ -113,7 +121,7 @@ char: build/xschem/dac10_unit.spice build/xschem/dac10_switch.spice | $(VENV_STA
 		--switch-netlist build/xschem/dac10_switch.spice --build build
 
 test: $(VENV_STAMP)
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rx
 
 signoff:
 	signoff run signoff/dac10.toml

@@ -47,19 +47,27 @@ def main(argv=None):
     size.add_argument("--plots", default="build/plots")
     size.add_argument("--jobs", type=int, default=0, help="worker processes (0: one per core)")
 
+    checks = commands.add_parser("size-checks", help="the chosen design's spread, reference and unit cell against "
+                                                     "the kit's Monte Carlo and ngspice")
+    checks.add_argument("--state", default="build/design/sized.pickle", help="the chosen design that make size leaves")
+    checks.add_argument("--out", default="build/design", help="folder of the design; the checks go into its checks/")
+    checks.add_argument("--jobs", type=int, default=0, help="worker processes (0: one per core)")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "views":
-            from . import views as module
+            from .views import main as command
         elif args.command == "tables":
-            from . import gmid as module
+            from .gmid import main as command
         elif args.command == "mismatch":
-            from . import mismatch as module
+            from .mismatch import main as command
         elif args.command == "size":
-            from . import sizer as module
+            from .sizer import main as command
+        elif args.command == "size-checks":
+            from .sizer import checks_main as command
         else:
-            from . import characterise as module
-        module.main(args)
+            from .characterise import main as command
+        command(args)
     except DacresError as error:
         print(f"dacres {args.command}: {error}", file=sys.stderr)
         return 1

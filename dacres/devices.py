@@ -829,7 +829,7 @@ def cell_check_rows(design, sized, figures_by_corner):
 
 
 def reference_parts(cells):
-    per_instance = 4 * cells + 3
+    per_instance = 2 * cells + 5
     size = max(1, REFERENCE_DEVICES // per_instance)
     counts = [size] * (REFERENCE_INSTANCES // size)
     if REFERENCE_INSTANCES % size:
@@ -838,7 +838,8 @@ def reference_parts(cells):
 
 
 def reference_runs(corner, design, sized, folder, deck_template, run_class):
-    """Kit Monte Carlo of the reference with one unit cell and a copy of its cells (review R3)."""
+    """Kit Monte Carlo of the reference with one unit cell and one unit cell drawn without mismatch
+    (review R3)."""
     prediction = sized.predictions[0]
     bias = sized.choice.bias
     index = cell_source_index(design)
@@ -849,18 +850,19 @@ def reference_runs(corner, design, sized, folder, deck_template, run_class):
             cascode=device_text(sized.choice.cascode), shift=device_text(bias.shift),
             iref_ua=prediction.iref * 1e6, vd=prediction.switches[index].vgs)
         runs.append(run_class(name=f"{corner.name} reference part {part}", folder=Path(folder) / f"part{part}",
-                              deck=deck, figures=tuple(f"{kind}_{i}" for i in range(count) for kind in ("unit", "copy")),
+                              deck=deck,
+                              figures=tuple(f"{kind}_{i}" for i in range(count) for kind in ("unit", "nominal")),
                               seed=REFERENCE_SEED + part))
     return runs
 
 
 def reference_rows(sized, figures):
-    """s_ref from the copy of the reference's cells, whose spread is sqrt(2) s_ref, as the copy and
-    the reference are alike; and the unit cell's whole spread, its own and the reference's."""
+    """s_ref from the unit cell drawn without mismatch, whose current moves with the reference's VB
+    and VC alone; and the unit cell's whole spread, its own and the reference's."""
     units = [value for run in figures for name, value in run.items() if name.startswith("unit_")]
-    copies = [value for run in figures for name, value in run.items() if name.startswith("copy_")]
-    if len(units) != REFERENCE_INSTANCES or len(copies) != REFERENCE_INSTANCES or min(units + copies) <= 0:
-        raise DacresError(f"reference check: {len(units)} unit and {len(copies)} copy currents for "
+    nominals = [value for run in figures for name, value in run.items() if name.startswith("nominal_")]
+    if len(units) != REFERENCE_INSTANCES or len(nominals) != REFERENCE_INSTANCES or min(units + nominals) <= 0:
+        raise DacresError(f"reference check: {len(units)} unit and {len(nominals)} nominal currents for "
                           f"{REFERENCE_INSTANCES}, or one that is not positive")
 
     def spread(values):
@@ -870,8 +872,7 @@ def reference_rows(sized, figures):
     s_ref = sized.s_ref[0]
     whole = math.sqrt(sized.cell_sigma[0] ** 2 + s_ref ** 2)
     return [
-        Comparison("s_ref, the reference's shared spread", s_ref, spread(copies) / math.sqrt(2), REFERENCE_TOLERANCE,
-                   " %", 100.0),
+        Comparison("s_ref, the reference's shared spread", s_ref, spread(nominals), REFERENCE_TOLERANCE, " %", 100.0),
         Comparison("one unit cell with its reference", whole, spread(units), REFERENCE_TOLERANCE, " %", 100.0),
     ]
 

@@ -1,3 +1,4 @@
+import bisect
 import dataclasses
 import math
 import os
@@ -495,6 +496,12 @@ AT_VGS_LOG = {"id_w", "cgg_w"}
 # closer than VSB itself.
 VSB_SCALE_V = 1.0
 
+# arguments that a Lookup brackets on its grids in Python floats; others go through _weights
+PLAIN_NUMBERS = (float, int, numpy.float64)
+
+# intervals of a node kept per Lookup and use, about 1 kB each; a full store is emptied
+CACHE_ENTRIES = 50_000
+
 
 class Lookup:
     """Device sizes and small-signal values of one device at one corner, from its table.
@@ -518,6 +525,24 @@ class Lookup:
         self.noise = {name: array[index] for name, array in self.table.noise.items()}
         self.noise_vds_index = int(numpy.argmin(numpy.abs(self.table.vds - self.table.noise_vds)))
 
+        # The inner loops work on Python floats, because reading one value from a numpy array costs
+        # far more than the arithmetic. The sums are taken in numpy's order and precision, so every
+        # result is the same double.
+        table = self.table
+        self._l_axis = _Axis(table.l_um, "L", "um", table, scale=math.log)
+        self._vds_axis = _Axis(table.vds, "VDS", "V", table)
+        self._vsb_axis = _Axis(table.vsb, "VSB", "V", table, scale=_body)
+        self._vgs_axis = _Axis(table.vgs, "VGS", "V", table)
+        self._node_names = ("vgs", *(name for name in self.values if name != "gm_id"))
+        self._noise_names = ("id_w", *self.noise)
+        self._noise_logs = {name: [[math.log(value) for value in row] for row in array.tolist()]
+                            for name, array in self.noise.items()}
+        self._vth_place = list(self.values).index("vth")
+        self._id_place = self._node_names.index("id_w")
+        self._branches = {}      # (il, ib, iv): start of the gm/ID branch, the branch and its negative
+        self._node_pairs = {}    # (il, ib, iv, lower): point()'s (low, high - low) of every node name
+        self._at_pairs = {}      # (il, ib, iv, lower): at_vgs()'s (low, high - low) of every quantity
+
     def point(self, gm_id, l_um, vds, current, vsb=0.0):
         table = self.table
         for name, value in (("gm/ID", gm_id), ("L", l_um), ("VDS", vds), ("current", current), ("VSB", vsb)):
@@ -527,26 +552,36 @@ class Lookup:
             raise DacresError(f"gm/ID must be positive, not {gm_id:g}")
         if current <= 0:
             raise DacresError(f"current must be positive, not {current:g} A")
-        l_weights = _weights(table.l_um, l_um, "L", "um", table, scale=math.log)
-        vds_weights = _weights(table.vds, vds, "VDS", "V", table)
-        vsb_weights = _weights(table.vsb, vsb, "VSB", "V", table, scale=_body)
+        l_weights = self._l_axis.weights(l_um)
+        vds_weights = self._vds_axis.weights(vds)
+        vsb_weights = self._vsb_axis.weights(vsb)
 
-        sums = {}
-        for il, wl in l_weights:
-            for ib, wb in vsb_weights:
-                for iv, wv in vds_weights:
-                    node = self._node(il, ib, iv, gm_id)
-                    for name, value in node.items():
-                        sums[name] = sums.get(name, 0.0) + wl * wb * wv * value
-        values = {name: math.exp(value) if name in LOG_QUANTITIES else value for name, value in sums.items()}
+        # a numpy scalar gives the same doubles as a float, only far slower
+        level = float(gm_id)
+        nodes = [(wl * wb * wv, *self._node(il, ib, iv, level))
+                 for il, wl in l_weights for ib, wb in vsb_weights for iv, wv in vds_weights]
+        noise_nodes = [(wl, *self._node(il, 0, self.noise_vds_index, level, noise=True)) for il, wl in l_weights]
+
+        # At a node's greatest gm/ID its values are the stored samples, most of them in single
+        # precision, and numpy's promotion sets how each sum rounds. The weights and the other
+        # nodes' values then take numpy's types as well, so that the sizes stay exactly those of
+        # the committed designs.
+        typed = any(peak for _, peak, _ in nodes)
+        if typed:
+            between = len(vds_weights) > 1
+            nodes = [(numpy.float64(weight) if between else weight, peak,
+                      node if peak else [numpy.float64(value) for value in node])
+                     for weight, peak, node in nodes]
+        values = self._sums(nodes, self._node_names)
+        for name, value in values.items():
+            if name in LOG_QUANTITIES:
+                values[name] = math.exp(value)
+            elif not typed:
+                values[name] = numpy.float64(value)
 
         # noise at its own VDS and VSB = 0, scaled by the width that carries the current there
-        noise_sums = {}
-        for il, wl in l_weights:
-            node = self._node(il, 0, self.noise_vds_index, gm_id, noise=True)
-            for name, value in node.items():
-                noise_sums[name] = noise_sums.get(name, 0.0) + wl * value
-        noise = {name: math.exp(value) if name in LOG_QUANTITIES else value for name, value in noise_sums.items()}
+        noise = {name: math.exp(value) if name in LOG_QUANTITIES else value
+                 for name, value in self._sums(noise_nodes, self._noise_names).items()}
         noise_width = current / noise["id_w"]
 
         w_um = current / values["id_w"]
@@ -562,6 +597,14 @@ class Lookup:
             noise_vds=table.noise_vds, noise_frequency=table.noise_frequency,
         )
 
+    @staticmethod
+    def _sums(nodes, names):
+        sums = [0.0] * len(names)
+        for weight, _, values in nodes:
+            for index, value in enumerate(values):
+                sums[index] += weight * value
+        return dict(zip(names, sums))
+
     def at_vgs(self, l_um, vgs, vds, vsb=0.0):
         """Values per width at a bias given by VGS rather than gm/ID, for operating points that are
         solved from the currents of devices in series.
@@ -576,87 +619,151 @@ class Lookup:
         gds/ID is linear, because below the gm/ID branch that point() uses it may not be positive.
         A bias outside the grid is refused. Returns id_w (A/um), gm_id, gds_id, gmb_gm, vth, vdsat
         and cgg_w."""
-        table = self.table
         for name, value in (("L", l_um), ("VGS", vgs), ("VDS", vds), ("VSB", vsb)):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise DacresError(f"{name} must be a number, not {value!r}")
         nodes = [(il, ib, iv, wl * wb * wv)
-                 for il, wl in _weights(table.l_um, l_um, "L", "um", table, scale=math.log)
-                 for ib, wb in _weights(table.vsb, vsb, "VSB", "V", table, scale=_body)
-                 for iv, wv in _weights(table.vds, vds, "VDS", "V", table)]
-        _weights(table.vgs, vgs, "VGS", "V", table)
-        thresholds = [self._at(il, ib, iv, vgs, ("vth",))["vth"] for il, ib, iv, _ in nodes]
-        threshold = sum(weight * value for (_, _, _, weight), value in zip(nodes, thresholds))
-        sums = dict.fromkeys(self.values, 0.0)
-        for (il, ib, iv, weight), node_threshold in zip(nodes, thresholds):
-            shifted = min(max(vgs + node_threshold - threshold, table.vgs[0]), table.vgs[-1])
-            for name, value in self._at(il, ib, iv, shifted, self.values).items():
-                sums[name] += weight * value
-        return {name: math.exp(value) if name in AT_VGS_LOG else value for name, value in sums.items()}
+                 for il, wl in self._l_axis.weights(l_um)
+                 for ib, wb in self._vsb_axis.weights(vsb)
+                 for iv, wv in self._vds_axis.weights(vds)]
+        self._vgs_axis.weights(vgs)
 
-    def _at(self, il, ib, iv, vgs, names):
-        """Values of one (L, VSB, VDS) node at vgs, linear in VGS; AT_VGS_LOG ones as logarithms."""
-        grid = self.table.vgs
-        upper = min(max(int(numpy.searchsorted(grid, vgs)), 1), len(grid) - 1)
+        thresholds = []
+        for il, ib, iv, _ in nodes:
+            fraction, pairs = self._at(il, ib, iv, vgs)
+            low, difference = pairs[self._vth_place]
+            thresholds.append(low + fraction * difference)
+        threshold = sum(weight * value for (_, _, _, weight), value in zip(nodes, thresholds))
+
+        bottom, top = self._vgs_axis.low, self._vgs_axis.high
+        sums = [0.0] * len(self.values)
+        for (il, ib, iv, weight), node_threshold in zip(nodes, thresholds):
+            shifted = vgs + node_threshold - threshold
+            if bottom > shifted:
+                shifted = bottom
+            if top < shifted:
+                shifted = top
+            fraction, pairs = self._at(il, ib, iv, shifted)
+            for index, (low, difference) in enumerate(pairs):
+                sums[index] += weight * (low + fraction * difference)
+        return {name: math.exp(value) if name in AT_VGS_LOG else numpy.float64(value)
+                for name, value in zip(self.values, sums)}
+
+    def _at(self, il, ib, iv, vgs):
+        """Where vgs lies between two VGS grid lines, as the fraction of the way up, and one (L, VSB,
+        VDS) node's (low, high - low) of every quantity there; AT_VGS_LOG ones as logarithms."""
+        grid = self._vgs_axis.values
+        upper = bisect.bisect_left(grid, vgs)
+        if upper < 1:
+            upper = 1
+        elif upper >= len(grid):
+            upper = len(grid) - 1
         lower = upper - 1
-        fraction = (vgs - grid[lower]) / (grid[upper] - grid[lower])
-        result = {}
-        for name in names:
-            low, high = float(self.values[name][il, ib, iv, lower]), float(self.values[name][il, ib, iv, upper])
-            if name in AT_VGS_LOG:
-                low, high = math.log(low), math.log(high)
-            result[name] = low + fraction * (high - low)
-        return result
+        key = (il, ib, iv, lower)
+        pairs = self._at_pairs.get(key)
+        if pairs is None:
+            pairs = []
+            for name, array in self.values.items():
+                low, high = float(array[il, ib, iv, lower]), float(array[il, ib, iv, upper])
+                if name in AT_VGS_LOG:
+                    low, high = math.log(low), math.log(high)
+                pairs.append((low, high - low))
+            pairs = _remember(self._at_pairs, key, tuple(pairs))
+        return (vgs - grid[lower]) / (grid[upper] - grid[lower]), pairs
 
     def noise_at_vgs(self, l_um, vgs):
         """Thermal and flicker drain-current noise per width (A^2/Hz/um) at the table's noise VDS,
         VSB = 0 and noise frequency, at a bias given by VGS."""
-        table = self.table
-        l_weights = _weights(table.l_um, l_um, "L", "um", table, scale=math.log)
-        vgs_weights = _weights(table.vgs, vgs, "VGS", "V", table)
+        l_weights = self._l_axis.weights(l_um)
+        vgs_weights = self._vgs_axis.weights(vgs)
         sums = dict.fromkeys(self.noise, 0.0)
         for il, wl in l_weights:
             for ig, wg in vgs_weights:
-                for name, array in self.noise.items():
-                    sums[name] += wl * wg * math.log(float(array[il, ig]))
+                for name, logs in self._noise_logs.items():
+                    sums[name] += wl * wg * logs[il][ig]
         return {name: math.exp(value) for name, value in sums.items()}
 
     def _node(self, il, ib, iv, gm_id, noise=False):
-        """Values at one grid node where its VGS sweep reaches gm_id, logarithms where marked."""
-        curve = self.values["gm_id"][il, ib, iv]
-        start = int(numpy.argmax(curve))        # greatest gm/ID starts the branch
-        branch = curve[start:]
-        where = (f"{self.table.device} at corner {self.corner}, W = {self.finger_w_um:g} um, "
-                 f"L = {self.table.l_um[il]:g} um, "
-                 f"VSB = {self.table.vsb[ib]:g} V, VDS = {self.table.vds[iv]:g} V")
+        """Values at one grid node where its VGS sweep reaches gm_id, logarithms where marked, in the
+        order of _node_names (or _noise_names), and whether gm_id is the sweep's greatest."""
+        start, branch, negated = self._branch(il, ib, iv)
         if gm_id > branch[0]:
             raise DacresError(f"gm/ID {gm_id:g} /V is outside the table: above its greatest, {branch[0]:.4g} /V, "
-                              f"for {where}")
+                              f"for {self._where(il, ib, iv)}")
         if gm_id < branch[-1]:
             raise DacresError(f"gm/ID {gm_id:g} /V is outside the table: below its least, {branch[-1]:.4g} /V at "
-                              f"VGS = {self.table.vgs[-1]:g} V, for {where}")
+                              f"VGS = {self.table.vgs[-1]:g} V, for {self._where(il, ib, iv)}")
 
         # the first sample of the branch at or below gm_id, and the one before it
-        upper = start + int(numpy.argmax(branch <= gm_id))
-        lower = max(upper - 1, start)
-        fraction = 0.0 if upper == lower else (curve[lower] - gm_id) / (curve[lower] - curve[upper])
+        if negated is not None:
+            offset = bisect.bisect_left(negated, -gm_id)
+        else:
+            offset = int(numpy.argmax(self.values["gm_id"][il, ib, iv, start:] <= gm_id))
+        if offset == 0:
+            return True, self._stored(il, ib, iv, start, noise)
+        fraction = (branch[offset - 1] - gm_id) / (branch[offset - 1] - branch[offset])
+        lower = start + offset - 1
 
-        def at(samples, logarithmic=False):
-            low, high = samples[lower], samples[upper]
-            if logarithmic:
+        key = (il, ib, iv, lower)
+        pairs = self._node_pairs.get(key)
+        if pairs is None:
+            pairs = _remember(self._node_pairs, key, self._pairs(il, ib, iv, lower))
+        if not noise:
+            return False, [low + fraction * difference for low, difference in pairs]
+        low, difference = pairs[self._id_place]
+        values = [low + fraction * difference]
+        for logs in self._noise_logs.values():
+            low, high = logs[il][lower], logs[il][lower + 1]
+            values.append(low + fraction * (high - low))
+        return False, values
+
+    def _branch(self, il, ib, iv):
+        """Start of the gm/ID branch of one node's VGS sweep, the branch, and the branch negated for
+        bisect, or None where it does not fall steadily (it always does in a table from load_table)."""
+        key = (il, ib, iv)
+        found = self._branches.get(key)
+        if found is None:
+            curve = self.values["gm_id"][il, ib, iv]
+            start = int(numpy.argmax(curve))        # greatest gm/ID starts the branch
+            branch = curve[start:].tolist()
+            negated = [-value for value in branch]
+            if not all(low <= high for low, high in zip(negated, negated[1:])):
+                negated = None
+            found = self._branches[key] = (start, branch, negated)
+        return found
+
+    def _pairs(self, il, ib, iv, lower):
+        """(low, high - low) of every name of _node_names between two VGS grid lines. A quantity
+        that is not interpolated in its logarithm takes its difference in its own precision."""
+        upper = lower + 1
+        vgs = self.table.vgs
+        pairs = [(float(vgs[lower]), float(vgs[upper] - vgs[lower]))]
+        for name in self._node_names[1:]:
+            low, high = self.values[name][il, ib, iv, lower], self.values[name][il, ib, iv, upper]
+            if name in LOG_QUANTITIES:
                 low, high = math.log(low), math.log(high)
-            return low + fraction * (high - low)
+            pairs.append((float(low), float(high - low)))
+        return tuple(pairs)
 
-        result = {"vgs": at(self.table.vgs)}
+    def _stored(self, il, ib, iv, index, noise):
+        """Values of one node at the VGS grid line of its greatest gm/ID, each in the type of the
+        array it is stored in."""
+        def at(samples, logarithmic=False):
+            low = high = samples[index]
+            if logarithmic:
+                low = high = math.log(low)
+            return low + 0.0 * (high - low)
+
         if noise:
-            result["id_w"] = at(self.values["id_w"][il, ib, iv], logarithmic=True)
-            for name, array in self.noise.items():
-                result[name] = at(array[il], logarithmic=True)
-            return result
-        for name, array in self.values.items():
-            if name != "gm_id":
-                result[name] = at(array[il, ib, iv], logarithmic=name in LOG_QUANTITIES)
-        return result
+            return [at(self.values["id_w"][il, ib, iv], logarithmic=True),
+                    *(at(array[il], logarithmic=True) for array in self.noise.values())]
+        return [at(self.table.vgs), *(at(self.values[name][il, ib, iv], logarithmic=name in LOG_QUANTITIES)
+                                      for name in self._node_names[1:])]
+
+    def _where(self, il, ib, iv):
+        return (f"{self.table.device} at corner {self.corner}, W = {self.finger_w_um:g} um, "
+                f"L = {self.table.l_um[il]:g} um, "
+                f"VSB = {self.table.vsb[ib]:g} V, VDS = {self.table.vds[iv]:g} V")
 
 
 def _body(vsb):
@@ -676,6 +783,40 @@ def _weights(grid, value, name, unit, table, scale=None):
     scale = scale or (lambda x: x)
     fraction = (scale(value) - scale(grid[lower])) / (scale(grid[upper]) - scale(grid[lower]))
     return [(lower, 1.0 - fraction), (upper, fraction)]
+
+
+class _Axis:
+    """One interpolated grid of a Lookup in Python floats, with its values already scaled."""
+
+    def __init__(self, grid, name, unit, table, scale=None):
+        self.grid, self.name, self.unit, self.table, self.scale = grid, name, unit, table, scale
+        self.values = grid.tolist()
+        self.scaled = [scale(value) for value in self.values] if scale else self.values
+        self.low, self.high = self.values[0], self.values[-1]
+
+    def weights(self, value):
+        """The weights of _weights. A value of another type, one outside the grid or one that is
+        not a number goes to _weights itself, so that it fails in exactly the same way."""
+        if type(value) not in PLAIN_NUMBERS or value < self.low or value > self.high:
+            return _weights(self.grid, value, self.name, self.unit, self.table, self.scale)
+        values = self.values
+        upper = bisect.bisect_left(values, value)
+        if values[upper] == value:
+            return [(upper, 1.0)]
+        if upper == 0:
+            return _weights(self.grid, value, self.name, self.unit, self.table, self.scale)
+        lower = upper - 1
+        scaled = self.scaled
+        target = self.scale(value) if self.scale else value
+        fraction = (target - scaled[lower]) / (scaled[upper] - scaled[lower])
+        return [(lower, 1.0 - fraction), (upper, fraction)]
+
+
+def _remember(cache, key, value):
+    if len(cache) >= CACHE_ENTRIES:
+        cache.clear()
+    cache[key] = value
+    return value
 
 
 # BUILD

@@ -5,11 +5,12 @@ import numpy
 from scipy.stats import binom, norm
 
 from . import DacresError
-from .linearity import end_point
+from .linearity import end_point, worst
 
 MODES = ("binding", "thesis")
 MOST_VOTES = 99                # longest gap test that gap_rule() will set
-BLOCK = 1000                   # draws pre-corrected at once, to bound the memory of the code arrays
+BLOCK = 1000                   # draws measured at once; it sets the shapes of the comparator noise
+ROWS = 64                      # draws pre-corrected at once, so that the code arrays stay in the cache
 
 
 # COMPARATOR
@@ -33,19 +34,25 @@ class Comparator:
         if self.search_votes < 1 or self.search_votes % 2 == 0:
             raise DacresError(f"a search decision needs an odd count of votes, not {self.search_votes}")
 
-    def larger(self, first, second, rng):
-        """Whether first is larger than second in one comparison, per draw."""
-        difference = numpy.asarray(first, dtype=float) - second
-        if self.noise_lsb:
-            difference = difference + rng.normal(0.0, self.noise_lsb, difference.shape)
-        return difference > 0
+    def decide(self, first, second, rng, votes=None, needed=None):
+        """Whether first is larger than second in at least needed of votes comparisons, per draw; by
+        default a plain majority of search_votes. Each comparison adds the comparator's noise to the
+        difference and takes its sign.
 
-    def decide(self, first, second, rng):
-        """Whether first is larger than second by the majority of search_votes comparisons."""
-        if self.search_votes == 1 or not self.noise_lsb:
-            return self.larger(first, second, rng)
-        count = sum(self.larger(first, second, rng).astype(int) for _ in range(self.search_votes))
-        return count > self.search_votes // 2
+        A vote tests noise > second - first rather than first - second + noise > 0. A sum of two
+        doubles rounds to 0 only when it is exactly 0, so the two tests agree in every case."""
+        votes = votes or self.search_votes
+        needed = needed or votes // 2 + 1
+        difference = numpy.asarray(first, dtype=float) - second
+        if not self.noise_lsb:
+            return difference > 0
+        below = -difference
+        count = numpy.zeros(numpy.shape(difference), dtype=numpy.min_scalar_type(votes))
+        vote = numpy.empty(numpy.shape(difference), dtype=bool)
+        for _ in range(votes):
+            numpy.greater(rng.normal(0.0, self.noise_lsb, vote.shape), below, out=vote)
+            count += vote
+        return count >= needed
 
 
 def gap_rule(noise_lsb, resolution_lsb, error_rate):
@@ -129,22 +136,23 @@ def measure(currents, comparator, rng=None, mode="binding"):
     weights[:, 0] = 1.0
     flags = numpy.zeros((draws, count), dtype=bool)
 
+    columns = currents.T.copy()
     for j in range(1, count):
-        target = currents[:, j]
+        target = columns[j]
         everything = currents[:, :j].sum(axis=1)
-        votes = sum(comparator.larger(target, everything, rng).astype(int) for _ in range(comparator.votes))
-        flagged = votes >= comparator.needed
+        flagged = comparator.decide(target, everything, rng, comparator.votes, comparator.needed)
         chosen = numpy.ones((draws, j), dtype=bool)
         if mode == "binding":
             total = everything
             for i in range(j - 1, -1, -1):
-                stays = flagged | comparator.decide(target, total - currents[:, i], rng)
+                rest = total - columns[i]
+                stays = flagged | comparator.decide(target, rest, rng)
                 chosen[:, i] = stays
-                total = numpy.where(stays, total, total - currents[:, i])
+                total = numpy.where(stays, total, rest)
         else:
             total = numpy.zeros(draws)
             for i in range(j - 1, -1, -1):
-                trial = total + currents[:, i]
+                trial = total + columns[i]
                 stays = flagged | ~comparator.decide(trial, target, rng)
                 chosen[:, i] = stays
                 total = numpy.where(stays, trial, total)
@@ -193,8 +201,8 @@ def transfer(weights, currents, bits):
     if weights.shape != currents.shape:
         raise DacresError(f"weights of shape {weights.shape} do not match currents of shape {currents.shape}")
     levels = numpy.empty((currents.shape[0], 2 ** bits))
-    for start in range(0, currents.shape[0], BLOCK):
-        part = slice(start, start + BLOCK)
+    for start in range(0, currents.shape[0], ROWS):
+        part = slice(start, start + ROWS)
         signs, _ = precorrect(weights[part], bits)
         levels[part] = numpy.einsum("dck,dk->dc", signs, currents[part])
     return levels
@@ -269,9 +277,7 @@ def monte_carlo(alphas, sigmas, draws, seed, comparator, bits, inl_max, dnl_max,
         part = slice(start, start + BLOCK)
         found = measure(currents[part], comparator, rng, mode)
         flagged[part] = found.flags.any(axis=1)
-        linearity = end_point(transfer(found.weights, currents[part], bits))
-        inl[part] = linearity.inl_lsb
-        dnl[part] = linearity.dnl_lsb
+        inl[part], dnl[part] = worst(transfer(found.weights, currents[part], bits))
     holds = (inl <= inl_max) & (dnl <= dnl_max)
     return Yield(draws=draws, gaps=int(gap.sum()), passed=int((holds & ~gap).sum()),
                  false_flags=int((flagged & ~gap).sum()), missed=int((~flagged & gap).sum()),

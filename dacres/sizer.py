@@ -1,7 +1,10 @@
 import dataclasses
+import concurrent.futures
 import math
+import pickle
 import shutil
 import sys
+import time
 from pathlib import Path
 
 import numpy
@@ -18,7 +21,7 @@ from .devices import BODIES, DeviceSettings, RowLimits
 from .gmid import Lookup, load_table
 from .mismatch import load_mismatch, predict
 from .selfcal import Comparator, Plan, codes, draw_currents, gap_rule, measure, monte_carlo, transfer
-from .spice import KIT, Run, deck_template, run_all
+from .spice import KIT, Cost, Run, deck_template, run_all, usable_cores
 
 DEVICE = "sg13_hv_pmos"
 CRITERIA = ("binding", "thesis")
@@ -601,46 +604,58 @@ def candidates(k, settings, criterion, units_by_trial):
     return sorted(found.values(), key=lambda design: design.gate_area_um2)
 
 
-STACK_BATCH = 8                # candidates whose stacks are simulated together
+SCREEN_BATCH = 8               # candidates whose screens run together, over the cores
 
 
-def search(k, settings, criterion, units_by_trial, screen=None, full=None, skip=None, prepare=None):
+def search(k, settings, criterion, units_by_trial, screen=None, full=None, skip=None, prepare=None, lookahead=None):
     """The design of least source gate area whose linearity yield holds, or why there is none.
 
-    Candidates are taken in order of area. prepare() is given the next STACK_BATCH candidates
-    whenever the next one is not ready (its stacks not simulated yet), and a candidate for which
-    skip() is true is passed over. A candidate's yield is screened at one corner with few draws
-    first; one that screens above the plan's floor is judged with all draws at every corner of the
-    linearity row (full), with its nominal ratios. Without a screen, the first candidate that is not
-    skipped."""
+    Candidates are taken in order of area, and each meets the cheapest test first. Its yield is
+    screened at one corner with few draws; one below the plan's floor is passed over. lookahead()
+    is given the next SCREEN_BATCH candidates before a screen, so that their screens can run
+    together. prepare() is then given the candidate, to simulate its stacks, and one for which
+    skip() is true is passed over. The rest is judged with all draws at every corner of the
+    linearity row (full), with its nominal ratios. Without a screen, the first candidate that is
+    not skipped.
+
+    The screen, the stacks and the full judgement each depend on the candidate alone, so the
+    design found is the first in area order that passes all three, whatever their order."""
     found = candidates(k, settings, criterion, units_by_trial)
     if isinstance(found, str):
         return found
     best = None
-    judged = skipped = 0
+    screened = judged = skipped = 0
     for position, design in enumerate(found):
+        if screen is not None:
+            if lookahead is not None:
+                lookahead(found[position:position + SCREEN_BATCH])
+            value = screen(design)
+            screened += 1
+            if value < settings.plan.screen_floor:
+                if best is None or value > best[0]:
+                    best = (value, design)
+                continue
         if prepare is not None:
-            prepare(found[position:position + STACK_BATCH])
+            prepare([design])
         if skip is not None and skip(design):
             skipped += 1
             continue
         if screen is None:
             return design
-        value = screen(design)
-        if value >= settings.plan.screen_floor:
-            judged += 1
-            value = full(design)
-            if value >= settings.plan.required:
-                return design
+        judged += 1
+        value = full(design)
+        if value >= settings.plan.required:
+            return design
         if best is None or value > best[0]:
             best = (value, design)
     if best is None:
-        return (f"all {len(found)} designs hold a stack that missed the ratio error budget, or were refused for "
-                f"their yield with simulated stacks")
+        return (f"each of the {len(found)} designs that passed the screen holds a stack that missed the ratio "
+                f"error budget, or was refused for its yield with simulated stacks or for its devices")
     value, design = best
-    return (f"no design holds {settings.plan.required * 100:g}% linearity yield: {len(found) - skipped} screened, "
-            f"{judged} judged in full, best {value * 100:.2f}% (u = {design.ratios.u_lsb}, "
-            f"{design.unit.w_um:g}/{design.unit.l_um:g} um, alpha_0 {design.alpha0_lsb(settings.levels):.3f} LSB)")
+    return (f"no design holds {settings.plan.required * 100:g}% linearity yield: {screened} screened, {skipped} "
+            f"passed over for their stacks or refused, {judged} judged in full, best {value * 100:.2f}% "
+            f"(u = {design.ratios.u_lsb}, {design.unit.w_um:g}/{design.unit.l_um:g} um, alpha_0 "
+            f"{design.alpha0_lsb(settings.levels):.3f} LSB)")
 
 
 def unit_trials(lookups, model, settings):
@@ -659,7 +674,7 @@ def stack_run(unit, corner, stacks, settings, folder):
     return Run(name=f"{corner.name} stacks", folder=Path(folder), deck=deck, figures=figures)
 
 
-def stack_errors(designs, corners, settings, folder, jobs=0):
+def stack_errors(designs, corners, settings, folder, jobs=0, cost=None):
     """Simulated ratio error of every stack of each design against 1/n: one list per design, of
     stack -> error for every corner."""
     runs = []
@@ -668,7 +683,7 @@ def stack_errors(designs, corners, settings, folder, jobs=0):
         unit = design.unit
         name = f"u{unit.u_lsb}_f{unit.fingers}_l{unit.l_um:g}_k{design.k}"
         runs += [stack_run(unit, corner, stacks, settings, Path(folder) / name / corner.name) for corner in corners]
-    results = run_all(runs, jobs, label="size")
+    results = run_all(runs, jobs, label="size", cost=cost)
     count = len(corners)
     return [[{int(key.split("_")[1]): value for key, value in figures.items() if key.startswith("error_")}
              for figures in results[index * count:(index + 1) * count]] for index in range(len(designs))]
@@ -736,6 +751,50 @@ def linearity_yield(design, place, draws, settings, limits, criterion, errors=No
                        limits.dnl_max_lsb, mode=settings.criterion, allowance=criterion.allowance)
 
 
+def every_draw_yield(found, limits):
+    """Share of all draws, gap or not, whose INL and DNL hold: the statistic of the linearity row,
+    which counts every run. The sizer holds the share of the draws without a gap instead, and
+    compares the two on every design it judges."""
+    held = (found.inl_lsb <= limits.inl_max_lsb) & (found.dnl_lsb <= limits.dnl_max_lsb)
+    return int(numpy.count_nonzero(held)) / found.draws
+
+
+def _timed_yield(job):
+    start = time.process_time()
+    found = linearity_yield(*job)
+    return found, time.process_time() - start
+
+
+class Behavioural:
+    """Linearity yields of many designs, over a process pool when there is more than one worker.
+    Every yield has its own fixed seed, so the worker that runs it does not matter."""
+
+    def __init__(self, settings, limits, criterion, workers=1):
+        self.settings, self.limits, self.criterion = settings, limits, criterion
+        self.pool = concurrent.futures.ProcessPoolExecutor(workers) if workers > 1 else None
+        self.inline_s = 0.0             # processor seconds spent in this process
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        if self.pool is not None:
+            self.pool.shutdown(cancel_futures=True)
+
+    def yields(self, jobs, cost):
+        """Yields of (design, corner index, draws, stack errors or None), in the order given."""
+        jobs = [(design, place, draws, self.settings, self.limits, self.criterion, errors)
+                for design, place, draws, errors in jobs]
+        if self.pool is None or len(jobs) == 1:
+            results = [_timed_yield(job) for job in jobs]
+            self.inline_s += sum(seconds for _, seconds in results)
+        else:
+            results = list(self.pool.map(_timed_yield, jobs))
+        for _, seconds in results:
+            cost.add(1, seconds)
+        return [found for found, _ in results]
+
+
 def transfer_example(checked, place, settings):
     """OUTP levels of one draw at a corner, pre-corrected with the nominal ratios as weights and with
     the weights that its self-measurement finds."""
@@ -751,11 +810,11 @@ def screen_place(design, limits):
     return max(limits.linearity_corners, key=lambda place: design.unit.sigma[place])
 
 
-def judge(checked, settings, limits, criterion):
+def judge(checked, settings, limits, criterion, behavioural, cost):
     """Yield of the checked design at every corner of the linearity row, with the simulated stacks."""
-    return {place: linearity_yield(checked.design, place, settings.plan.draws, settings, limits, criterion,
-                                   checked.errors)
-            for place in limits.linearity_corners}
+    places = limits.linearity_corners
+    found = behavioural.yields([(checked.design, place, settings.plan.draws, checked.errors) for place in places], cost)
+    return dict(zip(places, found))
 
 
 def least_yield(yields):
@@ -859,9 +918,9 @@ def spread_rows(checked, corners, figures):
     return rows
 
 
-def spread_check(checked, corners, settings, folder, jobs=0):
+def spread_check(checked, corners, settings, folder, jobs=0, cost=None):
     runs = spread_runs(checked, corners, settings, folder)
-    return spread_rows(checked, corners, run_all(runs, jobs, label="size"))
+    return spread_rows(checked, corners, run_all(runs, jobs, label="size checks", cost=cost))
 
 
 def spread_report(rows):
@@ -1100,16 +1159,16 @@ def k_row(k, result, settings, limits, chosen=None):
 
 # COMMAND
 
-def device_checks(corners, design, sized, folder, jobs=0):
+def device_checks(corners, design, sized, folder, jobs=0, costs=None):
     """The unit cell at its predicted bias in ngspice at every corner, and the kit's Monte Carlo of the
-    reference with one unit cell and a copy of its cells at the first corner."""
+    reference with one unit cell and one unit cell drawn without mismatch at the first corner."""
+    costs = costs or {name: Cost() for name in CHECK_STAGES}
     folder = Path(folder)
     cell_runs = devices.cell_check_runs(corners, design, sized, folder / "cell", deck_template, Run)
     reference_runs = devices.reference_runs(corners[0], design, sized, folder / "reference", deck_template, Run)
-    figures = run_all([*cell_runs, *reference_runs], jobs, label="size")
-    count = len(cell_runs)
-    return (devices.cell_check_rows(design, sized, figures[:count])
-            + devices.reference_rows(sized, figures[count:]))
+    cells = run_all(cell_runs, jobs, label="size checks", cost=costs["unit cell at every corner"])
+    references = run_all(reference_runs, jobs, label="size checks", cost=costs["kit Monte Carlo of the reference"])
+    return devices.cell_check_rows(design, sized, cells) + devices.reference_rows(sized, references)
 
 
 def write_report(out, lines, tables):
@@ -1148,25 +1207,45 @@ def full_scale_problem(ratios, settings, limits):
 
 
 DEVICE_TRIES = 3               # designs of the chosen k whose devices are sized before the sizer gives up
+SIZE_STAGES = ("unit cells", "ratios and candidates", "screens", "stacks", "full judgements",
+               "judgements with stacks", "devices", "report and plots")
 
 
-def size(settings, limits, lookups, model, stack_simulator, progress=print, accept=None):
+@dataclasses.dataclass
+class Ledger:
+    """What a sizing spent, stage by stage, and both linearity yields of every design it judged:
+    (what, k, share of the draws without a gap, share of every draw, the bar it was held to)."""
+    costs: dict = dataclasses.field(default_factory=lambda: {stage: Cost() for stage in SIZE_STAGES})
+    yields: list = dataclasses.field(default_factory=list)
+
+    def split(self):
+        """The judgements whose two yields fall on either side of their bar."""
+        return [row for row in self.yields if (row[2] >= row[4]) != (row[3] >= row[4])]
+
+
+def size(settings, limits, lookups, model, stack_simulator, progress=print, accept=None, workers=1, ledger=None):
     """Every k of the table; returns k -> Checked, or the reason there is no design.
 
     Each k takes the design of least area whose linearity yield holds with its nominal ratios (see
-    search()). The stacks of the candidates are simulated at every corner as the search reaches
-    them, STACK_BATCH candidates at a time, once for each unit cell and device count, and a
-    candidate that holds a stack past the ratio error budget at some corner is passed over. A design
-    whose yield with its simulated stacks misses the plan at a corner of the linearity row is
-    refused, and its k is searched again, until every k has a design that holds or none.
+    search()). A candidate's stacks are simulated once its screen holds, stack_simulator(designs,
+    corner indexes) giving for each design a list over those corners of stack -> ratio error; each
+    unit cell, device count and corner is simulated once. A candidate that holds a stack past the
+    ratio error budget at some corner is passed over. A design whose yield with its simulated stacks misses the plan
+    at a corner of the linearity row is refused, and its k is searched again, until every k has a
+    design that holds or none. The behavioural Monte Carlo runs over workers processes.
 
     accept() sizes the devices of the least k's design; a design whose devices cannot be sized is
     refused and its k searched again, at most DEVICE_TRIES times."""
+    ledger = ledger if ledger is not None else Ledger()
+    costs = ledger.costs
     criterion = Criterion.of(settings, limits)
+    clock = time.process_time()
     trials = unit_trials(lookups, model, settings)
+    costs["unit cells"].add(sum(map(len, trials.values())) * len(lookups), time.process_time() - clock)
     pending = list(range(settings.k_table[0], settings.k_table[1] + 1))
     screened, judged = {}, {}
-    stacks = {}         # (unit cell geometry, devices) -> simulated ratio error at every corner
+    stacks = {}         # (unit cell geometry, devices) -> corner index -> simulated ratio error
+    failures = [0] * len(limits.corners)    # candidates whose stacks missed the budget at each corner
     refused = set()     # designs whose yield with simulated stacks misses the plan
 
     def key(design):
@@ -1175,35 +1254,59 @@ def size(settings, limits, lookups, model, stack_simulator, progress=print, acce
     def counts(design):
         return sorted({source.stack for source in design.ratios.sources if source.stack})
 
+    def known(design):
+        return [stacks.get((geometry(design.unit), count), {}) for count in counts(design)]
+
     def stack_fails(design):
-        return any(max(abs(value) for value in stacks[geometry(design.unit), count]) > criterion.subunit_error
-                   for count in counts(design))
+        return any(abs(value) > criterion.subunit_error for by_place in known(design) for value in by_place.values())
 
     def prepare(designs):
-        if all((geometry(designs[0].unit), count) in stacks for count in counts(designs[0])):
-            return
-        unknown = [design for design in designs
-                   if any((geometry(design.unit), count) not in stacks for count in counts(design))]
-        for design, by_corner in zip(unknown, stack_simulator(unknown)):
-            for count in counts(design):
-                stacks[geometry(design.unit), count] = tuple(errors[count] for errors in by_corner)
-        simulated.append(len(unknown))
+        """Simulate each design's stacks at every corner, the corner that has failed most often
+        first: a design that misses the budget there needs no more runs, and one that holds it is
+        simulated at the other corners together."""
+        for design in designs:
+            order = sorted(range(len(limits.corners)), key=lambda place: -failures[place])
+            ran = False
+            for group in (order[:1], order[1:]):
+                if stack_fails(design):
+                    break
+                places = [place for place in group if any(place not in by_place for by_place in known(design))]
+                if not places:
+                    continue
+                by_corner = stack_simulator([design], places)[0]
+                ran = True
+                for place, errors in zip(places, by_corner):
+                    for count in counts(design):
+                        stacks.setdefault((geometry(design.unit), count), {}).setdefault(place, errors[count])
+                    if any(abs(errors[count]) > criterion.subunit_error for count in counts(design)):
+                        failures[place] += 1
+            simulated.append(ran)
 
     def skip(design):
         return key(design) in refused or stack_fails(design)
 
+    def note(what, design, found, bar):
+        ledger.yields.append((what, design.k, found.linearity_yield, every_draw_yield(found, limits), bar))
+
+    def lookahead(designs):
+        wanted = [design for design in designs if key(design) not in screened]
+        jobs = [(design, screen_place(design, limits), settings.plan.screen_draws, None) for design in wanted]
+        for design, found in zip(wanted, behavioural.yields(jobs, costs["screens"])):
+            note("screen", design, found, settings.plan.screen_floor)
+            screened[key(design)] = found.linearity_yield
+
     def screen(design):
-        if key(design) not in screened:
-            place = screen_place(design, limits)
-            screened[key(design)] = linearity_yield(design, place, settings.plan.screen_draws, settings, limits,
-                                                    criterion).linearity_yield
+        lookahead([design])
         return screened[key(design)]
 
     def full(design):
         if key(design) not in judged:
-            judged[key(design)] = least_yield({place: linearity_yield(design, place, settings.plan.draws, settings,
-                                                                      limits, criterion)
-                                               for place in limits.linearity_corners})[0]
+            places = limits.linearity_corners
+            jobs = [(design, place, settings.plan.draws, None) for place in places]
+            yields = dict(zip(places, behavioural.yields(jobs, costs["full judgements"])))
+            for found in yields.values():
+                note("full judgement", design, found, settings.plan.required)
+            judged[key(design)] = least_yield(yields)[0]
         return judged[key(design)]
 
     results = {}
@@ -1216,7 +1319,8 @@ def size(settings, limits, lookups, model, stack_simulator, progress=print, acce
             round_ = rounds[-1]
             found = {}
             for k in pending:
-                found[k] = search(k, settings, criterion, trials, screen=screen, full=full, skip=skip, prepare=prepare)
+                found[k] = search(k, settings, criterion, trials, screen=screen, full=full, skip=skip, prepare=prepare,
+                                  lookahead=lookahead)
                 design = found[k]
                 what = ("no design" if isinstance(design, str) else
                         f"u = {design.ratios.u_lsb}, {design.unit.w_um:g}/{design.unit.l_um:g} um, alpha_0 "
@@ -1241,7 +1345,9 @@ def size(settings, limits, lookups, model, stack_simulator, progress=print, acce
                 except DacresError as error:
                     results[k] = str(error)
                     continue
-                yields = judge(checked, settings, limits, criterion)
+                yields = judge(checked, settings, limits, criterion, behavioural, costs["judgements with stacks"])
+                for place in limits.linearity_corners:
+                    note("judgement with stacks", design, yields[place], settings.plan.required)
                 if least_yield(yields)[0] < settings.plan.required:
                     refused.add(key(design))
                     pending.append(k)
@@ -1250,21 +1356,32 @@ def size(settings, limits, lookups, model, stack_simulator, progress=print, acce
             progress(f"size: round {round_}, {len(found) - len(pending)} of {len(found)} k settled, "
                      f"{len(refused)} designs refused for their yield with simulated stacks or for their devices")
 
-    settle(pending)
-    tries = 0
-    while accept is not None and chosen_k(results) is not None:
-        k = chosen_k(results)
-        try:
-            results[k] = dataclasses.replace(results[k], devices=accept(results[k]))
-            break
-        except DacresError as error:
+    with Behavioural(settings, limits, criterion, workers) as behavioural:
+        clock = time.process_time()
+        settle(pending)
+        tries = 0
+        sizing_s = 0.0
+        while accept is not None and chosen_k(results) is not None:
+            k = chosen_k(results)
+            started = time.process_time()
+            try:
+                sized, problem = accept(results[k]), None
+            except DacresError as error:
+                sized, problem = None, error
+            spent = time.process_time() - started
+            costs["devices"].add(1, spent)
+            sizing_s += spent
+            if problem is None:
+                results[k] = dataclasses.replace(results[k], devices=sized)
+                break
             tries += 1
-            progress(f"size: k = {k}: the design is refused for its devices ({error})")
+            progress(f"size: k = {k}: the design is refused for its devices ({problem})")
             if tries >= DEVICE_TRIES:
                 raise DacresError(f"{tries} designs in a row were refused for their devices, the last with: "
-                                  f"{error}") from None
+                                  f"{problem}")
             refused.add(key(results.pop(k).design))
             settle([k])
+        costs["ratios and candidates"].add(len(rounds), time.process_time() - clock - sizing_s - behavioural.inline_s)
     return dict(sorted(results.items())), criterion
 
 
@@ -1274,18 +1391,82 @@ def chosen_k(results):
     return min(held) if held else None
 
 
+def cost_rows(costs):
+    rows = [{"stage": stage, "runs": cost.runs, "CPU (s)": f"{cost.cpu_s:.1f}"} for stage, cost in costs.items()]
+    rows.append({"stage": "total", "runs": sum(cost.runs for cost in costs.values()),
+                 "CPU (s)": f"{sum(cost.cpu_s for cost in costs.values()):.1f}"})
+    return rows
+
+
+def yield_rows(ledger):
+    """Per kind of judgement: how many, the greatest difference between the two yields, and how many
+    fell on either side of their bar."""
+    rows = {}
+    for what, _, clean, every, bar in ledger.yields:
+        row = rows.setdefault(what, {"judgement": what, "designs": 0, "greatest difference (points)": 0.0,
+                                     "on either side of the bar": 0})
+        row["designs"] += 1
+        row["greatest difference (points)"] = max(row["greatest difference (points)"], abs(clean - every) * 100)
+        row["on either side of the bar"] += (clean >= bar) != (every >= bar)
+    return [dict(row, **{"greatest difference (points)": f"{row['greatest difference (points)']:.2f}"})
+            for row in rows.values()]
+
+
+def yield_report(ledger):
+    """Both linearity yields of every design the search judged, and those on either side of their bar."""
+    lines = ["Linearity yield over the draws without a gap, which the sizer holds, against the share of every draw, "
+             "which the linearity row counts\n"]
+    rows = yield_rows(ledger)
+    lines.append(text_table(rows) if rows else "no design was judged\n")
+    for what, k, clean, every, bar in ledger.split():
+        lines.append(f"  k = {k}, {what}: {clean * 100:.2f}% without gaps, {every * 100:.2f}% of every draw, "
+                     f"bar {bar * 100:.2f}%\n")
+    return "".join(lines)
+
+
+STATE = "sized.pickle"         # the chosen design for the checks, beside the design file
+
+
+def write_state(state, path):
+    partial = path.with_name(path.name + ".partial")
+    try:
+        with open(partial, "wb") as output:
+            pickle.dump(state, output)
+        partial.replace(path)
+    except OSError as error:
+        raise DacresError(f"{path}: cannot write the chosen design for the checks ({error})") from None
+
+
+def load_state(path):
+    path = Path(path)
+    try:
+        with open(path, "rb") as source:
+            state = pickle.load(source)
+    except FileNotFoundError:
+        raise DacresError(f"{path}: no such file (make size writes it)") from None
+    except (OSError, pickle.UnpicklingError, EOFError, AttributeError, ImportError, TypeError) as error:
+        raise DacresError(f"{path}: cannot read the chosen design ({error}); make size writes it again") from None
+    if not isinstance(state, dict) or set(state) != {"checked", "settings", "limits"} \
+            or not isinstance(state["checked"], Checked) or state["checked"].devices is None:
+        raise DacresError(f"{path}: does not hold a sized design; make size writes it again")
+    return state
+
+
 def main(args):
+    ledger = Ledger()
     settings, limits, lookups, model = load_inputs(args)
     out = Path(args.out)
     try:
         if (out / "runs").exists():
             shutil.rmtree(out / "runs")
-        (out / "dac10.json").unlink(missing_ok=True)
+        for name in ("dac10.json", STATE):
+            (out / name).unlink(missing_ok=True)
     except OSError as error:
         raise DacresError(f"{out}: cannot clear the last design and its runs ({error})") from None
 
-    def simulate(designs):
-        return stack_errors(designs, limits.corners, settings, out / "runs" / "stacks", args.jobs)
+    def simulate(designs, places):
+        return stack_errors(designs, [limits.corners[place] for place in places], settings, out / "runs" / "stacks",
+                            args.jobs, cost=ledger.costs["stacks"])
 
     def progress(line):
         print(line, file=sys.stderr, flush=True)
@@ -1295,13 +1476,15 @@ def main(args):
         return devices.size_devices(lookups, limits.corners, checked.design, checked.errors, settings.devices,
                                     limits.rows, model, progress=progress)
 
-    results, criterion = size(settings, limits, lookups, model, simulate, progress, accept)
+    results, criterion = size(settings, limits, lookups, model, simulate, progress, accept,
+                              workers=args.jobs or usable_cores(), ledger=ledger)
+    clock = time.process_time()
     k = chosen_k(results)
     rows = [k_row(count, result, settings, limits, k) for count, result in results.items()]
     plan = settings.plan
     lines = [f"Designs for k = {settings.k_table[0]} to {settings.k_table[1]} under the {settings.criterion} "
              f"criterion, lambda = {settings.confidence:g}, least linearity yield {plan.required * 100:g}% over "
-             f"{plan.draws} draws\n", text_table(rows)]
+             f"{plan.draws} draws\n", text_table(rows), "\n", yield_report(ledger)]
     if k is None:
         sys.stdout.write("".join(lines))
         raise DacresError(f"no k from {settings.k_table[0]} to {settings.k_table[1]} has a design that holds the "
@@ -1314,21 +1497,9 @@ def main(args):
     unit = chosen.design.unit
     caption = (f"Sources of the k = {k} design, unit cell {unit.w_um:g}/{unit.l_um:g} um at "
                f"{unit.current_a * 1e6:g} uA")
-
-    spreads = spread_check(chosen, limits.corners, settings, out / "runs" / "spread", args.jobs)
-    lines += ["\n", spread_report(spreads)]
-    failed = [row for row in spreads if not row.passed]
-    if failed:
-        write_report(out, lines, {"designs.rst": rst_table(rows, "Designs over k")})
-        raise DacresError(f"the predicted spread of {len(failed)} kind(s) of source misses the kit's Monte Carlo by "
-                          f"more than {SPREAD_TOLERANCE * 100:g}% (worst {max(abs(row.error) for row in failed) * 100:.1f}%); "
-                          f"no design file is written")
-
     sized = chosen.devices
     record = design_record(chosen, settings, limits, criterion, inputs, sized)
     table = design_rows(record)
-    first = limits.corners[0]
-    comparisons = device_checks(limits.corners, chosen.design, sized, out / "runs", args.jobs)
     tables = {
         "designs.rst": rst_table(rows, "Designs over k"),
         "sources.rst": rst_table(table, caption),
@@ -1346,18 +1517,10 @@ def main(args):
               "\nBody connections of the switch\n", text_table(devices.body_rows(sized)),
               "\nBias options that hold the noise budget\n", text_table(devices.option_rows(sized)),
               "\nPredictions per corner at full scale\n", text_table(devices.prediction_rows(record)),
-              "\nOutput noise at 1 MHz by part, pA/rtHz\n", text_table(devices.noise_rows(record)),
-              f"\nSecond checks: one unit cell in ngspice at every corner, and a kit Monte Carlo of "
-              f"{devices.REFERENCE_INSTANCES} references at {first.name}, each with one unit cell and a copy of "
-              f"its cells\n",
-              devices.check_report(comparisons)]
-    write_report(out, lines, tables)
-    failed = [row for row in comparisons if not row.passed]
-    if failed:
-        raise DacresError(f"{len(failed)} second check(s) of the cascode, switch and bias predictions fail: "
-                          f"{'; '.join(row.what for row in failed)}; no design file is written")
+              "\nOutput noise at 1 MHz by part, pA/rtHz\n", text_table(devices.noise_rows(record))]
 
     write_design(record, out / "dac10.json")
+    write_state({"checked": chosen, "settings": settings, "limits": limits}, out / STATE)
     from .plots import confidence_plot, devices_plot, linearity_plot, transfer_plot
     confidence_plot(record, settings.confidence, Path(args.plots) / "sizer_confidence.png")
     linearity_plot({limits.corners[place].name: found for place, found in sorted(chosen.linearity.items())},
@@ -1371,4 +1534,68 @@ def main(args):
                   Path(args.plots) / "sizer_transfer.png")
     devices_plot(record, limits.rows.noise_pa, settings.devices.noise_share, limits.rows.rout_mohm,
                  settings.devices.rout_mohm, Path(args.plots) / "sizer_devices.png")
+    ledger.costs["report and plots"].add(0, time.process_time() - clock)
+    costs = cost_rows(ledger.costs)
+    tables["cost.rst"] = rst_table(costs, "Cost of the sizing")
+    lines += ["\nCost of the sizing: runs (unit cells: trials at every corner; search rounds; designs sized) and "
+              "processor seconds, ngspice and the worker processes included\n", text_table(costs)]
+    write_report(out, lines, tables)
     sys.stdout.write(f"\nDesign written to {out / 'dac10.json'}\n")
+
+
+# CHECKS OF THE CHOSEN DESIGN
+# The kit's Monte Carlo of the spread and of the reference, and the unit cell in ngspice at every
+# corner, against the sizer's predictions. They run once on the design that make size chose, from
+# the state it leaves beside the design file.
+
+CHECK_STAGES = ("kit Monte Carlo of the spread", "unit cell at every corner", "kit Monte Carlo of the reference",
+                "report")
+CHECKED = "checks.txt"          # written only when every check passes
+
+
+def checks_main(args):
+    state = load_state(args.state)
+    checked, settings, limits = state["checked"], state["settings"], state["limits"]
+    out = Path(args.out)
+    try:
+        (out / CHECKED).unlink(missing_ok=True)
+        if (out / "checks").exists():
+            shutil.rmtree(out / "checks")
+    except OSError as error:
+        raise DacresError(f"{out}: cannot clear the last checks ({error})") from None
+    runs = out / "checks" / "runs"
+    costs = {name: Cost() for name in CHECK_STAGES}
+
+    spreads = spread_check(checked, limits.corners, settings, runs / "spread", args.jobs,
+                           cost=costs["kit Monte Carlo of the spread"])
+    comparisons = device_checks(limits.corners, checked.design, checked.devices, runs, args.jobs, costs)
+
+    clock = time.process_time()
+    first = limits.corners[0]
+    lines = [spread_report(spreads),
+             f"\nSecond checks: one unit cell in ngspice at every corner, and a kit Monte Carlo of "
+             f"{devices.REFERENCE_INSTANCES} references at {first.name}, each with one unit cell and one unit cell "
+             f"drawn without mismatch\n",
+             devices.check_report(comparisons)]
+    costs["report"].add(0, time.process_time() - clock)
+    rows = cost_rows(costs)
+    lines += ["\nCost of the checks: ngspice runs and processor seconds\n", text_table(rows)]
+    write_report(out / "checks", lines, {"cost.rst": rst_table(rows, "Cost of the checks of the chosen design")})
+
+    failed_spreads = [row for row in spreads if not row.passed]
+    failed = [row for row in comparisons if not row.passed]
+    problems = []
+    if failed_spreads:
+        problems.append(f"the predicted spread of {len(failed_spreads)} kind(s) of source misses the kit's Monte Carlo "
+                        f"by more than {SPREAD_TOLERANCE * 100:g}% (worst "
+                        f"{max(abs(row.error) for row in failed_spreads) * 100:.1f}%)")
+    if failed:
+        problems.append(f"{len(failed)} second check(s) of the cascode, switch and bias predictions fail: "
+                        f"{'; '.join(row.what for row in failed)}")
+    if problems:
+        raise DacresError("; ".join(problems) + f"; the design is not to be committed ({out / 'checks' / 'report.txt'})")
+    try:
+        (out / CHECKED).write_text("".join(lines))
+    except OSError as error:
+        raise DacresError(f"{out / CHECKED}: cannot write ({error})") from None
+    sys.stdout.write(f"\nEvery check of the chosen design passes: {out / CHECKED}\n")

@@ -3,6 +3,7 @@ import dataclasses
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -39,6 +40,17 @@ class Run:
     deck: str                 # circuit text with its own .control analysis
     figures: tuple[str, ...]  # printed by the deck as "name = number"
     seed: int = 1
+
+
+@dataclasses.dataclass
+class Cost:
+    """Runs and processor seconds spent on one stage of a job, its ngspice processes included."""
+    runs: int = 0
+    cpu_s: float = 0.0
+
+    def add(self, runs, cpu_s):
+        self.runs += runs
+        self.cpu_s += cpu_s
 
 
 # KIT LOCATION
@@ -123,6 +135,14 @@ def run(job):
         fail(str(error))
 
 
+def timed_run(job):
+    """run() with the processor seconds of its ngspice process."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = run(job)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return figures, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+
+
 def control_script(seed):
     # The kit draws mismatch while the circuit is parsed, so the seed is set before
     # the deck is sourced. In ngspice 45 "set rndseed" here reaches only the random
@@ -174,8 +194,9 @@ def usable_cores():
         return os.cpu_count() or 1
 
 
-def run_all(runs, jobs=0, label="run"):
-    """Run decks over a process pool and return their figures in the order given."""
+def run_all(runs, jobs=0, label="run", cost=None):
+    """Run decks over a process pool and return their figures in the order given; cost, a Cost,
+    is given the runs and the processor seconds of their ngspice processes."""
     runs = list(runs)
     if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 0:
         raise DacresError(f"jobs must be a whole number of 0 or more, not {jobs!r}")
@@ -190,11 +211,13 @@ def run_all(runs, jobs=0, label="run"):
     results = [None] * len(runs)
     failures = {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        pending = {pool.submit(run, job): index for index, job in enumerate(runs)}
+        pending = {pool.submit(timed_run, job): index for index, job in enumerate(runs)}
         for done, future in enumerate(concurrent.futures.as_completed(pending), start=1):
             index = pending[future]
             try:
-                results[index] = future.result()
+                results[index], seconds = future.result()
+                if cost is not None:
+                    cost.add(1, seconds)
                 outcome = "done"
             except DacresError as error:
                 failures[index] = error

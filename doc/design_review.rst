@@ -62,12 +62,12 @@ Review of the architecture
        s_ref comes from the mismatch fit at the reference's area and gm/ID and is written into the
        design file.
      - ``make size`` writes s_ref per corner into the design file (0.270% to 0.372%; 92 reference
-       cells) and every source's prediction s_j,pred with it. Before it writes the file it holds
-       s_ref and the whole spread of one unit cell to a kit Monte Carlo of 400 references, each
-       with one unit cell and a copy of the reference's cells, fixed seeds, at tt, within 15%:
-       s_ref +1.80%, the unit cell with its reference +1.40% (run of 2026-12-20, design note
-       Sizing of the source array). The check runs in ``make size`` rather than in pytest, since
-       it needs the kit and the sized design. The sigma rows come with issue 8 (Core schematic
+       cells) and every source's prediction s_j,pred with it. ``make size-checks`` holds s_ref and
+       the whole spread of one unit cell to a kit Monte Carlo of 400 references, each with one unit
+       cell and one unit cell drawn without mismatch, fixed seeds, at tt, within 15%: s_ref +1.87%,
+       the unit cell with its reference -2.64% (run of 2026-12-20, design note Sizing of the
+       source array). ``make design`` commits no design file whose checks fail. The check runs in
+       ``make size-checks`` rather than in pytest, since it needs the kit and the sized design. The sigma rows come with issue 8 (Core schematic
        and the Monte Carlo bench).
    * - R4
      - With its body on the VDD n-well (about 1.8 V of body bias) the on switch stays saturated.
@@ -106,12 +106,11 @@ Review of the architecture
        device left out of the fit within 4.3% (NMOS) and 1.1% (PMOS) at gm/ID 2 to 15, 2000
        instances each (2026-12-20). ``make size`` takes every source's spread from the fit with all
        four terms, the sub-unit stacks included (design note Sizing of the source array). A stack
-       of n devices is taken as sigma_u / sqrt(n). Before it writes the design file, ``make size``
-       holds the unit cell and the shortest and longest stacks to a kit Monte Carlo of 400 sources
-       each at tt and at ff_cold, within 15%. Worst of the run of 2026-12-20 that wrote the
-       committed design file: the stack of 29 at ff_cold, 0.663% predicted against 0.719% drawn
-       (-7.83%). The sigma_lsb rows come with issue 8
-       (Core schematic and the Monte Carlo bench).
+       of n devices is taken as sigma_u / sqrt(n). ``make size-checks`` holds the unit cell and the
+       shortest and longest stacks to a kit Monte Carlo of 400 sources each at tt and at ff_cold,
+       within 15%. Worst in its run of 2026-12-20 on the committed design: the stack of 29 at
+       ff_cold, 0.663% predicted against 0.719% drawn (-7.83%). The sigma_lsb rows come with
+       issue 8 (Core schematic and the Monte Carlo bench).
    * - R6
      - In the thesis's weights (section 5.4.2) 1+1+2+4+6+10+18+35+74 = 151 = omega_9, so source
        9 came out all ones only through the tie rule. With 0.05 LSB of comparator noise one seed
@@ -161,7 +160,10 @@ Review of the architecture
        ``tests/faults/sizer_confidence_max.patch`` to a copy: the patched sizer picks a shorter unit
        cell, and its design's true least confidence is below lambda. The acceptance Monte Carlo of
        ``make size`` judges linearity over the draws without a gap and records the gap rate beside
-       it, so the confidence alone guards redundancy. Issue 12 (The required faults and the CI time budget) adds the
+       it, so the confidence alone guards redundancy. Its report sets beside it the share of every
+       draw that holds, which the linearity row counts, for every design judged; in the run of
+       2026-12-20 the two agree within 0.01 points on all 242 judgements (note Self-measurement,
+       pre-correction and the linearity yield). Issue 12 (The required faults and the CI time budget) adds the
        sizer min-to-max fault to signoff.
    * - R9
      - The plan's VB filter of 1 MOhm with 1.6 pF gives 32 to 36 pA/rtHz at 1 MHz against the

@@ -91,6 +91,10 @@ The model is held to the thesis and to a plain computation in ``tests/test_selfc
 - Hand-worked cases of four sources in both modes, and binary weights with a 3-bit code.
 - INL and DNL of 40 draws of a k = 15 design by the vectorised model and by a plain loop over
   sources and codes agree within 10^-9 LSB.
+- The search with its comparisons counted in place gives, to the bit, the weights and flags of a
+  plain search that adds the same noise to every comparison one vote at a time, in both modes and
+  with three comparators. The Monte Carlo's greatest INL and DNL, taken without arrays of every
+  code, equal to the bit those of the end-point line of the whole transfer curve.
 
 A test of the search on a design that meets the row (2000 draws of the k = 15 design that
 ``make size`` wrote on 2026-12-20 before the yield picked k) shows that every set ends within one
@@ -116,8 +120,27 @@ serves every corner and every candidate, so the candidates are compared on the s
 k is the least count, at most 16, whose design holds a yield of at least 99% at every corner of the
 linearity row (tt, ss_hot and ff_cold). The search that finds each k's design is in the note Sizing
 of the source array. In the run of ``make size`` of 2026-12-20 that wrote the committed design
-file, k = 14 and 15 reach at most 28.10% and 95.00% among the candidates whose stacks hold, and
-k = 16 holds with alpha_0 = 0.149 LSB.
+file again, no candidate of k = 14 or 15 both screens above the floor and holds the stack budget
+(the best screens below the floor reach 98.00% at both k), and k = 16 holds with alpha_0 =
+0.149 LSB. An earlier run of the same day, which simulated every candidate's stacks before its
+screen, found at most 28.10% (k = 14) and 95.00% (k = 15) among the candidates whose stacks hold.
+
+The linearity row of the specification counts every Monte Carlo run, gap or not: a run passes
+when its INL and DNL hold. The sizer's yield leaves the draws with a gap out of both counts, so that
+the confidence alone guards redundancy (design review R8). Counted over every draw, the sizer of
+the min-to-max fault would refuse its candidates for their gaps, and the fault would end with no
+design rather than with one that fails the redundancy row. With N draws, G of them with a gap, P
+draws without a gap that hold and H draws with a gap that hold, the sizer's yield is P / (N - G)
+and the row's share is (P + H) / N, so the two differ only where a draw has a gap.
+
+``make size`` therefore sets the two side by side for every design that the search judges, in the
+table "Linearity yield over the draws without a gap" of its report, and names each judgement in
+which they fall on either side of its bar (the screen's floor, or 99%). In the run of 2026-12-20
+that wrote the committed design file, the 236 screens, the three full judgements and the three
+judgements with simulated stacks agree within 0.01 points, and none falls on either side of its
+bar, so counting every draw would have picked the same candidates and the same k. A test gives a
+case where they differ: 9860 of 9950 draws without a gap hold (99.10%) and none of the 50 with a
+gap, so the share of every draw is 98.60% and the two fall on either side of 99%.
 
 .. table:: Linearity of the k = 16 design after self-measurement and pre-correction, over draws without a gap (make size of 2026-12-20)
 
@@ -157,5 +180,7 @@ and with the weights that its self-measurement finds (0.25 and 0.19 LSB).
      - 99.97%
 
 With single comparisons the design would miss the 99%, and no k up to 16 would hold it. The model
-runs about 2600 draws a second on one core (10,000 draws of the k = 15 design above in 3.8 s with
-the noise model and 3.1 s noiseless, one run of 2026-12-20 on one core of a loaded machine).
+runs about 5000 draws a second on one core (1000 draws of the k = 16 design at tt with the noise
+model in 0.20 s, the median of seven runs of 2026-12-20), so a full judgement of one design, 10,000
+draws at each of three corners, takes about 6 s of processor time, which the sizer spreads over its
+worker processes.

@@ -8,8 +8,9 @@ the gm/ID table of ``sg13_hv_pmos`` and the mismatch fit, and writes the sized d
 ``build/plots/sizer_confidence.png`` (ratios and confidences), ``build/plots/sizer_devices.png``
 (noise by part and Rout at every corner, with the rows' limits), ``build/plots/sizer_linearity.png``
 (INL and DNL over the behavioural Monte Carlo) and ``build/plots/sizer_transfer.png`` (one draw
-before and after self-measurement). ``make design`` copies the design file to
-``design/dac10.json``, where it is committed, and signoff holds the committed file to the one just
+before and after self-measurement). ``make size-checks`` holds the chosen design to the kit's
+Monte Carlo and to ngspice, and ``make design`` then copies the design file to
+``design/dac10.json``, where it is committed; signoff holds the committed file to the one just
 built. This note covers the ratios, the unit cell and the stacks, then the cascode, the switch and
 the bias with the predictions of full-scale current, output resistance, noise, compliance and the
 reference's shared spread. k is the least source count whose design holds the linearity yield of
@@ -118,57 +119,69 @@ or whose gm/ID lies outside the fit, is not used. For each k the candidates come
 
 The candidates are taken in order of the gate area of their source devices (cells and stack
 devices). This area leaves out cascodes, taps and switches; the array area estimate below counts
-them once the cascode is sized. Each candidate must pass three checks, cheapest first.
+them once the cascode is sized. Each candidate must pass three tests, cheapest first.
 
-#. Its stacks are simulated at every corner (``stack_ratio.sp.j2``: the stacks and a single source
-   device at the same VB and VSD, VB from a diode-connected device at the unit current), eight
-   candidates at a time as the search reaches them, each unit cell and device count once. A
-   candidate with a stack whose ratio error against 1/n passes the budget at some corner is
-   passed over.
 #. Its linearity yield is screened with 1000 draws at the corner of the linearity row with the
    widest unit spread. A candidate below 99% less three standard errors of the screen (98.06%) is
+   passed over. The screens of the next eight candidates run together over the cores.
+#. Its stacks are simulated (``stack_ratio.sp.j2``: the stacks and a single source device at the
+   same VB and VSD, VB from a diode-connected device at the unit current), each unit cell, device
+   count and corner once. The corner at which the most candidates have missed the budget so far
+   is simulated first, and the other corners together only when the stacks hold there. A
+   candidate with a stack whose ratio error against 1/n passes the budget at some corner is
    passed over.
 #. Its yield is judged with 10,000 draws at each corner of the linearity row, with its nominal
    ratios, and must be at least 99% at every one.
 
-The first candidate that passes is the design of that k, and the least k with a design is the
-design. Its confidence is taken again with delta_j from the simulated stack errors, and its yield
-with the simulated stack errors in the ratios; a design whose yield then misses 99% is refused and
-its k searched again. The cascode, switch and bias of the chosen design are sized next (section
-Cascode, switch and bias). A design for which none holds is refused in the same way, and the
-sizer stops after three such designs in a row. The draws hold every source's own spread; the reference's shared spread
-scales every source alike and leaves INL and DNL alone.
+The first candidate that passes all three is the design of that k, and the least k with a design is
+the design. Each test depends on the candidate alone, so the order of the tests does not change the
+candidate that passes all three first, nor the set of candidates judged in full. The screen came
+after the stacks until the run of 2026-12-20 below: a stack run costs about ten times a screen, and
+most candidates whose screen holds still miss the stack budget, so the stacks are now simulated for
+81 candidates rather than 231, mostly at one corner. ``test_search_with_the_screen_first_finds_the_design_of_the_stacks_first_order``
+in ``tests/test_sizer.py`` holds the search to the earlier order on five seeded draws of screen,
+stack and full results over the candidates of a synthetic table, and the run below wrote the
+committed design file again byte for byte.
 
-Before the design file is written, the predicted spread is held to the kit's own mismatch. A Monte
-Carlo of 400 sources of each kind (the unit cell, the shortest stack and the longest stack), drawn
-from the kit's mismatch sections at tt and at the corner of the least confidence, must give each
-kind's sigma(I)/I within 15% of the prediction. The reference device is drawn without mismatch, so
-only the sources spread. Each run holds at most 400 devices and has its own fixed seed. A kind that
-misses the limit stops the sizer with its report written and no design file.
+The chosen design's confidence is taken again with delta_j from the simulated stack errors, and its
+yield with the simulated stack errors in the ratios; a design whose yield then misses 99% is refused
+and its k searched again. The cascode, switch and bias of the chosen design are sized next (section
+Cascode, switch and bias). A design for which none holds is refused in the same way, and the sizer
+stops after three such designs in a row. The draws hold every source's own spread; the reference's
+shared spread scales every source alike and leaves INL and DNL alone. The yield that the sizer
+holds counts the draws without a gap, and the report sets beside it the share of every draw that
+holds INL and DNL, which is what the linearity row counts (note Self-measurement, pre-correction
+and the linearity yield).
+
+``make size`` writes the design file and leaves the chosen design for ``make size-checks``, which
+holds its predictions to the kit's Monte Carlo and to ngspice (section Checks). ``make design``
+copies the design file into ``design/`` only when those checks pass.
 
 Designs
 -------
 
 The tables of this section and the next are the ones written by ``make size`` in its run of
-2026-12-20 that wrote the committed design file (the .rst files in ``build/design``), with the
-settings above. k = 11 to 13 give no design: most of their trials need an alpha_0 above 0.45 LSB to
-reach the full scale, or leave the unit cell less than 0.1 V above VDSsat at VSD = 0.45 V. k = 14
-and 15 give no design either: of their candidates whose stacks hold the budget, none reaches the
-linearity yield (the best, 95.00% at k = 15, has alpha_0 = 0.268 LSB). The search simulated the
-stacks of 231 candidates and judged three in full.
+2026-12-20 on two cores (``taskset -c 0,1``) that wrote the committed design file again byte for
+byte (the .rst files in ``build/design``), with the settings above. k = 11 to 13 give no design:
+most of their trials need an alpha_0 above 0.45 LSB to reach the full scale, or leave the unit cell
+less than 0.1 V above VDSsat at VSD = 0.45 V. k = 14 and 15 give no design either: none of their
+candidates both screens above the floor and holds the stack budget. The best screens below the
+floor reach 98.00% at both k, and 9 candidates of k = 14 and 76 of k = 15 screen above it but
+miss the stack budget. The search screened 236 candidates, simulated the stacks of 81 in 113 runs,
+and judged one in full.
 
 .. table:: Designs over k (make size of 2026-12-20)
 
-   ==  =======  ========  =============  ================  =====  =======  ===============  ======================  ===============  ==================================================================================================================================
+   ==  =======  ========  =============  ================  =====  =======  ===============  ======================  ===============  =============================================================================================================================================================================
    k   u (LSB)  W/L (um)  alpha_0 (LSB)  stacks            cells  devices  gate area (um2)  least confidence        linearity yield  result
-   ==  =======  ========  =============  ================  =====  =======  ===============  ======================  ===============  ==================================================================================================================================
+   ==  =======  ========  =============  ================  =====  =======  ===============  ======================  ===============  =============================================================================================================================================================================
    11  -        -         -              -                 -      -        -                -                       -                no design: unit cell not usable in 131 of 288 trials, e.g. VDSsat 0.352 V at corner ss_hot leaves less than 0.1 V below VSD 0.45 V
    12  -        -         -              -                 -      -        -                -                       -                no design: alpha_0 above 0.45 LSB in 155 of 288 trials, e.g. 2.005 LSB at u = 4
    13  -        -         -              -                 -      -        -                -                       -                no design: alpha_0 above 0.45 LSB in 157 of 288 trials, e.g. 1.336 LSB at u = 4
-   14  -        -         -              -                 -      -        -                -                       -                no design: no design holds 99% linearity yield: 4 screened, 0 judged in full, best 28.10% (u = 8, 15/0.645 um, alpha_0 0.424 LSB)
-   15  -        -         -              -                 -      -        -                -                       -                no design: no design holds 99% linearity yield: 6 screened, 0 judged in full, best 95.00% (u = 8, 15/0.645 um, alpha_0 0.268 LSB)
+   14  -        -         -              -                 -      -        -                -                       -                no design: no design holds 99% linearity yield: 103 screened, 9 passed over for their stacks or refused, 0 judged in full, best 98.00% (u = 4, 15/5.04 um, alpha_0 0.309 LSB)
+   15  -        -         -              -                 -      -        -                -                       -                no design: no design holds 99% linearity yield: 120 screened, 76 passed over for their stacks or refused, 0 judged in full, best 98.00% (u = 8, 5/1.47 um, alpha_0 0.268 LSB)
    16  4        5/0.525   0.1486         27-29-15-8-5-3-2  254    343      900.4            4.392 (j = 8, ff_cold)  99.92% (tt)      design
-   ==  =======  ========  =============  ================  =====  =======  ===============  ======================  ===============  ==================================================================================================================================
+   ==  =======  ========  =============  ================  =====  =======  ===============  ======================  ===============  =============================================================================================================================================================================
 
 The design is k = 16. Its unit cell is one 5 um finger with L = 0.525 um at 3.90625 uA (u = 4 LSB),
 4.011 LSB of the sources' sum of 0.99725 mA, with its source device at VSD = 0.45 V. Its gm/ID runs
@@ -374,7 +387,22 @@ that layout.
 Checks
 ------
 
-.. table:: Spread of the k = 16 design's sources against the kit's Monte Carlo (make size of 2026-12-20)
+``make size-checks`` (``dacres size-checks``) holds the chosen design to the kit's own mismatch and
+to ngspice. It reads the design that ``make size`` leaves beside the design file
+(``build/design/sized.pickle``), writes its report into ``build/design/checks/``, and writes
+``build/design/checks.txt`` only when every check passes. A check that misses its limit stops it
+with its report written, and ``make design`` then leaves the committed design file as it was. The
+checks run once in ``make`` and in CI, and a rebuild of the design file alone (``make size``) does
+not run them.
+
+The predicted spread is held to a kit Monte Carlo of 400 sources of each kind (the unit cell, the
+shortest stack and the longest stack), drawn from the kit's mismatch sections at tt and at the
+corner of the least confidence. Each kind's sigma(I)/I must lie within 15% of the prediction. The
+reference device is drawn without mismatch, so only the sources spread. Each run holds at most 400
+devices and has its own fixed seed. A spread measured from 400 samples has a standard error of
+1/sqrt(2 x 399) = 3.5% of itself, under a third of the 15% limit.
+
+.. table:: Spread of the k = 16 design's sources against the kit's Monte Carlo (make size-checks of 2026-12-20)
 
    =======  ===========  =========  =============  ============  =======
    corner   source       mean (uA)  predicted (%)  measured (%)  error
@@ -392,7 +420,7 @@ against the limit of 15%. In a stack only the device at the drain is saturated a
 triode, so the devices do not share the current's error equally, and less so in the weaker inversion
 of ff_cold. The sigma_lsb rows, at tt, allow 25%.
 
-.. table:: Second checks of the unit cell at every corner: predicted against ngspice (make size of 2026-12-20)
+.. table:: Second checks of the unit cell at every corner: predicted against ngspice (make size-checks of 2026-12-20)
 
    =======  ==========================  ===========================  ========================  ==========================
    corner   cell current (limit 1%)     cell Rout (limit 10%)        source VSD (limit 10 mV)  cell noise at 1 MHz (10%)
@@ -407,22 +435,28 @@ of ff_cold. The sigma_lsb rows, at tt, allow 25%.
 The source device alone agrees within 0.23% to 1.23% in noise. The Rout from the table's gds is 1.0%
 to 4.1% below the simulated one at every corner, so the Rout predictions lean low.
 
-.. table:: Second check of the reference's spread at tt (make size of 2026-12-20)
+.. table:: Second check of the reference's spread at tt (make size-checks of 2026-12-20)
 
    ====================================  =========  =========  ======  =====
    figure                                predicted  simulated  error   limit
    ====================================  =========  =========  ======  =====
-   s_ref (%)                             0.32427    0.31853    +1.80%  15%
-   one unit cell with its reference (%)  3.1271     3.084      +1.40%  15%
+   s_ref (%)                             0.32427    0.31833    +1.87%  15%
+   one unit cell with its reference (%)  3.1271     3.212      -2.64%  15%
    ====================================  =========  =========  ======  =====
 
 At every corner the unit cell of the smallest source of whole cells is simulated in ngspice at its
 predicted VB, VC and drain voltage, with a noiseless current sense, its Rout from the current with
-the drain 10 mV either side, together with its source device alone at the predicted VSD. The kit's Monte Carlo draws 400 references (92 cells and the level shift, IREF from
-an ideal source), each with one unit cell and a copy of the reference's 92 cells as a source, at
-most 400 devices to a run, each run with its own fixed seed. The copy and the reference are alike,
-so the copy spreads sqrt(2) s_ref, which gives s_ref without the fit. A check that misses its limit
-stops the sizer with its report written and no design file.
+the drain 10 mV either side, together with its source device alone at the predicted VSD.
+
+The kit's Monte Carlo draws 400 references (92 cells and the level shift, IREF from an ideal
+source), each with one unit cell and one unit cell drawn without mismatch (the kit's ``mm_ok=0``),
+two references to a run of at most 400 devices, each run with its own fixed seed. The cell without
+mismatch moves with the reference's VB and VC alone, so its spread is s_ref itself, measured
+without the fit. Both figures come from 400 samples, with a standard error of 3.5% against the 15%
+limit. Until the run above, a copy of the reference's 92 cells stood in place of the cell without
+mismatch and spread by sqrt(2) s_ref. That copy doubled the devices of every reference to 371 and
+cost about 4.2 s a run on one core, some 1700 CPU-s for the 400 runs; it gave s_ref +1.80% and the
+unit cell +1.40% on the same design.
 
 .. list-table:: Second checks of the sizer's figures (``tests/test_sizer.py``, ``tests/test_devices.py``)
    :header-rows: 1
@@ -453,7 +487,7 @@ stops the sizer with its report written and no design file.
    * - Rout of one unit cell
      - against a hand calculation r1 + r2 + (gm2 + gmb2) r1 r2 with gm, gds and gmb from the gm/ID
        path of a synthetic table, within 2%, and against the current of two more solves 10 mV
-       either side of the drain, within 5%; in ``make size`` against ngspice, above
+       either side of the drain, within 5%; in ``make size-checks`` against ngspice, above
    * - noise, full scale and Rout of a design
      - the reference's noise against M^2 N_R times a reference cell's, the full scale against the
        sum of the sources and Rout against the sources in parallel, on a synthetic table
@@ -462,6 +496,13 @@ stops the sizer with its report written and no design file.
        each saturation margin just past it, the worst cascode and the noisier corner in both orders
    * - area estimate
      - the cell's strip against signoff's area of the unit cell's layout
+   * - order of the search's tests
+     - the search with the screen first finds the design of the earlier order with the stacks first,
+       on five seeded draws of screen, stack and full results over the candidates of a synthetic
+       table; the stacks of a candidate are simulated first at the corner of the most misses, and
+       one that misses there takes no more runs
+   * - behavioural Monte Carlo over worker processes
+     - INL, DNL, gaps and passes equal to the bit to those of one process
    * - linearity yield and k
      - a yield just below 99% is refused and one just above accepted, in the search and with the
        simulated stacks; a screen just below its floor skips the full run; the least yield over
@@ -490,11 +531,56 @@ Limits of the model
 - The area is an estimate: a square array, one ring of dummy cells and a 2 um guard ring, and the
   switch pairs as drawn in dac10_switch with a 1.8 um p-well between own wells (rule NW.b1).
 
-``make size`` took 561 s on 6 cores (``taskset -c 2-7``, 40 minutes of processor time) in a run of
-2026-12-20 that wrote the committed design file again byte for byte, while a CI run used the other
-two cores. From the times of its run folders: the 1155 stack runs of the search for 231 candidates
-took 132 s, the spread check (78 runs) 27 s, the device sizing on one core 73 s, and the
-kit Monte Carlo of the reference (400 runs of some 370 devices each, one reference to a run) 270 s.
-The behavioural Monte Carlo runs about 2600 draws a second on one core for k = 15 with the noise
-model (10,000 draws in 3.8 s, 2026-12-20), so a full judgement of one design, 10,000 draws at each
-of three corners, takes about 12 s.
+Cost
+----
+
+Both commands count the runs and the processor seconds of every stage, ngspice and the worker
+processes included, and print them at the end of their reports (``build/design/cost.rst`` and
+``build/design/checks/cost.rst``). The tables below come from one run of each on two cores
+(``taskset -c 0,1``) on 2026-12-20, the runs of the tables above. For the stages in the sizer's
+own process the runs are the unit-cell trials at every corner, the search rounds and the designs
+whose devices were sized. ``make size`` took 2 min 3 s and ``make size-checks`` 5 min 18 s there.
+
+.. table:: Cost of make size on two cores (2026-12-20)
+
+   ======================  ====  =======
+   stage                   runs  CPU (s)
+   ======================  ====  =======
+   unit cells              1440  2.7
+   ratios and candidates   1     9.4
+   screens                 236   43.2
+   stacks                  113   43.5
+   full judgements         3     6.9
+   judgements with stacks  3     6.3
+   devices                 1     13.1
+   report and plots        0     3.6
+   total                   1797  128.6
+   ======================  ====  =======
+
+.. table:: Cost of make size-checks on two cores (2026-12-20)
+
+   ================================  ====  =======
+   stage                             runs  CPU (s)
+   ================================  ====  =======
+   kit Monte Carlo of the spread     78    158.4
+   unit cell at every corner         5     0.6
+   kit Monte Carlo of the reference  200   459.8
+   report                            0     0.0
+   total                             283   618.8
+   ================================  ====  =======
+
+Before the screen came ahead of the stacks, ``make size`` held its checks as well and took 2817 s of
+user and 56 s of system time on eight cores (8 min 23 s, one run of 2026-12-20 that wrote the
+same design file). Four changes brought the design file to 129 CPU-s and the checks to 619 CPU-s,
+each with the same results, except the reference check, whose Monte Carlo is new:
+
+- The search screens a candidate before it simulates its stacks, and simulates them first at the
+  corner that has failed most often (113 stack runs rather than 1155).
+- The behavioural Monte Carlo runs over a process pool. Its pre-correction works on 64 draws at a
+  time so that its code arrays stay in the cache, its comparisons count their votes in place, and
+  INL and DNL are taken without arrays of every code (about 0.20 s rather than 0.27 s for 1000
+  draws of the k = 16 design on one core, with the same doubles).
+- The table lookups keep their grids and the node values they have read as Python floats (the
+  device sizing takes 13 s rather than 53 to 73 s on one core, with the same doubles).
+- The reference check draws a cell without mismatch in place of a copy of the reference's cells
+  (section Checks).

@@ -373,21 +373,36 @@ def test_absolute_comparison_both_ways():
 
 def test_reference_check_of_missing_or_garbled_runs_fails():
     sized = devices.Sized(None, (), None, (0.02,), (0.0,), (0.004,), (), (), ())
-    good = [{f"unit_{i}": 7.8e-6 * (1 + 0.02 * math.sin(i)), f"copy_{i}": 2.5e-4 * (1 + 0.005 * math.cos(i))}
+    good = [{f"unit_{i}": 7.8e-6 * (1 + 0.02 * math.sin(i)), f"nominal_{i}": 7.9e-6 * (1 + 0.004 * math.cos(i))}
             for i in range(devices.REFERENCE_INSTANCES)]
     rows = devices.reference_rows(sized, good)
     assert [row.what for row in rows] == ["s_ref, the reference's shared spread", "one unit cell with its reference"]
-    with pytest.raises(DacresError, match="399 unit and 400 copy currents"):
-        devices.reference_rows(sized, good[:-1] + [{"copy_399": 2.5e-4}])
+    with pytest.raises(DacresError, match="399 unit and 400 nominal currents"):
+        devices.reference_rows(sized, good[:-1] + [{"nominal_399": 7.9e-6}])
     with pytest.raises(DacresError, match="not positive"):
-        devices.reference_rows(sized, good[:-1] + [{"unit_399": -1e-6, "copy_399": 2.5e-4}])
+        devices.reference_rows(sized, good[:-1] + [{"unit_399": -1e-6, "nominal_399": 7.9e-6}])
+
+
+def test_reference_check_takes_s_ref_from_the_cell_without_mismatch():
+    # the cell without mismatch spreads by s_ref itself, not by sqrt(2) s_ref as a copy of the
+    # reference's cells would, so its sample spread is taken as it is
+    sized = devices.Sized(None, (), None, (0.02,), (0.0,), (0.004,), (), (), ())
+    nominal = 7.9e-6 * (1 + 0.004 * numpy.sqrt(2) * numpy.sin(numpy.arange(devices.REFERENCE_INSTANCES)))
+    unit = 7.8e-6 * (1 + 0.02 * numpy.sqrt(2) * numpy.cos(numpy.arange(devices.REFERENCE_INSTANCES)))
+    figures = [{f"unit_{i}": float(unit[i]), f"nominal_{i}": float(nominal[i])} for i in range(len(unit))]
+    shared, whole = devices.reference_rows(sized, figures)
+    assert shared.measured == pytest.approx(numpy.std(nominal, ddof=1) / nominal.mean(), rel=1e-12)
+    assert shared.measured == pytest.approx(0.004, rel=0.01)
+    assert whole.predicted == pytest.approx(math.hypot(0.02, 0.004))
+    assert whole.measured == pytest.approx(numpy.std(unit, ddof=1) / unit.mean(), rel=1e-12)
 
 
 def test_reference_runs_hold_their_instances_within_the_device_count():
-    for cells in (1, 36, 99, 128):
+    for cells in (1, 36, 92, 99, 128):
         counts = devices.reference_parts(cells)
         assert sum(counts) == devices.REFERENCE_INSTANCES
-        assert max(counts) * (4 * cells + 3) <= max(devices.REFERENCE_DEVICES, 4 * cells + 3)
+        assert max(counts) * (2 * cells + 5) <= max(devices.REFERENCE_DEVICES, 2 * cells + 5)
+    assert devices.reference_parts(92) == [2] * 200
 
 
 # A SIZED DESIGN FOR THE SIZER'S TESTS

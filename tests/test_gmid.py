@@ -203,6 +203,34 @@ def test_with_width_scales_every_extensive_value(table):
     assert double.gm_id == point.gm_id and double.vgs == point.vgs
 
 
+def test_point_at_the_greatest_gm_id_is_the_stored_node(tmp_path, table):
+    loaded = load_table(saved(tmp_path, table))
+    index = (0, 1, 1, 0, 1)       # the noise is taken at this node too
+    curve = loaded.values["gm_id"][index]
+    start = int(numpy.argmax(curve))
+    point = Lookup(loaded, "tt", finger_w_um=5.0).point(float(curve[start]), 1.0, 1.0, 1e-6)
+    assert point.vgs == loaded.vgs[start]
+    for name in ("vth", "vdsat"):
+        assert getattr(point, name) == loaded.values[name][index][start]
+    assert point.id_w == pytest.approx(float(loaded.values["id_w"][index][start]), rel=1e-12)
+
+
+def test_lookup_repeats_exactly_once_its_nodes_are_kept(table):
+    # the same doubles from a lookup that has served many biases and from a fresh one
+    used = Lookup(table, "tt", finger_w_um=5.0)
+    biases = [(gm_id, l_um, vds, vsb) for gm_id in (6.0, 10.0, 15.0) for l_um in (0.5, 0.7, 1.0, 1.4)
+              for vds in (0.5, 0.8, 1.0) for vsb in (0.0, 0.3)]
+    for gm_id, l_um, vds, vsb in biases + biases[::-1]:
+        vgs = used.point(gm_id, l_um, vds, 1e-6, vsb).vgs
+        used.at_vgs(l_um, vgs, vds, vsb)
+    for gm_id, l_um, vds, vsb in biases:
+        fresh = Lookup(table, "tt", finger_w_um=5.0)
+        point = fresh.point(gm_id, l_um, vds, 1e-6, vsb)
+        assert used.point(gm_id, l_um, vds, 1e-6, vsb) == point
+        assert used.at_vgs(l_um, point.vgs, vds, vsb) == fresh.at_vgs(l_um, point.vgs, vds, vsb)
+        assert used.noise_at_vgs(l_um, point.vgs) == fresh.noise_at_vgs(l_um, point.vgs)
+
+
 # TABLE FILES
 
 def test_round_trip(tmp_path, table):

@@ -6,7 +6,7 @@ import pytest
 from scipy.stats import binom, norm
 
 from dacres import DacresError
-from dacres.linearity import end_point
+from dacres.linearity import end_point, worst
 from dacres.selfcal import (Comparator, Plan, Yield, codes, draw_currents, gap_rule, measure, monte_carlo,
                             precorrect, redundancy, scaled, transfer)
 
@@ -27,8 +27,8 @@ def rows(name):
 
 def test_noiseless_tie_is_not_larger():
     comparator = Comparator()
-    assert not comparator.larger(1.0, 1.0, None)
-    assert comparator.larger(1.0 + 1e-12, 1.0, None)
+    assert not comparator.decide(1.0, 1.0, None, 1, 1)
+    assert comparator.decide(1.0 + 1e-12, 1.0, None, 1, 1)
     assert not comparator.decide(1.0, 1.0 + 1e-12, None)
 
 
@@ -108,6 +108,55 @@ def test_plain_majority_flags_a_tie_in_half_of_the_measurements():
 def test_comparator_with_noise_needs_a_generator():
     with pytest.raises(DacresError, match="seeded random generator"):
         measure(THESIS_CHIP, NOISY)
+
+
+def vote_by_vote(currents, comparator, rng, mode):
+    """The search of measure() one comparison at a time, each the sign of the difference plus the
+    comparator's noise."""
+    def larger(first, second):
+        difference = first - second
+        if comparator.noise_lsb:
+            difference = difference + rng.normal(0.0, comparator.noise_lsb, difference.shape)
+        return difference > 0
+
+    def majority(first, second):
+        if not comparator.noise_lsb:
+            return larger(first, second)
+        count = sum(larger(first, second).astype(int) for _ in range(comparator.search_votes))
+        return count > comparator.search_votes // 2
+
+    draws, count = currents.shape
+    weights = numpy.zeros((draws, count))
+    weights[:, 0] = 1.0
+    flags = numpy.zeros((draws, count), dtype=bool)
+    for j in range(1, count):
+        target = currents[:, j]
+        everything = currents[:, :j].sum(axis=1)
+        votes = sum(larger(target, everything).astype(int) for _ in range(comparator.votes))
+        flags[:, j] = votes >= comparator.needed
+        chosen = numpy.ones((draws, j), dtype=bool)
+        total = everything if mode == "binding" else numpy.zeros(draws)
+        for i in range(j - 1, -1, -1):
+            if mode == "binding":
+                chosen[:, i] = flags[:, j] | majority(target, total - currents[:, i])
+                total = numpy.where(chosen[:, i], total, total - currents[:, i])
+            else:
+                chosen[:, i] = flags[:, j] | ~majority(total + currents[:, i], target)
+                total = numpy.where(chosen[:, i], total + currents[:, i], total)
+        weights[:, j] = (chosen * weights[:, :j]).sum(axis=1)
+    return weights, flags
+
+
+@pytest.mark.parametrize("mode", ["binding", "thesis"])
+@pytest.mark.parametrize("comparator", [NOISY, Comparator(0.05, 23, 12), Comparator(0.2, 3, 2, 1)],
+                         ids=["noise model", "plain majority", "single decisions"])
+def test_search_draws_the_noise_of_every_vote_as_larger_does(comparator, mode):
+    currents = draw_currents(numpy.array([1.0, 0.97, 1.8, 3.2, 5.9, 10.5, 19.0, 34.0]), numpy.full(8, 0.03), 400,
+                             numpy.random.default_rng(20264))
+    found = measure(currents, comparator, numpy.random.default_rng(20265), mode)
+    weights, flags = vote_by_vote(currents, comparator, numpy.random.default_rng(20265), mode)
+    assert numpy.array_equal(found.weights, weights)
+    assert numpy.array_equal(found.flags, flags)
 
 
 # SEARCH: HAND-WORKED CASES
@@ -291,15 +340,25 @@ def test_linearity_limits_just_inside_and_past(inl, dnl, passed):
     assert bool(found.passed(0.5, 0.5)) == passed
 
 
+@pytest.mark.parametrize("direction", [1.0, -1.0])
+def test_worst_inl_and_dnl_are_those_of_end_point_to_the_bit(direction):
+    levels = direction * numpy.cumsum(numpy.random.default_rng(20268).uniform(0.5, 1.5, (300, 1024)), axis=1)
+    found = end_point(levels)
+    inl, dnl = worst(levels)
+    assert numpy.array_equal(inl, found.inl_lsb) and numpy.array_equal(dnl, found.dnl_lsb)
+    assert worst(levels[0]) == (found.inl_lsb[0], found.dnl_lsb[0])
+
+
 @pytest.mark.parametrize("levels, message", [
     ([0.0, 1.0], "at least 3 codes"),
     ([[[0.0, 1.0, 2.0]]], "at least 3 codes"),
     ([0.0, float("nan"), 2.0], "not finite"),
     ([1.0, 2.0, 1.0], "equal end points"),
 ])
-def test_garbled_transfer_curve_fails(levels, message):
+@pytest.mark.parametrize("function", [end_point, worst])
+def test_garbled_transfer_curve_fails(function, levels, message):
     with pytest.raises(DacresError, match=message):
-        end_point(levels)
+        function(levels)
 
 
 @pytest.mark.parametrize("currents, message", [
@@ -360,6 +419,15 @@ def test_monte_carlo_against_a_plain_computation():
         assert found.dnl_lsb[draw] == pytest.approx(dnl, abs=1e-9)
     holds = (found.inl_lsb <= 0.5) & (found.dnl_lsb <= 0.5)
     assert found.passed == int((holds & ~found.gap).sum())
+
+
+def test_monte_carlo_gives_end_point_of_transfer_to_the_bit():
+    found = monte_carlo(DESIGN_ALPHAS, DESIGN_SIGMAS, 300, 4, NOISY, 10, 0.5, 0.5)
+    rng = numpy.random.default_rng(4)
+    currents = draw_currents(DESIGN_ALPHAS, DESIGN_SIGMAS, 300, rng)
+    linearity = end_point(transfer(measure(currents, NOISY, rng).weights, currents, 10))
+    assert numpy.array_equal(found.inl_lsb, linearity.inl_lsb)
+    assert numpy.array_equal(found.dnl_lsb, linearity.dnl_lsb)
 
 
 def test_monte_carlo_is_repeatable_with_its_seed():

@@ -49,7 +49,7 @@ def test_make_sets_up_the_venv_before_the_views(clone):
 def test_python_on_the_command_line_wins(clone):
     steps = plan(clone, "test", "PYTHON=/usr/bin/python3")
     assert "venv" not in steps
-    assert steps.strip() == "/usr/bin/python3 -m pytest -q"
+    assert steps.strip() == "/usr/bin/python3 -m pytest -q -rx"
 
 
 def test_python_from_the_environment_does_not_skip_the_venv(clone):
@@ -69,7 +69,7 @@ def set_times(clone, stamp_seconds, pyproject_seconds):
 
 def test_installed_venv_is_kept(clone):
     set_times(clone, 1_800_000_001, 1_800_000_000)
-    assert plan(clone, "test").strip() == ".venv/bin/python -m pytest -q"
+    assert plan(clone, "test").strip() == ".venv/bin/python -m pytest -q -rx"
 
 
 def test_venv_is_installed_again_after_pyproject_changes(clone):

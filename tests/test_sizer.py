@@ -195,8 +195,10 @@ def sized(tmp_path_factory, table):
     """One sizing from the synthetic table and fit, with every stack 0.2% off."""
     settings, limits, lookups, model = sizer.load_inputs(input_files(tmp_path_factory.mktemp("sized"), table))
     simulate, calls = fake_stacks()
-    results, criterion = sizer.size(settings, limits, lookups, model, simulate, progress=lambda line: None)
-    return settings, limits, results, criterion, calls
+    ledger = sizer.Ledger()
+    results, criterion = sizer.size(settings, limits, lookups, model, simulate, progress=lambda line: None,
+                                    ledger=ledger)
+    return settings, limits, results, criterion, calls, ledger
 
 
 def test_inputs_are_read(inputs):
@@ -487,24 +489,36 @@ def test_build_ratios_reaches_the_full_scale_or_says_why():
 def fake_stacks(error=0.002):
     calls = []
 
-    def simulate(designs):
-        calls.append([design.unit for design in designs])
-        return [[{source.stack: error for source in design.ratios.sources if source.stack}] * 2 for design in designs]
+    def simulate(designs, places):
+        calls.append(([design.unit for design in designs], tuple(places)))
+        return [[{source.stack: error for source in design.ratios.sources if source.stack}] * len(places)
+                for design in designs]
     return simulate, calls
 
 
+def fake_stack_errors(designs, corners, *rest, **keywords):
+    return fake_stacks()[0](designs, range(len(corners)))
+
+
 def test_size_from_a_table_and_a_fit(sized, tmp_path):
-    settings, limits, results, criterion, calls = sized
+    settings, limits, results, criterion, calls, ledger = sized
     assert sorted(results) == [13, 14, 15, 16]
     assert sizer.chosen_k(results) == 15
     assert "no design holds 85% linearity yield" in results[14]
     chosen = results[15]
     assert isinstance(chosen, sizer.Checked), chosen
     assert chosen.least.value >= 4.0
-    # stacks are simulated in batches as the search reaches them, each unit cell once
-    assert calls and all(1 <= len(units) <= sizer.STACK_BATCH for units in calls)
-    simulated = [sizer.geometry(unit) for units in calls for unit in units]
+    # stacks are simulated one candidate at a time once its screen holds, each unit cell and corner once
+    assert calls and all(len(units) == 1 for units, _ in calls)
+    simulated = [(sizer.geometry(unit), place) for units, places in calls for unit in units for place in places]
+    assert len(simulated) == len(set(simulated))
+    simulated = [sizer.geometry(unit) for units, _ in calls for unit in units]
     assert sizer.geometry(chosen.design.unit) in simulated
+    screens = [row for row in ledger.yields if row[0] == "screen"]
+    assert len(set(simulated)) <= sum(row[2] >= row[4] for row in screens)
+    assert ledger.costs["screens"].runs == len(screens) > 0
+    assert ledger.costs["full judgements"].runs == sum(row[0] == "full judgement" for row in ledger.yields) > 0
+    assert ledger.costs["unit cells"].runs > 0 and ledger.costs["devices"].runs == 0
     assert all(found.linearity_yield >= 0.85 for found in chosen.linearity.values())
 
     sized_ = fake_sized(chosen.design, ["tt", "ss_hot"])
@@ -529,16 +543,43 @@ def test_unit_cell_whose_stacks_miss_the_budget_is_left_out(inputs):
     settings, limits, lookups, model = sizer.load_inputs(inputs)
     first = []
 
-    def simulate(designs):
+    def simulate(designs, places):
         if not first:
             first.extend(sizer.geometry(design.unit) for design in designs)
-            return [[{source.stack: 0.05 for source in design.ratios.sources if source.stack}] * 2 for design in designs]
-        return fake_stacks()[0](designs)
+            return [[{source.stack: 0.05 for source in design.ratios.sources if source.stack}] * len(places)
+                    for design in designs]
+        return fake_stacks()[0](designs, places)
 
     results, _ = sizer.size(settings, limits, lookups, model, simulate, progress=lambda line: None)
     chosen = results[sizer.chosen_k(results)]
     assert isinstance(chosen, sizer.Checked)
     assert sizer.geometry(chosen.design.unit) not in first
+
+
+@pytest.mark.parametrize("failing", [0, 1])
+def test_stacks_are_simulated_first_at_the_corner_that_failed_most(inputs, failing):
+    # every unit cell but the chosen one misses the budget at one corner: after the first miss,
+    # each candidate takes one run there and is passed over; the one that holds takes both corners
+    settings, limits, lookups, model = sizer.load_inputs(inputs)
+    calls = []
+    holding = []
+
+    def simulate(designs, places):
+        calls.append((sizer.geometry(designs[0].unit), tuple(places)))
+        good = not holding and len(calls) > 6 or sizer.geometry(designs[0].unit) in holding
+        if good:
+            holding.append(sizer.geometry(designs[0].unit))
+        error = {place: 0.002 if good or place != failing else 0.0101 for place in places}
+        return [[{source.stack: error[place] for source in design.ratios.sources if source.stack}
+                 for place in places] for design in designs]
+
+    results, _ = sizer.size(settings, limits, lookups, model, simulate, progress=lambda line: None)
+    chosen = results[sizer.chosen_k(results)]
+    assert sizer.geometry(chosen.design.unit) == holding[0]
+    misses = [places for geometry, places in calls if geometry not in holding]
+    assert misses[0] == (0,) and all(len(places) == 1 for places in misses)
+    assert all(places == (failing,) for places in misses[2:])
+    assert {place for geometry, places in calls if geometry == holding[0] for place in places} == {0, 1}
 
 
 def passing_spreads(checked, corners, *rest, **keywords):
@@ -553,70 +594,106 @@ def passing_checks(corner, design, sized, *rest, **keywords):
     return [devices.Comparison("unit cell current", 7.81e-6, 7.82e-6, 0.01, " uA", 1e6)]
 
 
+def size_command(inputs):
+    return cli.main(["size", "--settings", inputs.settings, "--limits", inputs.limits, "--tables", inputs.tables,
+                     "--mismatch", inputs.mismatch, "--out", inputs.out, "--plots", inputs.plots, "--jobs", "1"])
+
+
+def checks_command(inputs):
+    return cli.main(["size-checks", "--state", str(Path(inputs.out) / sizer.STATE), "--out", inputs.out,
+                     "--jobs", "1"])
+
+
 def test_main_writes_the_design_and_its_report(inputs, monkeypatch, capsys):
-    monkeypatch.setattr(sizer, "stack_errors", lambda designs, *rest, **keywords: fake_stacks()[0](designs))
-    monkeypatch.setattr(sizer, "spread_check", passing_spreads)
+    monkeypatch.setattr(sizer, "stack_errors", fake_stack_errors)
     monkeypatch.setattr(devices, "size_devices", fake_device_sizing)
-    monkeypatch.setattr(sizer, "device_checks", passing_checks)
-    assert cli.main(["size", "--settings", inputs.settings, "--limits", inputs.limits, "--tables", inputs.tables,
-                     "--mismatch", inputs.mismatch, "--out", inputs.out, "--plots", inputs.plots]) == 0
+    assert size_command(inputs) == 0
     out = capsys.readouterr().out
     assert "Designs for k = 13 to 16" in out and "Sources of the k = 15 design" in out
-    for name in ("dac10.json", "report.txt", "designs.rst", "sources.rst", "devices.rst", "predictions.rst",
-                 "noise.rst", "bias.rst", "bodies.rst"):
+    for name in ("dac10.json", sizer.STATE, "report.txt", "designs.rst", "sources.rst", "devices.rst",
+                 "predictions.rst", "noise.rst", "bias.rst", "bodies.rst", "cost.rst"):
         assert (Path(inputs.out) / name).stat().st_size > 0
     assert (Path(inputs.plots) / "sizer_confidence.png").stat().st_size > 0
     assert (Path(inputs.plots) / "sizer_devices.png").stat().st_size > 0
-    assert "Spread of the design's sources against the kit's Monte Carlo" in out
-    assert "Cascodes tried, shortest first" in out
-    assert "Predictions per corner at full scale" in out and "unit cell current: predicted 7.81 uA" in out
+    assert "Cascodes tried, shortest first" in out and "Predictions per corner at full scale" in out
+    assert "Cost of the sizing" in out and "Spread of the design's sources" not in out
+    assert "Linearity yield over the draws without a gap" in out
+    assert not (Path(inputs.out) / sizer.CHECKED).exists()
 
 
-def test_main_with_a_second_check_past_its_tolerance_writes_no_design(inputs, monkeypatch, capsys):
-    monkeypatch.setattr(sizer, "stack_errors", lambda designs, *rest, **keywords: fake_stacks()[0](designs))
-    monkeypatch.setattr(sizer, "spread_check", passing_spreads)
+def test_checks_of_the_chosen_design_pass_and_say_so(inputs, monkeypatch, capsys):
+    monkeypatch.setattr(sizer, "stack_errors", fake_stack_errors)
     monkeypatch.setattr(devices, "size_devices", fake_device_sizing)
+    assert size_command(inputs) == 0
+    monkeypatch.setattr(sizer, "spread_check", passing_spreads)
+    monkeypatch.setattr(sizer, "device_checks", passing_checks)
+    assert checks_command(inputs) == 0
+    out = capsys.readouterr().out
+    assert "Spread of the design's sources against the kit's Monte Carlo" in out
+    assert "unit cell current: predicted 7.81 uA" in out and "Cost of the checks" in out
+    assert (Path(inputs.out) / sizer.CHECKED).stat().st_size > 0
+    assert (Path(inputs.out) / "checks" / "report.txt").stat().st_size > 0
+
+
+def test_checks_with_a_second_check_past_its_tolerance_fail(inputs, monkeypatch, capsys):
+    monkeypatch.setattr(sizer, "stack_errors", fake_stack_errors)
+    monkeypatch.setattr(devices, "size_devices", fake_device_sizing)
+    assert size_command(inputs) == 0
+    (Path(inputs.out) / sizer.CHECKED).write_text("left over from an earlier run")
+    monkeypatch.setattr(sizer, "spread_check", passing_spreads)
     monkeypatch.setattr(sizer, "device_checks", lambda *rest, **keywords: [
         devices.Comparison("unit cell noise at 1 MHz", 1.0e-12, 1.2e-12, 0.1, " pA/rtHz", 1e12)])
-    assert cli.main(["size", "--settings", inputs.settings, "--limits", inputs.limits, "--tables", inputs.tables,
-                     "--mismatch", inputs.mismatch, "--out", inputs.out, "--plots", inputs.plots]) == 1
+    assert checks_command(inputs) == 1
     assert "second check(s) of the cascode, switch and bias predictions fail: unit cell noise" in capsys.readouterr().err
-    assert not (Path(inputs.out) / "dac10.json").exists()
-    assert "FAIL" in (Path(inputs.out) / "report.txt").read_text()
+    assert not (Path(inputs.out) / sizer.CHECKED).exists()
+    assert "FAIL" in (Path(inputs.out) / "checks" / "report.txt").read_text()
+
+
+def test_checks_with_a_spread_past_the_tolerance_fail(inputs, monkeypatch, capsys):
+    monkeypatch.setattr(sizer, "stack_errors", fake_stack_errors)
+    monkeypatch.setattr(devices, "size_devices", fake_device_sizing)
+    assert size_command(inputs) == 0
+    monkeypatch.setattr(sizer, "device_checks", passing_checks)
+    monkeypatch.setattr(sizer, "spread_check", lambda checked, corners, *rest, **keywords: [
+        sizer.Spread("tt", 1, 0.02, 0.021, 7.8, 400), sizer.Spread("tt", 30, 0.002, 0.0025, 0.26, 400)])
+    assert checks_command(inputs) == 1
+    assert "misses the kit's Monte Carlo by more than 15% (worst 20.0%)" in capsys.readouterr().err
+    assert not (Path(inputs.out) / sizer.CHECKED).exists()
+    assert "FAIL" in (Path(inputs.out) / "checks" / "report.txt").read_text()
+
+
+def test_checks_of_a_missing_or_garbled_state_fail(inputs, capsys):
+    assert checks_command(inputs) == 1
+    assert "no such file (make size writes it)" in capsys.readouterr().err
+    state = Path(inputs.out) / sizer.STATE
+    state.parent.mkdir(parents=True)
+    state.write_bytes(b"not a pickle")
+    assert checks_command(inputs) == 1
+    assert "cannot read the chosen design" in capsys.readouterr().err
+    sizer.write_state({"checked": None, "settings": None, "limits": None}, state)
+    assert checks_command(inputs) == 1
+    assert "does not hold a sized design" in capsys.readouterr().err
+    assert not (Path(inputs.out) / sizer.CHECKED).exists()
 
 
 def test_main_without_devices_that_hold_writes_no_design(inputs, monkeypatch, capsys):
-    monkeypatch.setattr(sizer, "stack_errors", lambda designs, *rest, **keywords: fake_stacks()[0](designs))
-    monkeypatch.setattr(sizer, "spread_check", passing_spreads)
+    monkeypatch.setattr(sizer, "stack_errors", fake_stack_errors)
 
     def refuse(*rest, **keywords):
         raise DacresError("no cascode, switch and bias hold the specification: body on vdd: noise 28 pA/rtHz")
     monkeypatch.setattr(devices, "size_devices", refuse)
-    assert cli.main(["size", "--settings", inputs.settings, "--limits", inputs.limits, "--tables", inputs.tables,
-                     "--mismatch", inputs.mismatch, "--out", inputs.out, "--plots", inputs.plots]) == 1
+    Path(inputs.out).mkdir(parents=True)
+    (Path(inputs.out) / sizer.STATE).write_text("left over from an earlier run")
+    assert size_command(inputs) == 1
     assert "no cascode, switch and bias hold" in capsys.readouterr().err
     assert not (Path(inputs.out) / "dac10.json").exists()
-
-
-def test_main_with_a_spread_past_the_tolerance_writes_no_design(inputs, monkeypatch, capsys):
-    monkeypatch.setattr(sizer, "stack_errors", lambda designs, *rest, **keywords: fake_stacks()[0](designs))
-    monkeypatch.setattr(devices, "size_devices", fake_device_sizing)
-    Path(inputs.out).mkdir(parents=True)
-    (Path(inputs.out) / "dac10.json").write_text("{}")
-    monkeypatch.setattr(sizer, "spread_check", lambda checked, corners, *rest, **keywords: [
-        sizer.Spread("tt", 1, 0.02, 0.021, 7.8, 400), sizer.Spread("tt", 30, 0.002, 0.0025, 0.26, 400)])
-    assert cli.main(["size", "--settings", inputs.settings, "--limits", inputs.limits, "--tables", inputs.tables,
-                     "--mismatch", inputs.mismatch, "--out", inputs.out, "--plots", inputs.plots]) == 1
-    assert "misses the kit's Monte Carlo by more than 15% (worst 20.0%)" in capsys.readouterr().err
-    assert not (Path(inputs.out) / "dac10.json").exists()
-    assert "FAIL" in (Path(inputs.out) / "report.txt").read_text()
+    assert not (Path(inputs.out) / sizer.STATE).exists()
 
 
 def test_main_without_a_design_for_k_fails(inputs, tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(sizer, "stack_errors", lambda designs, *rest, **keywords: fake_stacks()[0](designs))
-    settings = settings_file(tmp_path, _put("search", "max_stack", 2))
-    assert cli.main(["size", "--settings", str(settings), "--limits", inputs.limits, "--tables", inputs.tables,
-                     "--mismatch", inputs.mismatch, "--out", inputs.out, "--plots", inputs.plots]) == 1
+    monkeypatch.setattr(sizer, "stack_errors", fake_stack_errors)
+    inputs.settings = str(settings_file(tmp_path, _put("search", "max_stack", 2)))
+    assert size_command(inputs) == 1
     assert "no k from 13 to 16 has a design" in capsys.readouterr().err
     assert not (Path(inputs.out) / "dac10.json").exists()
 
@@ -661,6 +738,61 @@ def test_screen_just_below_its_floor_skips_the_full_run(trials, step, judged):
     assert f"{len(calls)} judged in full" in result
 
 
+def stacks_first(found, settings, screen, full, stack_fails):
+    """The order of the search before the screen came first: stacks, then screen, then full."""
+    for design in found:
+        if stack_fails(design):
+            continue
+        if screen(design) >= settings.plan.screen_floor and full(design) >= settings.plan.required:
+            return design
+    return None
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3, 4, 5])
+def test_search_with_the_screen_first_finds_the_design_of_the_stacks_first_order(trials, seed):
+    settings, limits, units = trials
+    settings = at_required(settings)
+    found = sizer.candidates(15, settings, BINDING, units)
+    rng = numpy.random.default_rng(seed)
+
+    def name(design):
+        return sizer.geometry(design.unit), design.ratios.sources
+
+    floor = settings.plan.screen_floor
+    screens = dict(zip(map(name, found), rng.choice([floor - 1e-6, floor, 0.995], len(found), p=[0.6, 0.2, 0.2])))
+    fulls = dict(zip(map(name, found), rng.choice([0.99 - 1e-6, 0.99, 0.999], len(found), p=[0.5, 0.2, 0.3])))
+    failing = set(name(design) for design in found if rng.random() < 0.5)
+    prepared, looked = [], []
+
+    def screen(design):
+        assert name(design) in looked, "screened before lookahead was given it"
+        return screens[name(design)]
+
+    def prepare(designs):
+        assert all(screens[name(design)] >= floor for design in designs)
+        prepared.extend(map(name, designs))
+
+    def skip(design):
+        assert name(design) in prepared, "skipped before its stacks were simulated"
+        return name(design) in failing
+
+    def lookahead(designs):
+        assert 1 <= len(designs) <= sizer.SCREEN_BATCH
+        looked.extend(map(name, designs))
+
+    result = search(15, settings, BINDING, units, screen=screen, full=lambda design: fulls[name(design)], skip=skip,
+                    prepare=prepare, lookahead=lookahead)
+    expected = stacks_first(found, settings, lambda design: screens[name(design)], lambda design: fulls[name(design)],
+                            lambda design: name(design) in failing)
+    if expected is None:
+        assert isinstance(result, str)
+    else:
+        assert name(result) == name(expected)
+        held = found.index(expected)
+        assert all(screens[name(design)] < floor or name(design) in failing or fulls[name(design)] < 0.99
+                   for design in found[:held])
+
+
 def fake_yield(value, draws=10000):
     passed = round(value * draws)
     return selfcal.Yield(draws=draws, gaps=0, passed=passed, false_flags=0, missed=0, inl_lsb=numpy.zeros(draws),
@@ -675,6 +807,72 @@ def test_least_yield_over_corners_in_both_orders(values, place):
         sizer.least_yield({})
 
 
+def yield_with_gaps(clean_held, gap_held, gaps, draws=10000):
+    """A Yield whose draws without a gap hold clean_held times and whose draws with a gap hold
+    gap_held times, INL and DNL at 0 LSB where they hold and 1 LSB where they do not."""
+    gap = numpy.zeros(draws, dtype=bool)
+    gap[:gaps] = True
+    holds = numpy.zeros(draws, dtype=bool)
+    holds[:gap_held] = True
+    holds[gaps:gaps + clean_held] = True
+    inl = numpy.where(holds, 0.0, 1.0)
+    return selfcal.Yield(draws=draws, gaps=gaps, passed=clean_held, false_flags=0, missed=gaps, inl_lsb=inl,
+                         dnl_lsb=inl.copy(), gap=gap)
+
+
+def test_yield_without_gaps_and_yield_of_every_draw_differ_where_there_are_gaps():
+    limits = load_limits(LIMITS)
+    # 9860 of 9950 draws without a gap hold (99.10%), and none of the 50 with a gap: 98.60% of every draw
+    found = yield_with_gaps(9860, 0, 50)
+    assert found.linearity_yield == pytest.approx(9860 / 9950)
+    assert sizer.every_draw_yield(found, limits) == pytest.approx(0.986)
+    ledger = sizer.Ledger(yields=[("full judgement", 15, found.linearity_yield,
+                                   sizer.every_draw_yield(found, limits), 0.99)])
+    assert len(ledger.split()) == 1
+    # every draw with a gap holds: the share of every draw is the higher one
+    found = yield_with_gaps(9850, 50, 50)
+    assert sizer.every_draw_yield(found, limits) == pytest.approx(0.99)
+    assert found.linearity_yield == pytest.approx(9850 / 9950)
+    assert found.linearity_yield < 0.99
+    # without a gap the two are equal
+    found = yield_with_gaps(9900, 0, 0)
+    assert sizer.every_draw_yield(found, limits) == found.linearity_yield == pytest.approx(0.99)
+    # the draws that fail sit at 1 LSB: just inside both limits every draw holds
+    inside = dataclasses.replace(limits, inl_max_lsb=1.0, dnl_max_lsb=1.0)
+    assert sizer.every_draw_yield(yield_with_gaps(9900, 0, 0), inside) == 1.0
+    for past in (dataclasses.replace(inside, inl_max_lsb=1 - 1e-9), dataclasses.replace(inside, dnl_max_lsb=1 - 1e-9)):
+        assert sizer.every_draw_yield(yield_with_gaps(9900, 0, 0), past) == pytest.approx(0.99)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_yield_report_names_the_greatest_difference_and_every_split_in_both_orders(order):
+    screens = [("screen", 15, 0.9810, 0.9800, 0.98056), ("screen", 14, 0.95, 0.9502, 0.98056)][::order]
+    ledger = sizer.Ledger(yields=[*screens, ("full judgement", 16, 0.9992, 0.9990, 0.99)])
+    table = {row["judgement"]: row for row in sizer.yield_rows(ledger)}
+    assert table["screen"]["designs"] == 2 and table["screen"]["greatest difference (points)"] == "0.10"
+    assert table["screen"]["on either side of the bar"] == 1
+    assert table["full judgement"]["greatest difference (points)"] == "0.02"
+    assert table["full judgement"]["on either side of the bar"] == 0
+    text = sizer.yield_report(ledger)
+    assert "k = 15, screen: 98.10% without gaps, 98.00% of every draw, bar 98.06%" in text
+    assert "k = 14" not in text and "k = 16" not in text
+
+
+def test_behavioural_yields_over_workers_equal_those_in_one_process(sized):
+    settings, limits, results, criterion, *_ = sized
+    design = results[15].design
+    jobs = [(design, place, 300, None) for place in (0, 1)] + [(design, 1, 200, results[15].errors)]
+    with sizer.Behavioural(settings, limits, criterion, workers=1) as alone:
+        inline = alone.yields(jobs, sizer.Cost())
+    cost = sizer.Cost()
+    with sizer.Behavioural(settings, limits, criterion, workers=2) as pool:
+        spread = pool.yields(jobs, cost)
+    assert cost.runs == 3 and cost.cpu_s > 0
+    for first, second in zip(inline, spread):
+        assert numpy.array_equal(first.inl_lsb, second.inl_lsb) and numpy.array_equal(first.dnl_lsb, second.dnl_lsb)
+        assert (first.passed, first.gaps) == (second.passed, second.gaps)
+
+
 @pytest.mark.parametrize("value, held", [(0.9899, False), (0.9901, True)])
 def test_size_refuses_a_design_whose_yield_with_its_stacks_is_just_below_the_plan(inputs, monkeypatch, value, held):
     settings, limits, lookups, model = sizer.load_inputs(inputs)
@@ -684,8 +882,8 @@ def test_size_refuses_a_design_whose_yield_with_its_stacks_is_just_below_the_pla
         found = sizer.candidates(k, settings, criterion, units)
         if isinstance(found, str):
             return found
-        for position, design in enumerate(found):
-            prepare(found[position:position + sizer.STACK_BATCH])
+        for design in found:
+            prepare([design])
             if not skip(design):
                 return design
         return "none"
@@ -771,7 +969,7 @@ def test_linearity_rows_of_the_limits_are_read():
 
 @pytest.fixture
 def record(sized):
-    settings, limits, results, criterion, _ = sized
+    settings, limits, results, criterion, *_ = sized
     return sizer.design_record(results[15], settings, limits, criterion, {}, fake_sized(results[15].design,
                                                                                           ["tt", "ss_hot"]))
 

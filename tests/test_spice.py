@@ -3,7 +3,7 @@ import re
 import pytest
 
 from dacres import DacresError
-from dacres.spice import Run, read_figures, run, run_all
+from dacres.spice import Cost, Run, read_figures, run, run_all, timed_run
 
 DIVIDER = """* resistor divider with one random parameter
 .param x = agauss(0, 1, 1)
@@ -81,6 +81,20 @@ def test_divider_and_seed(tmp_path, capsys):
 
 def test_duplicate_figure_with_equal_value_is_accepted():
     assert read_figures("x = 1.5\nx = 1.5e+00\n", ("x",)) == {"x": 1.5}
+
+
+def test_cost_counts_every_run_and_the_ngspice_processor_time(tmp_path):
+    runs = [Run(f"divider {index}", tmp_path / str(index), DIVIDER, ("middle",), seed=index) for index in range(3)]
+    cost = Cost()
+    run_all(runs, jobs=2, label="test", cost=cost)
+    assert cost.runs == 3 and cost.cpu_s > 0
+    figures, seconds = timed_run(Run("alone", tmp_path / "alone", DIVIDER, ("middle",)))
+    assert figures["middle"] == pytest.approx(1.5, rel=1e-9)
+    # ngspice loads the kit's compiled models at start-up, which takes processor time of its own
+    assert 0 < seconds < 60
+    before = cost.cpu_s
+    cost.add(2, 1.5)
+    assert cost.runs == 5 and cost.cpu_s == pytest.approx(before + 1.5)
 
 
 # FAILED RUNS

@@ -1,9 +1,9 @@
-* kit Monte Carlo of the reference with one unit cell and a copy of the reference's cells,
+* kit Monte Carlo of the reference with one unit cell and one unit cell drawn without mismatch,
 * {{ count }} instances, corner {{ corner.name }}. Every instance draws its own mismatch while the
 * netlist is parsed.
 .lib cornerMOShv.lib mos_{{ corner.process }}_mismatch
 .temp {{ corner.temp | g }}
-.options reltol=1e-6 abstol=1e-14 vntol=1e-9 gminsteps=0
+.options reltol=1e-6 abstol=1e-14 vntol=1e-9
 
 vdd vdd 0 {{ corner.vdd | g }}
 {% for index in range(count) %}
@@ -19,12 +19,10 @@ ir{{ index }} vc{{ index }} 0 {{ iref_ua | g }}u
 xu{{ index }}s um{{ index }} vb{{ index }} vdd vdd sg13_hv_pmos {{ source }}
 xu{{ index }}c ud{{ index }} vc{{ index }} um{{ index }} vdd sg13_hv_pmos {{ cascode }}
 vu{{ index }} ud{{ index }} 0 {{ vd | g }}
-* a copy of the reference's cells, as one source
-{% for cell in range(cells) %}
-xk{{ index }}s{{ cell }} km{{ index }}_{{ cell }} vb{{ index }} vdd vdd sg13_hv_pmos {{ source }}
-xk{{ index }}c{{ cell }} kd{{ index }} vc{{ index }} km{{ index }}_{{ cell }} vdd sg13_hv_pmos {{ cascode }}
-{% endfor %}
-vk{{ index }} kd{{ index }} 0 {{ vd | g }}
+* one unit cell without mismatch, which spreads by the reference's VB and VC alone
+xn{{ index }}s nm{{ index }} vb{{ index }} vdd vdd sg13_hv_pmos {{ source }} mm_ok=0
+xn{{ index }}c nd{{ index }} vc{{ index }} nm{{ index }} vdd sg13_hv_pmos {{ cascode }} mm_ok=0
+vn{{ index }} nd{{ index }} 0 {{ vd | g }}
 {% endfor %}
 
 .control
@@ -32,8 +30,8 @@ set numdgt=10
 op
 {% for index in range(count) %}
 let unit_{{ index }} = i(vu{{ index }})
-let copy_{{ index }} = i(vk{{ index }})
-print unit_{{ index }} copy_{{ index }}
+let nominal_{{ index }} = i(vn{{ index }})
+print unit_{{ index }} nominal_{{ index }}
 {% endfor %}
 .endc
 .end

@@ -674,6 +674,9 @@ class Lookup:
     def noise_at_vgs(self, l_um, vgs):
         """Thermal and flicker drain-current noise per width (A^2/Hz/um) at the table's noise VDS,
         VSB = 0 and noise frequency, at a bias given by VGS."""
+        for name, value in (("L", l_um), ("VGS", vgs)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise DacresError(f"{name} must be a number, not {value!r}")
         l_weights = self._l_axis.weights(l_um)
         vgs_weights = self._vgs_axis.weights(vgs)
         sums = dict.fromkeys(self.noise, 0.0)

@@ -1,5 +1,5 @@
-import dataclasses
 import concurrent.futures
+import dataclasses
 import math
 import pickle
 import shutil
@@ -1230,9 +1230,10 @@ def size(settings, limits, lookups, model, stack_simulator, progress=print, acce
     search()). A candidate's stacks are simulated once its screen holds, stack_simulator(designs,
     corner indexes) giving for each design a list over those corners of stack -> ratio error; each
     unit cell, device count and corner is simulated once. A candidate that holds a stack past the
-    ratio error budget at some corner is passed over. A design whose yield with its simulated stacks misses the plan
-    at a corner of the linearity row is refused, and its k is searched again, until every k has a
-    design that holds or none. The behavioural Monte Carlo runs over workers processes.
+    ratio error budget at some corner is passed over. A design whose yield with its simulated
+    stacks misses the plan at a corner of the linearity row is refused, and its k is searched
+    again, until every k has a design that holds or none. The behavioural Monte Carlo runs over
+    workers processes.
 
     accept() sizes the devices of the least k's design; a design whose devices cannot be sized is
     refused and its k searched again, at most DEVICE_TRIES times."""

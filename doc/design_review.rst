@@ -46,9 +46,10 @@ Review of the architecture
        search and the comparator model) reaches 99%. alpha_0 plus the measurement error stays
        below 0.5 LSB.
      - ``make size`` picks k as the least count whose design holds 99% over 10,000 draws at tt,
-       ss_hot and ff_cold. In the run of 2026-12-20 that wrote the committed design file, k = 14
-       and 15 reached at most 28.10% and 95.00%, and k = 16 holds 99.92% at the least (tt) with
-       alpha_0 = 0.149 LSB. alpha_0 alone was not enough: the weights' drift and the comparator
+       ss_hot and ff_cold. In a run of 2026-12-20 that simulated every candidate's stacks before its
+       screen, k = 14 and 15 reached at most 28.10% and 95.00% among the candidates whose stacks
+       hold, and k = 16 holds 99.92% at the least (tt) with alpha_0 = 0.149 LSB; the later run that
+       screens first wrote the same design file. alpha_0 alone was not enough: the weights' drift and the comparator
        noise add to it, and with single comparisons the k = 16 design falls to 98.40%, so every
        search decision is the majority of 9 comparisons. Tests in ``tests/test_sizer.py`` refuse a
        yield just below 99% and accept one just above, in the search and with the simulated

@@ -231,6 +231,16 @@ def test_lookup_repeats_exactly_once_its_nodes_are_kept(table):
         assert used.noise_at_vgs(l_um, point.vgs) == fresh.noise_at_vgs(l_um, point.vgs)
 
 
+@pytest.mark.parametrize("l_um, vgs, message", [
+    (math.nan, 1.0, "L must be a number"), ("1u", 1.0, "L must be a number"), (1.0, None, "VGS must be a number"),
+    (1.0, math.inf, "VGS must be a number"), (20.0, 1.0, "L 20 um is outside the table"),
+    (1.0, 3.4, "VGS 3.4 V is outside the table"),
+])
+def test_noise_at_a_garbled_or_outside_bias_fails(table, l_um, vgs, message):
+    with pytest.raises(DacresError, match=message):
+        Lookup(table, "tt", finger_w_um=5.0).noise_at_vgs(l_um, vgs)
+
+
 # TABLE FILES
 
 def test_round_trip(tmp_path, table):

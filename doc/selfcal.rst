@@ -127,9 +127,9 @@ screen, found at most 28.10% (k = 14) and 95.00% (k = 15) among the candidates w
 
 The linearity row of the specification counts every Monte Carlo run, gap or not: a run passes
 when its INL and DNL hold. The sizer's yield leaves the draws with a gap out of both counts, so that
-the confidence alone guards redundancy (design review R8). Counted over every draw, the sizer of
-the min-to-max fault would refuse its candidates for their gaps, and the fault would end with no
-design rather than with one that fails the redundancy row. With N draws, G of them with a gap, P
+the confidence alone guards redundancy. The Design review of the architecture (R8) found that a
+yield over every draw makes the sizer of the min-to-max fault refuse every candidate and end with
+no design, which is a crash rather than a catch of the redundancy row. With N draws, G of them with a gap, P
 draws without a gap that hold and H draws with a gap that hold, the sizer's yield is P / (N - G)
 and the row's share is (P + H) / N, so the two differ only where a draw has a gap.
 

@@ -1220,7 +1220,13 @@ class Ledger:
 
     def split(self):
         """The judgements whose two yields fall on either side of their bar."""
-        return [row for row in self.yields if (row[2] >= row[4]) != (row[3] >= row[4])]
+        return [row for row in self.yields if splits(row)]
+
+
+def splits(row):
+    """Whether one judgement's two yields fall on either side of its bar."""
+    _, _, clean, every, bar = row
+    return (clean >= bar) != (every >= bar)
 
 
 def size(settings, limits, lookups, model, stack_simulator, progress=print, accept=None, workers=1, ledger=None):
@@ -1403,12 +1409,13 @@ def yield_rows(ledger):
     """Per kind of judgement: how many, the greatest difference between the two yields, and how many
     fell on either side of their bar."""
     rows = {}
-    for what, _, clean, every, bar in ledger.yields:
+    for judgement in ledger.yields:
+        what, _, clean, every, _ = judgement
         row = rows.setdefault(what, {"judgement": what, "designs": 0, "greatest difference (points)": 0.0,
                                      "on either side of the bar": 0})
         row["designs"] += 1
         row["greatest difference (points)"] = max(row["greatest difference (points)"], abs(clean - every) * 100)
-        row["on either side of the bar"] += (clean >= bar) != (every >= bar)
+        row["on either side of the bar"] += splits(judgement)
     return [dict(row, **{"greatest difference (points)": f"{row['greatest difference (points)']:.2f}"})
             for row in rows.values()]
 

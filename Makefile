@@ -20,9 +20,12 @@ or name another Python with BASE_PYTHON=..." >&2
 DACRES := $(PYTHON) -m dacres
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := dac10_unit dac10_switch
+SCHEMATICS := $(CELLS) dac10_csa dac10_core
+SYMBOLS := dac10_csa dac10_core
+DESIGN := design/dac10.json
 TEMPLATES := $(wildcard dacres/templates/*.j2)
 
-.PHONY: all venv tables mismatch size size-checks design views schematics netlists layout char test signoff clean
+.PHONY: all venv tables mismatch size size-checks design views schematics netlists layout char mc superposition test signoff clean
 
 all: tables mismatch size size-checks views netlists layout char
 
@@ -84,23 +87,34 @@ design: size-checks
 	cp build/design/dac10.json design/dac10.json
 
 # VIEWS
-# The schematics under xschem/ are generated and committed; `make schematics`
+# The schematics under xschem/, the symbols of the array and the core and the mc bench
+# under benches/ are generated from the design file and committed; `make schematics`
 # renews them, and signoff holds them to the ones built here.
-views: build/views/layout/params.tcl
+VIEWS := build/views/layout/params.tcl $(SCHEMATICS:%=build/views/xschem/%.sch) \
+	$(SYMBOLS:%=build/views/xschem/%.sym) build/views/benches/mc.sp
 
-build/views/layout/params.tcl $(CELLS:%=build/views/xschem/%.sch) &: design/cells.toml $(TEMPLATES) dacres/views.py dacres/design.py | $(VENV_STAMP)
-	$(DACRES) views --design design/cells.toml --out build/views
+views: $(VIEWS)
+
+$(VIEWS) &: $(DESIGN) design/dac10.yaml $(TEMPLATES) dacres/views.py dacres/core.py dacres/design.py dacres/bench.py \
+		dacres/spice.py | $(VENV_STAMP)
+	$(DACRES) views --design $(DESIGN) --out build/views
 
 schematics: views
-	cp $(CELLS:%=build/views/xschem/%.sch) xschem/
+	cp $(SCHEMATICS:%=build/views/xschem/%.sch) $(SYMBOLS:%=build/views/xschem/%.sym) xschem/
+	cp build/views/benches/mc.sp benches/
 
 # NETLISTS
-netlists: $(CELLS:%=build/xschem/%.spice)
+# The core's netlist holds the array's, the unit cell's and the switch pair's too.
+netlists: $(SCHEMATICS:%=build/xschem/%.spice)
+
+build/xschem/dac10_csa.spice: xschem/dac10_unit.sym
+build/xschem/dac10_core.spice: xschem/dac10_csa.sch xschem/dac10_unit.sch xschem/dac10_switch.sch \
+	xschem/dac10_unit.sym xschem/dac10_switch.sym xschem/dac10_csa.sym
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
-		-o build/xschem -N $*.spice $<
+		-o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log >&2; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlists: xschem wrote no subcircuit $* into $@" >&2; exit 1; }
 
 # LAYOUT
@@ -116,9 +130,25 @@ $(CELLS:%=build/gds/%.gds) &: build/views/layout/params.tcl $(wildcard layout/*.
 
 # CHARACTERISATION
 char: build/xschem/dac10_unit.spice build/xschem/dac10_switch.spice | $(VENV_STAMP)
-	$(DACRES) char --design design/cells.toml --limits signoff/dac10.limits.toml \
+	$(DACRES) char --design $(DESIGN) --limits signoff/dac10.limits.toml \
 		--netlist build/xschem/dac10_unit.spice \
 		--switch-netlist build/xschem/dac10_switch.spice --build build
+
+# MONTE CARLO OF THE CORE
+# The mc bench outside signoff, at any count of runs and first seed; signoff's samples
+# are seeds 1 to 200 at tt and 1 to 40 at ss_hot and ff_cold.
+RUNS ?= 40
+SEED ?= 1
+CORNERS ?= tt ss_hot ff_cold
+mc: build/xschem/dac10_core.spice | $(VENV_STAMP)
+	$(DACRES) mc --design $(DESIGN) --netlist build/xschem/dac10_core.spice --deck benches/mc.sp \
+		--runs $(RUNS) --seed $(SEED) --corners $(CORNERS) --out build/mc
+
+# Every corrected code of one sample at transistor level against the sum of its per-source
+# currents (tt, seed 1); it fails beyond 0.01 LSB.
+superposition: build/xschem/dac10_core.spice | $(VENV_STAMP)
+	$(DACRES) superposition --design $(DESIGN) --netlist build/xschem/dac10_core.spice --deck benches/mc.sp \
+		--corner tt --seed 1 --out build/superposition
 
 test: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q -rx

@@ -6,7 +6,8 @@ from pathlib import Path
 
 from . import DacresError
 from .corners import load_corners
-from .design import Device, load_cells
+from .core import load_core
+from .design import Device
 from .spice import Run, deck_template, run_all
 
 UNIT_PINS = ("VDD", "VB", "VC", "D")
@@ -222,7 +223,7 @@ def write_tables(folder, stem, columns, rows, caption):
 # COMMAND
 
 def main(args):
-    cells = load_cells(args.design)
+    cells = load_core(args.design).cells()
     corners = load_corners(args.limits)
     names = [corner.name for corner in corners]
     reference = REFERENCE_CORNER if REFERENCE_CORNER in names else names[0]

@@ -9,11 +9,11 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     views = commands.add_parser("views", help="schematics and layout parameters from the design file")
-    views.add_argument("--design", default="design/cells.toml")
+    views.add_argument("--design", default="design/dac10.json")
     views.add_argument("--out", default="build/views", help="folder for the generated views")
 
     char = commands.add_parser("char", help="unit current, sub-unit ratios and switch drop at every locked corner")
-    char.add_argument("--design", default="design/cells.toml")
+    char.add_argument("--design", default="design/dac10.json")
     char.add_argument("--limits", default="signoff/dac10.limits.toml")
     char.add_argument("--netlist", default="build/xschem/dac10_unit.spice")
     char.add_argument("--switch-netlist", default="build/xschem/dac10_switch.spice")
@@ -53,6 +53,28 @@ def main(argv=None):
     checks.add_argument("--out", default="build/design", help="folder of the design; the checks go into its checks/")
     checks.add_argument("--jobs", type=int, default=0, help="worker processes (0: one per core)")
 
+    from .bench import MC_CORNERS
+    mc = commands.add_parser("mc", help="the mc bench over the kit's mismatch at any count of runs and seed")
+    mc.add_argument("--design", default="design/dac10.json")
+    mc.add_argument("--limits", default="signoff/dac10.limits.toml")
+    mc.add_argument("--netlist", default="build/xschem/dac10_core.spice")
+    mc.add_argument("--deck", default="benches/mc.sp")
+    mc.add_argument("--runs", type=int, default=40)
+    mc.add_argument("--seed", type=int, default=1, help="seed of the first run; run N has seed + N")
+    mc.add_argument("--corners", nargs="+", default=list(MC_CORNERS))
+    mc.add_argument("--out", default="build/mc")
+    mc.add_argument("--jobs", type=int, default=0, help="worker processes (0: one per core)")
+
+    superposition = commands.add_parser("superposition", help="every corrected code at transistor level against the "
+                                                              "sum of the per-source currents of one sample")
+    superposition.add_argument("--design", default="design/dac10.json")
+    superposition.add_argument("--limits", default="signoff/dac10.limits.toml")
+    superposition.add_argument("--netlist", default="build/xschem/dac10_core.spice")
+    superposition.add_argument("--deck", default="benches/mc.sp")
+    superposition.add_argument("--corner", default="tt")
+    superposition.add_argument("--seed", type=int, default=1)
+    superposition.add_argument("--out", default="build/superposition")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "views":
@@ -65,6 +87,10 @@ def main(argv=None):
             from .sizer import main as command
         elif args.command == "size-checks":
             from .sizer import checks_main as command
+        elif args.command == "mc":
+            from .bench import mc_main as command
+        elif args.command == "superposition":
+            from .bench import superposition_main as command
         else:
             from .characterise import main as command
         command(args)

@@ -2,7 +2,6 @@ import dataclasses
 import math
 
 import numpy
-from scipy.stats import binom, norm
 
 from . import DacresError
 from .linearity import end_point, worst
@@ -64,6 +63,7 @@ def gap_rule(noise_lsb, resolution_lsb, error_rate):
     whatever the count; the flag needs a larger share of the votes."""
     if not noise_lsb:
         return 1, 1
+    from scipy.stats import binom, norm    # here, so that a bench's post script starts without scipy
     if not (resolution_lsb > 0 and 0 < error_rate < 0.5):
         raise DacresError(f"the gap test needs a resolution above 0 LSB and an error rate between 0 and 0.5, "
                           f"not {resolution_lsb!r} and {error_rate!r}")

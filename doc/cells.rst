@@ -3,9 +3,9 @@ Unit current cell and switch pair
 
 Every source of the core is built from two cells. ``dac10_unit`` is a PMOS current source with a
 cascode, and ``dac10_switch`` is the PMOS differential pair that steers a source's current to OUTP
-or OUTN. Both are drawn on ``sg13_hv_pmos``. Their sizes are provisional. They come from the hand
-calculation below, are kept in ``design/cells.toml``, and reach the schematics and the layouts
-through ``dacres views``. The sizer will replace them through the same generators.
+or OUTN. Both are drawn on ``sg13_hv_pmos``. Their sizes come from the design file
+``design/dac10.json`` that ``make size`` writes, and reach the schematics and the layouts through
+``dacres views``.
 
 Cells
 -----
@@ -52,63 +52,54 @@ Keeping B a port lets the level above choose the body connection. With B on VDD 
 sees about 1.8 V of body bias and stays saturated, so it cascodes the source a second time. With B
 on S it sits in triode and gives about 0.4 V more headroom.
 
-Hand calculation
-----------------
+Sizes
+-----
 
-The unit carries 8 LSB, that is I_u = 1 mA x 8 / 1024 = 7.8125 uA.
+The design file of 2026-12-20 sizes the cells as follows (note Sizing of the source array).
 
-- **Common-source device, W/L = 3.4/1.0 um, one finger.** At I_u its gm/ID is 4.97 at tt and
-  4.0 to 5.8 over the corners, with VSG between 0.94 and 1.08 V (table below). Its current spread
-  follows from the kit's own mismatch parameters for one PMOS (4.5 mV um for VT, 0.4% um for beta,
-  3 nm of width and length): sqrt(0.4^2 + (4.97 x 0.45)^2) % / sqrt(3.4) = 1.23%, and with the
-  width and length terms sqrt(1.23^2 + (0.003/3.4 x 100)^2 + (0.003/1.0 x 100)^2) = 1.27%. This lies
-  in the 1% to 2% that the architecture's budget assumes for sigma_u. The fitted coefficients of
-  the next step replace these figures.
-- **Cascode, W/L = 6.8/0.4 um, two fingers of 3.4 um.** Its finger is as wide as the
-  common-source device, so both lie in one diffusion strip. Until the bias is sized, the benches
-  hold VC at VDD - 1.75 V. This puts 0.68 to 0.83 V across the common-source device over the
-  corners, near the 0.77 V of the headroom budget at ss_hot.
-- **Switch pair, W/L = 40/0.4 um per device, eight fingers of 5 um.** The pair is sized for the
-  largest source. With k = 15 or 16 the radix is about 1.55 to 1.6, so the largest source carries
-  about 1024 x (r - 1) / r, or 360 to 390 LSB. We size for 0.4 mA. At that current the on switch
-  drops 0.16 to 0.24 V with its body on S and 0.61 to 0.70 V with its body on VDD (table below).
-  At ss_hot, 3.0 V less V_OUT = 1.0 V leaves 2.0 V. After 0.74 V across the common-source device,
-  the cascode keeps about 1.0 V with the body on S and about 0.6 V with the body on VDD.
+- **Common-source device, W/L = 5/0.525 um, one finger.** The unit cell carries u = 4 LSB of the
+  1 mA full scale, 3.90625 uA, at a gm/ID of 10.4 at tt (8.5 to 12.0 over the corners), with a
+  predicted spread of 3.11% at tt. Every stack source is a series string of this device.
+- **Cascode, W/L = 5/0.4 um, one finger.** Its finger is as wide as the common-source device, so
+  both lie in one diffusion strip. VC comes from the bias of the core, 1.34 V below VDD at tt.
+- **Switch pair, W/L = 5/0.4 um per device, one finger.** A source uses one pair for every 50 uA
+  it carries, so the largest current that one pair carries is 46.875 uA (sources 11 and 12).
 
 Characterisation
 ----------------
 
 ``make char`` runs the three benches below at the five locked corners and writes the tables to
 ``build/char``. The unit cell is the netlist that xschem writes from the schematic. Its VB comes
-from a diode-connected copy of the common-source device fed by an ideal 7.8125 uA source, and D is
-held at V_OUT = 1.0 V. The tables here were made by ``make char``.
+from a diode-connected copy of the common-source device fed by an ideal 3.90625 uA source, VC is
+held at the sizer's tt prediction below VDD, and D is held at V_OUT = 1.0 V. The tables here were
+made by ``make char`` on 2026-12-20.
 
-.. table:: Unit current at V_OUT = 1 V against 7.8125 uA
+.. table:: Unit current at V_OUT = 1 V against 3.90625 uA
 
    =======  =======  =======  ========  ===========  =========  ==============  ==============  ==================
    corner   process  VDD (V)  temp (C)  I_unit (uA)  error (%)  VSD source (V)  VSG source (V)  gm/ID source (1/V)
    =======  =======  =======  ========  ===========  =========  ==============  ==============  ==================
-   tt       tt       3.30     27        7.7822       -0.39      0.742           1.025           4.97
-   ss_hot   ss       3.00     125       7.7773       -0.45      0.739           1.036           4.03
-   ff_cold  ff       3.60     -40       7.7905       -0.28      0.774           0.986           5.83
-   sf_hot   sf       3.30     125       7.7994       -0.17      0.828           0.944           4.18
-   fs_cold  fs       3.30     -40       7.7704       -0.54      0.682           1.078           5.62
+   tt       tt       3.30     27        3.8419       -1.65      0.463           0.754           10.48
+   ss_hot   ss       3.00     125       3.8514       -1.40      0.471           0.716           8.60
+   ff_cold  ff       3.60     -40       3.8478       -1.50      0.487           0.745           12.12
+   sf_hot   sf       3.30     125       3.8906       -0.40      0.553           0.624           8.85
+   fs_cold  fs       3.30     -40       3.8059       -2.57      0.401           0.839           11.72
    =======  =======  =======  ========  ===========  =========  ==============  ==============  ==================
 
-The cell carries its reference current within 0.6% at every corner. The small deficit is the
-mirror's own error: the reference device sits at VSD = VSG (about 1.0 V) and the cell's device at
-0.68 to 0.83 V.
+The cell carries 0.4% to 2.6% less than its reference. This is the mirror's own error: the diode
+sits at VSD = VSG (0.62 to 0.84 V) and the cell's 0.525 um device at 0.40 to 0.55 V. In the core
+the reference cells have cascodes of their own, so their source devices sit at the array's VSD.
 
-.. table:: Drop across the on switch at 400 uA, outputs at 1 V, SP at 0 V and SN at VDD
+.. table:: Drop across the on switch at 46.875 uA, outputs at 1 V, SP at 0 V and SN at VDD
 
    =======  ==================  ====================  ========================  ==========================
    corner   VSD, body on S (V)  VSD, body on VDD (V)  off side, body on S (nA)  off side, body on VDD (nA)
    =======  ==================  ====================  ========================  ==========================
-   tt       0.198               0.656                 1.52e-05                  0.00021
-   ss_hot   0.241               0.646                 0.0327                    0.169
-   ff_cold  0.155               0.649                 0.000301                  0.00605
-   sf_hot   0.184               0.607                 0.0315                    0.239
-   fs_cold  0.218               0.697                 2.31e-07                  9.16e-07
+   tt       0.186               0.643                 2.02e-06                  2.73e-05
+   ss_hot   0.227               0.631                 0.0041                    0.0216
+   ff_cold  0.146               0.637                 3.55e-05                  0.000757
+   sf_hot   0.173               0.593                 0.00394                   0.0305
+   fs_cold  0.206               0.685                 2.07e-07                  7.13e-07
    =======  ==================  ====================  ========================  ==========================
 
 The third table belongs to a design question on the sub-unit sources (case S1 of the design-review
@@ -121,19 +112,20 @@ copies of the common-source device in series.
    =======  =======  ===========  =======  ===========  =======  ===========
    corner   ratio a  a vs tt (%)  ratio b  b vs tt (%)  ratio c  c vs tt (%)
    =======  =======  ===========  =======  ===========  =======  ===========
-   tt       0.1259   +0.00        0.0601   +0.00        0.1256   +0.00
-   ss_hot   0.1178   -6.40        0.0574   -4.61        0.1259   +0.23
-   ff_cold  0.1344   +6.78        0.0629   +4.64        0.1254   -0.10
-   sf_hot   0.1192   -5.30        0.0569   -5.42        0.1260   +0.32
-   fs_cold  0.1323   +5.12        0.0637   +5.92        0.1253   -0.19
+   tt       0.0346   +0.00        0.0157   +0.00        0.1233   +0.00
+   ss_hot   0.0365   +5.47        0.0174   +10.77       0.1239   +0.53
+   ff_cold  0.0320   -7.46        0.0136   -13.39       0.1228   -0.40
+   sf_hot   0.0340   -1.85        0.0155   -1.35        0.1239   +0.52
+   fs_cold  0.0359   +3.75        0.0164   +4.36        0.1228   -0.38
    =======  =======  ===========  =======  ===========  =======  ===========
 
-The narrow devices move by about 5% to 7% against the unit over the corners. The series stack
-tracks it within 0.35%.
+The narrow devices move by up to 13% against the unit over the corners. The series stack tracks it
+within 0.53%. With the earlier provisional 3.4/1.0 um device the figures were 6.8% and 0.35%.
 
 Each kind of figure here has a second check in ``tests/test_characterise.py``:
 
-- unit current at tt against the reference current (a mirror of two equal devices), within 1%;
+- unit current at tt against the same source device alone, biased at the VB and VSD that the bench
+  found, within 0.1%, and below the reference current by less than 3%;
 - gm/ID from the 1% current step against the slope of a DC sweep of the same device, within 2%,
   and below 1/U_T;
 - switch drop from the forced current against the drop where a swept S reaches the same current,
@@ -143,18 +135,18 @@ Each kind of figure here has a second check in ``tests/test_characterise.py``:
 Layout
 ------
 
-Both cells are drawn by Magic Tcl in ``layout/`` from the sizes in ``design/cells.toml``.
+Both cells are drawn by Magic Tcl in ``layout/`` from the sizes in the design file.
 ``layout/devices.tcl`` draws a diffusion strip with vertical gates of any count and length, its
 contact columns, the gate contacts above or below, and an n-tap column.
 
-- ``dac10_unit`` is one strip with the n-tap on its left. The columns from the left are VDD, M, D
-  and M, under the common-source finger and the two cascode fingers. VB runs along the bottom and
+- ``dac10_unit`` is one strip with the n-tap on its left. The columns from the left are VDD, M and
+  D, under the common-source finger and the cascode finger. VB runs along the bottom and
   VC along the top on Metal1, and VDD crosses the cell on Metal2, all from edge to edge, so that
   cells placed side by side share them. The n-tap keeps every P+ diffusion of the lone cell within
-  20 um of a tie (rule LU.a). The cell is 4.99 x 4.64 um (23.15 um2).
+  20 um of a tie (rule LU.a). The cell is 3.735 x 6.24 um (23.31 um2).
 - ``dac10_switch`` holds the OUTP device above the OUTN device in one n-well, tied to B by an
   n-tap along the left. The source columns run through both strips and meet on a Metal2 line
-  between them. Each drain set has its own Metal2 line. The cell is 8.29 x 12.84 um (106.44 um2).
+  between them. Each drain set has its own Metal2 line. The cell is 2.83 x 12.84 um (36.34 um2).
 
 The areas are the figures of the lvs step of ``signoff run signoff/dac10.toml``. Both cells pass
 the kit's DRC and LVS there, and are extracted. The fault ``unit_tap_removed`` draws the unit cell

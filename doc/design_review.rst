@@ -35,7 +35,9 @@ Review of the architecture
        its current fails and stands as a listed miss: the weights carry the excess of the sets
        below them and drift by up to 1.18 omega_0 after scaling (note Self-measurement,
        pre-correction and the linearity yield). The behavioural yield picks k in ``make size``.
-       The linearity row comes with issue 8 (Core schematic and the Monte Carlo bench).
+       The mc bench on the core's schematic holds the linearity row in every run: 200 at tt and 40 each
+       at ss_hot and ff_cold, INL at most 0.403 LSB and DNL at most 0.389 LSB (``make mc``,
+       2026-12-20, design note Core schematic and the Monte Carlo bench).
    * - R2
      - The pre-correction leaves every code within ±alpha_0/2, so adjacent codes can differ from
        one LSB by alpha_0, and alpha_0 <= 0.6 LSB cannot hold DNL <= 0.5 LSB. With exact weights,
@@ -53,7 +55,9 @@ Review of the architecture
        noise add to it, and with single comparisons the k = 16 design falls to 98.40%, so every
        search decision is the majority of 9 comparisons. Tests in ``tests/test_sizer.py`` refuse a
        yield just below 99% and accept one just above, in the search and with the simulated
-       stacks. The linearity row comes with issue 8 (Core schematic and the Monte Carlo bench).
+       stacks. The mc bench on the core's schematic holds the linearity row in every run: 200 at tt and 40 each
+       at ss_hot and ff_cold, INL at most 0.403 LSB and DNL at most 0.389 LSB (``make mc``,
+       2026-12-20, design note Core schematic and the Monte Carlo bench).
    * - R3
      - The sigma rows left out the reference device's mismatch, which scales every source alike.
        Kit Monte Carlo with a one-unit reference gave sigma(I_MSB)/I_MSB = 1.37% against 0.16%
@@ -68,8 +72,10 @@ Review of the architecture
        cell and one unit cell drawn without mismatch, fixed seeds, at tt, within 15%: s_ref +1.87%,
        the unit cell with its reference -2.64% (run of 2026-12-20, design note Sizing of the
        source array). ``make design`` commits no design file whose checks fail. The check runs in
-       ``make size-checks`` rather than in pytest, since it needs the kit and the sized design. The sigma rows come with issue 8 (Core schematic
-       and the Monte Carlo bench).
+       ``make size-checks`` rather than in pytest, since it needs the kit and the sized design. The
+       sigma rows are printed by the mc bench: on the core's schematic, 200 runs at tt give a
+       standard deviation of zsig of 0.886 to 1.106 for all 16 sources (``make mc``, seeds 1 to
+       200, 2026-12-20, design note Core schematic and the Monte Carlo bench).
    * - R4
      - With its body on the VDD n-well (about 1.8 V of body bias) the on switch stays saturated.
        Rout is then 52 MOhm with a 2 um cascode and 13.7 MOhm with 0.4 um, so the short-cascode
@@ -110,8 +116,9 @@ Review of the architecture
        of n devices is taken as sigma_u / sqrt(n). ``make size-checks`` holds the unit cell and the
        shortest and longest stacks to a kit Monte Carlo of 400 sources each at tt and at ff_cold,
        within 15%. Worst in its run of 2026-12-20 on the committed design: the stack of 29 at
-       ff_cold, 0.663% predicted against 0.719% drawn (-7.83%). The sigma_lsb rows come with
-       issue 8 (Core schematic and the Monte Carlo bench).
+       ff_cold, 0.663% predicted against 0.719% drawn (-7.83%). On the core's schematic the
+       sigma_lsb rows give 0.937 to 1.049 for the seven stacks, 200 runs at tt (``make mc``,
+       2026-12-20).
    * - R6
      - In the thesis's weights (section 5.4.2) 1+1+2+4+6+10+18+35+74 = 151 = omega_9, so source
        9 came out all ones only through the tie rule. With 0.05 LSB of comparator noise one seed

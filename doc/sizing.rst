@@ -23,9 +23,9 @@ Sources and the criterion
 Every source is built from the unit cell's common-source device, drawn in fingers of one width of
 the gm/ID table (5 um). A source of at least one unit cell is n whole cells in parallel. A smaller
 source is a stack of n such devices in series, which carries about 1/n of a cell. Stacks are used
-rather than narrow or long single devices because they track the unit cell over the corners. The
-single devices of the sub-unit table of ``make char`` moved by up to 6.8% against the unit cell,
-and a stack of eight by at most 0.32%.
+rather than narrow or long single devices because they track the unit cell over the corners. In
+the sub-unit table of ``make char`` with the sized 5/0.525 um device, the single devices move by up
+to 13% against the unit cell over the corners, and a stack of eight by at most 0.53%.
 
 Ratios are counted in LSB of the nominal full scale, with the unit cell at u LSB (u a power of
 two). For every source j that the redundancy row binds (j >= 1), the sizer asks

@@ -1,9 +1,6 @@
 # The OUTP device sits above the OUTN device, in an n-well of their own tied
 # to B along the left side. Source columns run through both strips.
 proc dac10_switch {w l fingers} {
-    if {$fingers % 2} {
-        error "each device needs an even finger count to end on the common source, not $fingers"
-    }
     set wf [expr {$w / $fingers}]
     set margin $hv::well_over
     set tap_x0 $margin
@@ -37,33 +34,39 @@ proc dac10_switch {w l fingers} {
     set s_y0 [expr {$n_y1 + 0.3}]
     set s_y1 [expr {$p_y0 - 0.3}]
     set half [expr {$hv::contact / 2 + $hv::m1_over}]
+    set sources {}
     for {set index 0} {$index < [llength $columns]} {incr index 2} {
         set cx [lindex $columns $index]
+        lappend sources $cx
         hv::rect metal1 [expr {$cx - $half}] [dict get $lower col_y1] [expr {$cx + $half}] [dict get $upper col_y0]
         hv::via1 $cx $s_y0 $s_y1
     }
-    hv::rect metal2 [expr {[lindex $columns 0] - 0.2}] $s_y0 [expr {[lindex $columns end] + 0.2}] $s_y1
+    set s_x0 [expr {[lindex $sources 0] - 0.2}]
+    set s_x1 [expr {[lindex $sources end] + 0.2}]
+    hv::rect metal2 $s_x0 $s_y0 $s_x1 $s_y1
 
     # DRAINS: odd columns of each strip on a metal2 line over it
+    set drains {}
+    for {set index 1} {$index < [llength $columns]} {incr index 2} {
+        lappend drains [lindex $columns $index]
+    }
+    set cx0 [lindex $drains 0]
+    set cx1 [lindex $drains end]
     set outputs {}
     foreach strip [list $upper $lower] {
         set col_y0 [dict get $strip col_y0]
         set col_y1 [dict get $strip col_y1]
         set y0 [expr {($col_y0 + $col_y1) / 2.0 - 0.3}]
         set y1 [expr {$y0 + 0.6}]
-        hv::rect metal2 [expr {[lindex $columns 1] - 0.2}] $y0 [expr {[lindex $columns end-1] + 0.2}] $y1
-        for {set index 1} {$index < [llength $columns]} {incr index 2} {
-            hv::via1 [lindex $columns $index] $y0 $y1
-        }
+        hv::rect metal2 [expr {$cx0 - 0.2}] $y0 [expr {$cx1 + 0.2}] $y1
+        foreach cx $drains {hv::via1 $cx $y0 $y1}
         lappend outputs [list $y0 $y1]
     }
 
     # PORTS
     lassign [lindex $outputs 0] outp_y0 outp_y1
     lassign [lindex $outputs 1] outn_y0 outn_y1
-    set cx0 [lindex $columns 1]
-    set cx1 [lindex $columns end-1]
-    hv::pin S metal2 [expr {[lindex $columns 0] - 0.2}] $s_y0 [expr {[lindex $columns end] + 0.2}] $s_y1 1 inout signal
+    hv::pin S metal2 $s_x0 $s_y0 $s_x1 $s_y1 1 inout signal
     hv::pin SP metal1 $xa $sp_y0 $xb $sp_y1 2 input signal
     hv::pin SN metal1 $xa $sn_y0 $xb $sn_y1 3 input signal
     hv::pin OUTP metal2 [expr {$cx0 - 0.2}] $outp_y0 [expr {$cx1 + 0.2}] $outp_y1 4 inout signal

@@ -5,8 +5,8 @@ proc dac10_unit {source_w source_l source_fingers cascode_w cascode_l cascode_fi
     if {abs($source_w / $source_fingers - $wf) > 1e-6} {
         error "source fingers ([expr {$source_w / $source_fingers}] um) and cascode fingers ($wf um) must be equally wide"
     }
-    if {$source_fingers % 2 == 0 || $cascode_fingers % 2} {
-        error "the strip needs an odd source and an even cascode finger count, not $source_fingers and $cascode_fingers"
+    if {$source_fingers % 2 == 0} {
+        error "the strip needs an odd source finger count, so that the cascode starts on node M, not $source_fingers"
     }
     set margin $hv::well_over
     set tap_x0 $margin

@@ -7,12 +7,12 @@ import pytest
 from dacres import DacresError
 from dacres.characterise import SWITCH_PINS, cell_pins, device_parameters, main, switch_drop_run, unit_current_run
 from dacres.corners import load_corners
-from dacres.design import load_cells
+from dacres.core import load_core
 from dacres.spice import Run, run
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-CELLS = ROOT / "design" / "cells.toml"
+CELLS = ROOT / "design" / "dac10.json"
 LOCKED = ROOT / "signoff" / "dac10.limits.toml"
 NETLIST = CASES / "dac10_unit.spice"
 
@@ -26,14 +26,36 @@ def tt_only(tmp_path):
 
 # UNIT CURRENT
 
+BIASED_DEVICE = """* source device alone at the bias that the bench found
+.lib cornerMOShv.lib mos_tt
+.temp 27
+vg g 0 {vg}
+vd d 0 {vd}
+vdd vdd 0 3.3
+xdevice d g vdd vdd sg13_hv_pmos {parameters}
+.control
+op
+let i_device = i(vd) * 1e6
+print i_device
+.endc
+.end
+"""
+
+
 def test_unit_current_at_tt(tmp_path):
-    cells = load_cells(CELLS)
+    cells = load_core(CELLS).cells()
     tt = next(corner for corner in load_corners(LOCKED) if corner.name == "tt")
     figures = run(unit_current_run(cells, tt, NETLIST, tmp_path / "tt"))
 
-    # The reference and the source device are equal, so the cell carries the reference
-    # current up to their VSD difference times gds/ID, well inside 1 percent.
-    assert figures["i_unit"] == pytest.approx(cells.unit_current_ua, rel=0.01)
+    # The diode reference sits at VSD = VSG (0.75 V) and the cell's device at about 0.46 V, so
+    # the 0.525 um device carries about 1.7 percent less: the cell current is checked against
+    # the same device alone at the VB and VSD that the bench found, and the mirror within 3 percent.
+    deck = BIASED_DEVICE.format(vg=tt.vdd - figures["vb"], vd=tt.vdd - figures["vsd_source"],
+                                parameters=device_parameters(cells.source))
+    alone = run(Run("tt device", tmp_path / "device", deck, ("i_device",)))["i_device"]
+    assert figures["i_unit"] == pytest.approx(alone, rel=1e-3)
+    assert figures["i_unit"] == pytest.approx(cells.unit_current_ua, rel=0.03)
+    assert figures["i_unit"] < cells.unit_current_ua
     assert 0 < figures["vsd_source"] < tt.vdd - cells.v_out
     assert figures["vsd_source"] < figures["vb"]
 
@@ -47,7 +69,8 @@ def test_char_command(tmp_path, capsys):
     with open(folder / "unit_current.csv", newline="") as table:
         rows = list(csv.DictReader(table))
     assert [row["corner"] for row in rows] == ["tt"]
-    assert abs(float(rows[0]["error (%)"])) < 1
+    # the diode reference's mirror deficit, as test_unit_current_at_tt finds it
+    assert -3 < float(rows[0]["error (%)"]) < 0
 
     with open(folder / "subunit_ratio.csv", newline="") as table:
         ratios = list(csv.DictReader(table))
@@ -120,7 +143,7 @@ print vsd
 def test_switch_drop_against_sweep(tmp_path):
     # The bench forces the current and reads the drop; the sweep forces S and finds
     # the voltage where the same current flows. Both must give the same drop.
-    cells = load_cells(CELLS)
+    cells = load_core(CELLS).cells()
     tt = next(corner for corner in load_corners(LOCKED) if corner.name == "tt")
     figures = run(switch_drop_run(cells, tt, SWITCH_NETLIST, tmp_path / "op"))
 
@@ -151,7 +174,7 @@ vdd vdd 0 3.3
 vg g 0 2.5
 xdevice g g vdd vdd sg13_hv_pmos {parameters}
 .control
-dc vg 2.5 2.0 -0.001
+dc vg 2.9 2.2 -0.001
 let current = i(vg)
 let vsg = 3.3 - v(g)
 let slope = deriv(current) / deriv(vsg)
@@ -167,7 +190,7 @@ print gm_id
 def test_gm_id_against_sweep(tmp_path):
     # The bench steps the reference current by 1 percent; the sweep differentiates the
     # diode's I-V curve at the same current. Below 1/U_T whatever the slope factor.
-    cells = load_cells(CELLS)
+    cells = load_core(CELLS).cells()
     tt = next(corner for corner in load_corners(LOCKED) if corner.name == "tt")
     stepped = run(unit_current_run(cells, tt, NETLIST, tmp_path / "step"))["gm_id_source"]
     deck = DIODE_SWEEP.format(parameters=device_parameters(cells.source), current=cells.unit_current_ua,

@@ -1,0 +1,400 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy
+
+from . import DacresError, read_text, read_toml
+from .linearity import worst
+from .selfcal import Comparator, measure, redundancy, transfer
+from .spice import Run, deck_template, ngspice_folder
+
+ZSIG_SOURCES = 8               # zsig_lsb0..7 and zsig_msb0..7
+STEPS = 4                      # operating points from one source on OUTP to the next
+SLOPE_UT_V = 1.3 * 0.02585     # subthreshold slope times the thermal voltage at 27 C, for the stacks' start
+CURRENT = re.compile(r"^\s*i_(\d+)\s*=(.*)$", re.IGNORECASE)
+
+
+# DECK
+
+def ports(k):
+    """dac10_core's ports in the order of its schematic's symbol."""
+    return ["vdd", "0", "iref", *[f"sp{index}" for index in reversed(range(k))],
+            *[f"sn{index}" for index in reversed(range(k))], "outp", "outn"]
+
+
+def stack_nodes(core, drop):
+    """(node, drop below VDD) of every stack's inner nodes and of the node above its cascode, as a
+    subthreshold stack gives them with the given drop across the whole stack."""
+    nodes = []
+    for source in core.sources:
+        if source.kind != "stack":
+            continue
+        bottom = math.exp(-drop / SLOPE_UT_V)
+        for stage in range(1, source.stack):
+            share = 1 - stage / source.stack * (1 - bottom)
+            nodes.append((f"s{source.index}_{stage}", f"{-SLOPE_UT_V * math.log(share):.5f}"))
+        nodes.append((f"m{source.index}", f"{drop:.5f}"))
+    return nodes
+
+
+def mc_deck(core, design):
+    tt = core.prediction("tt")
+    return deck_template("mc.sp.j2").render(
+        design=design,
+        k=core.k,
+        steps=STEPS,
+        iref_ua=f"{core.iref_ua:.10g}",
+        v_out=f"{core.v_out:.10g}",
+        ports=ports(core.k),
+        vb_below_vdd=f"{tt['vdd_v'] - tt['vb_v']:.5f}",
+        vc_below_vdd=f"{tt['vdd_v'] - tt['vc_v']:.5f}",
+        switch_source_v=[f"{voltage:.5f}" for voltage in tt["switch_source_v"]],
+        stack_nodes=stack_nodes(core, tt["source_vsd_v"]),
+    )
+
+
+# POST-PROCESSING
+
+def read_currents(text, k):
+    """The k source currents in uA that the mc deck printed as i_0 .. i_{k-1}."""
+    found = {}
+    for line in text.splitlines():
+        match = CURRENT.match(line)
+        if not match:
+            continue
+        index, value = int(match[1]), match[2].strip()
+        try:
+            number = float(value)
+        except ValueError:
+            raise DacresError(f"the line {line.strip()!r} holds no number") from None
+        if not math.isfinite(number) or number <= 0:
+            raise DacresError(f"the current of source {index} is {value}, not a positive number of uA")
+        if index >= k:
+            raise DacresError(f"a current of source {index} is printed, and the design has {k} sources")
+        if index in found and found[index] != number:
+            raise DacresError(f"the current of source {index} is printed twice, as {found[index]:g} and {number:g}")
+        found[index] = number
+    missing = [str(index) for index in range(k) if index not in found]
+    if missing:
+        raise DacresError(f"no current of source {', '.join(missing)} is printed")
+    return numpy.array([found[index] for index in range(k)])
+
+
+def comparator(core):
+    settings = core.comparator
+    return Comparator(noise_lsb=settings["noise_lsb"], votes=settings["gap_votes"], needed=settings["gap_needed"],
+                      search_votes=settings["search_votes"])
+
+
+def figures(currents_ua, core, corner, seed, inl_max, dnl_max):
+    """The mc bench's figures of one run, in print order."""
+    currents_ua = numpy.asarray(currents_ua, dtype=float)
+    if currents_ua.shape != (core.k,):
+        raise DacresError(f"{currents_ua.size} currents for a design of {core.k} sources")
+    lsb = currents_ua.sum() / 2 ** core.bits
+    alphas = currents_ua / lsb
+    values = {"redundancy_lsb": float(redundancy(alphas).min())}
+
+    def zsig(source):
+        predicted = source.predicted_ua(core, corner)
+        return (currents_ua[source.index] / predicted - 1) / (source.sigma_pred_pct[corner] / 100)
+
+    for order in range(min(ZSIG_SOURCES, core.k)):
+        values[f"zsig_lsb{order}"] = zsig(core.sources[order])
+    for order in range(min(ZSIG_SOURCES, core.k)):
+        values[f"zsig_msb{order}"] = zsig(core.sources[core.k - 1 - order])
+
+    rng = numpy.random.default_rng(seed)
+    found = measure(alphas, comparator(core), rng)
+    inl, dnl = worst(transfer(found.weights, alphas, core.bits))
+    inl, dnl = float(inl[0]), float(dnl[0])
+    values["linearity_pass"] = int(inl <= inl_max and dnl <= dnl_max)
+    values["inl_lsb"] = inl
+    values["dnl_lsb"] = dnl
+    values["gaps_flagged"] = int(found.flags.sum())
+    return values
+
+
+def linearity_limits(path):
+    """Greatest INL and DNL of the specification's rows of mc.inl_lsb and mc.dnl_lsb."""
+    rows = read_toml(path, "limits file").get("spec")
+    limits = []
+    for figure in ("mc.inl_lsb", "mc.dnl_lsb"):
+        found = [row for row in rows or [] if isinstance(row, dict) and row.get("figure") == figure]
+        value = found[0].get("max") if len(found) == 1 else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise DacresError(f"{path}: no single [[spec]] row of {figure} with a number max")
+        limits.append(float(value))
+    return limits
+
+
+def printed(values):
+    return "".join(f"{name} = {value:.10g}\n" for name, value in values.items())
+
+
+def post_main(argv=None):
+    """The mc bench's post script: reads run.log in $SIGNOFF_DIR and prints the figures."""
+    import argparse
+
+    from .core import load_core
+
+    parser = argparse.ArgumentParser(prog="python -m dacres.bench")
+    parser.add_argument("--design", default="design/dac10.json")
+    parser.add_argument("--limits", default="signoff/dac10.limits.toml")
+    args = parser.parse_args(argv)
+    try:
+        settings = {name: os.environ.get(f"SIGNOFF_{name}", "") for name in ("DIR", "CORNER", "SEED")}
+        if not all(settings.values()):
+            raise DacresError("SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_SEED must all be set, as signoff sets them")
+        if not settings["SEED"].isdigit():
+            raise DacresError(f"SIGNOFF_SEED is {settings['SEED']!r}, not a whole number")
+        core = load_core(args.design)
+        inl_max, dnl_max = linearity_limits(args.limits)
+        currents = read_currents(read_text(Path(settings["DIR"]) / "run.log", "log of the mc deck"), core.k)
+        sys.stdout.write(printed(figures(currents, core, settings["CORNER"], int(settings["SEED"]), inl_max, dnl_max)))
+    except DacresError as error:
+        print(f"dacres mc post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(post_main())
+
+
+# OWN RUNS OF THE MC BENCH
+
+MC_CORNERS = ("tt", "ss_hot", "ff_cold")
+MODEL_FILES = (("MOSlv", "mos_{process}"), ("MOShv", "mos_{process}"), ("RES", "res_{res}"), ("CAP", "cap_{cap}"),
+               ("HBT", "hbt_typ"))
+
+
+def header(corner, seed):
+    """The kit's models with mismatch, the seed, the temperature and VDD, as signoff loads them for a sample."""
+    folder = ngspice_folder() / "models"
+    values = {"process": corner.process, "res": corner.res or "typ", "cap": corner.cap or "typ"}
+    lines = [f".lib {folder}/corner{name}.lib {section.format(**values)}_mismatch" for name, section in MODEL_FILES]
+    lines.append(f".lib {folder}/cornerDIO.lib dio_{corner.process if corner.process in ('ss', 'ff') else 'tt'}")
+    lines += [f".option seed={seed}", f".temp {corner.temp:g}"]
+    return lines
+
+
+def body(deck_text):
+    """A bench deck less its title, its own .lib lines and .end, as signoff takes it."""
+    lines = deck_text.splitlines()[1:]
+    return [line for line in lines if not re.match(r"(?i)\s*(\.lib\b|\.end\s*$)", line)]
+
+
+def sample_deck(deck_text, netlist, corner, seed):
+    # The last .param wins, so the corner's VDD follows the deck's default.
+    return "\n".join([f"* mc bench at {corner.name}, sample {seed}", *header(corner, seed),
+                      f'.include "{Path(netlist).resolve()}"', *body(deck_text),
+                      f".param vdd={corner.vdd:g}", ".end", ""])
+
+
+def mc_runs(core, deck_text, netlist, corners, runs, seed, folder):
+    names = tuple(f"i_{index}" for index in range(core.k))
+    return [Run(name=f"{corner.name} sample {sample}", folder=Path(folder) / corner.name / f"sample{sample}",
+                deck=sample_deck(deck_text, netlist, corner, sample), figures=names, seed=sample)
+            for corner in corners for sample in range(seed, seed + runs)]
+
+
+def summary(core, corners, results, inl_max, dnl_max):
+    """Report lines of the own mc runs: the rows' figures at each corner and the spread of every source."""
+    lines = []
+    for corner in corners:
+        rows = [result for result in results if result["corner"] == corner.name]
+        values = {name: numpy.array([row["figures"][name] for row in rows]) for name in rows[0]["figures"]}
+        lines += [f"{corner.name}: {len(rows)} runs, seeds {rows[0]['seed']} to {rows[-1]['seed']}",
+                  f"  redundancy_lsb least {values['redundancy_lsb'].min():.4f} LSB",
+                  f"  linearity_pass mean {values['linearity_pass'].mean():.4f}",
+                  f"  inl_lsb greatest {values['inl_lsb'].max():.4f}, dnl_lsb greatest {values['dnl_lsb'].max():.4f} "
+                  f"(each at most {inl_max:g} and {dnl_max:g})"]
+        if len(rows) > 1:
+            lines.append("  zsig standard deviation: " + ", ".join(
+                f"{name[5:]} {values[name].std(ddof=1):.3f}" for name in values if name.startswith("zsig_")))
+            currents = numpy.array([row["currents"] for row in rows])
+            measured = currents.std(axis=0, ddof=1) / currents.mean(axis=0) * 100
+            lines.append("  source  I mean (uA)  I predicted (uA)  sigma measured (%)  sigma predicted (%)  ratio")
+            for source, mean, spread in zip(core.sources, currents.mean(axis=0), measured):
+                predicted = source.sigma_pred_pct[corner.name]
+                lines.append(f"  {source.index:6d}  {mean:11.5g}  {source.predicted_ua(core, corner.name):16.5g}  "
+                             f"{spread:18.4f}  {predicted:19.4f}  {spread / predicted:5.3f}")
+    return lines
+
+
+def mc_main(args):
+    from .core import load_core
+    from .corners import load_corners
+    from .spice import Cost, run_all
+
+    if args.runs < 1 or args.seed < 1:
+        raise DacresError(f"RUNS and SEED must be whole numbers of at least 1, not {args.runs} and {args.seed}")
+    core = load_core(args.design)
+    inl_max, dnl_max = linearity_limits(args.limits)
+    known = {corner.name: corner for corner in load_corners(args.limits)}
+    unknown = [name for name in args.corners if name not in known]
+    if unknown:
+        raise DacresError(f"no corner {', '.join(unknown)} in {args.limits}; it has {', '.join(known)}")
+    corners = [known[name] for name in args.corners]
+    deck_text = read_text(args.deck, "mc deck")
+    if not Path(args.netlist).is_file():
+        raise DacresError(f"{args.netlist}: no such netlist (make netlists writes it)")
+
+    folder = Path(args.out)
+    runs = mc_runs(core, deck_text, args.netlist, corners, args.runs, args.seed, folder / "runs")
+    cost = Cost()
+    found = run_all(runs, args.jobs, label="mc", cost=cost)
+    results = []
+    for run, values in zip(runs, found):
+        corner = run.name.split()[0]
+        currents = numpy.array([values[f"i_{index}"] for index in range(core.k)])
+        results.append({"corner": corner, "seed": run.seed, "currents": currents,
+                        "figures": figures(currents, core, corner, run.seed, inl_max, dnl_max)})
+
+    names = list(results[0]["figures"])
+    table = ["corner,seed," + ",".join(f"i_{index}" for index in range(core.k)) + "," + ",".join(names)]
+    table += [f"{row['corner']},{row['seed']}," + ",".join(f"{value:.10g}" for value in row["currents"]) + ","
+              + ",".join(f"{row['figures'][name]:.10g}" for name in names) for row in results]
+    report = [f"mc bench of {args.design}, {args.runs} runs from seed {args.seed} at {', '.join(args.corners)}",
+              f"netlist {args.netlist}, deck {args.deck}",
+              f"ngspice: {cost.runs} runs, {cost.cpu_s:.0f} CPU-s, {cost.cpu_s / cost.runs:.1f} CPU-s a run", ""]
+    report += summary(core, corners, results, inl_max, dnl_max)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "runs.csv").write_text("\n".join(table) + "\n")
+        (folder / "report.txt").write_text("\n".join(report) + "\n")
+    except OSError as error:
+        raise DacresError(f"{folder}: cannot write the mc report ({error})") from None
+    print("\n".join(report))
+    print(f"mc: report in {folder / 'report.txt'}, every run in {folder / 'runs.csv'}")
+
+
+# SUPERPOSITION CHECK
+
+SUPERPOSITION_LSB = 0.01       # most difference between the swept and the summed transfer curve
+SAME_SAMPLE = 1e-6             # most relative difference of a source's current between the two runs
+
+
+def pwl_lines(name, node, values, steps):
+    """A B source that holds node at {vdd} times values[n] at state steps n, moving linearly between."""
+    pairs = [f"{steps * index}, {value:g}" for index, value in enumerate(values)]
+    lines = [f"{name} {node} 0 v = {{vdd}} * pwl(v(state),"]
+    lines += ["+ " + ", ".join(pairs[start:start + 16]) + ("," if start + 16 < len(pairs) else ")")
+              for start in range(0, len(pairs), 16)]
+    return lines
+
+
+def code_deck(deck_text, k, signs):
+    """The mc deck with its switch drives replaced: the k source states first, then one state per
+    code with the signs given ([code, source], true on OUTP)."""
+    states = numpy.vstack([numpy.eye(k, dtype=bool), signs])
+    lines = []
+    for line in deck_text.splitlines():
+        if re.match(r"(?i)bs[pn]\d+ ", line):
+            continue
+        if line.startswith("* CORE"):
+            for index in range(k):
+                lines += pwl_lines(f"bsp{index}", f"sp{index}", [0.0 if on else 1.0 for on in states[:, index]], STEPS)
+                lines += pwl_lines(f"bsn{index}", f"sn{index}", [1.0 if on else 0.0 for on in states[:, index]], STEPS)
+            lines.append("")
+        if line.startswith(".control"):
+            lines += [".control", f"dc vstate 0 {STEPS * (len(states) - 1)} 1", "let current = i(voutp) * 1e6",
+                      "wrdata levels.txt current", "let points = length(current)", "print points", ".endc", ".end"]
+            break
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def superposition_main(args):
+    """All codes of the pre-correction at transistor level against the sum of the per-source
+    currents of the same mismatch sample."""
+    from .core import load_core
+    from .corners import load_corners
+    from .selfcal import precorrect
+    from .spice import timed_run
+
+    core = load_core(args.design)
+    corner = {corner.name: corner for corner in load_corners(args.limits)}.get(args.corner)
+    if corner is None:
+        raise DacresError(f"no corner {args.corner} in {args.limits}")
+    deck_text = read_text(args.deck, "mc deck")
+    if not Path(args.netlist).is_file():
+        raise DacresError(f"{args.netlist}: no such netlist (make netlists writes it)")
+    folder = Path(args.out)
+
+    (sources,) = mc_runs(core, deck_text, args.netlist, [corner], 1, args.seed, folder)
+    found, first_seconds = timed_run(sources)
+    currents = numpy.array([found[f"i_{index}"] for index in range(core.k)])
+    lsb = currents.sum() / 2 ** core.bits
+    measured = measure(currents / lsb, comparator(core), numpy.random.default_rng(args.seed))
+    signs, _ = precorrect(measured.weights, core.bits)
+    signs = signs[0]
+
+    codes_text = code_deck(deck_text, core.k, signs)
+    sweep = Run(name=f"{corner.name} sample {args.seed} codes", folder=folder / "codes",
+                deck=sample_deck(codes_text, args.netlist, corner, args.seed), figures=("points",), seed=args.seed)
+    swept, seconds = timed_run(sweep)
+    levels = read_levels(folder / "codes" / "levels.txt", swept["points"], core.k + len(signs))
+    result = compare(currents, levels, signs, core.bits)
+    lines = [f"superposition at {corner.name}, sample {args.seed}: {len(signs)} codes of the pre-correction, "
+             f"code sweep {seconds + first_seconds:.0f} CPU-s with the first run",
+             f"per-source currents of the two runs differ by at most {result['drift']:.2e} of each "
+             f"(at most {SAME_SAMPLE:g}, else the runs drew two samples)",
+             f"swept against summed: greatest difference {result['greatest_lsb']:.5f} LSB at code "
+             f"{result['code']} (at most {SUPERPOSITION_LSB} LSB)",
+             f"INL {result['inl'][0]:.5f} swept, {result['inl'][1]:.5f} summed; "
+             f"DNL {result['dnl'][0]:.5f} swept, {result['dnl'][1]:.5f} summed (LSB)"]
+    try:
+        (folder / "report.txt").write_text("\n".join(lines) + "\n")
+        numpy.savetxt(folder / "levels.csv", numpy.column_stack([result["codes"], result["swept"], result["summed"],
+                                                                  result["difference"]]),
+                      delimiter=",", header="code,swept_ua,summed_ua,difference_lsb", comments="", fmt="%.10g")
+    except OSError as error:
+        raise DacresError(f"{folder}: cannot write the report ({error})") from None
+    print("\n".join(lines))
+    if result["failure"]:
+        raise DacresError(result["failure"])
+
+
+def read_levels(path, points, states):
+    """I(OUTP) at every state of the code sweep from its wrdata file."""
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise DacresError(f"{path}: cannot read the swept levels ({error})") from None
+    wanted = STEPS * (states - 1) + 1
+    if table.shape[1] != 2 or len(table) != points or len(table) != wanted:
+        raise DacresError(f"{path}: {len(table)} points of {table.shape[1]} columns, not the {wanted} points of "
+                          f"{states} states in two columns")
+    if not numpy.all(numpy.isfinite(table)):
+        raise DacresError(f"{path}: a swept level is not finite")
+    return table[::STEPS, 1]
+
+
+def compare(currents, levels, signs, bits):
+    """The swept levels (the k source states, then one per code) against the sum of the sources
+    that each code puts on OUTP, in LSB of the summed full scale."""
+    k = len(currents)
+    again, swept = levels[:k], levels[k:]
+    drift = float(numpy.max(numpy.abs(again / currents - 1)))
+    summed = signs.astype(float) @ again
+    lsb = again.sum() / 2 ** bits
+    difference = (swept - summed) / lsb
+    place = int(numpy.argmax(numpy.abs(difference)))
+    greatest = float(abs(difference[place]))
+    curves = [worst(curve[None, :]) for curve in (swept, summed)]
+    failure = ""
+    if not drift <= SAME_SAMPLE:
+        failure = f"the code sweep's per-source currents differ from the first run's by {drift:.2e}, so the two runs " \
+                  f"did not draw one sample"
+    elif not greatest <= SUPERPOSITION_LSB:
+        failure = f"the swept transfer curve differs from the summed one by {greatest:.5f} LSB, more than " \
+                  f"{SUPERPOSITION_LSB} LSB"
+    return {"drift": drift, "greatest_lsb": greatest, "code": place - 2 ** (bits - 1),
+            "codes": numpy.arange(len(swept)) - 2 ** (bits - 1), "swept": swept, "summed": summed,
+            "difference": difference, "inl": [float(curve[0][0]) for curve in curves],
+            "dnl": [float(curve[1][0]) for curve in curves], "failure": failure}

@@ -202,6 +202,13 @@ def mc_runs(core, deck_text, netlist, corners, runs, seed, folder):
             for corner in corners for sample in range(seed, seed + runs)]
 
 
+def spreads(core, corner, rows):
+    """Measured sigma(I)/I of every source over the runs at one corner, in %, with the predictions."""
+    currents = numpy.array([row["currents"] for row in rows])
+    measured = currents.std(axis=0, ddof=1) / currents.mean(axis=0) * 100
+    return currents.mean(axis=0), measured, [source.sigma_pred_pct[corner.name] for source in core.sources]
+
+
 def summary(core, corners, results, inl_max, dnl_max):
     """Report lines of the own mc runs: the rows' figures at each corner and the spread of every source."""
     lines = []
@@ -216,11 +223,9 @@ def summary(core, corners, results, inl_max, dnl_max):
         if len(rows) > 1:
             lines.append("  zsig standard deviation: " + ", ".join(
                 f"{name[5:]} {values[name].std(ddof=1):.3f}" for name in values if name.startswith("zsig_")))
-            currents = numpy.array([row["currents"] for row in rows])
-            measured = currents.std(axis=0, ddof=1) / currents.mean(axis=0) * 100
+            means, measured, predictions = spreads(core, corner, rows)
             lines.append("  source  I mean (uA)  I predicted (uA)  sigma measured (%)  sigma predicted (%)  ratio")
-            for source, mean, spread in zip(core.sources, currents.mean(axis=0), measured):
-                predicted = source.sigma_pred_pct[corner.name]
+            for source, mean, spread, predicted in zip(core.sources, means, measured, predictions):
                 lines.append(f"  {source.index:6d}  {mean:11.5g}  {source.predicted_ua(core, corner.name):16.5g}  "
                              f"{spread:18.4f}  {predicted:19.4f}  {spread / predicted:5.3f}")
     return lines
@@ -269,8 +274,14 @@ def mc_main(args):
         (folder / "report.txt").write_text("\n".join(report) + "\n")
     except OSError as error:
         raise DacresError(f"{folder}: cannot write the mc report ({error})") from None
+    plotted = [(corner.name, range(core.k), *spreads(core, corner, rows)[1:], len(rows))
+               for corner in corners if len(rows := [row for row in results if row["corner"] == corner.name]) > 1]
+    if plotted:
+        from .plots import mc_spread_plot
+        mc_spread_plot(plotted, args.plots)
     print("\n".join(report))
-    print(f"mc: report in {folder / 'report.txt'}, every run in {folder / 'runs.csv'}")
+    print(f"mc: report in {folder / 'report.txt'}, every run in {folder / 'runs.csv'}"
+          + (f", spread of every source in {args.plots}" if plotted else ""))
 
 
 # SUPERPOSITION CHECK

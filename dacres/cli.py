@@ -63,6 +63,7 @@ def main(argv=None):
     mc.add_argument("--seed", type=int, default=1, help="seed of the first run; run N has seed + N")
     mc.add_argument("--corners", nargs="+", default=list(MC_CORNERS))
     mc.add_argument("--out", default="build/mc")
+    mc.add_argument("--plots", default="build/plots/mc_spread.png", help="plot of the measured and predicted spreads")
     mc.add_argument("--jobs", type=int, default=0, help="worker processes (0: one per core)")
 
     superposition = commands.add_parser("superposition", help="every corrected code at transistor level against the "

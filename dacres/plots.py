@@ -343,3 +343,24 @@ def transfer_plot(codes, before, after, title, path):
     for axis in axes:
         axis.grid(True, alpha=0.3)
     return _save(pyplot, figure, Path(path))
+
+
+def mc_spread_plot(rows, path):
+    """Measured against predicted spread of every source, one marker set per corner, and the ratio
+    with the sigma rows' band. rows: (corner, source indexes, measured %, predicted %, runs)."""
+    pyplot = _pyplot()
+    figure, (spread, ratio) = pyplot.subplots(2, 1, figsize=(8, 7), sharex=True)
+    for corner, indexes, measured, predicted, runs in rows:
+        line, = spread.semilogy(indexes, measured, "o", label=f"{corner}, {runs} runs")
+        spread.semilogy(indexes, predicted, "_", markersize=14, color=line.get_color())
+        ratio.plot(indexes, numpy.asarray(measured) / numpy.asarray(predicted), "o", color=line.get_color())
+    spread.set_ylabel("sigma(I)/I (%)")
+    spread.set_title("mc bench: measured (dots) and predicted (bars) spread of every source")
+    spread.legend()
+    for bound in (0.75, 1.25):
+        ratio.axhline(bound, color="grey", linestyle="--")
+    ratio.axhline(1.0, color="grey", linewidth=0.5)
+    ratio.set_xlabel("source")
+    ratio.set_ylabel("measured / predicted")
+    figure.tight_layout()
+    return _save(pyplot, figure, Path(path))

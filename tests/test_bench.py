@@ -239,3 +239,21 @@ def test_code_deck_drives_every_state():
     assert values[1::2] == [1, 1, 1, 0] + [1] * 12 + [1, 0, 0, 1]
     assert values[0::2] == [STEPS * state for state in range(20)]
     assert "xdut vdd 0 iref" in text and ".nodeset v(xdut.vb)" in text
+
+
+# OWN RUNS
+
+def test_spreads_against_a_hand_calculation(tmp_path):
+    from dacres.bench import spreads
+    from dacres.corners import load_corners
+    from dacres.plots import mc_spread_plot
+    core = small_core([1.0, 2.0])
+    tt = next(corner for corner in load_corners(LIMITS) if corner.name == "tt")
+    rows = [{"currents": numpy.array([0.99, 2.0])}, {"currents": numpy.array([1.01, 2.0])}]
+    means, measured, predicted = spreads(core, tt, rows)
+    # two runs 0.99 and 1.01: a sample standard deviation of 0.01 * sqrt(2) on a mean of 1
+    assert list(means) == pytest.approx([1.0, 2.0])
+    assert list(measured) == pytest.approx([100 * 0.01 * math.sqrt(2), 0.0])
+    assert predicted == [1.0, 1.0]
+    path = mc_spread_plot([("tt", range(2), measured, predicted, 2)], tmp_path / "spread.png")
+    assert path.stat().st_size > 1000

@@ -61,7 +61,7 @@ built, with its reason.
 | `make netlists` | SPICE netlists of the schematics into `build/xschem/` (xschem with the kit's xschemrc) |
 | `make layout` | GDS and .mag of every cell into `build/gds/` and `build/mag/` (Magic in batch) |
 | `make char` | unit current, sub-unit ratios and switch drop at the five locked corners into `build/char/` |
-| `make mc RUNS=N SEED=S` | the mc bench on the core's schematic over the kit's mismatch, N runs from seed S (default 40 from 1) at tt, ss_hot and ff_cold (`CORNERS=...`), with the same figures as signoff and the spread of every source, into `build/mc/` |
+| `make mc RUNS=N SEED=S` | the mc bench on the core's schematic over the kit's mismatch, N runs from seed S (default 40 from 1) at tt, ss_hot and ff_cold (`CORNERS=...`), with the same figures as signoff and the spread of every source, into `build/mc/`, and a plot of the spreads into `build/plots/mc_spread.png` |
 | `make superposition` | every code of the pre-correction of one sample (tt, seed 1) at transistor level against the sum of its per-source currents, within 0.01 LSB, into `build/superposition/` |
 | `make signoff` | the sign-off run |
 

@@ -59,7 +59,7 @@ built, with its reason.
 | `make views` | from the design file `design/dac10.json` into `build/views/`: the schematics of the unit cell, the switch pair, the source array `dac10_csa` and the core `dac10_core`, the symbols of the last two, the layout parameters and the mc bench |
 | `make schematics` | copies the generated schematics and symbols into `xschem/` and the mc bench into `benches/`, where they are committed |
 | `make netlists` | SPICE netlists of the schematics into `build/xschem/` (xschem with the kit's xschemrc) |
-| `make layout` | GDS and .mag of every cell into `build/gds/` and `build/mag/` (Magic in batch) |
+| `make layout` | GDS and .mag of the unit cell and the switch pair into `build/gds/` and `build/mag/` (Magic in batch); the array and the core have no layout yet |
 | `make char` | unit current, sub-unit ratios and switch drop at the five locked corners into `build/char/` |
 | `make mc RUNS=N SEED=S` | the mc bench on the core's schematic over the kit's mismatch, N runs from seed S (default 40 from 1) at tt, ss_hot and ff_cold (`CORNERS=...`), with the same figures as signoff and the spread of every source, into `build/mc/`, and a plot of the spreads into `build/plots/mc_spread.png` |
 | `make superposition` | every code of the pre-correction of one sample (tt, seed 1) at transistor level against the sum of its per-source currents, within 0.01 LSB, into `build/superposition/` |

@@ -1,4 +1,3 @@
-import json
 from pathlib import Path
 
 import pytest
@@ -9,16 +8,6 @@ from dacres.design import Device
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "dac10.json"
-
-
-def edited(tmp_path, change):
-    record = json.loads(DESIGN.read_text())
-    change(record)
-    path = tmp_path / "design" / "dac10.json"
-    path.parent.mkdir(exist_ok=True)
-    path.write_text(json.dumps(record))
-    (tmp_path / "design" / "dac10.yaml").write_text((ROOT / "design" / "dac10.yaml").read_text())
-    return path
 
 
 def test_design_file_loads():
@@ -83,13 +72,13 @@ def test_missing_and_garbled_files(tmp_path):
     (lambda record: record["linearity"]["comparator"].update(gap_votes=0), "gap_votes must be a whole number"),
     (lambda record: record["inputs"].update(settings=7), "does not name the sizer's settings"),
 ])
-def test_bad_design(tmp_path, change, message):
+def test_bad_design(edited_design, change, message):
     with pytest.raises(DacresError, match=message):
-        load_core(edited(tmp_path, change))
+        load_core(edited_design(change))
 
 
-def test_settings_without_v_out(tmp_path):
-    path = edited(tmp_path, lambda record: None)
+def test_settings_without_v_out(tmp_path, edited_design):
+    path = edited_design(lambda record: None)
     settings = tmp_path / "design" / "dac10.yaml"
     settings.write_text(settings.read_text().replace("v_out: 1.0", "v_out: -1.0"))
     with pytest.raises(DacresError, match="v_out must be a positive number"):

@@ -14,16 +14,6 @@ DESIGN = ROOT / "design" / "dac10.json"
 MAGICRC = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 
 
-def edited_design(tmp_path, change):
-    record = json.loads(DESIGN.read_text())
-    change(record)
-    path = tmp_path / "design" / "dac10.json"
-    path.parent.mkdir()
-    path.write_text(json.dumps(record))
-    (tmp_path / "design" / "dac10.yaml").write_text((ROOT / "design" / "dac10.yaml").read_text())
-    return path
-
-
 def test_views_carry_the_sizes():
     views = render(DESIGN)
     assert sorted(views) == ["benches/mc.sp", "layout/params.tcl", "xschem/dac10_core.sch", "xschem/dac10_core.sym",
@@ -62,8 +52,8 @@ def test_core_holds_switches_and_bias():
     assert core.count("lab=VDD}") >= 1 + len(design["switch"]["fingers"])
 
 
-def test_switch_body_on_the_common_source(tmp_path):
-    path = edited_design(tmp_path, lambda record: record["switch"].update(body="source"))
+def test_switch_body_on_the_common_source(edited_design):
+    path = edited_design(lambda record: record["switch"].update(body="source"))
     core = render(path)["xschem/dac10_core.sch"]
     assert "name=lw3f sig_type=std_logic lab=D3}" in core
 
@@ -76,9 +66,9 @@ def test_switch_body_on_the_common_source(tmp_path):
     (lambda record: record["sources"][9].update(cells=-3), r"sources\[9\].cells must be a whole number"),
     (lambda record: record["cascode"].update(l_um=0.35), "below the kit's minimum"),
 ])
-def test_views_refuse_a_bad_design(tmp_path, change, message):
+def test_views_refuse_a_bad_design(edited_design, change, message):
     with pytest.raises(DacresError, match=message):
-        render(edited_design(tmp_path, change))
+        render(edited_design(change))
 
 
 # LAYOUT GENERATOR

@@ -257,3 +257,20 @@ def test_spreads_against_a_hand_calculation(tmp_path):
     assert predicted == [1.0, 1.0]
     path = mc_spread_plot([("tt", range(2), measured, predicted, 2)], tmp_path / "spread.png")
     assert path.stat().st_size > 1000
+
+
+@pytest.mark.parametrize("runs, seed, corners, message", [
+    (0, 1, ["tt"], "RUNS and SEED must be whole numbers of at least 1, not 0 and 1"),
+    (1, 0, ["tt"], "not 1 and 0"),
+    (1, 1, ["tt", "nocorner"], "no corner nocorner"),
+    (1, 1, ["tt"], "no such netlist"),
+])
+def test_own_runs_refuse_bad_settings(tmp_path, runs, seed, corners, message):
+    import argparse
+    from dacres.bench import mc_main
+    args = argparse.Namespace(design=str(DESIGN), limits=str(LIMITS), netlist=str(tmp_path / "core.spice"),
+                              deck=str(ROOT / "benches" / "mc.sp"), runs=runs, seed=seed, corners=corners,
+                              out=str(tmp_path / "mc"), plots=str(tmp_path / "mc.png"), jobs=1)
+    with pytest.raises(DacresError, match=message):
+        mc_main(args)
+    assert not (tmp_path / "mc").exists()

@@ -24,8 +24,9 @@ SCHEMATICS := $(CELLS) dac10_csa dac10_core
 SYMBOLS := dac10_csa dac10_core
 DESIGN := design/dac10.json
 TEMPLATES := $(wildcard dacres/templates/*.j2)
+BENCHES := mc fullscale rout noise compliance
 
-.PHONY: all venv tables mismatch size size-checks design views schematics netlists layout char mc superposition test signoff clean
+.PHONY: all venv tables mismatch size size-checks design views schematics netlists layout char mc superposition benches test signoff clean
 
 all: tables mismatch size size-checks views netlists layout char
 
@@ -87,21 +88,21 @@ design: size-checks
 	cp build/design/dac10.json design/dac10.json
 
 # VIEWS
-# The schematics under xschem/, the symbols of the array and the core and the mc bench
+# The schematics under xschem/, the symbols of the array and the core and the benches
 # under benches/ are generated from the design file and committed; `make schematics`
 # renews them, and signoff holds them to the ones built here.
 VIEWS := build/views/layout/params.tcl $(SCHEMATICS:%=build/views/xschem/%.sch) \
-	$(SYMBOLS:%=build/views/xschem/%.sym) build/views/benches/mc.sp
+	$(SYMBOLS:%=build/views/xschem/%.sym) $(BENCHES:%=build/views/benches/%.sp)
 
 views: $(VIEWS)
 
 $(VIEWS) &: $(DESIGN) design/dac10.yaml $(TEMPLATES) dacres/views.py dacres/core.py dacres/design.py dacres/bench.py \
-		dacres/spice.py | $(VENV_STAMP)
+		dacres/fullscale.py dacres/devices.py dacres/spice.py | $(VENV_STAMP)
 	$(DACRES) views --design $(DESIGN) --out build/views
 
 schematics: views
 	cp $(SCHEMATICS:%=build/views/xschem/%.sch) $(SYMBOLS:%=build/views/xschem/%.sym) xschem/
-	cp build/views/benches/mc.sp benches/
+	cp $(BENCHES:%=build/views/benches/%.sp) benches/
 
 # NETLISTS
 # The core's netlist holds the array's, the unit cell's and the switch pair's too.
@@ -149,6 +150,13 @@ mc: build/xschem/dac10_core.spice | $(VENV_STAMP)
 superposition: build/xschem/dac10_core.spice | $(VENV_STAMP)
 	$(DACRES) superposition --design $(DESIGN) --netlist build/xschem/dac10_core.spice --deck benches/mc.sp \
 		--corner tt --seed 1 --out build/superposition
+
+# THE FULL-SCALE BENCHES
+# The fullscale, rout, noise and compliance benches at every corner against the sizer's
+# predictions, with their second checks at tt: Rout against a small-signal run at 1 Hz,
+# and the noise against the sum of the device contributions that ngspice reports.
+benches: build/xschem/dac10_core.spice | $(VENV_STAMP)
+	$(DACRES) benches --design $(DESIGN) --netlist build/xschem/dac10_core.spice --benches benches --out build/benches
 
 test: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q -rx

@@ -40,8 +40,19 @@ def stack_nodes(core, drop):
     return nodes
 
 
-def mc_deck(core, design):
+def start_values(core):
+    """Values of the start block that every core bench shares: the sizer's tt bias and switch
+    source voltages and the stacks' subthreshold nodes."""
     tt = core.prediction("tt")
+    return {
+        "vb_below_vdd": f"{tt['vdd_v'] - tt['vb_v']:.5f}",
+        "vc_below_vdd": f"{tt['vdd_v'] - tt['vc_v']:.5f}",
+        "switch_source_v": [f"{voltage:.5f}" for voltage in tt["switch_source_v"]],
+        "stack_nodes": stack_nodes(core, tt["source_vsd_v"]),
+    }
+
+
+def mc_deck(core, design):
     return deck_template("mc.sp.j2").render(
         design=design,
         k=core.k,
@@ -49,10 +60,7 @@ def mc_deck(core, design):
         iref_ua=f"{core.iref_ua:.10g}",
         v_out=f"{core.v_out:.10g}",
         ports=ports(core.k),
-        vb_below_vdd=f"{tt['vdd_v'] - tt['vb_v']:.5f}",
-        vc_below_vdd=f"{tt['vdd_v'] - tt['vc_v']:.5f}",
-        switch_source_v=[f"{voltage:.5f}" for voltage in tt["switch_source_v"]],
-        stack_nodes=stack_nodes(core, tt["source_vsd_v"]),
+        **start_values(core),
     )
 
 
@@ -172,13 +180,17 @@ MODEL_FILES = (("MOSlv", "mos_{process}"), ("MOShv", "mos_{process}"), ("RES", "
                ("HBT", "hbt_typ"))
 
 
-def header(corner, seed):
-    """The kit's models with mismatch, the seed, the temperature and VDD, as signoff loads them for a sample."""
+def header(corner, seed=None):
+    """The kit's models, the temperature and VDD as signoff loads them: for a mismatch sample when
+    a seed is given, else without mismatch."""
     folder = ngspice_folder() / "models"
     values = {"process": corner.process, "res": corner.res or "typ", "cap": corner.cap or "typ"}
-    lines = [f".lib {folder}/corner{name}.lib {section.format(**values)}_mismatch" for name, section in MODEL_FILES]
+    suffix = "_mismatch" if seed is not None else ""
+    lines = [f".lib {folder}/corner{name}.lib {section.format(**values)}{suffix}" for name, section in MODEL_FILES]
     lines.append(f".lib {folder}/cornerDIO.lib dio_{corner.process if corner.process in ('ss', 'ff') else 'tt'}")
-    lines += [f".option seed={seed}", f".temp {corner.temp:g}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines.append(f".temp {corner.temp:g}")
     return lines
 
 

@@ -4,6 +4,7 @@ import jinja2
 
 from .bench import mc_deck
 from .core import load_core
+from .fullscale import decks
 
 CELLS = ("dac10_unit", "dac10_switch", "dac10_csa", "dac10_core")
 SYMBOLS = ("dac10_csa", "dac10_core")      # the unit cell's and the switch pair's do not depend on the design
@@ -40,6 +41,7 @@ def render(design_path):
     views |= {f"xschem/{name}.sym": environment.get_template(f"{name}.sym.j2").render(values) for name in SYMBOLS}
     views["layout/params.tcl"] = environment.get_template("params.tcl.j2").render(values)
     views["benches/mc.sp"] = mc_deck(core, Path(design_path).as_posix())
+    views |= {f"benches/{name}.sp": text for name, text in decks(core, Path(design_path).as_posix()).items()}
     return views
 
 

@@ -16,7 +16,8 @@ MAGICRC = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "ihp-sg13g2/libs.tech
 
 def test_views_carry_the_sizes():
     views = render(DESIGN)
-    assert sorted(views) == ["benches/mc.sp", "layout/params.tcl", "xschem/dac10_core.sch", "xschem/dac10_core.sym",
+    assert sorted(views) == ["benches/compliance.sp", "benches/fullscale.sp", "benches/mc.sp", "benches/noise.sp",
+                             "benches/rout.sp", "layout/params.tcl", "xschem/dac10_core.sch", "xschem/dac10_core.sym",
                              "xschem/dac10_csa.sch", "xschem/dac10_csa.sym", "xschem/dac10_switch.sch",
                              "xschem/dac10_unit.sch"]
     unit = views["xschem/dac10_unit.sch"]

@@ -76,6 +76,16 @@ def main(argv=None):
     superposition.add_argument("--seed", type=int, default=1)
     superposition.add_argument("--out", default="build/superposition")
 
+    benches = commands.add_parser("benches", help="the full-scale, rout, noise and compliance benches at every corner "
+                                                  "against the sizer's predictions, with their second checks at tt")
+    benches.add_argument("--design", default="design/dac10.json")
+    benches.add_argument("--limits", default="signoff/dac10.limits.toml")
+    benches.add_argument("--netlist", default="build/xschem/dac10_core.spice")
+    benches.add_argument("--benches", default="benches", help="folder of the bench decks")
+    benches.add_argument("--out", default="build/benches")
+    benches.add_argument("--plots", default="build/plots/compliance.png", help="plot of the compliance sweeps")
+    benches.add_argument("--jobs", type=int, default=0, help="worker processes (0: one per core)")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "views":
@@ -92,6 +102,8 @@ def main(argv=None):
             from .bench import mc_main as command
         elif args.command == "superposition":
             from .bench import superposition_main as command
+        elif args.command == "benches":
+            from .fullscale import benches_main as command
         else:
             from .characterise import main as command
         command(args)

@@ -364,3 +364,23 @@ def mc_spread_plot(rows, path):
     ratio.set_ylabel("measured / predicted")
     figure.tight_layout()
     return _save(pyplot, figure, Path(path))
+
+
+def compliance_plot(curves, loss, path):
+    """Full-scale current against V(OUTP) at every corner, relative to its value at V_OUT, with the
+    compliance row's loss and each corner's vout_max and prediction. curves: (corner, V(OUTP),
+    I/I(V_OUT), vout_max, predicted)."""
+    pyplot = _pyplot()
+    figure, axis = pyplot.subplots(figsize=(8, 5))
+    for corner, vout, ratio, measured, predicted in curves:
+        line, = axis.plot(vout, (numpy.asarray(ratio) - 1) * 100, label=corner)
+        axis.plot([measured], [-loss * 100], "o", color=line.get_color())
+        axis.plot([predicted], [-loss * 100], "x", markersize=9, color=line.get_color())
+    axis.axhline(-loss * 100, color="grey", linestyle="--")
+    axis.set_ylim(-5 * loss * 100, loss * 100)
+    axis.set_xlabel("V(OUTP) (V)")
+    axis.set_ylabel("I(OUTP) / I(V_OUT) - 1 (%)")
+    axis.set_title("compliance bench: vout_max (dots) and the sizer's prediction (crosses)")
+    axis.legend()
+    figure.tight_layout()
+    return _save(pyplot, figure, Path(path))

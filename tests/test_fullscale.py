@@ -1,0 +1,233 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from dacres import DacresError
+from dacres.core import load_core
+from dacres.corners import Corner
+from dacres.fullscale import (BENCHES, FIGURES, NOISE_AGREE, PREDICTION_BAND, ROUT_STEP_V, ac_deck, agreement,
+                              comparison_rows, contributions_deck, corner_deck, decks, full_scale_ports,
+                              noise_sum, read_compliance_curve, read_contributions, replace_control, role,
+                              sizer_parts, worst)
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "design" / "dac10.json"
+CASES = ROOT / "tests" / "cases"
+SS_HOT = Corner(name="ss_hot", process="ss", vdd=3.0, temp=125, res="wcs", cap="wcs")
+
+
+@pytest.fixture(scope="module")
+def core():
+    return load_core(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def rendered(core):
+    return decks(core, "design/dac10.json")
+
+
+# DECKS
+
+def test_every_source_on_outp(core):
+    ports = full_scale_ports(core.k)
+    assert ports[3:3 + core.k] == ["on"] * core.k
+    assert ports[3 + core.k:3 + 2 * core.k] == ["off"] * core.k
+    assert ports[-2:] == ["outp", "outn"]
+
+
+@pytest.mark.parametrize("name", BENCHES)
+def test_deck_prints_its_figure(rendered, name):
+    text = rendered[name]
+    assert text.startswith(f"* {name} bench of dac10_core: ")
+    assert re.search(rf"^print {FIGURES[name]}$", text, re.MULTILINE)
+    assert re.search(r"^voutp hold 0 dc 1 ac 1$", text, re.MULTILINE)
+    assert re.search(r"^voutn outn 0 1$", text, re.MULTILINE)
+    assert re.search(r"^von on 0 0$", text, re.MULTILINE) and re.search(r"^voff off 0 \{vdd\}$", text, re.MULTILINE)
+
+
+def test_rout_deck_divides_by_its_own_span(rendered):
+    # the span is a number of volts, twice the step on each side of V_OUT
+    sweep = re.search(r"^dc voutp (\S+) (\S+) (\S+)$", rendered["rout"], re.MULTILINE)
+    low, high, step = (float(value) for value in sweep.groups())
+    assert (low, high, step) == pytest.approx((1 - ROUT_STEP_V, 1 + ROUT_STEP_V, ROUT_STEP_V))
+    span = re.search(r"^let rout_dc = (\S+) / \(current\[0\] - current\[2\]\) / 1e6$", rendered["rout"], re.MULTILINE)
+    assert float(span[1]) == pytest.approx(high - low)
+
+
+def test_noise_and_compliance_decks(rendered):
+    assert re.search(r"^noise v\(sense\) voutp lin 1 1e\+06 1e\+06$", rendered["noise"], re.MULTILINE)
+    assert re.search(r"^hsense sense 0 vsense 1$", rendered["noise"], re.MULTILINE)
+    assert re.search(r"^meas dc crossing when ratio = 0\.999 fall = 1$", rendered["compliance"], re.MULTILINE)
+    assert re.search(r"^dc voutp 1 \$&top 0\.02$", rendered["compliance"], re.MULTILINE)
+
+
+def test_corner_deck_as_signoff_runs_it(rendered, tmp_path):
+    netlist = tmp_path / "core.spice"
+    text = corner_deck(rendered["compliance"], netlist, SS_HOT, ["wrdata compliance.txt ratio"])
+    lines = text.splitlines()
+    assert lines[0] == "* compliance bench of dac10_core: " + rendered["compliance"].splitlines()[0].split(": ", 1)[1] \
+        + " at ss_hot"
+    assert any(line.endswith("cornerMOShv.lib mos_ss") for line in lines)
+    assert not any("mismatch" in line or "seed" in line for line in lines)
+    assert ".temp 125" in lines
+    assert lines[-2:] == [".param vdd=3", ".end"]
+    assert lines.count(".end") == 1 and "cornerMOShv.lib mos_tt" not in text
+    assert lines.index("wrdata compliance.txt ratio") == lines.index(".endc") - 1
+    assert f'.include "{netlist.resolve()}"' in lines
+
+
+def test_check_decks_replace_the_control_block(rendered):
+    ac = ac_deck(rendered["rout"])
+    assert "ac lin 1 1 1" in ac and "dc voutp" not in ac
+    noise = contributions_deck(rendered["noise"])
+    assert "noise v(sense) voutp lin 1 1e+06 1e+06 1" in noise and "print all > contributions.txt" in noise
+
+
+@pytest.mark.parametrize("text", ["* t\nv1 a 0 1\n.end\n", "* t\n.control\nop\n.endc\n.control\n.endc\n",
+                                  "* t\n.endc\n.control\n"])
+def test_control_block_must_be_single(text):
+    with pytest.raises(DacresError, match="no single .control block"):
+        replace_control(text, ["op"])
+
+
+# NOISE CONTRIBUTIONS
+
+def test_contributions_read(tmp_path):
+    total, devices = read_contributions((CASES / "noise_contributions.txt").read_text())
+    assert total == pytest.approx(5e-12)
+    assert devices == {"xdut.xcsa.xu15[3].xm1": 3e-12, "xdut.xr[7].xm1": 4e-12}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("onoise_spectrum = 5.000000e-12", "onoise_spectrum = 5,0e-12", "onoise_spectrum is '5,0e-12', not a number"),
+    ("onoise_spectrum = 5.000000e-12", "", "no onoise_spectrum"),
+    ("= 3.000000e-12", "= nan", "not a finite number"),
+    ("= 3.000000e-12", "= -3e-12", "not a finite number"),
+    ("onoise_spectrum", "onoise_total", "no contribution that the hand sum can read"),
+    ("xdut.xr[7].xm1.nsg13_hv_pmos = ", "xdut.xcsa.xu15[3].xm1.nsg13_hv_pmos = ", "given twice"),
+])
+def test_bad_contributions_fail(old, new, message):
+    text = (CASES / "noise_contributions.txt").read_text()
+    assert old in text
+    with pytest.raises(DacresError, match=re.escape(message)):
+        read_contributions(text.replace(old, new, 1))
+
+
+def test_contributions_without_devices_fail():
+    with pytest.raises(DacresError, match="no device's contribution"):
+        read_contributions("onoise_spectrum = 1e-12\n")
+
+
+@pytest.mark.parametrize("device, expected", [
+    ("xdut.xcsa.xu15[3].xm1", "array"), ("xdut.xcsa.xu7.xm1", "array"), ("xdut.xcsa.xm0_27", "array"),
+    ("xdut.xcsa.xu9[2].xm2", "cascodes"), ("xdut.xcsa.xmc6", "cascodes"),
+    ("xdut.xw14[7].xm2", "switches"), ("xdut.xw0.xm1", "switches"),
+    ("xdut.xr[91].xm1", "reference"), ("xdut.xr[0].xm2", "reference cascodes"), ("xdut.xms", "level shift"),
+])
+def test_roles_of_the_core_devices(device, expected):
+    assert role(device) == expected
+
+
+@pytest.mark.parametrize("device", ["xdut.xq1", "xdut.xcsa.xu15[3].xm3", "xdut.xms2", "xother.xr[1].xm1"])
+def test_unknown_device_fails(device):
+    with pytest.raises(DacresError, match="no role"):
+        role(device)
+
+
+def test_noise_sum_against_a_hand_calculation():
+    # 3 and 4 pA/rtHz in power add to 5 pA/rtHz, not 7
+    summed = noise_sum(5e-12, {"xdut.xcsa.xu15[3].xm1": 3e-12, "xdut.xr[7].xm1": 4e-12})
+    assert summed["sum"] == pytest.approx(5.0)
+    assert summed["ngspice"] == pytest.approx(5.0)
+    assert summed["roles"]["array"] == pytest.approx(3.0) and summed["roles"]["reference"] == pytest.approx(4.0)
+    assert summed["roles"]["switches"] == 0.0
+
+
+def test_sizer_parts_group_the_roles(core):
+    roles = {"array": 3.0, "cascodes": 1.0, "switches": 1.0, "reference": 4.0, "reference cascodes": 9.0,
+             "level shift": 2.0}
+    rows = {part: measured for part, _, measured in sizer_parts(core.prediction("tt"), roles)}
+    assert rows == pytest.approx({"array": 3.0, "upper": 2 ** 0.5, "reference": 4.0, "vc": 2.0})
+
+
+@pytest.mark.parametrize("parts, message", [(None, "no noise parts"), ({"array": 1.0}, "noise part upper")])
+def test_sizer_parts_missing_fail(core, parts, message):
+    prediction = dict(core.prediction("tt"), noise_parts_pa=parts)
+    roles = dict.fromkeys(("array", "cascodes", "switches", "reference", "reference cascodes", "level shift"), 1.0)
+    with pytest.raises(DacresError, match=message):
+        sizer_parts(prediction, roles)
+
+
+# AGREEMENT, WORST AND PREDICTIONS
+
+@pytest.mark.parametrize("first, second, fails", [
+    (1.0099, 1.0, False), (1.0101, 1.0, True), (1.0, 1.0099, False), (1.0, 1.0102, True), (0.9901, 1.0, False),
+    (0.9899, 1.0, True),
+    (-1.0, 1.0, True), (1.0, -1.0, True), (0.0, 1.0, True),
+])
+def test_agreement_bar(first, second, fails):
+    problem = agreement(first, second, NOISE_AGREE, "figure")
+    assert (problem is not None) == fails
+
+
+@pytest.mark.parametrize("values, sense, expected", [
+    ({"tt": 2.0, "ss_hot": 1.0}, "min", ("ss_hot", 1.0)),
+    ({"tt": 1.0, "ss_hot": 2.0}, "min", ("tt", 1.0)),
+    ({"tt": 2.0, "ss_hot": 1.0}, "max", ("tt", 2.0)),
+    ({"tt": 1.0, "ss_hot": 2.0}, "max", ("ss_hot", 2.0)),
+])
+def test_worst_in_both_orders(values, sense, expected):
+    assert worst(values, sense) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(DacresError, match="no corner"):
+        worst({}, "min")
+
+
+@pytest.mark.parametrize("share, flagged", [(1.199, False), (1.201, True), (0.801, False), (0.799, True)])
+def test_prediction_band(core, share, flagged):
+    corners = [Corner(name="tt", process="tt", vdd=3.3, temp=27)]
+    predicted = {name: core.prediction("tt")[key] for name, key in
+                 (("fullscale", "full_scale_ma"), ("rout", "rout_mohm"), ("noise", "noise_pa"),
+                  ("compliance", "compliance_v"))}
+    found = {name: {"tt": value * share} for name, value in predicted.items()}
+    rows = comparison_rows(core, corners, found)
+    assert [row["bench"] for row in rows] == list(BENCHES)
+    assert all(row["ratio"] == pytest.approx(share) for row in rows)
+    assert all(row["flagged"] == flagged for row in rows)
+    assert PREDICTION_BAND == 0.2
+
+
+# COMPLIANCE SWEEP
+
+def test_compliance_curve_read_and_refused(tmp_path):
+    path = tmp_path / "compliance.txt"
+    path.write_text(" 1.0 1.0\n 1.02 0.99999\n")
+    vout, ratio = read_compliance_curve(path)
+    assert list(vout) == [1.0, 1.02] and list(ratio) == [1.0, 0.99999]
+    for text in (" 1.0 1.0\n 1.02 x\n", " 1.0 1.0 3.0\n 1.02 0.9 3.0\n", " 1.0 1.0\n", " 1.0 1.0\n 1.02 nan\n"):
+        path.write_text(text)
+        with pytest.raises(DacresError, match="compliance sweep|two finite columns"):
+            read_compliance_curve(path)
+    with pytest.raises(DacresError, match="cannot read"):
+        read_compliance_curve(tmp_path / "missing.txt")
+
+
+# OWN RUNS
+
+@pytest.mark.parametrize("change, message", [
+    (lambda folder: (folder / "benches" / "noise.sp").unlink(), "no such noise bench"),
+    (lambda folder: (folder / "core.spice").unlink(), "no such netlist"),
+])
+def test_own_runs_refuse_missing_inputs(tmp_path, rendered, change, message, capsys):
+    from dacres.cli import main
+    (tmp_path / "benches").mkdir()
+    for name, text in rendered.items():
+        (tmp_path / "benches" / f"{name}.sp").write_text(text)
+    (tmp_path / "core.spice").write_text(".subckt dac10_core\n.ends\n")
+    change(tmp_path)
+    assert main(["benches", "--design", str(DESIGN), "--netlist", str(tmp_path / "core.spice"),
+                 "--benches", str(tmp_path / "benches"), "--out", str(tmp_path / "out")]) == 1
+    assert message in capsys.readouterr().err

@@ -98,9 +98,12 @@ Review of the architecture
        smaller area estimate and about the same compliance (2.291 V against 2.264 V at ss_hot) and
        is chosen. Its cascode is at the kit's least length, so the short-cascode fault cannot fail
        the rout row and is to stand as a listed miss with both figures. The unit cell's predicted
-       Rout lies 1.0% to 4.1% below ngspice at every corner. Issue 9 (Full-scale,
-       output-resistance, noise and compliance benches) holds the rout bench against the prediction
-       at tt. Issue 12 (The required faults and the CI time budget) adds the short-cascode fault.
+       Rout lies 1.0% to 4.1% below ngspice at every corner. The rout bench on the core's
+       schematic gives 51.38 MOhm at tt against the predicted 48.16 MOhm (ratio 1.067), and 18.38
+       to 73.94 MOhm over the five corners, 2.5% to 6.7% above the predictions, least at sf_hot
+       (``make benches``, 2026-12-21, note Full-scale benches). Its slope agrees with a 1 Hz
+       small-signal run within 0.05%. Issue 12 (The required faults and the CI time budget) adds
+       the short-cascode fault.
    * - R5
      - The area law misses the kit's 3 nm width and length spread, which does not shrink with
        area. In a 300-run kit Monte Carlo a 0.5/18.2 um sub-unit device measured 0.69% against
@@ -185,8 +188,11 @@ Review of the architecture
        within 0.9 of the row (run of 2026-12-20). No filter wins: 92 reference cells, M = 2.78,
        26.94 pA/rtHz at worst (sf_hot) with 1662 um2 of gate, against 15125 um2 for a 100 kHz
        filter (4 cells, 25.1 kOhm, 48.7 pF). The noise of one unit cell agrees with an ngspice
-       noise run within 0.40% at tt. Issue 9 (Full-scale, output-resistance, noise and compliance benches)
-       holds the noise bench against the prediction at every corner.
+       noise run within 0.40% at tt. The noise bench on the core's schematic gives 24.20 to
+       27.30 pA/rtHz over the five corners, greatest at sf_hot, each within 1.4% of the prediction
+       (``make benches``, 2026-12-21, note Full-scale benches). At tt the reference cells give
+       22.12 pA/rtHz against the predicted 22.03, and the sum of the 853 devices' contributions
+       equals ngspice's total.
 
 Later reviews
 -------------

@@ -236,6 +236,9 @@ def benches_main(args):
 
     core = load_core(args.design)
     corners = load_corners(args.limits)
+    typical = next((corner for corner in corners if corner.name == "tt"), None)
+    if typical is None:
+        raise DacresError(f"{args.limits} has no corner tt for the second checks")
     if not Path(args.netlist).is_file():
         raise DacresError(f"{args.netlist}: no such netlist (make netlists writes it)")
     bench_decks = {name: read_text(Path(args.benches) / f"{name}.sp", f"{name} bench") for name in BENCHES}
@@ -250,9 +253,6 @@ def benches_main(args):
         found[name][corner] = value[FIGURES[name]]
     rows = comparison_rows(core, corners, found)
 
-    typical = next((corner for corner in corners if corner.name == "tt"), None)
-    if typical is None:
-        raise DacresError(f"{args.limits} has no corner tt for the second checks")
     checks = [Run(name="rout at 1 Hz at tt", folder=folder / "checks" / "rout_ac",
                   deck=corner_deck(ac_deck(bench_decks["rout"]), args.netlist, typical), figures=("rout_ac",)),
               Run(name="noise contributions at tt", folder=folder / "checks" / "noise",

@@ -217,9 +217,17 @@ def test_compliance_curve_read_and_refused(tmp_path):
 
 # OWN RUNS
 
+def without_tt(folder):
+    text = (ROOT / "signoff" / "dac10.limits.toml").read_text()
+    typical = '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\n\n'
+    assert typical in text
+    (folder / "limits.toml").write_text(text.replace(typical, ""))
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda folder: (folder / "benches" / "noise.sp").unlink(), "no such noise bench"),
     (lambda folder: (folder / "core.spice").unlink(), "no such netlist"),
+    (without_tt, "has no corner tt for the second checks"),
 ])
 def test_own_runs_refuse_missing_inputs(tmp_path, rendered, change, message, capsys):
     from dacres.cli import main
@@ -227,7 +235,9 @@ def test_own_runs_refuse_missing_inputs(tmp_path, rendered, change, message, cap
     for name, text in rendered.items():
         (tmp_path / "benches" / f"{name}.sp").write_text(text)
     (tmp_path / "core.spice").write_text(".subckt dac10_core\n.ends\n")
+    (tmp_path / "limits.toml").write_text((ROOT / "signoff" / "dac10.limits.toml").read_text())
     change(tmp_path)
-    assert main(["benches", "--design", str(DESIGN), "--netlist", str(tmp_path / "core.spice"),
-                 "--benches", str(tmp_path / "benches"), "--out", str(tmp_path / "out")]) == 1
+    assert main(["benches", "--design", str(DESIGN), "--limits", str(tmp_path / "limits.toml"),
+                 "--netlist", str(tmp_path / "core.spice"), "--benches", str(tmp_path / "benches"),
+                 "--out", str(tmp_path / "out")]) == 1
     assert message in capsys.readouterr().err

@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -241,3 +242,55 @@ def test_own_runs_refuse_missing_inputs(tmp_path, rendered, change, message, cap
                  "--netlist", str(tmp_path / "core.spice"), "--benches", str(tmp_path / "benches"),
                  "--out", str(tmp_path / "out")]) == 1
     assert message in capsys.readouterr().err
+
+
+# BENCH ARITHMETIC AGAINST HAND CALCULATIONS
+# Each bench's own control block runs on a stand-in core of ideal elements, whose figure is
+# known in closed form. The stand-in has none of the core's inner nodes, so the nodesets go.
+
+def stand_in(k, lines):
+    ports = " ".join(["vdd", "vss", "iref", *[f"sp{index}" for index in range(k)],
+                      *[f"sn{index}" for index in range(k)], "outp", "outn"])
+    return [f".subckt dac10_core {ports}", *lines, ".ends"]
+
+
+def run_on_stand_in(name, rendered, core, lines, tmp_path):
+    from dacres.bench import body
+    from dacres.spice import Run, run
+    text = rendered[name]
+    kept = [line for line in body(text) if not line.startswith(".nodeset")]
+    deck = "\n".join([text.splitlines()[0], *stand_in(core.k, lines), *kept, ".end", ""])
+    return run(Run(name=f"{name} on a stand-in", folder=tmp_path / name, deck=deck, figures=(FIGURES[name],)))
+
+
+def test_fullscale_figure_in_ma(rendered, core, tmp_path):
+    # 1 mA into OUTP reads as ifs = 1, not 1e-3 and not -1
+    found = run_on_stand_in("fullscale", rendered, core, ["i1 vdd outp 1m"], tmp_path)
+    assert found["ifs"] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_rout_figure_in_mohm(rendered, core, tmp_path):
+    # I = 1 mA - (V - 1) / 50 MOhm, so the slope gives 50 MOhm
+    found = run_on_stand_in("rout", rendered, core, ["b1 vdd outp i = 1m - (v(outp) - 1) / 50meg"], tmp_path)
+    assert found["rout_dc"] == pytest.approx(50.0, rel=1e-6)
+
+
+def test_noise_figure_in_pa(rendered, core, tmp_path):
+    # a 100 kOhm resistor between OUTP and a 1 V source sends all its noise, sqrt(4kT/R) at 27 C,
+    # through the current sense: 0.4071 pA/rtHz
+    lines = ["i1 vdd outp 1m", "rn outp quiet 100k", "vquiet quiet vss 1"]
+    found = run_on_stand_in("noise", rendered, core, lines, tmp_path)
+    assert found["in_1mhz"] == pytest.approx(math.sqrt(4 * 1.380649e-23 * 300.15 / 1e5) * 1e12, rel=1e-3)
+
+
+def test_compliance_figure_in_v(rendered, core, tmp_path):
+    # I = 1 mA (1 - 0.01 (V - 1)^2) falls by 0.1% at V = 1 + sqrt(0.1)
+    lines = ["b1 vdd outp i = 1m * (1 - 0.01 * (v(outp) - 1) * (v(outp) - 1))"]
+    found = run_on_stand_in("compliance", rendered, core, lines, tmp_path)
+    assert found["vout_max"] == pytest.approx(1 + math.sqrt(0.1), abs=1e-3)
+
+
+def test_compliance_never_lost_fails(rendered, core, tmp_path):
+    # a current that stays within 0.1% up to VDD leaves the measure without a value, which voids the run
+    with pytest.raises(DacresError, match="measure  crossing  when"):
+        run_on_stand_in("compliance", rendered, core, ["i1 vdd outp 1m"], tmp_path)

@@ -2,6 +2,7 @@ set here [file dirname [file normalize [info script]]]
 source $here/devices.tcl
 source $here/dac10_unit.tcl
 source $here/dac10_switch.tcl
+source $here/dac10_csa.tcl
 
 # Each cell goes to build/gds/CELL.gds and build/mag/CELL.mag.
 proc write_cell {name body} {
@@ -21,9 +22,11 @@ proc write_cell {name body} {
     cd $root
 }
 
-if {[catch {source build/views/layout/params.tcl} message]} {
-    puts stderr "layout: $message (run dacres views first)"
-    exit 1
+foreach params {params placement} {
+    if {[catch {source build/views/layout/$params.tcl} message]} {
+        puts stderr "layout: $message (run dacres views first)"
+        exit 1
+    }
 }
 file mkdir build/mag build/gds
 
@@ -33,5 +36,9 @@ write_cell dac10_unit {
 }
 write_cell dac10_switch {
     dac10_switch $switch_w $switch_l $switch_fingers
+}
+write_cell dac10_csa {
+    dac10_csa $array_rows $array_columns $array_pitch_x $array_pitch_y $array_placement \
+        $unit_source_l $unit_cascode_l $unit_source_w $array_currents
 }
 quit -noprompt

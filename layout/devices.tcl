@@ -12,6 +12,7 @@ namespace eval hv {
     variable well_over  0.62   ;# n-well around thick-oxide diffusion (NW.c1, NW.e1)
     variable diff_space 0.21   ;# Act.b
     variable via        0.20
+    variable grid       0.005  ;# drawing grid
 }
 
 proc hv::f {value} {
@@ -46,6 +47,7 @@ proc hv::strip {x0 y0 wf lengths sides} {
     variable gate_ext
     variable pc_gap
     variable poly_over
+    variable grid
 
     set y1 [expr {$y0 + $wf}]
     set count [llength $lengths]
@@ -86,7 +88,10 @@ proc hv::strip {x0 y0 wf lengths sides} {
             rect poly [expr {$gc - $pad}] [expr {$pc_y0 - $poly_over}] [expr {$gc + $pad}] [expr {$pc_y0 + $contact}]
         }
         rect hvpfet [expr {$gc - $half}] $y0 [expr {$gc + $half}] $y1
-        rect pc [expr {$gc - $pc_half}] $pc_y0 [expr {$gc + $pc_half}] [expr {$pc_y0 + $contact}]
+        # A gate of odd length in grid steps has its centre off the grid; the contact
+        # goes on the grid, or Magic may round it below the cut size and drop it.
+        set pc_x0 [expr {round(($gc - $pc_half) / $grid) * $grid}]
+        rect pc $pc_x0 $pc_y0 [expr {$pc_x0 + $contact}] [expr {$pc_y0 + $contact}]
     }
 
     return [dict create columns $columns gates $gates x1 $x1 \

@@ -17,7 +17,8 @@ MAGICRC = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "ihp-sg13g2/libs.tech
 def test_views_carry_the_sizes():
     views = render(DESIGN)
     assert sorted(views) == ["benches/compliance.sp", "benches/fullscale.sp", "benches/mc.sp", "benches/noise.sp",
-                             "benches/rout.sp", "layout/params.tcl", "xschem/dac10_core.sch", "xschem/dac10_core.sym",
+                             "benches/rout.sp", "layout/params.tcl", "layout/placement.tcl", "layout/placement.txt",
+                             "xschem/dac10_core.sch", "xschem/dac10_core.sym",
                              "xschem/dac10_csa.sch", "xschem/dac10_csa.sym", "xschem/dac10_switch.sch",
                              "xschem/dac10_unit.sch"]
     unit = views["xschem/dac10_unit.sch"]
@@ -74,9 +75,10 @@ def test_views_refuse_a_bad_design(edited_design, change, message):
 
 # LAYOUT GENERATOR
 
-def build_layout(folder, params):
+def build_layout(folder, params, placement=None):
     (folder / "build/views/layout").mkdir(parents=True)
     (folder / "build/views/layout/params.tcl").write_text(params)
+    (folder / "build/views/layout/placement.tcl").write_text(placement or render(DESIGN)["layout/placement.tcl"])
     return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(ROOT / "layout/build.tcl")],
                           cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
 
@@ -84,9 +86,10 @@ def build_layout(folder, params):
 def test_layout_from_params(tmp_path):
     result = build_layout(tmp_path, render(DESIGN)["layout/params.tcl"])
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    for cell in ("dac10_unit", "dac10_switch"):
+    for cell in ("dac10_unit", "dac10_switch", "dac10_csa"):
         assert (tmp_path / f"build/gds/{cell}.gds").stat().st_size > 1000
         assert f"layout: {cell} is " in result.stdout
+    assert "layout: dac10_csa drain buses of sources " + " ".join(map(str, range(16))) + "," in result.stdout
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -108,3 +111,35 @@ def test_switch_pair_of_two_fingers(tmp_path):
         .replace("set switch_fingers 1\n", "set switch_fingers 2\n")
     result = build_layout(tmp_path, params)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("{dummy -1 1 1} {dummy -1 1 1}}", "{dummy -1 1 1}}", 1), "fills 23 slots, not 24"),
+    (lambda text: text.replace("{stack 0 8 27}", "{pad 0 8 27}"), "unknown item kind pad"),
+    (lambda text: text.replace("set array_rows 15", "set array_rows 16"), "has 15 rows, not 16"),
+    (lambda text: text.replace("set array_pitch_y 6.2400", "set array_pitch_y 6.3000"), "not the cell height"),
+])
+def test_layout_refuses_a_placement_it_cannot_draw(tmp_path, edit, message):
+    placement = render(DESIGN)["layout/placement.tcl"]
+    assert edit(placement) != placement
+    result = build_layout(tmp_path, render(DESIGN)["layout/params.tcl"], edit(placement))
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("count", [7, 8])
+def test_layout_draws_at_most_seven_drain_tracks_a_row(tmp_path, count):
+    from dacres.core import load_core
+    from dacres.placement import Item, Placement, tcl
+    sources = list(range(7, 7 + count))
+    columns = len(sources) + 2
+    items = [Item("dummy", None, row, column, 1) for row in (0, 2) for column in range(columns)]
+    items += [Item("dummy", None, 1, 0, 1), Item("dummy", None, 1, columns - 1, 1)]
+    items += [Item("cell", source, 1, column + 1, 1) for column, source in enumerate(sources)]
+    placement = Placement(3, columns, 3.735, 6.24, tuple(sorted(items, key=lambda item: (item.row, item.column))))
+    result = build_layout(tmp_path, render(DESIGN)["layout/params.tcl"], tcl(placement, load_core(DESIGN), "a test"))
+    if count == 7:
+        assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    else:
+        assert result.returncode != 0
+        assert "row 1 has more than 7 cell sources" in result.stdout + result.stderr

@@ -26,9 +26,9 @@ DESIGN := design/dac10.json
 TEMPLATES := $(wildcard dacres/templates/*.j2)
 BENCHES := mc fullscale rout noise compliance
 
-.PHONY: all venv tables mismatch size size-checks design views schematics netlists layout char mc superposition benches test signoff clean
+.PHONY: all venv tables mismatch size size-checks design views schematics netlists layout gradients char mc superposition benches test signoff clean
 
-all: tables mismatch size size-checks views netlists layout char
+all: tables mismatch size size-checks views netlists layout gradients char
 
 venv: $(VENV_STAMP)
 
@@ -91,13 +91,13 @@ design: size-checks
 # The schematics under xschem/, the symbols of the array and the core and the benches
 # under benches/ are generated from the design file and committed; `make schematics`
 # renews them, and signoff holds them to the ones built here.
-VIEWS := build/views/layout/params.tcl $(SCHEMATICS:%=build/views/xschem/%.sch) \
+VIEWS := build/views/layout/params.tcl build/views/layout/placement.tcl $(SCHEMATICS:%=build/views/xschem/%.sch) \
 	$(SYMBOLS:%=build/views/xschem/%.sym) $(BENCHES:%=build/views/benches/%.sp)
 
 views: $(VIEWS)
 
 $(VIEWS) &: $(DESIGN) design/dac10.yaml $(TEMPLATES) dacres/views.py dacres/core.py dacres/design.py dacres/bench.py \
-		dacres/fullscale.py dacres/devices.py dacres/spice.py | $(VENV_STAMP)
+		dacres/fullscale.py dacres/devices.py dacres/placement.py dacres/spice.py layout/devices.tcl | $(VENV_STAMP)
 	$(DACRES) views --design $(DESIGN) --out build/views
 
 schematics: views
@@ -119,15 +119,30 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "netlists: xschem wrote no subcircuit $* into $@" >&2; exit 1; }
 
 # LAYOUT
-layout: $(CELLS:%=build/gds/%.gds)
+# The unit cell, the switch pair and the source array, whose placement dacres views writes.
+LAYOUTS := $(CELLS) dac10_csa
 
-$(CELLS:%=build/gds/%.gds) &: build/views/layout/params.tcl $(wildcard layout/*.tcl)
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+$(LAYOUTS:%=build/gds/%.gds) &: build/views/layout/params.tcl build/views/layout/placement.tcl $(wildcard layout/*.tcl)
 	@mkdir -p build/layout
-	@rm -f $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/mag/%.mag)
+	@rm -f $(LAYOUTS:%=build/gds/%.gds) $(LAYOUTS:%=build/mag/%.mag)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl </dev/null >build/layout/magic.log 2>&1 \
 		|| { tail -n 20 build/layout/magic.log >&2; exit 1; }
 	@grep '^layout:' build/layout/magic.log
-	@for cell in $(CELLS); do test -s build/gds/$$cell.gds || { echo "layout: no build/gds/$$cell.gds" >&2; exit 1; }; done
+	@for cell in $(LAYOUTS); do test -s build/gds/$$cell.gds || { echo "layout: no build/gds/$$cell.gds" >&2; exit 1; }; done
+
+# GRADIENTS
+# Ratio error of every source under gradients of 1% across the array, for the common-centroid
+# and the row-by-row placement, against the sizer's eps_sys.
+gradients: build/gradients/report.txt
+
+build/gradients/report.txt build/gradients/gradients.csv build/gradients/summary.csv \
+		build/plots/gradients.png build/plots/placement.png &: $(DESIGN) design/dac10.yaml \
+		dacres/gradients.py dacres/placement.py dacres/core.py dacres/devices.py dacres/plots.py \
+		layout/devices.tcl | $(VENV_STAMP)
+	$(DACRES) gradients --design $(DESIGN) --out build/gradients --plots build/plots/gradients.png \
+		--map build/plots/placement.png
 
 # CHARACTERISATION
 char: build/xschem/dac10_unit.spice build/xschem/dac10_switch.spice | $(VENV_STAMP)

@@ -86,6 +86,13 @@ def main(argv=None):
     benches.add_argument("--plots", default="build/plots/compliance.png", help="plot of the compliance sweeps")
     benches.add_argument("--jobs", type=int, default=0, help="worker processes (0: one per core)")
 
+    gradients = commands.add_parser("gradients", help="ratio error of every source under process gradients, for the "
+                                                      "common-centroid and the row-by-row placement, against eps_sys")
+    gradients.add_argument("--design", default="design/dac10.json")
+    gradients.add_argument("--out", default="build/gradients", help="folder for the report and the tables")
+    gradients.add_argument("--plots", default="build/plots/gradients.png", help="plot of the errors of every source")
+    gradients.add_argument("--map", default="build/plots/placement.png", help="map of both placements")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "views":
@@ -104,6 +111,8 @@ def main(argv=None):
             from .bench import superposition_main as command
         elif args.command == "benches":
             from .fullscale import benches_main as command
+        elif args.command == "gradients":
+            from .gradients import main as command
         else:
             from .characterise import main as command
         command(args)

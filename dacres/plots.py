@@ -384,3 +384,74 @@ def compliance_plot(curves, loss, path):
     axis.legend()
     figure.tight_layout()
     return _save(pyplot, figure, Path(path))
+
+
+def gradients_plot(outcomes, eps_sys, path):
+    """e_j of every source against j, one panel per gradient shape with every placement, and the
+    systematic margin eps_sys as lines."""
+    shapes = list(dict.fromkeys(outcome.shape for outcome in outcomes))
+    if not shapes:
+        raise DacresError("gradients plot: no outcomes to show")
+    pyplot = _pyplot()
+    columns = min(3, len(shapes))
+    rows = -(-len(shapes) // columns)
+    figure, axes = pyplot.subplots(rows, columns, figsize=(5.2 * columns, 3.8 * rows), squeeze=False, sharex=True)
+    figure.subplots_adjust(left=0.06, right=0.99, bottom=0.08, top=0.9, wspace=0.22, hspace=0.22)
+    markers = ("o", "s", "^", "v")
+    for axis, shape in zip(axes.flat, shapes):
+        chosen = [outcome for outcome in outcomes if outcome.shape is shape]
+        for outcome, marker in zip(chosen, markers):
+            label = f"{outcome.placement}, worst ratio {outcome.worst_ratio:.2f} (j = {outcome.worst})"
+            axis.plot(range(len(outcome.errors)), numpy.asarray(outcome.errors) * 100, marker=marker, markersize=4,
+                      linewidth=0.8, label=label)
+        for sign in (1, -1):
+            axis.axhline(sign * eps_sys * 100, color="grey", linestyle="--", linewidth=0.8,
+                         label="eps_sys" if sign > 0 else None)
+        axis.axhline(0, color="grey", linewidth=0.4)
+        axis.set_title(f"{shape.name}: {shape.formula}", fontsize=8)
+        axis.set_ylabel("e_j (%)")
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=6)
+    for axis in axes[-1]:
+        axis.set_xlabel("source j")
+    for axis in list(axes.flat)[len(shapes):]:
+        axis.set_visible(False)
+    amplitude = outcomes[0].amplitude * 100
+    figure.suptitle(f"error of every source against the full scale under gradients of G = {amplitude:g}%", fontsize=10)
+    return _save(pyplot, figure, Path(path))
+
+
+def placement_plot(placements, path):
+    """Placements side by side as maps of the grid: one colour per source, stacks as wide boxes
+    with their source number, dummies grey. placements: (name, Placement)."""
+    if not placements:
+        raise DacresError("placement plot: no placements to show")
+    from matplotlib.patches import Rectangle
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(1, len(placements), figsize=(7.5 * len(placements), 7.5), squeeze=False)
+    figure.subplots_adjust(left=0.06, right=0.99, bottom=0.07, top=0.95, wspace=0.15)
+    sources = sorted({item.source for _, placement in placements for item in placement.items if item.kind != "dummy"})
+    # Take tab20 dark hues first and leave out its greys, which belong to the dummies.
+    palette = [pyplot.cm.tab20(index) for index in list(range(0, 20, 2)) + list(range(1, 20, 2))
+               if index not in (14, 15)]
+    colours = {source: palette[position % len(palette)] for position, source in enumerate(sources)}
+    for axis, (name, placement) in zip(axes[0], placements):
+        left, bottom = -placement.width / 2, -placement.height / 2
+        for item in placement.items:
+            x = left + item.column * placement.pitch_x
+            y = bottom + item.row * placement.pitch_y
+            width = item.slots * placement.pitch_x
+            colour = "0.85" if item.kind == "dummy" else colours[item.source]
+            axis.add_patch(Rectangle((x, y), width, placement.pitch_y, facecolor=colour, edgecolor="white",
+                                     linewidth=0.6 if item.kind == "cell" else 1.5))
+            if item.kind != "dummy":
+                label = f"s{item.source}" if item.kind == "stack" else str(item.source)
+                axis.text(x + width / 2, y + placement.pitch_y / 2, label, ha="center", va="center",
+                          fontsize=8 if item.kind == "stack" else 5)
+        axis.set_xlim(left, -left)
+        axis.set_ylim(bottom, -bottom)
+        axis.set_aspect("equal")
+        axis.set_xlabel("x (um)")
+        axis.set_ylabel("y (um)")
+        axis.set_title(f"{name}: {placement.rows} x {placement.columns} slots with the dummy ring", fontsize=9)
+    return _save(pyplot, figure, Path(path))

@@ -150,11 +150,13 @@ Review of the architecture
      - Unit cell: built. The drc and lvs steps of ``signoff run signoff/dac10.toml`` pass on
        dac10_unit alone with the n-tap inside the cell, and the fault ``unit_tap_removed`` (the
        cell drawn without its n-tap) must fail rule LU.a there. A probe run of that fault also
-       failed lvs on the floating well. Array: not built yet. Issue 10 (Source array layout: unit
-       cells, dummies, taps, guard ring and common centroid) adds dac10_csa with the guard ring
-       as the only VSS tie and the guard-ring fault, which must fail LVS. The p-tap near N+ in the
-       bias (LU.b) comes with the bias layout of issue 11 (Core layout, extraction and post-layout
-       sign-off).
+       failed lvs on the floating well. Array: built. Every unit cell, stack and dummy of
+       dac10_csa carries its own n-tap, an n-tap ring tied to VDD surrounds the dummy ring, and a
+       p-tap ring outside the n-well is the array's only substrate tie and carries VSS. signoff's
+       drc (LU.a included) and lvs pass on dac10_csa (run in the work tree of 2026-12-21, note
+       Source array layout), and the fault ``guard_ring_removed``, the array drawn without its
+       rings, fails lvs on the lost port VSS. The p-tap near N+ in the bias (LU.b) comes with the
+       bias layout of issue 11 (Core layout, extraction and post-layout sign-off).
    * - R8
      - The min-to-max swap in the worst-case confidence could not fail the redundancy row. With the
        ratios rebuilt at each unit area, every source meets lambda by construction and min or max

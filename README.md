@@ -48,7 +48,7 @@ built, with its reason.
 
 | Target | Does |
 |---|---|
-| `make` | gm/ID tables, mismatch fit, sizing and its checks, views, netlists, layouts and the characterisation |
+| `make` | gm/ID tables, mismatch fit, sizing and its checks, views, netlists, layouts, the gradient study and the characterisation |
 | `make test` | the tests (pytest), with the reason of every expected failure |
 | `make venv` | only the venv `.venv` with the package and its test extras |
 | `make tables` | gm/ID tables of `sg13_hv_nmos` and `sg13_hv_pmos` at the five locked corners into `build/tables/`, their check against direct operating points on the grid and between its lengths (`build/tables/check.txt`) and plots into `build/plots/` |
@@ -56,10 +56,11 @@ built, with its reason.
 | `make size` | the sized core from `design/dac10.yaml`, the tables and the fit into `build/design/dac10.json`: the source array with k the least count whose behavioural linearity yield (self-measurement and pre-correction over 10,000 draws) holds, the cascode, the switch and the bias, with the predicted full-scale current, Rout, noise, compliance, spreads and linearity yield at every corner, a report with the cost of each stage, the table of designs for k = 11 to 16 and four plots into `build/plots/` |
 | `make size-checks` | the checks of the chosen design into `build/design/checks/`: the kit's Monte Carlo of its sources' spread and of its reference, and its unit cell in ngspice at every corner, against the predictions; `build/design/checks.txt` is written only when every check passes |
 | `make design` | copies the design file into `design/dac10.json`, where it is committed, once its checks pass |
-| `make views` | from the design file `design/dac10.json` into `build/views/`: the schematics of the unit cell, the switch pair, the source array `dac10_csa` and the core `dac10_core`, the symbols of the last two, the layout parameters and the five benches (mc, fullscale, rout, noise, compliance) |
+| `make views` | from the design file `design/dac10.json` into `build/views/`: the schematics of the unit cell, the switch pair, the source array `dac10_csa` and the core `dac10_core`, the symbols of the last two, the layout parameters, the placement of the source array (`placement.tcl`, and `placement.txt` as a map) and the five benches (mc, fullscale, rout, noise, compliance) |
 | `make schematics` | copies the generated schematics and symbols into `xschem/` and the benches into `benches/`, where they are committed |
 | `make netlists` | SPICE netlists of the schematics into `build/xschem/` (xschem with the kit's xschemrc) |
-| `make layout` | GDS and .mag of the unit cell and the switch pair into `build/gds/` and `build/mag/` (Magic in batch); the array and the core have no layout yet |
+| `make layout` | GDS and .mag of the unit cell, the switch pair and the source array `dac10_csa` into `build/gds/` and `build/mag/` (Magic in batch), the array from the placement that `make views` writes; the core has no layout yet |
+| `make gradients` | the ratio error of every source under linear and quadratic gradients of 1% across the array, for the array's placement and a row-by-row one, against the sizer's eps_sys, into `build/gradients/`, with plots of the errors and of both placements in `build/plots/` |
 | `make char` | unit current, sub-unit ratios and switch drop at the five locked corners into `build/char/` |
 | `make mc RUNS=N SEED=S` | the mc bench on the core's schematic over the kit's mismatch, N runs from seed S (default 40 from 1) at tt, ss_hot and ff_cold (`CORNERS=...`), with the same figures as signoff and the spread of every source, into `build/mc/`, and a plot of the spreads into `build/plots/mc_spread.png` |
 | `make superposition` | every code of the pre-correction of one sample (tt, seed 1) at transistor level against the sum of its per-source currents, within 0.01 LSB, into `build/superposition/` |
@@ -70,11 +71,11 @@ built, with its reason.
 
 | Folder | Holds |
 |---|---|
-| `dacres/` | the package: ngspice runner, corners, gm/ID tables, mismatch fit, sizer, self-measurement and pre-correction model, INL and DNL, design file reader, view and bench generators, the mc bench's post script, the own runs of the benches and their second checks, characterisation |
+| `dacres/` | the package: ngspice runner, corners, gm/ID tables, mismatch fit, sizer, self-measurement and pre-correction model, INL and DNL, design file reader, placement of the source array, view and bench generators, the mc bench's post script, the own runs of the benches and their second checks, characterisation |
 | `design/` | `dac10.yaml` (sizer settings) and `dac10.json` (the sized design, generated and committed) |
 | `xschem/` | the unit cell's and the switch pair's symbols, and the generated schematics and symbols |
 | `benches/` | the mc bench and the four full-scale benches, generated from the design file |
-| `layout/` | Magic Tcl that draws the cells |
+| `layout/` | Magic Tcl that draws the cells and the source array |
 | `signoff/` | `dac10.toml`, the copy of the locked limits, and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs that the project writes, `tests/fixtures/` data taken from the references and `tests/faults/` deliberate test bugs as patches |
 | `doc/` | design notes and the design-review table |

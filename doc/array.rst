@@ -135,7 +135,8 @@ VSS, so an array without its guard ring loses VSS. The ring adds 2.54 um on ever
      - Description
    * - VDD
      - metal4
-     - supply, the source of every source device and the n-well; on every strap
+     - supply, the source of every source device and the n-well; labelled on the first strap, and
+       every strap is VDD
    * - VSS
      - metal1
      - substrate, on the p-tap ring
@@ -152,14 +153,16 @@ schematic ties it to the core's VSS.
 Checks
 ------
 
-``signoff run signoff/dac10.toml`` (drc, lvs and pex, run in the work tree on 2026-12-21) gives:
+``signoff run signoff/dac10.toml`` in ``.ci/run`` on a clean clone of commit 3e11f86 (6 cores,
+2026-12-21) gives for ``dac10_csa``:
 
 - drc: no violation in the kit's KLayout deck, LU.a included.
 - lvs: 604 devices and 20 ports match (508 in the unit cells and 96 in the stacks); the 152
   devices of the 76 dummy cells are shorted and dropped.
 - area: 94.72 x 98.68 um, 9451.7 um2, against the sizer's estimate of 9484 um2 and the stretch
   row's 50000 um2.
-- pex: 1710.6 fF of wiring capacitance.
+- pex: 1729.7 fF of wiring capacitance.
+- faults: ``guard_ring_removed`` is caught (below).
 
 The fault ``guard_ring_removed`` (``tests/faults/guard_ring_removed.patch``) draws the array
 without its n-tap and p-tap rings, and signoff's lvs of ``dac10_csa`` fails on the lost port VSS.

@@ -101,11 +101,7 @@ def place(core, constants=None):
       else one slot of the pair nearest the centre, leaving the other free.
     - Spare slots become dummies in the pairs farthest from the centre.
     """
-    pitch_x, pitch_y, stack_slots = pitches(core, constants)
-    cells = {source.index: source.cells for source in core.sources if source.kind == "cells"}
-    stacks = {source.index: source.stack for source in core.sources if source.kind == "stack"}
-    inner_rows, inner_columns = _grid(sum(cells.values()) + sum(stack_slots.values()),
-                                      max(stack_slots.values(), default=1), pitch_x, pitch_y)
+    pitch_x, pitch_y, stack_slots, cells, stacks, inner_rows, inner_columns = _frame(core, constants)
     rows, columns = inner_rows + 2, inner_columns + 2
     items = []
 
@@ -215,11 +211,7 @@ def place(core, constants=None):
 def row_by_row(core, constants=None):
     """The plain placement on the same grid, for comparison: the stacks and then the unit cells in
     order of source, row by row from the bottom left."""
-    pitch_x, pitch_y, stack_slots = pitches(core, constants)
-    cells = {source.index: source.cells for source in core.sources if source.kind == "cells"}
-    stacks = {source.index: source.stack for source in core.sources if source.kind == "stack"}
-    inner_rows, inner_columns = _grid(sum(cells.values()) + sum(stack_slots.values()),
-                                      max(stack_slots.values(), default=1), pitch_x, pitch_y)
+    pitch_x, pitch_y, stack_slots, cells, stacks, inner_rows, inner_columns = _frame(core, constants)
     items, row, column = [], 0, 0
     for source in core.sources:
         pieces = [stack_slots[source.index]] if source.kind == "stack" else [1] * source.cells
@@ -247,6 +239,17 @@ def _finish(items, rows, columns, pitch_x, pitch_y, cells, stacks):
     placement = Placement(rows, columns, pitch_x, pitch_y, tuple(sorted(items, key=lambda item: (item.row, item.column))))
     _check(placement, cells, stacks)
     return placement
+
+
+def _frame(core, constants):
+    """The pitches, the slots of every stack, the counts of cells and stack devices, and the grid
+    inside the dummy ring."""
+    pitch_x, pitch_y, stack_slots = pitches(core, constants)
+    cells = {source.index: source.cells for source in core.sources if source.kind == "cells"}
+    stacks = {source.index: source.stack for source in core.sources if source.kind == "stack"}
+    inner_rows, inner_columns = _grid(sum(cells.values()) + sum(stack_slots.values()),
+                                      max(stack_slots.values(), default=1), pitch_x, pitch_y)
+    return pitch_x, pitch_y, stack_slots, cells, stacks, inner_rows, inner_columns
 
 
 def _grid(slots, widest, pitch_x, pitch_y):

@@ -365,14 +365,16 @@ proc csa::buses {rowdata currents width} {
             }
         }
     }
+    set widths {}
     set total 0.0
     foreach source $cell_sources {
         set bus_w [expr {max(0.2, ceil([dict get $currents $source] / 1000.0 / $bus_ma_um / 0.01) * 0.01)}]
+        dict set widths $source $bus_w
         set total [expr {$total + $bus_w + $bus_space}]
     }
     set x [expr {$width / 2 - $total / 2}]
     foreach source [lsort -integer $cell_sources] {
-        set bus_w [expr {max(0.2, ceil([dict get $currents $source] / 1000.0 / $bus_ma_um / 0.01) * 0.01)}]
+        set bus_w [dict get $widths $source]
         while {![csa::free $taken $x [expr {$x + $bus_w}]]} {
             set x [expr {$x + 0.05}]
         }

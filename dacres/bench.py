@@ -9,59 +9,101 @@ import numpy
 from . import DacresError, read_text, read_toml
 from .linearity import worst
 from .selfcal import Comparator, measure, redundancy, transfer
-from .spice import Run, deck_template, ngspice_folder
+from .spice import LOG, Run, deck_template, ngspice_folder
 
 ZSIG_SOURCES = 8               # zsig_lsb0..7 and zsig_msb0..7
-STEPS = 4                      # operating points from one source on OUTP to the next
-SLOPE_UT_V = 1.3 * 0.02585     # subthreshold slope times the thermal voltage at 27 C, for the stacks' start
 CURRENT = re.compile(r"^\s*i_(\d+)\s*=(.*)$", re.IGNORECASE)
+
+# THE START OF EVERY CORE BENCH
+# Node 0 of a core bench is VDD, so ngspice's first guess, every node at 0 V, puts every node of
+# the core at VDD. With the outputs at VDD no current flows in the array and Newton solves it at
+# once. The bias is the one loop that carries current there: at its first points VC is held at
+# the sizer's tt value through a conductance, which hands over to the reference current in
+# IREF_SHARE's steps, for at fs_cold a bias started from the nodesets alone failed Newton in 3 of
+# 200 samples. The sweep's next points then bring the outputs down to V_OUT, as these fractions of
+# the way; the steps are finer where the cascodes and then the switches leave the linear region,
+# which took the cold corners out of Newton's reach with coarser steps (doc/core.rst, section
+# Cost). Only VB and VC, nets of dac10_core's top level, are set or held.
+IREF_SHARE = (0.0, 0.3, 0.7)     # the reference current's share at the first points, 1 from then on
+HOLD_S = 0.01                    # conductance that holds VC at those points
+RAMP = (0.0, 0.0, 0.0, 0.0, 0.02, 0.05, 0.09, 0.13, 0.16, 0.19, 0.22, 0.25, 0.28, 0.31, 0.35, 0.41, 0.5, 0.6, 0.7,
+        0.78, 0.84, 0.89, 0.93, 0.96, 0.98)
+# The mc bench moves one source at a time from OUTN to OUTP. Its OUTP device turns on while its OUTN
+# gate goes only to this voltage, and that gate reaches VDD at the next point, when the device
+# carries no current: a full swing in one point is beyond Newton. The OUTN device then carries
+# less than 1e-7 of the source (doc/core.rst); each run measures the last source at both.
+OFF_STEP_V = 1.2
+CODE_STEPS = 4                 # points from one code to the next in the superposition check's code sweep
+MC_OPTIONS = "klu reltol=1e-4 abstol=1e-14 vntol=1e-6"
 
 
 # DECK
 
 def ports(k):
-    """dac10_core's ports in the order of its schematic's symbol."""
-    return ["vdd", "0", "iref", *[f"sp{index}" for index in reversed(range(k))],
+    """dac10_core's ports in the order of its schematic's symbol, with VDD on node 0."""
+    return ["0", "vss", "iref", *[f"sp{index}" for index in reversed(range(k))],
             *[f"sn{index}" for index in reversed(range(k))], "outp", "outn"]
 
 
-def stack_nodes(core, drop):
-    """(node, drop below VDD) of every stack's inner nodes and of the node above its cascode, as a
-    subthreshold stack gives them with the given drop across the whole stack."""
-    nodes = []
-    for source in core.sources:
-        if source.kind != "stack":
-            continue
-        bottom = math.exp(-drop / SLOPE_UT_V)
-        for stage in range(1, source.stack):
-            share = 1 - stage / source.stack * (1 - bottom)
-            nodes.append((f"s{source.index}_{stage}", f"{-SLOPE_UT_V * math.log(share):.5f}"))
-        nodes.append((f"m{source.index}", f"{drop:.5f}"))
-    return nodes
+def ramp_points(core, first_state=0):
+    """(state, V(OUT) - VDD) of the start's points, V_OUT at the state after them."""
+    points = [(first_state + index, f"{{{fraction:g} * ({core.v_out:g} - vdd)}}") for index, fraction in enumerate(RAMP)]
+    return points + [(first_state + len(RAMP), f"{{{core.v_out:g} - vdd}}")]
 
 
-def start_values(core):
-    """Values of the start block that every core bench shares: the sizer's tt bias and switch
-    source voltages and the stacks' subthreshold nodes."""
-    tt = core.prediction("tt")
-    return {
-        "vb_below_vdd": f"{tt['vdd_v'] - tt['vb_v']:.5f}",
-        "vc_below_vdd": f"{tt['vdd_v'] - tt['vc_v']:.5f}",
-        "switch_source_v": [f"{voltage:.5f}" for voltage in tt["switch_source_v"]],
-        "stack_nodes": stack_nodes(core, tt["source_vsd_v"]),
-    }
+def pwl(points, last_state):
+    """The pwl() arguments over v(state), held flat before the first point and after the last."""
+    first, last = points[0], points[-1]
+    held = [(first[0] - 1, first[1]), *points, (last_state + 1, last[1])]
+    return ", ".join(f"{state}, {value}" for state, value in held)
+
+
+def gate_points(k, states_before=0):
+    """(sp, sn) pwl points of every source in the mc bench, from state 0 (all on OUTN, at the
+    point after the start) on: source j's OUTP gate falls at state j + 1, its OUTN gate rises to
+    OFF_STEP_V there and to VDD at state j + 2, which is state k + 1 for the last source."""
+    gates = []
+    for index in range(k):
+        moved = states_before + index + 1
+        sp = [(moved - 1, "{vdd}"), (moved, "0")]
+        sn = [(moved - 1, "0"), (moved, f"{OFF_STEP_V:g}"), (moved + 1, "{vdd}")]
+        gates.append((sp, sn))
+    return gates
 
 
 def mc_deck(core, design):
+    start = len(RAMP)                           # the point of state 0, all sources on OUTN at V_OUT
+    last = start + core.k + 1                   # the last source's OUTN gate at VDD
+    gates = gate_points(core.k, start)
+    outputs = ramp_points(core)
     return deck_template("mc.sp.j2").render(
         design=design,
         k=core.k,
-        steps=STEPS,
         iref_ua=f"{core.iref_ua:.10g}",
-        v_out=f"{core.v_out:.10g}",
         ports=ports(core.k),
+        outputs=pwl(outputs, last),
+        gates=[(pwl(sp, last), pwl(sn, last)) for sp, sn in gates],
+        start=start,
+        last=last,
+        ramp_points=len(RAMP),
+        off_step_v=f"{OFF_STEP_V:g}",
+        options=MC_OPTIONS,
         **start_values(core),
     )
+
+
+def start_values(core):
+    """VB and VC below VDD at tt from the sizer, the nodesets that every core bench shares, and
+    the reference current's share at the start's points."""
+    tt = core.prediction("tt")
+    share = [(index, f"{value:g}") for index, value in enumerate(IREF_SHARE)] + [(len(IREF_SHARE), "1")]
+    return {
+        "vb_below_vdd": f"{tt['vdd_v'] - tt['vb_v']:.5f}",
+        "vc_below_vdd": f"{tt['vdd_v'] - tt['vc_v']:.5f}",
+        "iref_share": pwl(share, len(IREF_SHARE)),
+        "hold_s": f"{HOLD_S:g}",
+        "iref_full_point": len(IREF_SHARE),
+    }
 
 
 # POST-PROCESSING
@@ -200,18 +242,47 @@ def body(deck_text):
     return [line for line in lines if not re.match(r"(?i)\s*(\.lib\b|\.end\s*$)", line)]
 
 
-def sample_deck(deck_text, netlist, corner, seed):
+def sample_deck(deck_text, netlist, corner, seed, extra=()):
+    """The deck at one corner and sample as signoff runs it; extra lines go before .endc."""
+    lines = []
+    for line in body(deck_text):
+        if line.strip().lower() == ".endc":
+            lines += extra
+        lines.append(line)
     # The last .param wins, so the corner's VDD follows the deck's default.
     return "\n".join([f"* mc bench at {corner.name}, sample {seed}", *header(corner, seed),
-                      f'.include "{Path(netlist).resolve()}"', *body(deck_text),
+                      f'.include "{Path(netlist).resolve()}"', *lines,
                       f".param vdd={corner.vdd:g}", ".end", ""])
 
 
+MC_FIGURES = ("leak_pa", "gate_ppm")
+# ngspice's own ways to an operating point once Newton fails at a point of the sweep
+FALLBACK = re.compile(r"Starting (dynamic gmin|true gmin|source) stepping|Transient op started", re.IGNORECASE)
+ACCOUNT = {"iterations": re.compile(r"^Total iterations = (\d+)\s*$", re.MULTILINE),
+           "solve_s": re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.MULTILINE)}
+
+
 def mc_runs(core, deck_text, netlist, corners, runs, seed, folder):
-    names = tuple(f"i_{index}" for index in range(core.k))
+    names = (*(f"i_{index}" for index in range(core.k)), *MC_FIGURES)
     return [Run(name=f"{corner.name} sample {sample}", folder=Path(folder) / corner.name / f"sample{sample}",
-                deck=sample_deck(deck_text, netlist, corner, sample), figures=names, seed=sample)
+                deck=sample_deck(deck_text, netlist, corner, sample, extra=("rusage all",)), figures=names,
+                seed=sample)
             for corner in corners for sample in range(seed, seed + runs)]
+
+
+def run_account(log_text, where):
+    """Newton iterations, solve CPU-s and the fallbacks that one ngspice run's log reports."""
+    found = {}
+    for name, pattern in ACCOUNT.items():
+        values = pattern.findall(log_text)
+        if not values:
+            raise DacresError(f"{where}: the log gives no {name.replace('_', ' ')}")
+        try:
+            found[name] = float(values[-1])
+        except ValueError:
+            raise DacresError(f"{where}: the {name.replace('_', ' ')} {values[-1]!r} is no number") from None
+    found["fallbacks"] = len(FALLBACK.findall(log_text))
+    return found
 
 
 def spreads(core, corner, rows):
@@ -231,7 +302,12 @@ def summary(core, corners, results, inl_max, dnl_max):
                   f"  redundancy_lsb least {values['redundancy_lsb'].min():.4f} LSB",
                   f"  linearity_pass mean {values['linearity_pass'].mean():.4f}",
                   f"  inl_lsb greatest {values['inl_lsb'].max():.4f}, dnl_lsb greatest {values['dnl_lsb'].max():.4f} "
-                  f"(each at most {inl_max:g} and {dnl_max:g})"]
+                  f"(each at most {inl_max:g} and {dnl_max:g})",
+                  f"  leakage into OUTP with every source on OUTN, taken out of every source: "
+                  f"{min(row['extra']['leak_pa'] for row in rows):.4g} to {max(row['extra']['leak_pa'] for row in rows):.4g} pA",
+                  f"  source {core.k - 1} with its OUTN gate at VDD less at {OFF_STEP_V:g} V: "
+                  f"{min(row['extra']['gate_ppm'] for row in rows):.3g} to {max(row['extra']['gate_ppm'] for row in rows):.3g} ppm",
+                  f"  fallbacks: {sum(1 for row in rows if row['account']['fallbacks'])} of {len(rows)} runs"]
         if len(rows) > 1:
             lines.append("  zsig standard deviation: " + ", ".join(
                 f"{name[5:]} {values[name].std(ddof=1):.3f}" for name in values if name.startswith("zsig_")))
@@ -269,16 +345,31 @@ def mc_main(args):
     for run, values in zip(runs, found):
         corner = run.name.split()[0]
         currents = numpy.array([values[f"i_{index}"] for index in range(core.k)])
-        results.append({"corner": corner, "seed": run.seed, "currents": currents,
+        account = run_account(read_text(Path(run.folder) / LOG, f"log of {run.name}"), run.name)
+        results.append({"corner": corner, "seed": run.seed, "currents": currents, "account": account,
+                        "extra": {name: values[name] for name in MC_FIGURES},
                         "figures": figures(currents, core, corner, run.seed, inl_max, dnl_max)})
 
     names = list(results[0]["figures"])
-    table = ["corner,seed," + ",".join(f"i_{index}" for index in range(core.k)) + "," + ",".join(names)]
+    table = ["corner,seed," + ",".join(f"i_{index}" for index in range(core.k)) + "," + ",".join(names) + ","
+             + ",".join(MC_FIGURES) + ",iterations,solve_s,fallbacks"]
     table += [f"{row['corner']},{row['seed']}," + ",".join(f"{value:.10g}" for value in row["currents"]) + ","
-              + ",".join(f"{row['figures'][name]:.10g}" for name in names) for row in results]
+              + ",".join(f"{row['figures'][name]:.10g}" for name in names) + ","
+              + ",".join(f"{row['extra'][name]:.10g}" for name in MC_FIGURES) + ","
+              + f"{row['account']['iterations']:.0f},{row['account']['solve_s']:.4g},{row['account']['fallbacks']}"
+              for row in results]
+    solve = sum(row["account"]["solve_s"] for row in results)
+    fell_back = [f"{row['corner']} sample {row['seed']} ({row['account']['fallbacks']})" for row in results
+                 if row["account"]["fallbacks"]]
     report = [f"mc bench of {args.design}, {args.runs} runs from seed {args.seed} at {', '.join(args.corners)}",
               f"netlist {args.netlist}, deck {args.deck}",
-              f"ngspice: {cost.runs} runs, {cost.cpu_s:.0f} CPU-s, {cost.cpu_s / cost.runs:.1f} CPU-s a run", ""]
+              f"ngspice: {cost.runs} runs, {cost.cpu_s:.0f} CPU-s, {cost.cpu_s / cost.runs:.2f} CPU-s a run: "
+              f"{solve / cost.runs:.2f} in the analysis (ngspice's own count) and {(cost.cpu_s - solve) / cost.runs:.2f} "
+              f"before it, which is mostly reading the netlist with the kit's mismatch",
+              f"Newton iterations a run: {min(row['account']['iterations'] for row in results):.0f} to "
+              f"{max(row['account']['iterations'] for row in results):.0f}",
+              "runs that fell back to ngspice's gmin or source stepping or its transient start: "
+              + (", ".join(fell_back) if fell_back else "none"), ""]
     report += summary(core, corners, results, inl_max, dnl_max)
     try:
         folder.mkdir(parents=True, exist_ok=True)
@@ -302,30 +393,36 @@ SUPERPOSITION_LSB = 0.01       # most difference between the swept and the summe
 SAME_SAMPLE = 1e-6             # most relative difference of a source's current between the two runs
 
 
-def pwl_lines(name, node, values, steps):
-    """A B source that holds node at {vdd} times values[n] at state steps n, moving linearly between."""
-    pairs = [f"{steps * index}, {value:g}" for index, value in enumerate(values)]
-    lines = [f"{name} {node} 0 v = {{vdd}} * pwl(v(state),"]
-    lines += ["+ " + ", ".join(pairs[start:start + 16]) + ("," if start + 16 < len(pairs) else ")")
-              for start in range(0, len(pairs), 16)]
-    return lines
-
-
 def code_deck(deck_text, k, signs):
-    """The mc deck with its switch drives replaced: the k source states first, then one state per
-    code with the signs given ([code, source], true on OUTP)."""
-    states = numpy.vstack([numpy.eye(k, dtype=bool), signs])
+    """The mc deck with the codes given ([code, source], true on OUTP) after its states: from the
+    point with every source on OUTP at full swing, every code follows in CODE_STEPS points with the
+    gates moving linearly. Every point's I(OUTP) goes to levels.txt."""
+    start = len(RAMP)
+    last = start + k + 1
+    codes = numpy.asarray(signs, dtype=bool)
+    gates = gate_points(k, start)
     lines = []
     for line in deck_text.splitlines():
         if re.match(r"(?i)bs[pn]\d+ ", line):
             continue
         if line.startswith("* CORE"):
-            for index in range(k):
-                lines += pwl_lines(f"bsp{index}", f"sp{index}", [0.0 if on else 1.0 for on in states[:, index]], STEPS)
-                lines += pwl_lines(f"bsn{index}", f"sn{index}", [1.0 if on else 0.0 for on in states[:, index]], STEPS)
+            end = last + CODE_STEPS * len(codes)
+            for index, (sp, sn) in enumerate(gates):
+                steps = [last + CODE_STEPS * (code + 1) for code in range(len(codes))]
+                # every source at full swing on OUTP at the last state, then the codes
+                sp = sp + [(last, "0")] if sp[-1][0] < last else sp
+                sn = sn + [(last, "{vdd}")] if sn[-1][0] < last else sn
+                sp = sp + [(step, "0" if on else "{vdd}") for step, on in zip(steps, codes[:, index])]
+                sn = sn + [(step, "{vdd}" if on else "0") for step, on in zip(steps, codes[:, index])]
+                for name, points in ((f"bsp{index} sp{index}", sp), (f"bsn{index} sn{index}", sn)):
+                    pairs = pwl(points, end).split(", ")
+                    pairs = [f"{pairs[at]}, {pairs[at + 1]}" for at in range(0, len(pairs), 2)]
+                    lines.append(f"{name} vss v = pwl(v(state,vss),")
+                    lines += ["+ " + ", ".join(pairs[at:at + 16]) + ("," if at + 16 < len(pairs) else ")")
+                              for at in range(0, len(pairs), 16)]
             lines.append("")
         if line.startswith(".control"):
-            lines += [".control", f"dc vstate 0 {STEPS * (len(states) - 1)} 1", "let current = i(voutp) * 1e6",
+            lines += [".control", f"dc vstate 0 {last + CODE_STEPS * len(codes)} 1", "let current = i(voutp) * 1e6",
                       "wrdata levels.txt current", "let points = length(current)", "print points", ".endc", ".end"]
             break
         lines.append(line)
@@ -361,8 +458,8 @@ def superposition_main(args):
     sweep = Run(name=f"{corner.name} sample {args.seed} codes", folder=folder / "codes",
                 deck=sample_deck(codes_text, args.netlist, corner, args.seed), figures=("points",), seed=args.seed)
     swept, seconds = timed_run(sweep)
-    levels = read_levels(folder / "codes" / "levels.txt", swept["points"], core.k + len(signs))
-    result = compare(currents, levels, signs, core.bits)
+    states, levels = read_levels(folder / "codes" / "levels.txt", swept["points"], core.k, len(signs))
+    result = compare(currents, states, levels, signs, core.bits)
     lines = [f"superposition at {corner.name}, sample {args.seed}: {len(signs)} codes of the pre-correction, "
              f"code sweep {seconds + first_seconds:.0f} CPU-s with the first run",
              f"per-source currents of the two runs differ by at most {result['drift']:.2e} of each "
@@ -383,26 +480,30 @@ def superposition_main(args):
         raise DacresError(result["failure"])
 
 
-def read_levels(path, points, states):
-    """I(OUTP) at every state of the code sweep from its wrdata file."""
+def read_levels(path, points, k, codes):
+    """I(OUTP) of the code sweep from its wrdata file: the k + 1 states of the mc deck (state j with
+    sources 0 to j-1 on OUTP) and every code."""
     try:
         table = numpy.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise DacresError(f"{path}: cannot read the swept levels ({error})") from None
-    wanted = STEPS * (states - 1) + 1
+    start = len(RAMP)
+    last = start + k + 1
+    wanted = last + CODE_STEPS * codes + 1
     if table.shape[1] != 2 or len(table) != points or len(table) != wanted:
         raise DacresError(f"{path}: {len(table)} points of {table.shape[1]} columns, not the {wanted} points of "
-                          f"{states} states in two columns")
+                          f"{k + 1} states and {codes} codes in two columns")
     if not numpy.all(numpy.isfinite(table)):
         raise DacresError(f"{path}: a swept level is not finite")
-    return table[::STEPS, 1]
+    return table[start:start + k + 1, 1], table[last + CODE_STEPS::CODE_STEPS, 1]
 
 
-def compare(currents, levels, signs, bits):
-    """The swept levels (the k source states, then one per code) against the sum of the sources
-    that each code puts on OUTP, in LSB of the summed full scale."""
-    k = len(currents)
-    again, swept = levels[:k], levels[k:]
+def compare(currents, states, levels, signs, bits):
+    """The swept code levels against the sum of the sources that each code puts on OUTP, in LSB of
+    the summed full scale. states are the k + 1 cumulative states of the same sweep, whose steps
+    are the sources again and whose first is the leakage into OUTP, which every level holds."""
+    again = numpy.diff(states)
+    swept = levels - states[0]
     drift = float(numpy.max(numpy.abs(again / currents - 1)))
     summed = signs.astype(float) @ again
     lsb = again.sum() / 2 ** bits

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy
 
 from . import DacresError, read_text
-from .bench import body, header, start_values
+from .bench import RAMP, body, header, pwl, ramp_points, start_values
 from .devices import COMPLIANCE_LOSS, NOISE_FREQUENCY
 from .spice import Run, deck_template
 
@@ -24,8 +24,24 @@ SAME_CIRCUIT = 1e-6             # most relative difference of a check deck's fig
 # DECKS
 
 def full_scale_ports(k):
-    """dac10_core's ports with every source on OUTP."""
-    return ["vdd", "0", "iref", *["on"] * k, *["off"] * k, "outp", "outn"]
+    """dac10_core's ports with every source on OUTP and VDD on node 0."""
+    return ["0", "vss", "iref", *["on"] * k, *["off"] * k, "outp", "outn"]
+
+
+def output_points(core):
+    """{bench: (its OUTP points, the state at which OUTP is at V_OUT, its last state)} after the
+    start's points, in V from VDD: fullscale at V_OUT; rout at V_OUT - step, V_OUT, V_OUT + step;
+    compliance at V_OUT, from where its deck adds the steps of its rise."""
+    start = len(RAMP)
+    ramp = ramp_points(core)[:-1]
+    at = lambda shift: f"{{{core.v_out + shift:.10g} - vdd}}"
+    return {
+        "fullscale": (ramp + [(start, at(0))], start, start),
+        "rout": (ramp + [(start, at(-ROUT_STEP_V)), (start + 1, at(0)), (start + 2, at(ROUT_STEP_V))], start + 1,
+                 start + 2),
+        # the deck adds the rise from V_OUT after the start
+        "compliance": (ramp + [(start, at(0))], start, start),
+    }
 
 
 def decks(core, design):
@@ -37,18 +53,23 @@ def decks(core, design):
         "v_out": f"{v_out:.10g}",
         "ports": full_scale_ports(core.k),
         "rout_step_mv": f"{ROUT_STEP_V * 1e3:g}",
-        "rout_low": f"{v_out - ROUT_STEP_V:.10g}",
-        "rout_high": f"{v_out + ROUT_STEP_V:.10g}",
-        "rout_step": f"{ROUT_STEP_V:g}",
         "rout_span": f"{2 * ROUT_STEP_V:g}",
         "noise_hz": f"{NOISE_FREQUENCY:g}",
         "noise_mhz": f"{NOISE_FREQUENCY / 1e6:g}",
         "compliance_step": f"{COMPLIANCE_STEP_V:g}",
         "loss": COMPLIANCE_LOSS,
         "loss_pct": f"{COMPLIANCE_LOSS * 100:g}",
+        "start": len(RAMP),
+        "ramp_points": len(RAMP),
+        "outn": pwl(ramp_points(core), len(RAMP)),
         **start_values(core),
     }
-    return {name: deck_template(f"{name}.sp.j2").render(bench=name, **values) for name in BENCHES}
+    rendered = {}
+    for name in BENCHES:
+        points, at_v_out, last = output_points(core).get(name, ([(0, "0")], 0, 0))
+        rendered[name] = deck_template(f"{name}.sp.j2").render(bench=name, outp=pwl(points, last), at_v_out=at_v_out,
+                                                              **values)
+    return rendered
 
 
 # OWN RUNS AT EVERY CORNER
@@ -75,8 +96,10 @@ def replace_control(deck_text, control):
 
 
 def ac_deck(deck_text):
-    """The rout bench with a small-signal run at 1 Hz in place of its slope."""
+    """The rout bench with a small-signal run at 1 Hz in place of its slope. The ac analysis finds
+    its own operating point at V_OUT, by ngspice's gmin stepping as the noise bench does."""
     return replace_control(deck_text, [
+        "option noopiter",
         "ac lin 1 1 1",
         "let rout_ac = -1 / real(i(vsense)) / 1e6",
         "print rout_ac",
@@ -219,14 +242,19 @@ def comparison_rows(core, corners, found):
     return rows
 
 
-def read_compliance_curve(path):
+def read_compliance_curve(path, core):
+    """(V(OUTP), the current over its value at V_OUT) of the compliance sweep from its wrdata file of
+    (state, ratio): the start's points go, and the state after them is V_OUT."""
     try:
         table = numpy.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise DacresError(f"{path}: cannot read the compliance sweep ({error})") from None
-    if table.shape[1] != 2 or len(table) < 2 or not numpy.all(numpy.isfinite(table)):
+    if table.shape[1] != 2 or not numpy.all(numpy.isfinite(table)):
         raise DacresError(f"{path}: not a sweep of two finite columns")
-    return table[:, 0], table[:, 1]
+    rise = table[table[:, 0] >= len(RAMP)]
+    if len(rise) < 2:
+        raise DacresError(f"{path}: fewer than two points after the start's {len(RAMP)}")
+    return core.v_out + (rise[:, 0] - len(RAMP)) * COMPLIANCE_STEP_V, rise[:, 1]
 
 
 def benches_main(args):
@@ -312,7 +340,7 @@ def benches_main(args):
             for row in rows))
     except OSError as error:
         raise DacresError(f"{folder}: cannot write the report ({error})") from None
-    curves = [(corner.name, *read_compliance_curve(folder / "runs" / "compliance" / corner.name / "compliance.txt"),
+    curves = [(corner.name, *read_compliance_curve(folder / "runs" / "compliance" / corner.name / "compliance.txt", core),
                found["compliance"][corner.name], core.prediction(corner.name)["compliance_v"]) for corner in corners]
     from .plots import compliance_plot
     compliance_plot(curves, COMPLIANCE_LOSS, args.plots)

@@ -35,9 +35,9 @@ Review of the architecture
        its current fails and stands as a listed miss: the weights carry the excess of the sets
        below them and drift by up to 1.18 omega_0 after scaling (note Self-measurement,
        pre-correction and the linearity yield). The behavioural yield picks k in ``make size``.
-       The mc bench on the core's schematic holds the linearity row in every run: 200 at tt and 40 each
-       at ss_hot and ff_cold, INL at most 0.403 LSB and DNL at most 0.389 LSB (``make mc``,
-       2026-12-20, design note Core schematic and the Monte Carlo bench).
+       The mc bench on the core's schematic holds the linearity row in every run: 200 at tt and 40 at
+       each of the four other corners, INL at most 0.403 LSB and DNL at most 0.441 LSB (``make mc``,
+       2026-12-21, design note Core schematic and the Monte Carlo bench).
    * - R2
      - The pre-correction leaves every code within ±alpha_0/2, so adjacent codes can differ from
        one LSB by alpha_0, and alpha_0 <= 0.6 LSB cannot hold DNL <= 0.5 LSB. With exact weights,
@@ -55,9 +55,9 @@ Review of the architecture
        noise add to it, and with single comparisons the k = 16 design falls to 98.40%, so every
        search decision is the majority of 9 comparisons. Tests in ``tests/test_sizer.py`` refuse a
        yield just below 99% and accept one just above, in the search and with the simulated
-       stacks. The mc bench on the core's schematic holds the linearity row in every run: 200 at tt and 40 each
-       at ss_hot and ff_cold, INL at most 0.403 LSB and DNL at most 0.389 LSB (``make mc``,
-       2026-12-20, design note Core schematic and the Monte Carlo bench).
+       stacks. The mc bench on the core's schematic holds the linearity row in every run: 200 at tt and 40
+       at each of the four other corners, INL at most 0.403 LSB and DNL at most 0.441 LSB (``make mc``,
+       2026-12-21, design note Core schematic and the Monte Carlo bench).
    * - R3
      - The sigma rows left out the reference device's mismatch, which scales every source alike.
        Kit Monte Carlo with a one-unit reference gave sigma(I_MSB)/I_MSB = 1.37% against 0.16%

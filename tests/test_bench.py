@@ -10,7 +10,8 @@ import numpy
 import pytest
 
 from dacres import DacresError
-from dacres.bench import STEPS, figures, linearity_limits, ports, post_main, read_currents, stack_nodes
+from dacres.bench import (CODE_STEPS, IREF_SHARE, OFF_STEP_V, RAMP, figures, linearity_limits, ports, post_main, read_currents,
+                          run_account)
 from dacres.core import Source, load_core
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -119,27 +120,129 @@ def test_ports_follow_the_symbol():
     for pin in pins:
         bus = re.fullmatch(r"(\w+)\[(\d+):0\]", pin)
         expanded += [f"{bus[1]}{index}" for index in reversed(range(int(bus[2]) + 1))] if bus else [pin]
-    assert [pin.lower() for pin in expanded] == [port if port != "0" else "vss" for port in ports(16)]
+    # node 0 of the benches is VDD
+    assert [pin.lower() for pin in expanded] == [port if port != "0" else "vdd" for port in ports(16)]
 
 
-def test_deck_steps_every_source_onto_outp():
+def pwl_sources(text, vdd=3.3):
+    """{name: [(state, value)]} of the deck's B sources over v(state,vss), with {vdd} and the
+    {f * (v_out - vdd)} of the start worked out."""
+    def value(word):
+        word = word.strip()
+        if word.startswith("{"):
+            return eval(word.strip("{}"), {"vdd": vdd})
+        return float(word)
+    sources = {}
+    joined = re.sub(r"\n\+ ", " ", text)
+    for match in re.finditer(r"^(b\w+) \S+ \S+ v = pwl\(v\(state,vss\), (.*?)\)$", joined, re.MULTILINE):
+        words = re.split(r", (?![^{]*\})", match[2])
+        sources[match[1]] = [(float(words[at]), value(words[at + 1])) for at in range(0, len(words), 2)]
+    return sources
+
+
+def at(points, state):
+    """The value of pwl points at a state, held flat outside them."""
+    states = [point[0] for point in points]
+    return float(numpy.interp(state, states, [point[1] for point in points]))
+
+
+def test_deck_moves_one_source_at_a_time():
     deck = (ROOT / "benches" / "mc.sp").read_text()
-    assert f"dc vstate 0 {STEPS * 15} 1" in deck
+    sources = pwl_sources(deck)
+    start, last = len(RAMP), len(RAMP) + 17
+    assert f"dc vstate 0 {last} 1" in deck
+    for point in range(last + 1):
+        sp = [at(sources[f"bsp{index}"], point) for index in range(16)]
+        sn = [at(sources[f"bsn{index}"], point) for index in range(16)]
+        state = max(point - start, 0)
+        for index in range(16):
+            if index >= state:            # still on OUTN
+                assert (sp[index], sn[index]) == (3.3, 0.0), (point, index)
+            elif index == state - 1 and point < last:     # just moved, its OUTN gate part of the way
+                assert (sp[index], sn[index]) == (0.0, OFF_STEP_V), (point, index)
+            else:
+                assert (sp[index], sn[index]) == (0.0, 3.3), (point, index)
     for index in range(16):
-        assert f"let i_{index} = current[{STEPS * index}]" in deck
-        assert f"bsp{index} sp{index} 0 v = {{vdd}} * min(abs(v(state) / {STEPS} - {index}), 1)" in deck
+        assert f"let i_{index} = current[{start + index + 1}] - current[{start + index}]" in deck
+    assert f"let leak_pa = current[{start}] * 1e6" in deck
+    assert f"let gate_ppm = (current[{last}] - current[{last - 1}]) / i_15 * 1e6" in deck
 
 
-def test_stack_nodes_against_a_hand_calculation():
-    # With the whole stack far above n UT, exp(-drop / n UT) falls linearly, so node i of n
-    # lies -n UT ln(1 - i / n) below VDD.
-    core = load_core(DESIGN)
-    nodes = dict(stack_nodes(core, 0.45))
-    slope = 1.3 * 0.02585
-    assert float(nodes["s0_1"]) == pytest.approx(-slope * math.log(1 - 1 / 27), abs=2e-5)
-    assert float(nodes["s6_1"]) == pytest.approx(-slope * math.log(1 - 1 / 2 * (1 - math.exp(-0.45 / slope))), abs=2e-5)
-    assert float(nodes["m3"]) == 0.45
-    assert len(nodes) == sum(source.stack for source in core.sources)
+def test_start_brings_the_outputs_from_vdd_to_v_out():
+    deck = (ROOT / "benches" / "mc.sp").read_text()
+    sources = pwl_sources(deck)
+    for name in ("boutp", "boutn"):
+        values = [at(sources[name], point) for point in range(len(RAMP) + 18)]
+        # V(OUT) - VDD: at VDD while the bias starts, then falling to V_OUT - VDD = -2.3 V and held
+        held = len(IREF_SHARE) + 1
+        assert values[:held] == [0.0] * held
+        assert all(later < earlier for earlier, later in zip(values[held - 1:len(RAMP) + 1], values[held:len(RAMP) + 1]))
+        assert values[len(RAMP):] == pytest.approx([-2.3] * 18)
+    assert "vvdd 0 vss {vdd}" in deck
+    assert re.findall(r"^\.nodeset .*$", deck, re.MULTILINE) == [".nodeset v(xdut.vb)=-0.75615 v(iref)=-1.33893"]
+
+
+def test_bias_starts_with_vc_held():
+    # The reference current's share rises 0, 0.3, 0.7, 1 and stays 1, so from then on the hold,
+    # multiplied by 1 less the share, is exactly 0; the hold pulls VC to 1.33893 V below VDD.
+    deck = (ROOT / "benches" / "mc.sp").read_text()
+    line = re.search(r"^biref iref vss i = 359\.375u \* pwl\(v\(state,vss\), (.*?)\) \+ 0\.01 \* \(1 - pwl\(v\(state,vss\), "
+                     r"(.*?)\)\) \* \(v\(iref,vss\) \+ 1\.33893 - \{vdd\}\)$", deck, re.MULTILINE)
+    assert line and line[1] == line[2]
+    words = line[1].split(", ")
+    share = [(float(words[at]), float(words[at + 1])) for at in range(0, len(words), 2)]
+    assert [at(share, point) for point in range(len(RAMP) + 18)] == [*IREF_SHARE, *[1.0] * (len(RAMP) + 18 - 3)]
+    assert IREF_SHARE == (0.0, 0.3, 0.7)
+
+
+def stand_in_mc(currents_ua, leak_gohm):
+    """A stand-in dac10_core: source j sends currents_ua[j] into OUTP when its OUTP gate is low, and
+    into OUTN otherwise; a resistor from VDD leaks into OUTP."""
+    k = len(currents_ua)
+    lines = [f".subckt dac10_core vdd vss iref {' '.join(f'sp{j}' for j in reversed(range(k)))} "
+             f"{' '.join(f'sn{j}' for j in reversed(range(k)))} outp outn"]
+    for index, current in enumerate(currents_ua):
+        lines += [f"bp{index} vdd outp i = {current}u * (v(sp{index},vss) < 1.65 ? 1 : 0)",
+                  f"bn{index} vdd outn i = {current}u * (v(sp{index},vss) < 1.65 ? 0 : 1)"]
+    return lines + [f"rleak vdd outp {leak_gohm}g", "riref iref vss 1k", ".ends"]
+
+
+def test_deck_arithmetic_on_a_stand_in(tmp_path):
+    # Each source's current comes back as printed in uA, in source order, without the leakage,
+    # which reads 2.3 V / 2.3 GOhm = 1000 pA; the stand-in has no OUTN gate, so gate_ppm is 0.
+    from dacres.bench import body
+    from dacres.spice import Run, run
+    text = (ROOT / "benches" / "mc.sp").read_text()
+    currents = [0.1 * (index + 1) + 2 ** index for index in range(16)]
+    kept = [line for line in body(text) if not line.startswith(".nodeset")]
+    deck = "\n".join([text.splitlines()[0], *stand_in_mc(currents, 2.3), *kept, ".end", ""])
+    names = (*(f"i_{index}" for index in range(16)), "leak_pa", "gate_ppm")
+    found = run(Run(name="mc on a stand-in", folder=tmp_path / "mc", deck=deck, figures=names))
+    assert [found[f"i_{index}"] for index in range(16)] == pytest.approx(currents, rel=1e-6)
+    assert found["leak_pa"] == pytest.approx(1000.0, rel=1e-6)
+    assert found["gate_ppm"] == pytest.approx(0.0, abs=1e-3)
+
+
+ACCOUNT_LOG = """Note: No compatibility mode selected!
+Total iterations = 227
+Total analysis time (seconds) = 2.045
+"""
+
+
+def test_account_of_a_run():
+    assert run_account(ACCOUNT_LOG, "run") == {"iterations": 227, "solve_s": 2.045, "fallbacks": 0}
+    fell = ACCOUNT_LOG + "Note: Starting dynamic gmin stepping\nNote: Starting source stepping\nNote: Transient op started\n"
+    assert run_account(fell, "run")["fallbacks"] == 3
+
+
+@pytest.mark.parametrize("log, message", [
+    (ACCOUNT_LOG.replace("Total iterations = 227\n", ""), "gives no iterations"),
+    (ACCOUNT_LOG.replace("2.045", "2.O45"), "solve s '2.O45' is no number"),
+    ("", "gives no iterations"),
+])
+def test_account_of_a_bad_log(log, message):
+    with pytest.raises(DacresError, match=message):
+        run_account(log, "run")
 
 
 # POST SCRIPT
@@ -182,17 +285,18 @@ def test_post_without_a_log(tmp_path):
 
 # SUPERPOSITION
 
-def synthetic(shift_lsb=0.0, drift=0.0):
-    """Three sources and the eight codes of 3 bits, every code the sum of its sources, one code
-    moved by shift_lsb and source 1 of the second run by drift of its current."""
+def synthetic(shift_lsb=0.0, drift=0.0, leak=0.25):
+    """Three sources and the eight codes of 3 bits, every code the sum of its sources and the
+    leakage, one code moved by shift_lsb and source 1 of the second run by drift of its current."""
     from dacres.selfcal import codes as all_codes
     currents = numpy.array([1.0, 2.0, 4.0])
     signs = numpy.array([[(code >> bit) & 1 for bit in range(3)] for code in range(8)], dtype=bool)
     again = currents * numpy.array([1.0, 1.0 + drift, 1.0])
-    swept = signs.astype(float) @ again
+    states = leak + numpy.concatenate([[0.0], numpy.cumsum(again)])
+    swept = leak + signs.astype(float) @ again
     swept[5] += shift_lsb * again.sum() / 8
     assert len(all_codes(3)) == 8
-    return currents, numpy.concatenate([again, swept]), signs
+    return currents, states, swept, signs
 
 
 @pytest.mark.parametrize("shift, fails", [(0.0099, False), (0.0101, True), (-0.0101, True)])
@@ -211,19 +315,29 @@ def test_superposition_needs_one_sample(drift, fails):
     assert ("did not draw one sample" in result["failure"]) == fails
 
 
+def test_superposition_takes_the_leakage_out():
+    # without the leakage of state 0 taken out, every code would sit 0.25 uA = 0.29 LSB high
+    from dacres.bench import compare
+    result = compare(*synthetic(leak=0.25), bits=3)
+    assert result["greatest_lsb"] == pytest.approx(0.0, abs=1e-12) and not result["failure"]
+
+
 def test_swept_levels_read_and_refused(tmp_path):
     from dacres.bench import read_levels
     path = tmp_path / "levels.txt"
-    states = 3
-    path.write_text("".join(f" {x:.6e} {10 + x:.6e}\n" for x in range(STEPS * (states - 1) + 1)))
-    assert list(read_levels(path, STEPS * (states - 1) + 1, states)) == [10.0, 10.0 + STEPS, 10.0 + 2 * STEPS]
-    with pytest.raises(DacresError, match="not the 13 points of 4 states"):
-        read_levels(path, STEPS * (states - 1) + 1, states + 1)
+    k, codes = 3, 2
+    points = len(RAMP) + k + 2 + CODE_STEPS * codes
+    path.write_text("".join(f" {x:.6e} {10 + x:.6e}\n" for x in range(points)))
+    states, levels = read_levels(path, points, k, codes)
+    assert list(states) == [10.0 + len(RAMP) + state for state in range(k + 1)]
+    assert list(levels) == [10.0 + len(RAMP) + k + 1 + CODE_STEPS * (code + 1) for code in range(codes)]
+    with pytest.raises(DacresError, match=f"not the {points + CODE_STEPS} points of 4 states and 3 codes"):
+        read_levels(path, points, k, codes + 1)
     path.write_text(path.read_text().replace("1.100000e+01", "1.1OOOOOe+01"))
     with pytest.raises(DacresError, match="cannot read the swept levels"):
-        read_levels(path, STEPS * (states - 1) + 1, states)
+        read_levels(path, points, k, codes)
     with pytest.raises(DacresError, match="cannot read the swept levels"):
-        read_levels(tmp_path / "absent.txt", 9, states)
+        read_levels(tmp_path / "absent.txt", points, k, codes)
 
 
 def test_code_deck_drives_every_state():
@@ -232,13 +346,21 @@ def test_code_deck_drives_every_state():
     signs = numpy.zeros((4, 16), dtype=bool)
     signs[1, 3] = signs[2, :] = True
     text = code_deck(deck, 16, signs)
-    assert "bsp3 sp3 0 v = {vdd} * min" not in text
-    assert f"dc vstate 0 {STEPS * 19} 1" in text and "wrdata levels.txt current" in text
-    source3 = text[text.index("bsp3 sp3 0"):text.index("bsn3 sn3 0")]
-    values = [float(word) for word in re.findall(r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?", source3.split("pwl(v(state),")[1])]
-    assert values[1::2] == [1, 1, 1, 0] + [1] * 12 + [1, 0, 0, 1]
-    assert values[0::2] == [STEPS * state for state in range(20)]
-    assert "xdut vdd 0 iref" in text and ".nodeset v(xdut.vb)" in text
+    last = len(RAMP) + 17
+    assert f"dc vstate 0 {last + CODE_STEPS * 4} 1" in text and "wrdata levels.txt current" in text
+    sources = pwl_sources(text)
+    # the mc deck's states first, as in the mc deck
+    mc = pwl_sources(deck)
+    for point in range(last + 1):
+        assert at(sources["bsp3"], point) == at(mc["bsp3"], point)
+        assert at(sources["bsn3"], point) == at(mc["bsn3"], point)
+    # then the codes, CODE_STEPS points apart, source 3 on OUTP in codes 1 and 2
+    assert [at(sources["bsp3"], last + CODE_STEPS * (code + 1)) for code in range(4)] == [3.3, 0.0, 0.0, 3.3]
+    assert [at(sources["bsn3"], last + CODE_STEPS * (code + 1)) for code in range(4)] == [0.0, 3.3, 3.3, 0.0]
+    assert [at(sources["bsp0"], last + CODE_STEPS * (code + 1)) for code in range(4)] == [3.3, 3.3, 0.0, 3.3]
+    # halfway between two codes the gates are halfway
+    assert at(sources["bsp3"], last + CODE_STEPS + CODE_STEPS // 2) == pytest.approx(1.65)
+    assert "xdut 0 vss iref" in text and ".nodeset v(xdut.vb)" in text
 
 
 # OWN RUNS
@@ -274,3 +396,61 @@ def test_own_runs_refuse_bad_settings(tmp_path, runs, seed, corners, message):
     with pytest.raises(DacresError, match=message):
         mc_main(args)
     assert not (tmp_path / "mc").exists()
+
+
+# THE START UNDER RENAMED INNER NETS
+# Under a layout fault signoff reaches only the nets labelled in the core's top cell. The mc deck
+# must therefore start without any net inside the array, a unit cell or a switch pair: on a copy
+# of the core's netlist with every such net renamed it must give the same currents, without
+# ngspice falling back to gmin or source stepping.
+
+def renamed_inner_nets(text, subckts):
+    """The netlist with every net of the given subcircuits that is not one of their ports renamed."""
+    lines = text.replace("\n+", " ").splitlines()
+    out, ports, inside, renamed = [], set(), None, set()
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1] if words[1] in subckts else None
+            ports = set(words[2:])
+        elif words and words[0].lower() == ".ends":
+            inside = None
+        elif inside and words and words[0][0].lower() in "xm":
+            plain = [word for word in words[1:] if "=" not in word]
+            nodes = plain[:-1]                  # the last plain word is the model or subcircuit
+            new = [node if node in ports else f"{node}_renamed" for node in nodes]
+            renamed |= {node for node in nodes if node not in ports}
+            line = " ".join([words[0], *new, *plain[-1:], *[word for word in words[1:] if "=" in word]])
+        out.append(line)
+    return "\n".join(out) + "\n", renamed
+
+
+def test_mc_deck_needs_no_inner_net(tmp_path):
+    import shutil
+    from dacres.bench import mc_runs
+    from dacres.corners import load_corners
+    from dacres.spice import KIT, LOG, pdk_root, run_all
+    home = tmp_path / "home"
+    (home / ".xschem").mkdir(parents=True)
+    done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschem/xschemrc", "--tcl",
+                           "set top_is_subckt 1; set undo_type memory", "-o", str(tmp_path), "-N", "dac10_core.spice",
+                           "xschem/dac10_core.sch"], cwd=ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, HOME=str(home), PDK=KIT, PDK_ROOT=str(pdk_root())))
+    assert done.returncode == 0, done.stdout + done.stderr
+    original = tmp_path / "dac10_core.spice"
+    text, renamed = renamed_inner_nets(original.read_text(), {"dac10_csa", "dac10_unit", "dac10_switch"})
+    # the stacks' inner nodes, the nodes above their cascodes and the unit cell's inner node
+    assert {"S0_1", "S0_26", "M0", "M6", "M"} <= renamed and "VB" not in renamed and "D[0]" not in renamed
+    (tmp_path / "renamed.spice").write_text(text)
+    core = load_core(DESIGN)
+    tt = [corner for corner in load_corners(LIMITS) if corner.name == "tt"]
+    deck = (ROOT / "benches" / "mc.sp").read_text()
+    runs = [*mc_runs(core, deck, original, tt, 1, 1, tmp_path / "original"),
+            *mc_runs(core, deck, tmp_path / "renamed.spice", tt, 1, 1, tmp_path / "renamed")]
+    first, second = run_all(runs, jobs=2)
+    for index in range(core.k):
+        assert second[f"i_{index}"] == pytest.approx(first[f"i_{index}"], rel=1e-5)
+    for run in runs:
+        account = run_account((Path(run.folder) / LOG).read_text(), run.name)
+        assert account["fallbacks"] == 0, run.folder
+    shutil.rmtree(tmp_path / "home")

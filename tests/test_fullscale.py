@@ -2,10 +2,12 @@ import math
 import re
 from pathlib import Path
 
+import numpy
 import pytest
 
 from dacres import DacresError
 from dacres.core import load_core
+from dacres.bench import RAMP
 from dacres.corners import Corner
 from dacres.fullscale import (BENCHES, FIGURES, NOISE_AGREE, PREDICTION_BAND, ROUT_STEP_V, ac_deck, agreement,
                               comparison_rows, contributions_deck, corner_deck, decks, full_scale_ports,
@@ -42,25 +44,60 @@ def test_deck_prints_its_figure(rendered, name):
     text = rendered[name]
     assert text.startswith(f"* {name} bench of dac10_core: ")
     assert re.search(rf"^print {FIGURES[name]}$", text, re.MULTILINE)
-    assert re.search(r"^voutp hold 0 dc 1 ac 1$", text, re.MULTILINE)
-    assert re.search(r"^voutn outn 0 1$", text, re.MULTILINE)
-    assert re.search(r"^von on 0 0$", text, re.MULTILINE) and re.search(r"^voff off 0 \{vdd\}$", text, re.MULTILINE)
+    assert re.search(r"^vvdd 0 vss \{vdd\}$", text, re.MULTILINE)
+    assert re.search(r"^von on vss 0$", text, re.MULTILINE) and re.search(r"^voff off vss \{vdd\}$", text, re.MULTILINE)
+    assert re.findall(r"^\.nodeset .*$", text, re.MULTILINE) == [".nodeset v(xdut.vb)=-0.75615 v(iref)=-1.33893"]
+
+
+def outp_at(text, state, vdd=3.3):
+    """V(OUTP) - VDD of a sweep bench at a state, from its boutp line."""
+    line = re.search(r"^boutp outpx 0 v = pwl\(v\(state,vss\), (.*?)\)( \+ (\S+) \* max\(v\(state,vss\) - (\d+), 0\))?$",
+                     text, re.MULTILINE)
+    words = line[1].split(", ")
+    points = [(float(words[at]), eval(words[at + 1].strip("{}"), {"vdd": vdd})) for at in range(0, len(words), 2)]
+    value = float(numpy.interp(state, [p[0] for p in points], [p[1] for p in points]))
+    if line[2]:
+        value += float(line[3]) * max(state - int(line[4]), 0)
+    return value
+
+
+def test_sweep_benches_start_at_vdd_and_read_at_v_out(rendered):
+    start = len(RAMP)
+    for name in ("fullscale", "rout", "compliance"):
+        text = rendered[name]
+        assert outp_at(text, 0) == 0.0 and outp_at(text, len(RAMP) - 1) == pytest.approx(0.98 * -2.3)
+        assert re.search(r"^voutp hold outpx dc 0 ac 1$", text, re.MULTILINE)
+    assert outp_at(rendered["fullscale"], start) == pytest.approx(-2.3)
+    assert re.search(rf"^let ifs = i\(vsense\)\[{start}\] \* 1e3$", rendered["fullscale"], re.MULTILINE)
+    # the compliance sweep rises in its steps from V_OUT at the state after the start
+    assert [outp_at(rendered["compliance"], start + step) for step in range(3)] == pytest.approx([-2.3, -2.28, -2.26])
+    # an analysis of one operating point takes it at V_OUT
+    for name, state in (("fullscale", start), ("rout", start + 1), ("compliance", start)):
+        held = int(re.search(r"^vstate state vss (\d+)$", rendered[name], re.MULTILINE)[1])
+        assert held == state and outp_at(rendered[name], held) == pytest.approx(-2.3)
 
 
 def test_rout_deck_divides_by_its_own_span(rendered):
     # the span is a number of volts, twice the step on each side of V_OUT
-    sweep = re.search(r"^dc voutp (\S+) (\S+) (\S+)$", rendered["rout"], re.MULTILINE)
-    low, high, step = (float(value) for value in sweep.groups())
-    assert (low, high, step) == pytest.approx((1 - ROUT_STEP_V, 1 + ROUT_STEP_V, ROUT_STEP_V))
-    span = re.search(r"^let rout_dc = (\S+) / \(current\[0\] - current\[2\]\) / 1e6$", rendered["rout"], re.MULTILINE)
+    start = len(RAMP)
+    text = rendered["rout"]
+    low, middle, high = (outp_at(text, start + step) for step in range(3))
+    assert (low, middle, high) == pytest.approx((-2.3 - ROUT_STEP_V, -2.3, -2.3 + ROUT_STEP_V))
+    assert f"dc vstate 0 {start + 2} 1" in text
+    span = re.search(rf"^let rout_dc = (\S+) / \(current\[{start}\] - current\[{start + 2}\]\) / 1e6$", text,
+                     re.MULTILINE)
     assert float(span[1]) == pytest.approx(high - low)
 
 
 def test_noise_and_compliance_decks(rendered):
     assert re.search(r"^noise v\(sense\) voutp lin 1 1e\+06 1e\+06$", rendered["noise"], re.MULTILINE)
     assert re.search(r"^hsense sense 0 vsense 1$", rendered["noise"], re.MULTILINE)
-    assert re.search(r"^meas dc crossing when ratio = 0\.999 fall = 1$", rendered["compliance"], re.MULTILINE)
-    assert re.search(r"^dc voutp 1 \$&top 0\.02$", rendered["compliance"], re.MULTILINE)
+    assert re.search(r"^voutp hold vss dc 1 ac 1$", rendered["noise"], re.MULTILINE)
+    assert re.search(r"^\.options noopiter$", rendered["noise"], re.MULTILINE)
+    start = len(RAMP)
+    assert re.search(rf"^meas dc crossing when ratio = 0\.999 fall = 1 from = {start}$", rendered["compliance"],
+                     re.MULTILINE)
+    assert re.search(rf"^let vout_max = 1 \+ \(crossing - {start}\) \* 0\.02$", rendered["compliance"], re.MULTILINE)
 
 
 def test_corner_deck_as_signoff_runs_it(rendered, tmp_path):
@@ -80,7 +117,7 @@ def test_corner_deck_as_signoff_runs_it(rendered, tmp_path):
 
 def test_check_decks_replace_the_control_block(rendered):
     ac = ac_deck(rendered["rout"])
-    assert "ac lin 1 1 1" in ac and "dc voutp" not in ac
+    assert "ac lin 1 1 1" in ac and "option noopiter" in ac and "dc vstate" not in ac
     noise = contributions_deck(rendered["noise"])
     assert "noise v(sense) voutp lin 1 1e+06 1e+06 1" in noise and "print all > contributions.txt" in noise
 
@@ -203,17 +240,20 @@ def test_prediction_band(core, share, flagged):
 
 # COMPLIANCE SWEEP
 
-def test_compliance_curve_read_and_refused(tmp_path):
+def test_compliance_curve_read_and_refused(tmp_path, core):
+    # the states of the start go, and the state after them is V_OUT
     path = tmp_path / "compliance.txt"
-    path.write_text(" 1.0 1.0\n 1.02 0.99999\n")
-    vout, ratio = read_compliance_curve(path)
-    assert list(vout) == [1.0, 1.02] and list(ratio) == [1.0, 0.99999]
-    for text in (" 1.0 1.0\n 1.02 x\n", " 1.0 1.0 3.0\n 1.02 0.9 3.0\n", " 1.0 1.0\n", " 1.0 1.0\n 1.02 nan\n"):
+    start = len(RAMP)
+    path.write_text(f" {start - 1} 0.5\n {start} 1.0\n {start + 1} 0.99999\n")
+    vout, ratio = read_compliance_curve(path, core)
+    assert list(vout) == pytest.approx([1.0, 1.02]) and list(ratio) == [1.0, 0.99999]
+    for text in (f" {start} 1.0\n {start + 1} x\n", f" {start} 1.0 3.0\n {start + 1} 0.9 3.0\n", f" {start - 1} 1.0\n {start} 1.0\n",
+                 f" {start} 1.0\n {start + 1} nan\n"):
         path.write_text(text)
-        with pytest.raises(DacresError, match="compliance sweep|two finite columns"):
-            read_compliance_curve(path)
+        with pytest.raises(DacresError, match="compliance sweep|two finite columns|fewer than two points"):
+            read_compliance_curve(path, core)
     with pytest.raises(DacresError, match="cannot read"):
-        read_compliance_curve(tmp_path / "missing.txt")
+        read_compliance_curve(tmp_path / "missing.txt", core)
 
 
 # OWN RUNS
@@ -255,10 +295,13 @@ def stand_in(k, lines):
 
 
 def run_on_stand_in(name, rendered, core, lines, tmp_path):
+    # KLU goes too: on the stand-in's ideal elements its rounding moves the rout bench's difference
+    # of two 1 mA currents by 5e-5 of it, where ngspice's default solver is exact. On the core the
+    # two solvers agree (note Full-scale benches).
     from dacres.bench import body
     from dacres.spice import Run, run
     text = rendered[name]
-    kept = [line for line in body(text) if not line.startswith(".nodeset")]
+    kept = [re.sub(r" klu$", "", line) for line in body(text) if not line.startswith(".nodeset")]
     deck = "\n".join([text.splitlines()[0], *stand_in(core.k, lines), *kept, ".end", ""])
     return run(Run(name=f"{name} on a stand-in", folder=tmp_path / name, deck=deck, figures=(FIGURES[name],)))
 
@@ -271,7 +314,7 @@ def test_fullscale_figure_in_ma(rendered, core, tmp_path):
 
 def test_rout_figure_in_mohm(rendered, core, tmp_path):
     # I = 1 mA - (V - 1) / 50 MOhm, so the slope gives 50 MOhm
-    found = run_on_stand_in("rout", rendered, core, ["b1 vdd outp i = 1m - (v(outp) - 1) / 50meg"], tmp_path)
+    found = run_on_stand_in("rout", rendered, core, ["b1 vdd outp i = 1m - (v(outp,vss) - 1) / 50meg"], tmp_path)
     assert found["rout_dc"] == pytest.approx(50.0, rel=1e-6)
 
 
@@ -285,7 +328,7 @@ def test_noise_figure_in_pa(rendered, core, tmp_path):
 
 def test_compliance_figure_in_v(rendered, core, tmp_path):
     # I = 1 mA (1 - 0.01 (V - 1)^2) falls by 0.1% at V = 1 + sqrt(0.1)
-    lines = ["b1 vdd outp i = 1m * (1 - 0.01 * (v(outp) - 1) * (v(outp) - 1))"]
+    lines = ["b1 vdd outp i = 1m * (1 - 0.01 * (v(outp,vss) - 1) * (v(outp,vss) - 1))"]
     found = run_on_stand_in("compliance", rendered, core, lines, tmp_path)
     assert found["vout_max"] == pytest.approx(1 + math.sqrt(0.1), abs=1e-3)
 

@@ -1,13 +1,8 @@
 * START
-* From zero, Newton fails on the long stacks, and gmin stepping takes about 100 iterations
-* for each device in a stack, 3000 in all. The bias lines and the switch sources come from
-* the sizer's tt predictions, and each stack node from a subthreshold stack, in which
-* exp(-(VDD - V)/(n UT)) falls linearly from VDD to the node above the cascode.
-.nodeset v(xdut.vb)={vdd - {{ vb_below_vdd }}} v(iref)={vdd - {{ vc_below_vdd }}}
-{% for voltage in switch_source_v %}
-.nodeset v(xdut.d{{ loop.index0 }})={{ voltage }}
-{% endfor %}
-{% for node, drop in stack_nodes %}
-.nodeset v(xdut.xcsa.{{ node }})={vdd - {{ drop }}}
-{% endfor %}
-.options reltol=1e-6 abstol=1e-14 vntol=1e-9
+* Node 0 is VDD, so ngspice's first guess, every node at 0 V, puts the core at VDD. With the
+* outputs at VDD no current flows in the array, whose nodes sit at VDD, and Newton solves it at
+* once; the bias starts with VC held (see IREF). The sweep's first {{ ramp_points }} points bring the
+* outputs down to V_OUT. A first guess at V_OUT fails Newton on the stacks of series devices. VB
+* and VC, nets of dac10_core's top level, are set from the sizer's tt predictions as offsets from
+* VDD; no net inside the array, a unit cell or a switch pair is set.
+.nodeset v(xdut.vb)=-{{ vb_below_vdd }} v(iref)=-{{ vc_below_vdd }}

@@ -62,7 +62,7 @@ built, with its reason.
 | `make layout` | GDS and .mag of the unit cell, the switch pair and the source array `dac10_csa` into `build/gds/` and `build/mag/` (Magic in batch), the array from the placement that `make views` writes; the core has no layout yet |
 | `make gradients` | the ratio error of every source under linear and quadratic gradients of 1% across the array, for the array's placement and a row-by-row one, against the sizer's eps_sys, into `build/gradients/`, with plots of the errors and of both placements in `build/plots/` |
 | `make char` | unit current, sub-unit ratios and switch drop at the five locked corners into `build/char/` |
-| `make mc RUNS=N SEED=S` | the mc bench on the core's schematic over the kit's mismatch, N runs from seed S (default 40 from 1) at tt, ss_hot and ff_cold (`CORNERS=...`), with the same figures as signoff and the spread of every source, into `build/mc/`, and a plot of the spreads into `build/plots/mc_spread.png` |
+| `make mc RUNS=N SEED=S` | the mc bench on the core's schematic over the kit's mismatch, N runs from seed S (default 40 from 1) at tt, ss_hot and ff_cold (`CORNERS=...`), with the same figures as signoff, the spread of every source, the leakage taken out of every source, each run's Newton iterations and CPU-s (reading the netlist and solving apart) and every run that fell back to ngspice's gmin or source stepping, into `build/mc/`, and a plot of the spreads into `build/plots/mc_spread.png` |
 | `make superposition` | every code of the pre-correction of one sample (tt, seed 1) at transistor level against the sum of its per-source currents, within 0.01 LSB, into `build/superposition/` |
 | `make benches` | the fullscale, rout, noise and compliance benches on the core's schematic at the five locked corners against the sizer's predictions, and their second checks at tt (Rout against a 1 Hz small-signal run, noise against the sum of the device contributions), into `build/benches/`, with a plot of the compliance sweeps in `build/plots/compliance.png` |
 | `make signoff` | the sign-off run |

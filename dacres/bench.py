@@ -45,10 +45,10 @@ def ports(k):
             *[f"sn{index}" for index in reversed(range(k))], "outp", "outn"]
 
 
-def ramp_points(core, first_state=0):
+def ramp_points(core):
     """(state, V(OUT) - VDD) of the start's points, V_OUT at the state after them."""
-    points = [(first_state + index, f"{{{fraction:g} * ({core.v_out:g} - vdd)}}") for index, fraction in enumerate(RAMP)]
-    return points + [(first_state + len(RAMP), f"{{{core.v_out:g} - vdd}}")]
+    points = [(index, f"{{{fraction:g} * ({core.v_out:g} - vdd)}}") for index, fraction in enumerate(RAMP)]
+    return points + [(len(RAMP), f"{{{core.v_out:g} - vdd}}")]
 
 
 def pwl(points, last_state):

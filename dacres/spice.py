@@ -9,8 +9,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import jinja2
-
 from . import DacresError
 
 KIT = "ihp-sg13g2"
@@ -76,6 +74,9 @@ def kit_problem():
 # DECKS
 
 def deck_template(name):
+    # jinja2 is imported here, so that the mc bench's post script, which signoff runs once for
+    # every sample, does not load it
+    import jinja2
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
         undefined=jinja2.StrictUndefined,

@@ -26,8 +26,8 @@ CURRENT = re.compile(r"^\s*i_(\d+)\s*=(.*)$", re.IGNORECASE)
 # Cost). Only VB and VC, nets of dac10_core's top level, are set or held.
 IREF_SHARE = (0.0, 0.3, 0.7)     # the reference current's share at the first points, 1 from then on
 HOLD_S = 0.01                    # conductance that holds VC at those points
-RAMP = (0.0, 0.0, 0.0, 0.0, 0.02, 0.05, 0.09, 0.13, 0.16, 0.19, 0.22, 0.25, 0.28, 0.31, 0.35, 0.41, 0.5, 0.6, 0.7,
-        0.78, 0.84, 0.89, 0.93, 0.96, 0.98)
+RAMP = (0.0, 0.0, 0.0, 0.02, 0.05, 0.09, 0.13, 0.17, 0.21, 0.25, 0.29, 0.33, 0.4, 0.5, 0.6, 0.7, 0.78, 0.84, 0.89,
+        0.93, 0.96, 0.98)
 # The mc bench moves one source at a time from OUTN to OUTP. Its OUTP device turns on while its OUTN
 # gate goes only to this voltage, and that gate reaches VDD at the next point, when the device
 # carries no current: a full swing in one point is beyond Newton. The OUTN device then carries

@@ -2,8 +2,6 @@ import dataclasses
 import math
 from pathlib import Path
 
-import yaml
-
 from . import DacresError, read_json
 from .design import FINGER_W_MIN_UM, GRID_UM, PMOS_L_MIN_UM, Cells, Device
 
@@ -174,6 +172,7 @@ def _v_out(path, data):
         raise DacresError(f"{path}: inputs.settings does not name the sizer's settings")
     # design/dac10.json names design/dac10.yaml from the project's root; a design file in
     # build/design/ names the settings of the folder that the sizer ran in
+    import yaml        # here, so that the mc bench's post script, run for every sample, loads it only now
     settings_path = Path(settings)
     if not settings_path.is_absolute() and (path.parent.parent / settings).exists():
         settings_path = path.parent.parent / settings

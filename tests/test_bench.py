@@ -174,9 +174,10 @@ def test_start_brings_the_outputs_from_vdd_to_v_out():
     for name in ("boutp", "boutn"):
         values = [at(sources[name], point) for point in range(len(RAMP) + 18)]
         # V(OUT) - VDD: at VDD while the bias starts, then falling to V_OUT - VDD = -2.3 V and held
-        held = len(IREF_SHARE) + 1
+        held = len(IREF_SHARE)
         assert values[:held] == [0.0] * held
         assert all(later < earlier for earlier, later in zip(values[held - 1:len(RAMP) + 1], values[held:len(RAMP) + 1]))
+        assert values[held] == pytest.approx(0.02 * -2.3)
         assert values[len(RAMP):] == pytest.approx([-2.3] * 18)
     assert "vvdd 0 vss {vdd}" in deck
     assert re.findall(r"^\.nodeset .*$", deck, re.MULTILINE) == [".nodeset v(xdut.vb)=-0.75615 v(iref)=-1.33893"]

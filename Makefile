@@ -74,7 +74,7 @@ size: build/design/dac10.json
 build/design/dac10.json build/design/sized.pickle &: design/dac10.yaml signoff/dac10.limits.toml $(TABLES) \
 		build/mismatch.json dacres/__init__.py dacres/sizer.py dacres/devices.py dacres/gmid.py dacres/mismatch.py \
 		dacres/corners.py dacres/design.py dacres/characterise.py dacres/plots.py dacres/selfcal.py dacres/linearity.py dacres/spice.py \
-		layout/devices.tcl dacres/templates/stack_ratio.sp.j2 | $(VENV_STAMP)
+		layout/devices.tcl dacres/templates/stack_ratio.sp.j2 dacres/templates/stack_weights.sp.j2 | $(VENV_STAMP)
 	$(DACRES) size --settings design/dac10.yaml --limits signoff/dac10.limits.toml --tables build/tables \
 		--mismatch build/mismatch.json --out build/design --plots build/plots
 

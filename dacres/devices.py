@@ -848,7 +848,8 @@ def reference_runs(corner, design, sized, folder, deck_template, run_class):
         deck = deck_template("reference_mc.sp.j2").render(
             corner=corner, count=count, cells=bias.cells, source=device_text(unit_device(design)),
             cascode=device_text(sized.choice.cascode), shift=device_text(bias.shift),
-            iref_ua=prediction.iref * 1e6, vd=prediction.switches[index].vgs)
+            iref_ua=prediction.iref * 1e6, vd=prediction.switches[index].vgs, vb=prediction.reference.vb,
+            vc=prediction.reference.vc)
         runs.append(run_class(name=f"{corner.name} reference part {part}", folder=Path(folder) / f"part{part}",
                               deck=deck,
                               figures=tuple(f"{kind}_{i}" for i in range(count) for kind in ("unit", "nominal")),
@@ -932,13 +933,28 @@ def record(sized, names):
     }
 
 
-def source_sigmas(sources, sized, names):
+def source_sigmas(sources, sized, names, unit_sigmas, factors):
     """Each source's predicted sigma(I)/I in percent per corner: its own spread from the cell's,
-    cascode share included, and the reference's, s_pred^2 = s_j^2 + s_ref^2 (review R3)."""
+    cascode share included, and the reference's, s_pred^2 = s_j^2 + s_ref^2 (review R3). A stack's
+    source devices weigh by its factor (factors: per corner, stack -> factor over sigma_u / sqrt(n),
+    from the sizer's weight runs), its cascode as a unit cell's: s_j^2 = ((F sigma_u)^2 + c^2) / n,
+    c being the cascode's share."""
+    if len(unit_sigmas) != len(names) or not isinstance(factors, (list, tuple)) or len(factors) != len(names):
+        raise DacresError(f"source spreads need sigma_u and the stacks' factors at each of {len(names)} corners")
     result = []
     for source in sources:
-        result.append({name: _round(math.hypot(source.spread(sigma), spread) * 100)
-                       for name, sigma, spread in zip(names, sized.cell_sigma, sized.s_ref)})
+        row = {}
+        for name, sigma_u, cell, share, spread, by_stack in zip(names, unit_sigmas, sized.cell_sigma, sized.cascode_share,
+                                                                sized.s_ref, factors):
+            if source.stack:
+                factor = by_stack.get(source.stack) if isinstance(by_stack, dict) else None
+                if not isinstance(factor, (int, float)) or not math.isfinite(factor) or factor <= 0:
+                    raise DacresError(f"the stack of {source.stack} has no weighted spread at {name}")
+                own = math.sqrt((factor * sigma_u) ** 2 + share ** 2) / math.sqrt(source.stack)
+            else:
+                own = source.spread(cell)
+            row[name] = _round(math.hypot(own, spread) * 100)
+        result.append(row)
     return result
 
 

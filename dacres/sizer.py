@@ -19,7 +19,8 @@ from .design import GRID_UM
 from . import devices
 from .devices import BODIES, DeviceSettings, RowLimits
 from .gmid import Lookup, load_table
-from .mismatch import load_mismatch, predict
+from .mismatch import FACTUO_STEP, Geometry, load_mismatch, loadings, predict
+from .mismatch import STEP as MISMATCH_STEP
 from .selfcal import Comparator, Plan, codes, draw_currents, gap_rule, measure, monte_carlo, transfer
 from .spice import KIT, Cost, Run, deck_template, run_all, usable_cores
 
@@ -392,14 +393,39 @@ def criterion_table(alphas, variances, deltas, criterion):
     return (mean / spread)[:, criterion.first:]
 
 
-def confidences(sources, u_lsb, sigmas, criterion, deltas=None):
+def stack_factor(source, factors, where="the design"):
+    """The factor of a source's spread over sigma / sqrt(n) at one corner, factors giving stack ->
+    factor there: 1 for whole cells, whose unit cells are alike."""
+    if not source.stack:
+        return 1.0
+    value = factors.get(source.stack) if isinstance(factors, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise DacresError(f"{where}: the stack of {source.stack} has no weighted spread "
+                          f"({'missing' if value is None else repr(value)})")
+    return float(value)
+
+
+def source_spreads(sources, sigma, factors=None, where="the design"):
+    """sigma(I)/I of every source at one corner from the unit cell's: whole cells as n alike, and a
+    stack by its factor from factors (stack -> factor), or as n alike where factors is None, which
+    only the screens of the search take (see stack weights)."""
+    return [source.spread(sigma) * (1.0 if factors is None else stack_factor(source, factors, where))
+            for source in sources]
+
+
+def confidences(sources, u_lsb, sigmas, criterion, deltas=None, factors=None):
     """criterion_table() of sources at the unit cell's spread of each corner, with delta_j from the
-    budget of the stacks' ratio error unless deltas gives it."""
+    budget of the stacks' ratio error unless deltas gives it, and the stacks' spreads from factors
+    (one stack -> factor per corner) unless it is None (see source_spreads())."""
     alphas = [source.alpha(u_lsb) for source in sources]
     if deltas is None:
         deltas = numpy.cumsum([criterion.subunit_error * alpha if source.stack else 0.0
                                for source, alpha in zip(sources, alphas)])
-    variances = [[(source.spread(sigma) * alpha) ** 2 for source, alpha in zip(sources, alphas)] for sigma in sigmas]
+    if factors is not None and len(factors) != len(sigmas):
+        raise DacresError(f"the weighted spreads of the stacks are given at {len(factors)} corners, not {len(sigmas)}")
+    variances = [[(spread * alpha) ** 2 for spread, alpha in
+                  zip(source_spreads(sources, sigma, None if factors is None else factors[place]), alphas)]
+                 for place, sigma in enumerate(sigmas)]
     return criterion_table(alphas, variances, deltas, criterion)
 
 
@@ -689,6 +715,219 @@ def stack_errors(designs, corners, settings, folder, jobs=0, cost=None):
              for figures in results[index * count:(index + 1) * count]] for index in range(len(designs))]
 
 
+# STACK WEIGHTS
+# The weight runs give the weight of each device of each stack, so that a stack's spread is
+# taken from its devices and not as from n alike.
+# A device's own mismatch is a current across it at its own terminals (the drawn W, L and mobility)
+# or a shift of its gate (the drawn threshold). c is how much of a current across the device
+# reaches the stack's current, w = d ln I / dV of the stack's current for its gate; the device's
+# own gm/ID in the stack is w / c. The device's four terms of the fit (see mismatch.py) enter with
+# its own sensitivities k, from copies of it at its own terminals:
+#
+#   (sigma(I)/I)^2 = sum over the devices of (c k_beta A_beta)^2 / (m W L) + (w A_VT)^2 / (m W L)
+#                    + (c k_W s_W / W)^2 + (c k_L s_L / L)^2
+#
+# with c and w taken over the sum of the c, which is 1 (a stack whose devices all carry 1% more
+# current at their terminals carries 1% more); the run is refused where it is not, within
+# SHARE_TOLERANCE. The same sum over the lone device gives its spread, and a stack's factor is
+# sqrt(n) times its spread over the lone device's: 1 when the n devices weigh alike. The sizer's
+# spread of the stack is the factor times sigma_u / sqrt(n).
+
+GATE_STEP_V = 1e-4             # each side of the nominal gate voltage
+CURRENT_STEP = 1e-3            # of the stack's nominal current, each side of zero
+SHARE_TOLERANCE = 1e-3         # the sum of c over a stack's devices against 1
+COPY_TOLERANCE = 1e-2          # a device's nominal copy against its stack's current; the junction leakage
+                               # of the stack's inner nodes left up to 6.6e-4 at sf_hot in the run of 2026-12-21
+
+
+@dataclasses.dataclass(frozen=True)
+class StackDevice:
+    """One device of a stack at its operating point there: the weights by which its own mismatch
+    reaches the stack's current, and its own sensitivities k as the fit defines them."""
+    w: float          # d ln I / dV of the stack's current for the device's gate lowered, 1/V
+    c: float          # dI / dI of the stack's current for a current added across the device
+    k_beta: float
+    k_w: float
+    k_l: float
+
+
+def stack_spread(devices, w_um, l_um, squares, name="the stack"):
+    """sigma(I)/I of a stack of devices (StackDevice, in any order) of total width w_um and length
+    l_um each, from the fit's squared coefficients (a_beta, a_vt, s_w, s_l)."""
+    if not devices:
+        raise DacresError(f"{name} has no devices")
+    for number, device in enumerate(devices, start=1):
+        if not isinstance(device, StackDevice):
+            raise DacresError(f"{name}: device {number} has no weights")
+        values = dataclasses.astuple(device)
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+            raise DacresError(f"{name}: device {number} has a weight or sensitivity that is not a finite number "
+                              f"({device})")
+        if device.w <= 0 or device.c <= 0:
+            raise DacresError(f"{name}: device {number} has a weight of zero or below (w = {device.w:g}, "
+                              f"c = {device.c:g}); its mismatch would not reach the stack's current")
+    total = math.fsum(device.c for device in devices)
+    geometry = Geometry("stack device", w_um, l_um)
+    variance = 0.0
+    for device in devices:
+        vector = (device.c / total) * loadings(geometry, device.w / device.c, device.k_beta, device.k_w, device.k_l)
+        variance += float(vector ** 2 @ squares)
+    return math.sqrt(variance)
+
+
+def spread_factor(devices, lone, w_um, l_um, squares, name="the stack"):
+    """A stack's spread over sigma_u / sqrt(n), sigma_u being the lone device's spread by the same sum."""
+    return math.sqrt(len(devices)) * stack_spread(devices, w_um, l_um, squares, name) / \
+        stack_spread([lone], w_um, l_um, squares, "the lone source device")
+
+
+@dataclasses.dataclass(frozen=True)
+class StackPlan:
+    count: int
+    devices: list
+    current_step_a: float
+
+
+def stack_plan(unit, stacks):
+    """The lone device (a stack of 1) and every stack, each device with its gate's sweep point and
+    its current's, four points a device after the nominal point 0."""
+    plans = []
+    point = 1
+    for count in [1] + list(stacks):
+        devices = []
+        for stage in range(1, count + 1):
+            devices.append({
+                "name": f"{count}_{stage}",
+                "source": "vdd" if stage == 1 else f"s{count}_{stage - 1}",
+                "drain": f"drain_{count}" if stage == count else f"s{count}_{stage}",
+                "gate_point": point,
+                "current_point": point + 2,
+            })
+            point += 4
+        plans.append(StackPlan(count, devices, CURRENT_STEP * unit.current_a / count))
+    return plans, point
+
+
+def weight_figures(stacks, part):
+    names = []
+    for count in [1] + list(stacks):
+        if part == "copies":
+            names.append(f"i(vdrain_{count})")
+        for stage in range(1, count + 1):
+            name = f"{count}_{stage}"
+            names += ([f"w_{name}", f"c_{name}"] if part == "sweep" else
+                      [f"i(vp{name}_{kind})" for kind in ("n", "w", "l", "b")])
+    return tuple(names)
+
+
+WEIGHT_PARTS = ("sweep", "copies")
+
+
+def weight_runs(unit, corner, stacks, settings, folder):
+    """The two runs of one corner: the sweep for the weights of every device, and its copies for
+    its own sensitivities."""
+    shape = f"ng={unit.fingers} m=1"
+    device = f"w={unit.w_um:.10g}u l={unit.l_um:.10g}u {shape}"
+    plans, points = stack_plan(unit, stacks)
+    runs = []
+    for part in WEIGHT_PARTS:
+        deck = deck_template("stack_weights.sp.j2").render(
+            part=part, corner=corner, device=device, current_ua=unit.current_a * 1e6, vsd=settings.source_vsd,
+            stacks=plans, points=points, gate_step=GATE_STEP_V, current_step=CURRENT_STEP, size_step=MISMATCH_STEP,
+            factuo_step=FACTUO_STEP,
+            wider=f"w={unit.w_um * (1 + MISMATCH_STEP):.10g}u l={unit.l_um:.10g}u {shape}",
+            longer=f"w={unit.w_um:.10g}u l={unit.l_um * (1 + MISMATCH_STEP):.10g}u {shape}")
+        runs.append(Run(name=f"{corner.name} stack weights, {part}", folder=Path(folder) / part, deck=deck,
+                        figures=weight_figures(stacks, part)))
+    return runs
+
+
+def read_weights(figures, stacks, where="weight runs"):
+    """Stack (1 for the lone device) -> its StackDevice list, from the figures of both weight runs."""
+    def figure(name):
+        try:
+            return figures[name]
+        except KeyError:
+            raise DacresError(f"{where}: figure {name} is missing") from None
+
+    devices = {}
+    for count in [1] + list(stacks):
+        current = figure(f"i(vdrain_{count})")
+        found = []
+        for stage in range(1, count + 1):
+            name = f"{count}_{stage}"
+            nominal, wider, longer, mobility = (figure(f"i(vp{name}_{kind})") for kind in ("n", "w", "l", "b"))
+            if not nominal != 0 or not abs(nominal / current - 1) <= COPY_TOLERANCE:
+                raise DacresError(f"{where}: the copy of device {stage} of the stack of {count} carries "
+                                  f"{nominal / current if current else float('nan'):.9g} of its stack's current, "
+                                  f"not 1 within {COPY_TOLERANCE:g}")
+            found.append(StackDevice(figure(f"w_{name}"), figure(f"c_{name}"),
+                                     k_beta=(mobility / nominal - 1) / FACTUO_STEP,
+                                     k_w=(wider / nominal - 1) / MISMATCH_STEP,
+                                     k_l=-(longer / nominal - 1) / MISMATCH_STEP))
+        share = math.fsum(device.c for device in found)
+        if not abs(share - 1) <= SHARE_TOLERANCE:
+            raise DacresError(f"{where}: the currents added across the devices of the stack of {count} reach its "
+                              f"current by {share:.6g} in sum, not 1 within {SHARE_TOLERANCE:g}")
+        devices[count] = found
+    return devices
+
+
+def stack_factors(devices, unit, squares, where="weight runs"):
+    """Stack -> factor from read_weights()."""
+    if 1 not in devices or len(devices[1]) != 1:
+        raise DacresError(f"{where}: the lone source device is missing")
+    return {count: spread_factor(found, devices[1][0], unit.w_um, unit.l_um, squares,
+                                 f"{where}: the stack of {count}")
+            for count, found in devices.items() if count != 1}
+
+
+def stack_weights(designs, corners, settings, folder, jobs=0, cost=None):
+    """The devices of every stack of each design, with the lone device as the stack of 1: one list
+    per design, of stack -> StackDevice list for every corner (see stack_factors())."""
+    runs = []
+    for design in designs:
+        unit = design.unit
+        name = f"u{unit.u_lsb}_f{unit.fingers}_l{unit.l_um:g}"
+        for corner in corners:
+            runs += weight_runs(unit, corner, stack_counts(design), settings, Path(folder) / name / corner.name)
+    results = run_all(runs, jobs, label="size", cost=cost)
+    found = []
+    for design in designs:
+        by_corner = []
+        for corner in corners:
+            sweep, copies = results[:2]
+            results = results[2:]
+            by_corner.append(read_weights({**sweep, **copies}, stack_counts(design), f"weight runs at {corner.name}"))
+        found.append(by_corner)
+    return found
+
+
+def weight_rows(devices_by_corner, names, squares, unit, typical="tt"):
+    """One row per stack: its factor at every corner, and at the typical corner the factor from the
+    threshold term alone, sqrt(n sum w^2) / sum w, and the weight w of the device at the drain over
+    that of the device at VDD."""
+    place = names.index(typical) if typical in names else 0
+    rows = []
+    for count in sorted(devices_by_corner[0]):
+        if count == 1:
+            continue
+        row = {"stack": count}
+        for name, found in zip(names, devices_by_corner):
+            row[f"factor {name}"] = f"{stack_factors(found, unit, squares, f'weight runs at {name}')[count]:.4f}"
+        stack = devices_by_corner[place][count]
+        weights = [device.w for device in stack]
+        row[f"threshold only, {names[place]}"] = \
+            f"{math.sqrt(count * math.fsum(w * w for w in weights)) / math.fsum(weights):.4f}"
+        row[f"w drain / w VDD, {names[place]}"] = f"{weights[-1] / weights[0]:.2f}"
+        rows.append(row)
+    return rows
+
+
+def stack_counts(design):
+    return sorted({source.stack for source in design.ratios.sources if source.stack})
+
+
 def measured_deltas(sources, u_lsb, errors):
     """delta_j from simulated ratio errors: the summed error of the stacks i <= j, at the worst
     corner."""
@@ -709,43 +948,49 @@ class Checked:
     worst_error: float
     linearity: dict = None    # corner index -> selfcal.Yield, at the linearity row's corners
     devices: object = None    # devices.Sized, for the design that is chosen
+    factors: list = None      # per corner, stack -> factor of its spread over sigma_u / sqrt(n)
 
 
 def worst_error(errors):
     return max((abs(value) for by_stack in errors for value in by_stack.values()), default=0.0)
 
 
-def check_design(design, errors, criterion):
-    """Hold the simulated stack errors to the budget and find the confidence they leave."""
+def check_design(design, errors, criterion, factors):
+    """Hold the simulated stack errors to the budget and find the confidence they leave, with the
+    stacks' spreads from their devices' weights (factors: per corner, stack -> factor)."""
     worst = worst_error(errors)
     if worst > criterion.subunit_error:
         raise DacresError(f"k = {design.k}: a stack's simulated ratio error of {worst * 100:.3f}% is past the "
                           f"budget of {criterion.subunit_error * 100:g}% that its margins were built with")
     ratios = design.ratios
     deltas = measured_deltas(ratios.sources, ratios.u_lsb, errors)
-    table = confidences(ratios.sources, ratios.u_lsb, design.unit.sigma, criterion, deltas)
+    if not isinstance(factors, (list, tuple)):
+        raise DacresError(f"k = {design.k}: the stacks have no weighted spreads")
+    table = confidences(ratios.sources, ratios.u_lsb, design.unit.sigma, criterion, deltas, factors)
     least = least_confidence(table, criterion.first)
     if least.value < criterion.confidence:
         raise DacresError(f"k = {design.k}: least confidence {least.value:.3f} is below {criterion.confidence:g}")
-    return Checked(design, errors, deltas, table, least, worst)
+    return Checked(design, errors, deltas, table, least, worst, factors=list(factors))
 
 
 # LINEARITY
 # The behavioural Monte Carlo of the self-measurement and pre-correction: every draw of the
 # sources' own spreads (the reference scales every source alike and leaves INL and DNL alone).
 
-def linearity_sources(design, place, levels, errors=None):
+def linearity_sources(design, place, levels, errors=None, factors=None):
     """Nominal ratios in LSB at one corner, with the stacks' simulated ratio errors where given, and
-    the sources' own relative spreads there."""
+    the sources' own relative spreads there, the stacks' from their weights where factors (per
+    corner, stack -> factor) is given."""
     ratios = design.ratios
     alphas = numpy.array([source.alpha(ratios.u_lsb) * (1 + (errors[place][source.stack] if errors and source.stack
                                                               else 0.0)) for source in ratios.sources])
-    sigmas = numpy.array([source.spread(design.unit.sigma[place]) for source in ratios.sources])
+    sigmas = numpy.array(source_spreads(ratios.sources, design.unit.sigma[place],
+                                        None if factors is None else factors[place]))
     return alphas * levels / alphas.sum(), sigmas
 
 
-def linearity_yield(design, place, draws, settings, limits, criterion, errors=None):
-    alphas, sigmas = linearity_sources(design, place, settings.levels, errors)
+def linearity_yield(design, place, draws, settings, limits, criterion, errors=None, factors=None):
+    alphas, sigmas = linearity_sources(design, place, settings.levels, errors, factors)
     plan = settings.plan
     return monte_carlo(alphas, sigmas, draws, plan.seed, plan.comparator, settings.bits, limits.inl_max_lsb,
                        limits.dnl_max_lsb, mode=settings.criterion, allowance=criterion.allowance)
@@ -782,9 +1027,10 @@ class Behavioural:
             self.pool.shutdown(cancel_futures=True)
 
     def yields(self, jobs, cost):
-        """Yields of (design, corner index, draws, stack errors or None), in the order given."""
-        jobs = [(design, place, draws, self.settings, self.limits, self.criterion, errors)
-                for design, place, draws, errors in jobs]
+        """Yields of (design, corner index, draws, stack errors or None, stack factors or None), in the
+        order given."""
+        jobs = [(design, place, draws, self.settings, self.limits, self.criterion, errors, factors)
+                for design, place, draws, errors, factors in jobs]
         if self.pool is None or len(jobs) == 1:
             results = [_timed_yield(job) for job in jobs]
             self.inline_s += sum(seconds for _, seconds in results)
@@ -798,7 +1044,7 @@ class Behavioural:
 def transfer_example(checked, place, settings):
     """OUTP levels of one draw at a corner, pre-corrected with the nominal ratios as weights and with
     the weights that its self-measurement finds."""
-    alphas, sigmas = linearity_sources(checked.design, place, settings.levels, checked.errors)
+    alphas, sigmas = linearity_sources(checked.design, place, settings.levels, checked.errors, checked.factors)
     rng = numpy.random.default_rng(settings.plan.seed)
     currents = draw_currents(alphas, sigmas, 1, rng)
     found = measure(currents, settings.plan.comparator, rng, settings.criterion)
@@ -813,7 +1059,8 @@ def screen_place(design, limits):
 def judge(checked, settings, limits, criterion, behavioural, cost):
     """Yield of the checked design at every corner of the linearity row, with the simulated stacks."""
     places = limits.linearity_corners
-    found = behavioural.yields([(checked.design, place, settings.plan.draws, checked.errors) for place in places], cost)
+    found = behavioural.yields([(checked.design, place, settings.plan.draws, checked.errors, checked.factors)
+                                for place in places], cost)
     return dict(zip(places, found))
 
 
@@ -843,6 +1090,7 @@ class Spread:
     measured: float
     mean_ua: float
     samples: int
+    tolerance: float = SPREAD_TOLERANCE
 
     @property
     def label(self):
@@ -854,7 +1102,7 @@ class Spread:
 
     @property
     def passed(self):
-        return abs(self.error) <= SPREAD_TOLERANCE
+        return abs(self.error) <= self.tolerance
 
 
 def spread_plan(checked, corners):
@@ -912,7 +1160,9 @@ def spread_rows(checked, corners, figures):
             raise DacresError(f"spread check: the {name} at {corners[place].name} has {currents.size} currents "
                               f"for {SPREAD_INSTANCES}, or one that is not positive")
         sigma = unit.sigma[place]
-        predicted = sigma if stack == 1 else Source(stack=stack).spread(sigma)
+        predicted = sigma if stack == 1 else \
+            Source(stack=stack).spread(sigma) * stack_factor(Source(stack=stack), (checked.factors or [{}] * len(corners))[place],
+                                                             f"spread check at {corners[place].name}")
         rows.append(Spread(corners[place].name, stack, predicted, float(numpy.std(currents, ddof=1) / currents.mean()),
                            float(currents.mean() * 1e6), int(currents.size)))
     return rows
@@ -934,6 +1184,105 @@ def spread_report(rows):
     return "\n".join(lines) + "\n"
 
 
+# THE STACKS' SPREAD FROM THEIR WEIGHTS AGAINST THE KIT'S MONTE CARLO
+# Two stacks alone, many samples at one corner, against the spread that the weight runs predict
+# (section Stack weights of the sizing note): source 0's, one of the two longest stacks, whose
+# factors lie furthest from 1, and source 5's, a short one.
+
+STACK_CHECK_SOURCES = (0, 5)   # source 0, a stack of 27, and source 5, a stack of 3, of the k = 16 design
+STACK_CHECK_CORNER = "tt"
+STACK_CHECK_INSTANCES = 2000   # stacks of each kind
+STACK_CHECK_DEVICES = 800      # devices in one run: 28 stacks of 27 took 0.135 CPU-s a stack at tt, 14
+                               # stacks 0.155 and 100 stacks 0.208
+STACK_CHECK_SEED = 5001
+STACK_CHECK_TOLERANCE = 0.05   # 3.2 standard errors of a spread from 2000 samples (1.6%)
+
+
+def stack_check_plan(checked, corners):
+    """(corner index, source index, stack) of the stacks that the check runs."""
+    place = next((index for index, corner in enumerate(corners) if corner.name == STACK_CHECK_CORNER), None)
+    if place is None:
+        raise DacresError(f"stack check: the limits have no corner {STACK_CHECK_CORNER}")
+    sources = checked.design.ratios.sources
+    plan = []
+    for index in STACK_CHECK_SOURCES:
+        if index >= len(sources) or not sources[index].stack:
+            raise DacresError(f"stack check: source {index} of the chosen design is not a stack; "
+                              f"STACK_CHECK_SOURCES names the sources whose stacks the check runs")
+        plan.append((place, index, sources[index].stack))
+    return plan
+
+
+def stack_check_parts(stack):
+    size = max(1, STACK_CHECK_DEVICES // stack)
+    counts = [size] * (STACK_CHECK_INSTANCES // size)
+    if STACK_CHECK_INSTANCES % size:
+        counts.append(STACK_CHECK_INSTANCES % size)
+    return counts
+
+
+def stack_check_runs(checked, corners, settings, folder):
+    unit = checked.design.unit
+    device = f"w={unit.w_um:.10g}u l={unit.l_um:.10g}u ng={unit.fingers} m=1"
+    runs = []
+    for place, index, stack in stack_check_plan(checked, corners):
+        corner = corners[place]
+        for part, count in enumerate(stack_check_parts(stack), start=1):
+            deck = deck_template("spread_mc.sp.j2").render(
+                corner=corner, device=device, current_ua=unit.current_a * 1e6, vsd=settings.source_vsd,
+                stack=stack, count=count)
+            runs.append(Run(name=f"{corner.name} source {index}, stack of {stack}, part {part}",
+                            folder=Path(folder) / f"{corner.name}_source{index}_{part}", deck=deck,
+                            figures=tuple(f"i_{number}" for number in range(count)),
+                            seed=STACK_CHECK_SEED + len(runs)))
+    return runs
+
+
+def stack_check_rows(checked, corners, figures):
+    """One Spread per stack of the plan, predicted from its weights, from the runs' figures."""
+    unit = checked.design.unit
+    plan = stack_check_plan(checked, corners)
+    expected = sum(len(stack_check_parts(stack)) for _, _, stack in plan)
+    if len(figures) != expected:
+        raise DacresError(f"stack check: {len(figures)} runs for {expected} planned")
+    rows = []
+    start = 0
+    for place, index, stack in plan:
+        parts = len(stack_check_parts(stack))
+        currents = numpy.array([value for run in figures[start:start + parts] for value in run.values()])
+        start += parts
+        if currents.size != STACK_CHECK_INSTANCES or not numpy.all(currents > 0):
+            raise DacresError(f"stack check: source {index}, the stack of {stack}, at {corners[place].name} has "
+                              f"{currents.size} currents for {STACK_CHECK_INSTANCES}, or one that is not positive")
+        source = Source(stack=stack)
+        factor = stack_factor(source, (checked.factors or [{}] * len(corners))[place],
+                              f"stack check at {corners[place].name}")
+        rows.append(Spread(corners[place].name, stack, source.spread(unit.sigma[place]) * factor,
+                           float(numpy.std(currents, ddof=1) / currents.mean()), float(currents.mean() * 1e6),
+                           int(currents.size), STACK_CHECK_TOLERANCE))
+    return rows
+
+
+def stack_check(checked, corners, settings, folder, jobs=0, cost=None):
+    runs = stack_check_runs(checked, corners, settings, folder)
+    return stack_check_rows(checked, corners, run_all(runs, jobs, label="size checks", cost=cost))
+
+
+def stack_check_report(rows, checked, corners):
+    """The check's rows beside the spread that the sizer took before the weights, sigma_u / sqrt(n)."""
+    names = [corner.name for corner in corners]
+    lines = [f"Spread of two stacks from their devices' weights against the kit's Monte Carlo ({STACK_CHECK_INSTANCES} "
+             f"stacks of each, the reference without mismatch), limit {STACK_CHECK_TOLERANCE * 100:g}%\n",
+             f"{'corner':8} {'source':>13} {'mean (uA)':>10} {'weighted (%)':>13} {'n alike (%)':>12} "
+             f"{'measured (%)':>13} {'error':>8} {'n alike':>8}  result"]
+    for row in rows:
+        alike = Source(stack=row.stack).spread(checked.design.unit.sigma[names.index(row.corner)])
+        lines.append(f"{row.corner:8} {row.label:>13} {row.mean_ua:10.4f} {row.predicted * 100:13.4f} "
+                     f"{alike * 100:12.4f} {row.measured * 100:13.4f} {row.error * 100:+7.2f}% "
+                     f"{(alike / row.measured - 1) * 100:+7.2f}%  {'pass' if row.passed else 'FAIL'}")
+    return "\n".join(lines) + "\n"
+
+
 # DESIGN FILE
 
 def _round(value):
@@ -949,7 +1298,7 @@ def design_record(checked, settings, limits, criterion, inputs, sized):
     # to a little less than the set full scale.
     lsb_ua = settings.full_scale_ma * 1e3 / levels
     sources = []
-    predicted = devices.source_sigmas(ratios.sources, sized, names)
+    predicted = devices.source_sigmas(ratios.sources, sized, names, unit.sigma, checked.factors)
     for index, (source, alpha) in enumerate(zip(ratios.sources, ratios.alphas(levels))):
         nominal = source.alpha(ratios.u_lsb) * lsb_ua
         errors = {name: by_stack[source.stack] for name, by_stack in zip(names, checked.errors)} if source.stack else {}
@@ -961,7 +1310,9 @@ def design_record(checked, settings, limits, criterion, inputs, sized):
             "stack": source.stack,
             "alpha_lsb": _round(alpha),
             "current_ua": _round(nominal * (1 + errors.get("tt", 0.0))),
-            "sigma_pct": {name: _round(source.spread(sigma) * 100) for name, sigma in zip(names, unit.sigma)},
+            "sigma_pct": {name: _round(source.spread(sigma) * stack_factor(source, by_stack) * 100)
+                          for name, sigma, by_stack in zip(names, unit.sigma, checked.factors)},
+            "spread_factor": {name: _round(stack_factor(source, by_stack)) for name, by_stack in zip(names, checked.factors)},
             "sigma_pred_pct": predicted[index],
             "ratio_error_pct": {name: _round(value * 100) for name, value in errors.items()},
             "delta_lsb": _round(checked.deltas[index] * levels / ratios.total_lsb),
@@ -1207,7 +1558,7 @@ def full_scale_problem(ratios, settings, limits):
 
 
 DEVICE_TRIES = 3               # designs of the chosen k whose devices are sized before the sizer gives up
-SIZE_STAGES = ("unit cells", "ratios and candidates", "screens", "stacks", "full judgements",
+SIZE_STAGES = ("unit cells", "ratios and candidates", "screens", "stacks", "stack weights", "full judgements",
                "judgements with stacks", "devices", "report and plots")
 
 
@@ -1229,17 +1580,22 @@ def splits(row):
     return (clean >= bar) != (every >= bar)
 
 
-def size(settings, limits, lookups, model, stack_simulator, progress=print, accept=None, workers=1, ledger=None):
+def size(settings, limits, lookups, model, stack_simulator, stack_weigher, progress=print, accept=None, workers=1,
+         ledger=None):
     """Every k of the table; returns k -> Checked, or the reason there is no design.
 
     Each k takes the design of least area whose linearity yield holds with its nominal ratios (see
     search()). A candidate's stacks are simulated once its screen holds, stack_simulator(designs,
     corner indexes) giving for each design a list over those corners of stack -> ratio error; each
     unit cell, device count and corner is simulated once. A candidate that holds a stack past the
-    ratio error budget at some corner is passed over. A design whose yield with its simulated
-    stacks misses the plan at a corner of the linearity row is refused, and its k is searched
-    again, until every k has a design that holds or none. The behavioural Monte Carlo runs over
-    workers processes.
+    ratio error budget at some corner is passed over. The design that the search finds for a k has
+    the weights of its stacks' devices simulated, stack_weigher(designs, corner indexes) giving for
+    each design a list over those corners of stack -> factor of its spread, each unit cell, device
+    count and corner once; its confidence and yield are then taken with its simulated stacks and
+    their weighted spreads. A design whose confidence then falls below lambda at some corner, or
+    whose yield misses the plan at a corner of the linearity row, is refused, and its k is searched
+    again, until every k has a design that holds or none. The
+    behavioural Monte Carlo runs over workers processes.
 
     accept() sizes the devices of the least k's design; a design whose devices cannot be sized is
     refused and its k searched again, at most DEVICE_TRIES times."""
@@ -1252,8 +1608,9 @@ def size(settings, limits, lookups, model, stack_simulator, progress=print, acce
     pending = list(range(settings.k_table[0], settings.k_table[1] + 1))
     screened, judged = {}, {}
     stacks = {}         # (unit cell geometry, devices) -> corner index -> simulated ratio error
+    weights = {}        # (unit cell geometry, devices) -> corner index -> factor of the stack's spread
     failures = [0] * len(limits.corners)    # candidates whose stacks missed the budget at each corner
-    refused = set()     # designs whose yield with simulated stacks misses the plan
+    refused = set()     # designs whose confidence or yield with simulated stacks misses its bar
 
     def key(design):
         return design.k, geometry(design.unit), design.ratios.sources
@@ -1292,12 +1649,26 @@ def size(settings, limits, lookups, model, stack_simulator, progress=print, acce
     def skip(design):
         return key(design) in refused or stack_fails(design)
 
+    def weigh(design):
+        """The factor of each stack's spread at every corner, simulated where not yet known."""
+        places = [place for place in range(len(limits.corners))
+                  if any(place not in weights.get((geometry(design.unit), count), {}) for count in counts(design))]
+        if places:
+            for place, factors in zip(places, stack_weigher([design], places)[0]):
+                for count in counts(design):
+                    if count not in factors:
+                        raise DacresError(f"the weight runs at {limits.corners[place].name} give no factor for the "
+                                          f"stack of {count}")
+                    weights.setdefault((geometry(design.unit), count), {}).setdefault(place, factors[count])
+        return [{count: weights[geometry(design.unit), count][place] for count in counts(design)}
+                for place in range(len(limits.corners))]
+
     def note(what, design, found, bar):
         ledger.yields.append((what, design.k, found.linearity_yield, every_draw_yield(found, limits), bar))
 
     def lookahead(designs):
         wanted = [design for design in designs if key(design) not in screened]
-        jobs = [(design, screen_place(design, limits), settings.plan.screen_draws, None) for design in wanted]
+        jobs = [(design, screen_place(design, limits), settings.plan.screen_draws, None, None) for design in wanted]
         for design, found in zip(wanted, behavioural.yields(jobs, costs["screens"])):
             note("screen", design, found, settings.plan.screen_floor)
             screened[key(design)] = found.linearity_yield
@@ -1309,7 +1680,7 @@ def size(settings, limits, lookups, model, stack_simulator, progress=print, acce
     def full(design):
         if key(design) not in judged:
             places = limits.linearity_corners
-            jobs = [(design, place, settings.plan.draws, None) for place in places]
+            jobs = [(design, place, settings.plan.draws, None, None) for place in places]
             yields = dict(zip(places, behavioural.yields(jobs, costs["full judgements"])))
             for found in yields.values():
                 note("full judgement", design, found, settings.plan.required)
@@ -1347,10 +1718,15 @@ def size(settings, limits, lookups, model, stack_simulator, progress=print, acce
                     continue
                 errors = [{count: stacks[geometry(design.unit), count][place] for count in counts(design)}
                           for place in range(len(limits.corners))]
+                factors = weigh(design)     # a weight run that fails stops the sizing
                 try:
-                    checked = check_design(design, errors, criterion)
+                    checked = check_design(design, errors, criterion, factors)
                 except DacresError as error:
-                    results[k] = str(error)
+                    # the search walks the unit cell down with the stacks' devices taken alike; a
+                    # design whose weighted spreads leave less than lambda gives way to the next
+                    progress(f"size: the design of k = {k} is refused ({error})")
+                    refused.add(key(design))
+                    pending.append(k)
                     continue
                 yields = judge(checked, settings, limits, criterion, behavioural, costs["judgements with stacks"])
                 for place in limits.linearity_corners:
@@ -1361,7 +1737,8 @@ def size(settings, limits, lookups, model, stack_simulator, progress=print, acce
                 else:
                     results[k] = dataclasses.replace(checked, linearity=yields)
             progress(f"size: round {round_}, {len(found) - len(pending)} of {len(found)} k settled, "
-                     f"{len(refused)} designs refused for their yield with simulated stacks or for their devices")
+                     f"{len(refused)} designs refused for their confidence or yield with simulated stacks or for "
+                     f"their devices")
 
     with Behavioural(settings, limits, criterion, workers) as behavioural:
         clock = time.process_time()
@@ -1476,6 +1853,20 @@ def main(args):
         return stack_errors(designs, [limits.corners[place] for place in places], settings, out / "runs" / "stacks",
                             args.jobs, cost=ledger.costs["stacks"])
 
+    weighed = {}        # (unit cell geometry, corner index) -> stack -> StackDevice list
+    squares = model.coefficients.squares()
+
+    def weigh(designs, places):
+        found = stack_weights(designs, [limits.corners[place] for place in places], settings,
+                              out / "runs" / "weights", args.jobs, cost=ledger.costs["stack weights"])
+        result = []
+        for design, by_corner in zip(designs, found):
+            for place, devices_ in zip(places, by_corner):
+                weighed.setdefault((geometry(design.unit), place), {}).update(devices_)
+            result.append([stack_factors(devices_, design.unit, squares, f"weight runs at {limits.corners[place].name}")
+                           for place, devices_ in zip(places, by_corner)])
+        return result
+
     def progress(line):
         print(line, file=sys.stderr, flush=True)
 
@@ -1484,7 +1875,7 @@ def main(args):
         return devices.size_devices(lookups, limits.corners, checked.design, checked.errors, settings.devices,
                                     limits.rows, model, progress=progress)
 
-    results, criterion = size(settings, limits, lookups, model, simulate, progress, accept,
+    results, criterion = size(settings, limits, lookups, model, simulate, weigh, progress, accept,
                               workers=args.jobs or usable_cores(), ledger=ledger)
     clock = time.process_time()
     k = chosen_k(results)
@@ -1519,6 +1910,10 @@ def main(args):
         "linearity.rst": rst_table(linearity_rows(chosen, limits), "Linearity after self-measurement and "
                                    "pre-correction, over draws without a gap"),
     }
+    names = [corner.name for corner in limits.corners]
+    stack_rows = weight_rows([weighed[geometry(unit), place] for place in range(len(names))], names, squares, unit)
+    if stack_rows:
+        tables["stacks.rst"] = rst_table(stack_rows, "Spread factors of the stacks over sigma_u / sqrt(n)")
     lines += [f"\n{caption}\n", text_table(table),
               "\nDevices of the core\n", text_table(devices.device_rows(record)),
               "\nCascodes tried, shortest first\n", text_table(devices.trial_rows(sized)),
@@ -1526,6 +1921,9 @@ def main(args):
               "\nBias options that hold the noise budget\n", text_table(devices.option_rows(sized)),
               "\nPredictions per corner at full scale\n", text_table(devices.prediction_rows(record)),
               "\nOutput noise at 1 MHz by part, pA/rtHz\n", text_table(devices.noise_rows(record))]
+    if stack_rows:
+        lines += ["\nSpread factors of the stacks over sigma_u / sqrt(n), from their devices' weights\n",
+                  text_table(stack_rows)]
 
     write_design(record, out / "dac10.json")
     write_state({"checked": chosen, "settings": settings, "limits": limits}, out / STATE)
@@ -1556,8 +1954,8 @@ def main(args):
 # corner, against the sizer's predictions. They run once on the design that make size chose, from
 # the state it leaves beside the design file.
 
-CHECK_STAGES = ("kit Monte Carlo of the spread", "unit cell at every corner", "kit Monte Carlo of the reference",
-                "report")
+CHECK_STAGES = ("kit Monte Carlo of the spread", "kit Monte Carlo of two stacks", "unit cell at every corner",
+                "kit Monte Carlo of the reference", "report")
 CHECKED = "checks.txt"          # written only when every check passes
 
 
@@ -1576,11 +1974,13 @@ def checks_main(args):
 
     spreads = spread_check(checked, limits.corners, settings, runs / "spread", args.jobs,
                            cost=costs["kit Monte Carlo of the spread"])
+    weighted = stack_check(checked, limits.corners, settings, runs / "stacks", args.jobs,
+                           cost=costs["kit Monte Carlo of two stacks"])
     comparisons = device_checks(limits.corners, checked.design, checked.devices, runs, args.jobs, costs)
 
     clock = time.process_time()
     first = limits.corners[0]
-    lines = [spread_report(spreads),
+    lines = [spread_report(spreads), "\n", stack_check_report(weighted, checked, limits.corners),
              f"\nSecond checks: one unit cell in ngspice at every corner, and a kit Monte Carlo of "
              f"{devices.REFERENCE_INSTANCES} references at {first.name}, each with one unit cell and one unit cell "
              f"drawn without mismatch\n",
@@ -1591,12 +1991,17 @@ def checks_main(args):
     write_report(out / "checks", lines, {"cost.rst": rst_table(rows, "Cost of the checks of the chosen design")})
 
     failed_spreads = [row for row in spreads if not row.passed]
+    failed_stacks = [row for row in weighted if not row.passed]
     failed = [row for row in comparisons if not row.passed]
     problems = []
     if failed_spreads:
         problems.append(f"the predicted spread of {len(failed_spreads)} kind(s) of source misses the kit's Monte Carlo "
                         f"by more than {SPREAD_TOLERANCE * 100:g}% (worst "
                         f"{max(abs(row.error) for row in failed_spreads) * 100:.1f}%)")
+    if failed_stacks:
+        problems.append(f"the spread of {len(failed_stacks)} stack(s) from their devices' weights misses the kit's "
+                        f"Monte Carlo by more than {STACK_CHECK_TOLERANCE * 100:g}% (worst "
+                        f"{max(abs(row.error) for row in failed_stacks) * 100:.1f}%)")
     if failed:
         problems.append(f"{len(failed)} second check(s) of the cascode, switch and bias predictions fail: "
                         f"{'; '.join(row.what for row in failed)}")

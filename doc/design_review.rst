@@ -74,8 +74,9 @@ Review of the architecture
        source array). ``make design`` commits no design file whose checks fail. The check runs in
        ``make size-checks`` rather than in pytest, since it needs the kit and the sized design. The
        sigma rows are printed by the mc bench: on the core's schematic, 200 runs at tt give a
-       standard deviation of zsig of 0.886 to 1.106 for all 16 sources (``make mc``, seeds 1 to
-       200, 2026-12-20, design note Core schematic and the Monte Carlo bench).
+       standard deviation of zsig of 0.885 to 1.106 for all 16 sources, with the stacks' spreads
+       from their devices' weights (``make mc``, seeds 1 to 200, 2026-12-21, design note Core
+       schematic and the Monte Carlo bench).
    * - R4
      - With its body on the VDD n-well (about 1.8 V of body bias) the on switch stays saturated.
        Rout is then 52 MOhm with a 2 um cascode and 13.7 MOhm with 0.4 um, so the short-cascode
@@ -116,12 +117,18 @@ Review of the architecture
        device left out of the fit within 4.3% (NMOS) and 1.1% (PMOS) at gm/ID 2 to 15, 2000
        instances each (2026-12-20). ``make size`` takes every source's spread from the fit with all
        four terms, the sub-unit stacks included (design note Sizing of the source array). A stack
-       of n devices is taken as sigma_u / sqrt(n). ``make size-checks`` holds the unit cell and the
-       shortest and longest stacks to a kit Monte Carlo of 400 sources each at tt and at ff_cold,
-       within 15%. Worst in its run of 2026-12-20 on the committed design: the stack of 29 at
-       ff_cold, 0.663% predicted against 0.719% drawn (-7.83%). On the core's schematic the
-       sigma_lsb rows give 0.937 to 1.049 for the seven stacks, 200 runs at tt (``make mc``,
-       2026-12-20).
+       of n devices is not taken as n alike: the sizer weighs each device's four terms by how much
+       its gate and its current reach the stack's current, from two ngspice runs per corner, which
+       widens the stacks by a factor of 1.023 (stack of 2, sf_hot) to 1.094 (stack of 29, fs_cold)
+       over sigma_u / sqrt(n) (section Stack weights of that note). ``make size-checks`` holds the
+       weighting to a kit Monte Carlo of 2000 stacks of 27 (source 0) and 2000 of 3 (source 5) at
+       tt, fixed seeds, within 5%: -0.95% and -1.07% in its run of 2026-12-21, against -7.94% and
+       -5.11% with the devices taken alike. It also holds the unit cell and the shortest and
+       longest stacks to a kit Monte Carlo of 400 sources each at tt and at ff_cold, within 15%:
+       at most 5.68% (the stack of 2 at tt). On the core's schematic the sigma_lsb rows give 0.885
+       to 0.995 for the seven stacks, 200 runs at tt (``make mc``, 2026-12-21); section Results on
+       the schematic of note Core schematic and the Monte Carlo bench discusses why they lie below
+       1.
    * - R6
      - In the thesis's weights (section 5.4.2) 1+1+2+4+6+10+18+35+74 = 151 = omega_9, so source
        9 came out all ones only through the tie rule. With 0.05 LSB of comparator noise one seed

@@ -142,19 +142,22 @@ bar, so counting every draw would have picked the same candidates and the same k
 case where they differ: 9860 of 9950 draws without a gap hold (99.10%) and none of the 50 with a
 gap, so the share of every draw is 98.60% and the two fall on either side of 99%.
 
-.. table:: Linearity of the k = 16 design after self-measurement and pre-correction, over draws without a gap (make size of 2026-12-20)
+.. table:: Linearity of the k = 16 design after self-measurement and pre-correction, over draws without a gap (make size of 2026-12-21)
 
    =======  =====  ============  ===============  ===========  ======================  ======================  ===================
    corner   draws  gap rate (%)  false flags (%)  gaps missed  INL median / 99% (LSB)  DNL median / 99% (LSB)  linearity yield (%)
    =======  =====  ============  ===============  ===========  ======================  ======================  ===================
-   tt       10000  0.00          0.00             0 of 0       0.245 / 0.347           0.230 / 0.395           99.92
-   ss_hot   10000  0.00          0.00             0 of 0       0.246 / 0.349           0.231 / 0.395           99.93
-   ff_cold  10000  0.00          0.00             0 of 0       0.242 / 0.343           0.229 / 0.397           99.93
+   tt       10000  0.00          0.00             0 of 0       0.244 / 0.346           0.230 / 0.394           99.93
+   ss_hot   10000  0.00          0.00             0 of 0       0.245 / 0.348           0.231 / 0.394           99.96
+   ff_cold  10000  0.00          0.00             0 of 0       0.241 / 0.345           0.228 / 0.397           99.94
    =======  =====  ============  ===============  ===========  ======================  ======================  ===================
 
-The draws hold no gap, as the confidence of at least 4.39 at every source and corner leads one to
-expect, so the gap and false-flag rates are 0 and the gap test was not exercised by this design.
-DNL sets the yield: its 99th percentile is 0.395 LSB, against 0.347 LSB for INL.
+The draws give the stacks their spreads from their devices' weights (note Sizing of the source
+array, section Stack weights). The run of 2026-12-20, with the devices of a stack taken alike, gave
+99.92%, 99.93% and 99.93%, within the standard error of 0.03 points of 10,000 draws. The draws hold
+no gap, as the confidence of at least 4.36 at every source and corner leads one to expect, so the
+gap and false-flag rates are 0 and the gap test was not exercised by this design. DNL sets the
+yield: its 99th percentile is 0.394 LSB, against 0.346 LSB for INL.
 ``build/plots/sizer_linearity.png`` shows both over the draws, and ``build/plots/sizer_transfer.png``
 shows one draw at tt pre-corrected with the nominal ratios as weights (INL 1.52 LSB, DNL 2.44 LSB)
 and with the weights that its self-measurement finds (0.25 and 0.19 LSB).

@@ -36,10 +36,12 @@ two). For every source j that the redundancy row binds (j >= 1), the sizer asks
 with a = 0 under the binding row (its least, 0 LSB, read from the limits file) and a = 1 LSB under
 the criterion of section 4.4.2 of "Concepts for Smart AD and DA Converters", which also binds
 source 0. The criterion is chosen in the settings, and the block is sized with the binding one.
-The spread of a source of n cells or a stack of n devices is sigma_u / sqrt(n) of its current,
-where sigma_u is the unit cell's device at the corner's gm/ID by the mismatch fit, with its width
-and length terms. delta_j is the summed ratio error of the stacks i <= j, taken at the worst corner,
-so a common error of the stacks counts in full against the first source of whole cells.
+The spread of a source of n cells is sigma_u / sqrt(n) of its current, where sigma_u is the unit
+cell's device at the corner's gm/ID by the mismatch fit, with its width and length terms. A stack of
+n devices spreads by F_n sigma_u / sqrt(n), where F_n, the stack's factor at that corner, comes from
+the weight of each of its devices (section Stack weights). delta_j is the summed ratio error of the
+stacks i <= j, taken at the worst corner, so a common error of the stacks counts in full against
+the first source of whole cells.
 
 .. list-table:: Settings in ``design/dac10.yaml``
    :header-rows: 1
@@ -97,12 +99,98 @@ design's unit cell (u = 4 LSB, half the current of the earlier u = 8 LSB) fell i
 ss_hot with every cascode tried (VSD 0.176 V against VDSsat 0.189 V with 5/0.4 um), since it
 sits at VSG_R - VSD_R and the smaller current lowers VSG_R.
 
+Stack weights
+-------------
+
+In a stack of n source devices in series only the device at the drain end, next to the cascode, is
+saturated. The others run in triode and share the stack's VSD, so their mismatch does not reach the
+stack's current alike: at tt, a gate shift of the device at the drain end of the stack of 27 moves
+the stack's current 3.44 times as much as the same shift of the device at VDD (table below). Taken
+alike, as sigma_u / sqrt(n), the devices understate the stack's spread.
+
+The sizer therefore takes each stack's spread from its devices. Two ngspice runs per corner
+(``stack_weights.sp.j2``) hold every stack of the design and one lone source device (the stack of
+1), each at the unit cell's VB from a diode-connected device at the unit current and with its drain
+at VDD less VSD, as in the stack runs of the search:
+
+- The sweep run gives every device its own gate source and a current source across it, and steps
+  them one device at a time in one dc sweep: the gate 0.1 mV up and down, then a current of 10^-3
+  of the stack's current across the device and back. It yields, for each device, w = d ln I / dV of
+  the stack's current for the device's gate lowered, and c, the share of a current across the
+  device that reaches the stack's current.
+- The copies run takes one operating point with four copies of every device, whose terminals
+  follow the device's own through buffers so that they do not load it: one as drawn, one with W
+  0.2% wider, one with L 0.2% longer, and one whose mobility factor (factuo) is 10^-3 higher. They
+  give the device's own sensitivities k_W, k_L and k_beta at its own operating point, as the
+  mismatch fit defines them (note Mismatch fit).
+
+A device's own mismatch is a current across it (its W, L and mobility) or a shift of its gate (its
+threshold), so each of the fit's four terms enters with its own weight:
+
+    (sigma(I)/I)^2 = sum over the devices of (c k_beta)^2 A_beta^2 / (W L) + w^2 A_VT^2 / (W L)
+                     + (c k_W s_W / W)^2 + (c k_L s_L / L)^2
+
+with W and L of one device and c and w divided by the sum of the c over the stack. That sum is 1: a
+stack whose devices all carry 1% more current at their own terminals carries 1% more. The same sum
+over the lone device gives its spread, and the stack's factor is F_n = sqrt(n) sigma_stack /
+sigma_lone, which is 1 when the n devices weigh alike. The sizer takes F_n sigma_u / sqrt(n) as the
+stack's own spread at that corner, with sigma_u the unit cell's spread from the fit as before; the
+cascode's share adds to it as for a unit cell.
+
+A run is refused, and the sizing stops, where a figure is missing or not finite, a weight is zero or
+below, the c of a stack add up to 1 by more than 10^-3 either way, or the copy as drawn carries its
+device's stack current by more than 1% either way. In the run below the sums of c lay within 2.1e-4
+of 1 at every corner. The copies lay within 5.2e-8 of their stack's current at tt and at the cold
+corners, and within 6.1e-4 at ss_hot and 6.6e-4 at sf_hot. That the difference appears only at
+the hot corners points to the junction leakage of the stacks' inner nodes, which adds to the current
+along a stack towards its drain; this reading was not simulated apart.
+
+The search itself walks and screens its candidates with the devices taken alike (section Search),
+since the weights take two runs for every unit cell and corner. The design that the search finds
+for a k is then weighed at every corner, and its confidence and its linearity yield with the
+simulated stacks are taken with the factors. A design whose confidence then falls below lambda at
+some corner is refused and its k searched again, as one whose yield misses 99%. The runs are made
+once for each unit cell and corner.
+
+.. table:: Spread factors of the stacks of the k = 16 design over sigma_u / sqrt(n) (make size of 2026-12-21)
+
+   =====  =========  =============  ==============  =============  ==============  ==================  ===================
+   stack  factor tt  factor ss_hot  factor ff_cold  factor sf_hot  factor fs_cold  threshold only, tt  w drain / w VDD, tt
+   =====  =========  =============  ==============  =============  ==============  ==================  ===================
+   2      1.0271     1.0245         1.0301          1.0230         1.0312          1.0286              1.63
+   3      1.0425     1.0377         1.0474          1.0356         1.0493          1.0429              2.01
+   5      1.0572     1.0500         1.0652          1.0472         1.0676          1.0564              2.43
+   8      1.0662     1.0570         1.0765          1.0539         1.0794          1.0644              2.77
+   15     1.0729     1.0620         1.0855          1.0585         1.0888          1.0701              3.16
+   27     1.0759     1.0639         1.0898          1.0603         1.0933          1.0726              3.44
+   29     1.0761     1.0640         1.0901          1.0604         1.0936          1.0727              3.47
+   =====  =========  =============  ==============  =============  ==============  ==================  ===================
+
+The column "threshold only" is the factor from the threshold term alone, sqrt(n sum w^2) / sum w.
+The last column is w of the device at the drain end over w of the device at VDD. The factors grow
+with the stack's length, and are largest at the cold corners, whose higher gm/ID runs the devices
+nearer weak inversion, and smallest at the hot ones. With the factors, the least confidence of the
+stacks falls from 4.737 to 4.360, both at source 2 (the stack of 15) at ff_cold, and that of source
+1 from 5.05 to 4.64. 4.360 is now the design's least confidence; before, it was 4.392 at source 8
+(2 cells), which the factors do not touch except through the stacks before it.
+
+The chosen design did not change: the search takes the same candidates in the same order, since it
+takes the devices alike, and the design it finds for k = 16 holds lambda = 4 and 99% yield with the
+factors (least confidence 4.360, yields 99.93% at tt, 99.96% at ss_hot and 99.94% at ff_cold,
+against 99.92%, 99.93% and 99.93% before; with 10,000 draws a yield near 99.93% has a standard
+error of 0.03 points). No design was refused for its confidence with the factors. k = 14 and 15
+gave no design before their stacks were weighed, at the screen or at the stacks' budget. Their
+screens take the devices alike; with the factors the stacks spread wider, which is expected to
+lower a screen's yield, not to raise it. The screens were not run again with the factors. ``make size-checks`` holds the weighted
+spreads of the stacks of 27 and of 3 to the kit's Monte Carlo (section Checks).
+
 Search
 ------
 
 For each trial (u, finger count and length) the unit cell's gm/ID at every corner is found from the
 table at the cell's current, width and VSD, and a trial whose VDSsat leaves less than the margin,
-or whose gm/ID lies outside the fit, is not used. For each k the candidates come from three steps.
+or whose gm/ID lies outside the fit, is not used. For each k the candidates come from three steps,
+which take the devices of a stack alike (sigma_u / sqrt(n)).
 
 #. The ratios are built and truncated once, at the worst corner's sigma_u of the trial. Each source
    after the first is the largest that meets the criterion: the most whole cells, else the shortest
@@ -119,7 +207,8 @@ or whose gm/ID lies outside the fit, is not used. For each k the candidates come
 
 The candidates are taken in order of the gate area of their source devices (cells and stack
 devices). This area leaves out cascodes, taps and switches; the array area estimate below counts
-them once the cascode is sized. Each candidate must pass three tests, cheapest first.
+them once the cascode is sized. Each candidate must pass three tests, cheapest first, again with
+the devices of a stack taken alike.
 
 #. Its linearity yield is screened with 1000 draws at the corner of the linearity row with the
    widest unit spread. A candidate below 99% less three standard errors of the screen (98.06%) is
@@ -143,9 +232,11 @@ in ``tests/test_sizer.py`` holds the search to the earlier order on five seeded 
 stack and full results over the candidates of a synthetic table, and the run below wrote the
 committed design file again byte for byte.
 
-The chosen design's confidence is taken again with delta_j from the simulated stack errors, and its
-yield with the simulated stack errors in the ratios; a design whose yield then misses 99% is refused
-and its k searched again. The cascode, switch and bias of the chosen design are sized next (section
+The design found for a k then has its stacks weighed (section Stack weights). Its confidence is
+taken again with delta_j from the simulated stack errors and the stacks' factors in their spreads,
+and its yield with the simulated stack errors in the ratios and the same factors; a design whose
+confidence then falls below lambda, or whose yield misses 99%, is refused and its k searched
+again. The cascode, switch and bias of the chosen design are sized next (section
 Cascode, switch and bias). A design for which none holds is refused in the same way, and the sizer
 stops after three such designs in a row. The draws hold every source's own spread; the reference's
 shared spread scales every source alike and leaves INL and DNL alone. The yield that the sizer
@@ -161,8 +252,10 @@ Designs
 -------
 
 The tables of this section and the next are the ones written by ``make size`` in its run of
-2026-12-20 on two cores (``taskset -c 0,1``) that wrote the committed design file again byte for
-byte (the .rst files in ``build/design``), with the settings above. k = 11 to 13 give no design:
+2026-12-21 on six cores (``taskset -c 2-7``) that wrote the committed design file again byte for
+byte (the .rst files in ``build/design``), with the settings above. The run before the stacks were
+weighed (2026-12-20, two cores) found the same design and the same search counts below; its least
+confidence and yields are given where they differ. k = 11 to 13 give no design:
 most of their trials need an alpha_0 above 0.45 LSB to reach the full scale, or leave the unit cell
 less than 0.1 V above VDSsat at VSD = 0.45 V. k = 14 and 15 give no design either: none of their
 candidates both screens above the floor and holds the stack budget. The best screens below the
@@ -170,7 +263,7 @@ floor reach 98.00% at both k, and 9 candidates of k = 14 and 76 of k = 15 screen
 miss the stack budget. The search screened 236 candidates, simulated the stacks of 81 in 113 runs,
 and judged one in full.
 
-.. table:: Designs over k (make size of 2026-12-20)
+.. table:: Designs over k (make size of 2026-12-21)
 
    ==  =======  ========  =============  ================  =====  =======  ===============  ======================  ===============  =============================================================================================================================================================================
    k   u (LSB)  W/L (um)  alpha_0 (LSB)  stacks            cells  devices  gate area (um2)  least confidence        linearity yield  result
@@ -180,32 +273,34 @@ and judged one in full.
    13  -        -         -              -                 -      -        -                -                       -                no design: alpha_0 above 0.45 LSB in 157 of 288 trials, e.g. 1.336 LSB at u = 4
    14  -        -         -              -                 -      -        -                -                       -                no design: no design holds 99% linearity yield: 103 screened, 9 passed over for their stacks or refused, 0 judged in full, best 98.00% (u = 4, 15/5.04 um, alpha_0 0.309 LSB)
    15  -        -         -              -                 -      -        -                -                       -                no design: no design holds 99% linearity yield: 120 screened, 76 passed over for their stacks or refused, 0 judged in full, best 98.00% (u = 8, 5/1.47 um, alpha_0 0.268 LSB)
-   16  4        5/0.525   0.1486         27-29-15-8-5-3-2  254    343      900.4            4.392 (j = 8, ff_cold)  99.92% (tt)      design
+   16  4        5/0.525   0.1486         27-29-15-8-5-3-2  254    343      900.4            4.360 (j = 2, ff_cold)  99.93% (tt)      design
    ==  =======  ========  =============  ================  =====  =======  ===============  ======================  ===============  =============================================================================================================================================================================
 
 The design is k = 16. Its unit cell is one 5 um finger with L = 0.525 um at 3.90625 uA (u = 4 LSB),
 4.011 LSB of the sources' sum of 0.99725 mA, with its source device at VSD = 0.45 V. Its gm/ID runs
 from 8.51 /V (ss_hot) to 12.04 /V (ff_cold), and sigma_u from 2.59% (ss_hot) to 3.57% (ff_cold),
 3.11% at tt. alpha_0 is 0.149 LSB, from a stack of 27. The worst stack error is 0.921%, against the
-1% budget. The least confidence, 4.392, belongs to source 8 at ff_cold, the corner whose higher
-gm/ID gives the largest spread. The linearity yield is 99.92% at tt and 99.93% at ss_hot and
-ff_cold (note Self-measurement, pre-correction and the linearity yield).
+1% budget. The least confidence, 4.360, belongs to source 2 (the stack of 15) at ff_cold, the
+corner whose higher gm/ID gives the largest spread and the largest stack factors; before the stacks
+were weighed it was 4.392, at source 8. The linearity yield is 99.93% at tt, 99.96% at ss_hot and
+99.94% at ff_cold, against 99.92%, 99.93% and 99.93% before (note Self-measurement, pre-correction
+and the linearity yield).
 
-.. table:: Sources of the k = 16 design (make size of 2026-12-20)
+.. table:: Sources of the k = 16 design (make size of 2026-12-21)
 
    ==  ===========  =============  ========  =================  =================  ====================  =============  ================  =========
    j   made of      alpha_j (LSB)  I_j (uA)  sigma(I)/I tt (%)  with s_ref tt (%)  worst sigma(I)/I (%)  delta_j (LSB)  least confidence  at corner
    ==  ===========  =============  ========  =================  =================  ====================  =============  ================  =========
-   0   stack of 27  0.1486         0.1451    0.599              0.681              0.687                 0.0013         -                 -
-   1   stack of 29  0.1383         0.1351    0.578              0.662              0.663                 0.0026         5.05              ff_cold
-   2   stack of 15  0.2674         0.2610    0.803              0.866              0.922                 0.0048         4.74              ff_cold
-   3   stack of 8   0.5014         0.4887    1.100              1.146              1.262                 0.0079         6.13              ff_cold
-   4   stack of 5   0.8022         0.7806    1.391              1.428              1.596                 0.0112         16.36             ff_cold
-   5   stack of 3   1.3370         1.2977    1.796              1.825              2.061                 0.0141         16.05             ff_cold
-   6   stack of 2   2.0055         1.9431    2.199              2.223              2.524                 0.0293         19.35             ff_cold
-   7   1 cell       4.0110         3.9062    3.110              3.127              3.569                 0.0293         7.35              ff_cold
-   8   2 cells      8.0220         7.8125    2.199              2.223              2.524                 0.0293         4.39              ff_cold
-   9   3 cells      12.0331        11.7188   1.796              1.825              2.061                 0.0293         14.37             ff_cold
+   0   stack of 27  0.1486         0.1451    0.644              0.721              0.749                 0.0013         -                 -
+   1   stack of 29  0.1383         0.1351    0.621              0.701              0.723                 0.0026         4.64              ff_cold
+   2   stack of 15  0.2674         0.2610    0.862              0.921              1.000                 0.0048         4.36              ff_cold
+   3   stack of 8   0.5014         0.4887    1.172              1.216              1.359                 0.0079         5.69              ff_cold
+   4   stack of 5   0.8022         0.7806    1.470              1.506              1.700                 0.0112         15.32             ff_cold
+   5   stack of 3   1.3370         1.2977    1.872              1.900              2.158                 0.0141         15.25             ff_cold
+   6   stack of 2   2.0055         1.9431    2.259              2.282              2.600                 0.0293         18.67             ff_cold
+   7   1 cell       4.0110         3.9062    3.110              3.127              3.569                 0.0293         7.31              ff_cold
+   8   2 cells      8.0220         7.8125    2.199              2.223              2.524                 0.0293         4.38              ff_cold
+   9   3 cells      12.0331        11.7188   1.796              1.825              2.061                 0.0293         14.35             ff_cold
    10  6 cells      24.0661        23.4375   1.270              1.310              1.457                 0.0293         10.11             ff_cold
    11  12 cells     48.1323        46.8750   0.898              0.955              1.030                 0.0293         7.00              ff_cold
    12  24 cells     96.2645        93.7500   0.635              0.713              0.729                 0.0293         4.72              ff_cold
@@ -215,9 +310,10 @@ ff_cold (note Self-measurement, pre-correction and the linearity yield).
    ==  ===========  =============  ========  =================  =================  ====================  =============  ================  =========
 
 I_j is u LSB of the set full scale per cell, and for a stack its simulated current at tt.
-sigma(I)/I is the source's own spread from its source devices. The column with s_ref is the
-prediction that the sigma rows are held to: s_j,pred^2 = s_j^2 + s_ref^2, with the cascode's share
-in s_j (review R3).
+sigma(I)/I is the source's own spread from its source devices, a stack's with its factor. The column
+with s_ref is the prediction that the sigma rows are held to: s_j,pred^2 = s_j^2 + s_ref^2, with the
+cascode's share in s_j (review R3). The stacks' spreads lie 2.7% (stack of 2) to 7.6% (stack of 29)
+above those of the run before at tt; the sources of whole cells are as before.
 
 Cascode, switch and bias
 ------------------------
@@ -397,30 +493,51 @@ not run them.
 
 The predicted spread is held to a kit Monte Carlo of 400 sources of each kind (the unit cell, the
 shortest stack and the longest stack), drawn from the kit's mismatch sections at tt and at the
-corner of the least confidence. Each kind's sigma(I)/I must lie within 15% of the prediction. The
-reference device is drawn without mismatch, so only the sources spread. Each run holds at most 400
-devices and has its own fixed seed. A spread measured from 400 samples has a standard error of
-1/sqrt(2 x 399) = 3.5% of itself, under a third of the 15% limit.
+corner of the least confidence. Each kind's sigma(I)/I must lie within 15% of the prediction, a
+stack's with its factor. The reference device is drawn without mismatch, so only the sources
+spread. Each run holds at most 400 devices and has its own fixed seed. A spread measured from 400
+samples has a standard error of 1/sqrt(2 x 399) = 3.5% of itself, under a third of the 15% limit.
 
-.. table:: Spread of the k = 16 design's sources against the kit's Monte Carlo (make size-checks of 2026-12-20)
+.. table:: Spread of the k = 16 design's sources against the kit's Monte Carlo (make size-checks of 2026-12-21)
 
    =======  ===========  =========  =============  ============  =======
    corner   source       mean (uA)  predicted (%)  measured (%)  error
    =======  ===========  =========  =============  ============  =======
    tt       unit cell    3.8369     3.1101         3.2291        -3.69%
-   tt       stack of 2   1.9085     2.1992         2.1375        +2.89%
-   tt       stack of 29  0.1327     0.5775         0.6081        -5.03%
+   tt       stack of 2   1.9085     2.2589         2.1375        +5.68%
+   tt       stack of 29  0.1327     0.6215         0.6081        +2.20%
    ff_cold  unit cell    3.8388     3.5694         3.6369        -1.86%
-   ff_cold  stack of 2   1.9093     2.5239         2.5211        +0.11%
-   ff_cold  stack of 29  0.1321     0.6628         0.7191        -7.83%
+   ff_cold  stack of 2   1.9093     2.5999         2.5211        +3.12%
+   ff_cold  stack of 29  0.1321     0.7225         0.7191        +0.48%
    =======  ===========  =========  =============  ============  =======
 
-The longest stack spreads more than the sqrt(n) law gives, by 5.0% at tt and 7.8% at ff_cold,
-against the limit of 15%. In a stack only the device at the drain is saturated and the others run in
-triode, so the devices do not share the current's error equally, and less so in the weaker inversion
-of ff_cold. The sigma_lsb rows, at tt, allow 25%.
+The error is the prediction over the measured spread, less 1. The samples are those of the run of
+2026-12-20; the predictions of the stacks now carry their factors. With the devices taken alike,
+as in that run, the stack of 29 lay 5.03% (tt) and 7.83% (ff_cold) below its measured spread, and
+the stack of 2 2.89% and 0.11% above it.
 
-.. table:: Second checks of the unit cell at every corner: predicted against ngspice (make size-checks of 2026-12-20)
+A second Monte Carlo holds the weighting itself, tighter: 2000 stacks of 27 (source 0) and 2000 of
+3 (source 5), each alone at tt, drawn as above with the reference device without mismatch, at most
+800 devices and one fixed seed a run (seeds 5001 onward, 77 runs). Each stack's measured spread must
+lie within 5% of F_n sigma_u / sqrt(n). A spread from 2000 samples has a standard error of
+1/sqrt(2 x 1999) = 1.6% of itself, so the 5% limit lies 3.2 standard errors out. The report sets
+beside it the spread with the devices taken alike.
+
+.. table:: Spread of two stacks from their devices' weights against the kit's Monte Carlo, 2000 stacks each at tt (make size-checks of 2026-12-21)
+
+   ===========  =========  ============  ===========  ============  ======  ========
+   source       mean (uA)  weighted (%)  n alike (%)  measured (%)  error   n alike
+   ===========  =========  ============  ===========  ============  ======  ========
+   stack of 27  0.1424     0.6439        0.5985       0.6502        -0.95%  -7.94%
+   stack of 3   1.2753     1.8719        1.7956       1.8922        -1.07%  -5.11%
+   ===========  =========  ============  ===========  ============  ======  ========
+
+With the weights both stacks lie within 1.1% of the kit, within one standard error; taken alike
+they lay 7.9% and 5.1% below it, 5 and 3 standard errors. The factors come from the two weight runs
+of the nominal devices alone; nothing of these samples enters them. The sigma_lsb rows, at tt, allow
+25%.
+
+.. table:: Second checks of the unit cell at every corner: predicted against ngspice (make size-checks of 2026-12-21)
 
    =======  ==========================  ===========================  ========================  ==========================
    corner   cell current (limit 1%)     cell Rout (limit 10%)        source VSD (limit 10 mV)  cell noise at 1 MHz (10%)
@@ -435,7 +552,7 @@ of ff_cold. The sigma_lsb rows, at tt, allow 25%.
 The source device alone agrees within 0.23% to 1.23% in noise. The Rout from the table's gds is 1.0%
 to 4.1% below the simulated one at every corner, so the Rout predictions lean low.
 
-.. table:: Second check of the reference's spread at tt (make size-checks of 2026-12-20)
+.. table:: Second check of the reference's spread at tt (make size-checks of 2026-12-21)
 
    ====================================  =========  =========  ======  =====
    figure                                predicted  simulated  error   limit
@@ -453,10 +570,13 @@ source), each with one unit cell and one unit cell drawn without mismatch (the k
 two references to a run of at most 400 devices, each run with its own fixed seed. The cell without
 mismatch moves with the reference's VB and VC alone, so its spread is s_ref itself, measured
 without the fit. Both figures come from 400 samples, with a standard error of 3.5% against the 15%
-limit. Until the run above, a copy of the reference's 92 cells stood in place of the cell without
+limit. Until the run of 2026-12-20, a copy of the reference's 92 cells stood in place of the cell without
 mismatch and spread by sqrt(2) s_ref. That copy doubled the devices of every reference to 371 and
 cost about 4.2 s a run on one core, some 1700 CPU-s for the 400 runs; it gave s_ref +1.80% and the
-unit cell +1.40% on the same design.
+unit cell +1.40% on the same design. Each run starts from the sizer's VB and VC, which spares it
+dynamic gmin stepping (146 Newton iterations and 1.14 s of analysis for a run at tt, 22 and 0.26 s
+with the start); the check took 464 CPU-s without the start and 344 CPU-s with it, on six cores on
+2026-12-21, and gave the same figures in every printed digit.
 
 .. list-table:: Second checks of the sizer's figures (``tests/test_sizer.py``, ``tests/test_devices.py``)
    :header-rows: 1
@@ -480,6 +600,15 @@ unit cell +1.40% on the same design.
    * - stack ratio error
      - the stack deck against the sub-unit deck of ``make char`` for a stack of eight 3.4/1.0 um
        devices at tt, within 2e-5
+   * - a stack's spread from its devices' weights
+     - equal weights give sigma_u / sqrt(n) to 1e-12 for stacks of 2, 3 and 27; the same weights in
+       reversed order give the same factor; with the threshold term alone, weights 1 and 3 give the
+       hand figure sqrt(2 x 10) / 4 = 1.1180, and a current term enters through c, not w; a missing,
+       zero, negative or non-finite weight or sensitivity is refused, as are weight runs with a
+       missing figure or lone device, a copy just past 1% and a sum of c just past 10^-3, each
+       either way; the weight runs of the kit at tt for stacks of 2 and 3 (the device at the drain
+       end weighs more, and 1 < F_2 < F_3 < 1.08). In ``make size-checks`` against the kit's Monte
+       Carlo of 2000 stacks of 27 and of 3, above
    * - worst-case confidence
      - a design just below lambda is refused and one just above accepted, a stack just past its
        budget is refused, and the least over sources and corners is picked with unequal values in
@@ -520,8 +649,11 @@ Limits of the model
 
 - The mismatch fit is made at tt and is used at every corner at that corner's gm/ID. Its
   sensitivities come from tt as well.
-- A stack's spread is taken as that of n independent devices, sigma_u / sqrt(n), which the kit's
-  Monte Carlo above bounds within 15%.
+- A stack's factor comes from small-signal weights at the nominal operating point. The kit's
+  Monte Carlo above holds it within 1.1% for the stacks of 27 and 3 at tt only; at the other
+  corners it rests on the weight runs and on the 400-sample check at ff_cold.
+- The search walks and screens its candidates with the devices of a stack taken alike; only the
+  design it finds for each k is held to lambda and to the yield with the factors.
 - The unit cell's gm/ID and spread are taken at VSD = 0.45 V at every corner; the bias puts the
   source devices at 0.331 V (sf_hot) to 0.527 V (fs_cold).
 - The table's noise is taken at VDS = 1 V and equal gm/ID; the source devices sit near 0.45 V. The

@@ -405,6 +405,21 @@ def test_reference_runs_hold_their_instances_within_the_device_count():
     assert devices.reference_parts(92) == [2] * 200
 
 
+
+def test_reference_decks_start_every_instance_at_the_sizers_vb_and_vc(tmp_path):
+    from dacres.corners import Corner as KitCorner
+    from dacres.spice import Run, deck_template
+    design = small_design()
+    sized = fake_sized(design, ["tt"])
+    runs = devices.reference_runs(KitCorner("tt", "tt", 3.3, 27.0), design, sized, tmp_path, deck_template, Run)
+    counts = devices.reference_parts(sized.choice.bias.cells)
+    assert len(runs) == len(counts)
+    for run, count in zip(runs, counts):
+        # the fake prediction's reference sits at VB = 2.4 V and VC = 1.7 V
+        assert [line for line in run.deck.splitlines() if line.startswith(".nodeset")] == \
+            [f".nodeset v(vb{index})=2.4 v(vc{index})=1.7" for index in range(count)]
+
+
 # A SIZED DESIGN FOR THE SIZER'S TESTS
 
 def fake_sized(design, corner_names, s_ref=0.004, cell_sigma=0.02):

@@ -196,7 +196,7 @@ def sized(tmp_path_factory, table):
     settings, limits, lookups, model = sizer.load_inputs(input_files(tmp_path_factory.mktemp("sized"), table))
     simulate, calls = fake_stacks()
     ledger = sizer.Ledger()
-    results, criterion = sizer.size(settings, limits, lookups, model, simulate, progress=lambda line: None,
+    results, criterion = sizer.size(settings, limits, lookups, model, simulate, fake_weights()[0], progress=lambda line: None,
                                     ledger=ledger)
     return settings, limits, results, criterion, calls, ledger
 
@@ -387,11 +387,11 @@ def test_design_just_below_lambda_is_refused_and_just_above_accepted():
         sigma = tuple(value * least / 4.0 * factor for value in (0.02, 0.015))
         design = _design(sigma)
         if accepted:
-            checked = check_design(design, errors, BINDING)
+            checked = check_design(design, errors, BINDING, alike(errors))
             assert 4.0 <= checked.least.value < 4.0 + 1e-4
         else:
             with pytest.raises(DacresError, match="below 4"):
-                check_design(design, errors, BINDING)
+                check_design(design, errors, BINDING, alike(errors))
 
 
 def test_stack_error_just_past_its_budget_is_refused():
@@ -399,13 +399,13 @@ def test_stack_error_just_past_its_budget_is_refused():
     for error, accepted in ((0.0099999, True), (0.0100001, False)):
         errors = [{8: 0.0, 9: 0.0, 5: 0.0, 3: 0.0, 2: 0.0}, {8: 0.0, 9: 0.0, 5: -error, 3: 0.0, 2: 0.0}]
         if accepted:
-            checked = check_design(design, errors, BINDING)
+            checked = check_design(design, errors, BINDING, alike(errors))
             # delta_j sums the stacks i <= j at the worst corner: source 2 (1.6 LSB) is the only one in error
             assert checked.deltas[2] == pytest.approx(error * 1.6)
             assert checked.deltas[1] == 0.0
         else:
             with pytest.raises(DacresError, match="past the budget of 1%"):
-                check_design(design, errors, BINDING)
+                check_design(design, errors, BINDING, alike(errors))
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -500,6 +500,31 @@ def fake_stack_errors(designs, corners, *rest, **keywords):
     return fake_stacks()[0](designs, range(len(corners)))
 
 
+def fake_weights(factor=1.05):
+    calls = []
+
+    def weigh(designs, places):
+        calls.append(([design.unit for design in designs], tuple(places)))
+        return [[{source.stack: factor for source in design.ratios.sources if source.stack}] * len(places)
+                for design in designs]
+    return weigh, calls
+
+
+def fake_stack_weights(designs, corners, *rest, **keywords):
+    """Devices of every stack whose gate weights rise linearly from VDD to the drain."""
+    def stack(count):
+        return [sizer.StackDevice(20.0 * stage / (count * (count + 1)), 1 / count, 0.97, 0.96, 1.6)
+                for stage in range(1, count + 1)]
+    return [[{1: [sizer.StackDevice(10.0, 1.0, 0.97, 0.96, 1.6)],
+              **{source.stack: stack(source.stack) for source in design.ratios.sources if source.stack}}] * len(corners)
+            for design in designs]
+
+
+def alike(errors, factor=1.0):
+    """Factors of every stack of errors at each corner."""
+    return [{count: factor for count in by_stack} for by_stack in errors]
+
+
 def test_size_from_a_table_and_a_fit(sized, tmp_path):
     settings, limits, results, criterion, calls, ledger = sized
     assert sorted(results) == [13, 14, 15, 16]
@@ -528,8 +553,16 @@ def test_size_from_a_table_and_a_fit(sized, tmp_path):
     assert load_design(path) == record
     assert record["s_ref_pct"] == {"tt": 0.4, "ss_hot": 0.4}
     for source in record["sources"]:
-        for name in ("tt", "ss_hot"):
-            own = source["sigma_pct"][name] * 0.02 / chosen.design.unit.sigma[0 if name == "tt" else 1]
+        for place, name in enumerate(("tt", "ss_hot")):
+            sigma_u = chosen.design.unit.sigma[place]
+            count = source["stack"] or source["cells"]
+            # the fake weight runs give every stack a factor of 1.05; whole cells take none
+            factor = 1.05 if source["stack"] else 1.0
+            assert source["spread_factor"][name] == factor
+            assert source["sigma_pct"][name] == pytest.approx(factor * sigma_u / math.sqrt(count) * 100, rel=1e-5)
+            # fake_sized: cell spread 2%, cascode share 0.01%; a stack's cascode is the stack's alone
+            own = (math.hypot(source["sigma_pct"][name], 0.01 / math.sqrt(count)) if source["stack"] else
+                   0.02 / math.sqrt(count) * 100)
             assert source["sigma_pred_pct"][name] == pytest.approx(math.hypot(own, 0.4), rel=1e-5)
     assert record["bias"]["reference_cells"] == 32 and record["switch"]["body"] == "vdd"
     assert set(record["predictions"]) == {"tt", "ss_hot"}
@@ -550,7 +583,7 @@ def test_unit_cell_whose_stacks_miss_the_budget_is_left_out(inputs):
                     for design in designs]
         return fake_stacks()[0](designs, places)
 
-    results, _ = sizer.size(settings, limits, lookups, model, simulate, progress=lambda line: None)
+    results, _ = sizer.size(settings, limits, lookups, model, simulate, fake_weights()[0], progress=lambda line: None)
     chosen = results[sizer.chosen_k(results)]
     assert isinstance(chosen, sizer.Checked)
     assert sizer.geometry(chosen.design.unit) not in first
@@ -573,7 +606,7 @@ def test_stacks_are_simulated_first_at_the_corner_that_failed_most(inputs, faili
         return [[{source.stack: error[place] for source in design.ratios.sources if source.stack}
                  for place in places] for design in designs]
 
-    results, _ = sizer.size(settings, limits, lookups, model, simulate, progress=lambda line: None)
+    results, _ = sizer.size(settings, limits, lookups, model, simulate, fake_weights()[0], progress=lambda line: None)
     chosen = results[sizer.chosen_k(results)]
     assert sizer.geometry(chosen.design.unit) == holding[0]
     misses = [places for geometry, places in calls if geometry not in holding]
@@ -584,6 +617,10 @@ def test_stacks_are_simulated_first_at_the_corner_that_failed_most(inputs, faili
 
 def passing_spreads(checked, corners, *rest, **keywords):
     return [sizer.Spread(corner.name, 1, 0.02, 0.021, 7.8, 400) for corner in corners]
+
+
+def passing_stacks(checked, corners, *rest, **keywords):
+    return [sizer.Spread(corners[0].name, 2, 0.02, 0.0201, 3.9, 2000, 0.05)]
 
 
 def fake_device_sizing(lookups, corners, design, *rest, **keywords):
@@ -606,6 +643,7 @@ def checks_command(inputs):
 
 def test_main_writes_the_design_and_its_report(inputs, monkeypatch, capsys):
     monkeypatch.setattr(sizer, "stack_errors", fake_stack_errors)
+    monkeypatch.setattr(sizer, "stack_weights", fake_stack_weights)
     monkeypatch.setattr(devices, "size_devices", fake_device_sizing)
     assert size_command(inputs) == 0
     out = capsys.readouterr().out
@@ -623,9 +661,11 @@ def test_main_writes_the_design_and_its_report(inputs, monkeypatch, capsys):
 
 def test_checks_of_the_chosen_design_pass_and_say_so(inputs, monkeypatch, capsys):
     monkeypatch.setattr(sizer, "stack_errors", fake_stack_errors)
+    monkeypatch.setattr(sizer, "stack_weights", fake_stack_weights)
     monkeypatch.setattr(devices, "size_devices", fake_device_sizing)
     assert size_command(inputs) == 0
     monkeypatch.setattr(sizer, "spread_check", passing_spreads)
+    monkeypatch.setattr(sizer, "stack_check", passing_stacks)
     monkeypatch.setattr(sizer, "device_checks", passing_checks)
     assert checks_command(inputs) == 0
     out = capsys.readouterr().out
@@ -637,10 +677,12 @@ def test_checks_of_the_chosen_design_pass_and_say_so(inputs, monkeypatch, capsys
 
 def test_checks_with_a_second_check_past_its_tolerance_fail(inputs, monkeypatch, capsys):
     monkeypatch.setattr(sizer, "stack_errors", fake_stack_errors)
+    monkeypatch.setattr(sizer, "stack_weights", fake_stack_weights)
     monkeypatch.setattr(devices, "size_devices", fake_device_sizing)
     assert size_command(inputs) == 0
     (Path(inputs.out) / sizer.CHECKED).write_text("left over from an earlier run")
     monkeypatch.setattr(sizer, "spread_check", passing_spreads)
+    monkeypatch.setattr(sizer, "stack_check", passing_stacks)
     monkeypatch.setattr(sizer, "device_checks", lambda *rest, **keywords: [
         devices.Comparison("unit cell noise at 1 MHz", 1.0e-12, 1.2e-12, 0.1, " pA/rtHz", 1e12)])
     assert checks_command(inputs) == 1
@@ -651,6 +693,7 @@ def test_checks_with_a_second_check_past_its_tolerance_fail(inputs, monkeypatch,
 
 def test_checks_with_a_spread_past_the_tolerance_fail(inputs, monkeypatch, capsys):
     monkeypatch.setattr(sizer, "stack_errors", fake_stack_errors)
+    monkeypatch.setattr(sizer, "stack_weights", fake_stack_weights)
     monkeypatch.setattr(devices, "size_devices", fake_device_sizing)
     assert size_command(inputs) == 0
     monkeypatch.setattr(sizer, "device_checks", passing_checks)
@@ -678,6 +721,7 @@ def test_checks_of_a_missing_or_garbled_state_fail(inputs, capsys):
 
 def test_main_without_devices_that_hold_writes_no_design(inputs, monkeypatch, capsys):
     monkeypatch.setattr(sizer, "stack_errors", fake_stack_errors)
+    monkeypatch.setattr(sizer, "stack_weights", fake_stack_weights)
 
     def refuse(*rest, **keywords):
         raise DacresError("no cascode, switch and bias hold the specification: body on vdd: noise 28 pA/rtHz")
@@ -692,6 +736,7 @@ def test_main_without_devices_that_hold_writes_no_design(inputs, monkeypatch, ca
 
 def test_main_without_a_design_for_k_fails(inputs, tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(sizer, "stack_errors", fake_stack_errors)
+    monkeypatch.setattr(sizer, "stack_weights", fake_stack_weights)
     inputs.settings = str(settings_file(tmp_path, _put("search", "max_stack", 2)))
     assert size_command(inputs) == 1
     assert "no k from 13 to 16 has a design" in capsys.readouterr().err
@@ -861,7 +906,8 @@ def test_yield_report_names_the_greatest_difference_and_every_split_in_both_orde
 def test_behavioural_yields_over_workers_equal_those_in_one_process(sized):
     settings, limits, results, criterion, *_ = sized
     design = results[15].design
-    jobs = [(design, place, 300, None) for place in (0, 1)] + [(design, 1, 200, results[15].errors)]
+    jobs = [(design, place, 300, None, None) for place in (0, 1)] + [(design, 1, 200, results[15].errors,
+                                                                      results[15].factors)]
     with sizer.Behavioural(settings, limits, criterion, workers=1) as alone:
         inline = alone.yields(jobs, sizer.Cost())
     cost = sizer.Cost()
@@ -900,10 +946,35 @@ def test_size_refuses_a_design_whose_yield_with_its_stacks_is_just_below_the_pla
         return {0: fake_yield(value if below else 0.995), 1: fake_yield(0.995)}
 
     monkeypatch.setattr(sizer, "judge", judge)
-    results, _ = sizer.size(settings, limits, lookups, model, fake_stacks()[0], progress=lambda line: None)
+    results, _ = sizer.size(settings, limits, lookups, model, fake_stacks()[0], fake_weights()[0], progress=lambda line: None)
     chosen = results[15]
     assert (name(chosen.design) == first[15]) == held
     assert chosen.linearity[0].linearity_yield == pytest.approx(value if held else 0.995)
+
+
+def test_design_whose_weighted_confidence_falls_below_lambda_gives_way_to_the_next(inputs):
+    settings, limits, lookups, model = sizer.load_inputs(inputs)
+    weighed = []
+
+    def weigh(designs, places):
+        # the first design weighed spreads twice as wide as its devices taken alike, the rest alike
+        result = []
+        for design in designs:
+            name = (design.k, sizer.geometry(design.unit), design.ratios.sources)
+            if name not in weighed:
+                weighed.append(name)
+            factor = 2.0 if name == weighed[0] else 1.0
+            result.append([{source.stack: factor for source in design.ratios.sources if source.stack}] * len(places))
+        return result
+
+    lines = []
+    results, _ = sizer.size(settings, limits, lookups, model, fake_stacks()[0], weigh, progress=lines.append)
+    first = weighed[0]
+    assert any(f"the design of k = {first[0]} is refused (k = {first[0]}: least confidence" in line for line in lines)
+    chosen = results[first[0]]
+    assert isinstance(chosen, sizer.Checked), chosen
+    assert (chosen.design.k, sizer.geometry(chosen.design.unit), chosen.design.ratios.sources) != first
+    assert chosen.least.value >= settings.confidence
 
 
 def test_design_refused_for_its_devices_gives_way_to_the_next(inputs):
@@ -916,7 +987,7 @@ def test_design_refused_for_its_devices_gives_way_to_the_next(inputs):
             raise DacresError("no cascode, switch and bias hold the specification")
         return "sized"
 
-    results, _ = sizer.size(settings, limits, lookups, model, fake_stacks()[0], progress=lambda line: None,
+    results, _ = sizer.size(settings, limits, lookups, model, fake_stacks()[0], fake_weights()[0], progress=lambda line: None,
                             accept=accept)
     chosen = results[sizer.chosen_k(results)]
     assert len(tried) == 2 and tried[0] != tried[1]
@@ -934,7 +1005,7 @@ def test_sizer_gives_up_after_three_designs_refused_for_their_devices(inputs):
 
     with pytest.raises(DacresError, match="3 designs in a row were refused for their devices, the last with: the "
                                           "reference cells' cascode is in triode"):
-        sizer.size(settings, limits, lookups, model, fake_stacks()[0], progress=lambda line: None, accept=refuse)
+        sizer.size(settings, limits, lookups, model, fake_stacks()[0], fake_weights()[0], progress=lambda line: None, accept=refuse)
     assert len(tried) == sizer.DEVICE_TRIES == 3
 
 
@@ -1040,7 +1111,8 @@ def _checked(least_corner=1, stacks=(30, 2, 9), sigma=(0.02, 0.025)):
     sources = tuple(Source(stack=count) for count in stacks) + (Source(cells=1), Source(cells=4))
     design = Design(len(sources), Ratios(sources, 8, sum(source.alpha(8) for source in sources)),
                     Unit(8, 7.8125e-6, 1, 5.0, 0.565, (7.7, 8.9), (0.2, 0.17), sigma), None)
-    return sizer.Checked(design, [], None, None, Least(4.1, least_corner, 4), 0.0)
+    return sizer.Checked(design, [], None, None, Least(4.1, least_corner, 4), 0.0,
+                         factors=[{count: 1.0 for count in stacks}] * 2)
 
 
 CORNERS = (Corner("tt", "tt", 3.3, 27), Corner("ff_cold", "ff", 3.6, -40, "bcs", "bcs"))
@@ -1158,3 +1230,191 @@ def test_sizer_with_max_for_min_writes_a_design_below_lambda(tmp_path):
     assert true_least(clean) >= 4.0
     assert patched["l_um"] < clean["l_um"]
     assert true_least(patched) < 4.0
+
+
+# STACK WEIGHTS
+
+SQUARES = numpy.array([0.004, 0.0045, 0.003, 0.003]) ** 2     # a_beta, a_vt, s_w, s_l near the kit's PMOS
+
+
+def device(w, c, k_beta=0.97, k_w=0.96, k_l=1.6):
+    return sizer.StackDevice(w, c, k_beta, k_w, k_l)
+
+
+@pytest.mark.parametrize("count", [2, 3, 27])
+@pytest.mark.parametrize("scale", [1.0, 0.999])
+def test_equal_weights_give_sigma_u_over_root_n_exactly(count, scale):
+    lone = device(10.4, 1.0)
+    stack = [device(10.4 * scale / count, scale / count)] * count
+    assert sizer.spread_factor(stack, lone, 5.0, 0.525, SQUARES) == pytest.approx(1.0, abs=1e-12)
+    sigma_u = sizer.stack_spread([lone], 5.0, 0.525, SQUARES)
+    assert sizer.stack_spread(stack, 5.0, 0.525, SQUARES) == pytest.approx(sigma_u / math.sqrt(count), rel=1e-12)
+
+
+def test_reversed_weights_give_the_same_spread():
+    stack = [device(0.55 + 0.1 * index, 0.109 - 0.002 * index, k_l=1.4 + 0.04 * index) for index in range(10)]
+    lone = device(10.0, 1.0)
+    forward = sizer.spread_factor(stack, lone, 5.0, 0.525, SQUARES)
+    assert sizer.spread_factor(stack[::-1], lone, 5.0, 0.525, SQUARES) == pytest.approx(forward, rel=1e-14)
+    assert forward > 1.0
+
+
+def test_threshold_weights_against_a_hand_calculation():
+    # With only the threshold term, a stack whose c add up to 1 has sigma^2 = sum (w A_VT)^2 / (W L), and
+    # the lone device with gm/ID equal to the stack's sum of w gives the factor sqrt(n sum w^2) / sum w:
+    # for w = 1 and 3, sqrt(2 * 10) / 4 = 1.1180.
+    squares = numpy.array([0.0, 0.0045 ** 2, 0.0, 0.0])
+    stack = [device(1.0, 0.5), device(3.0, 0.5)]
+    assert sizer.spread_factor(stack, device(4.0, 1.0), 2.0, 1.0, squares) == pytest.approx(math.sqrt(20) / 4, rel=1e-12)
+    assert sizer.stack_spread(stack, 2.0, 1.0, squares) == pytest.approx(math.sqrt(10) * 0.0045 / math.sqrt(2), rel=1e-12)
+    # a current term enters through c, not w: mobility alone, c = 0.25 and 0.75, k_beta 1
+    squares = numpy.array([0.004 ** 2, 0.0, 0.0, 0.0])
+    stack = [device(1.0, 0.25, k_beta=1.0), device(3.0, 0.75, k_beta=1.0)]
+    assert sizer.stack_spread(stack, 2.0, 1.0, squares) == pytest.approx(
+        math.sqrt(0.25 ** 2 + 0.75 ** 2) * 0.004 / math.sqrt(2), rel=1e-12)
+
+
+@pytest.mark.parametrize("bad, message", [
+    (None, "device 2 has no weights"),
+    (device(0.0, 0.1), "weight of zero or below"),
+    (device(0.3, 0.0), "weight of zero or below"),
+    (device(-0.3, 0.1), "weight of zero or below"),
+    (device(float("nan"), 0.1), "not a finite number"),
+    (device(0.3, float("inf")), "not a finite number"),
+    (device(0.3, 0.1, k_l=float("nan")), "not a finite number"),
+])
+def test_stack_with_a_missing_zero_or_non_finite_weight_is_refused(bad, message):
+    stack = [device(0.3, 0.3), bad, device(0.4, 0.4)]
+    with pytest.raises(DacresError, match=message):
+        sizer.spread_factor(stack, device(10.0, 1.0), 5.0, 0.525, SQUARES, "the stack of 3")
+    with pytest.raises(DacresError, match="has no devices"):
+        sizer.stack_spread([], 5.0, 0.525, SQUARES)
+
+
+def weight_figures(stacks, copy=1.0, share=1.0, w=lambda count, stage: 10.0 / count):
+    """Figures of both weight runs for stacks of devices that weigh alike."""
+    figures = {}
+    for count in [1] + list(stacks):
+        figures[f"i(vdrain_{count})"] = 3.9e-6 / count
+        for stage in range(1, count + 1):
+            name = f"{count}_{stage}"
+            figures[f"w_{name}"] = w(count, stage)
+            figures[f"c_{name}"] = share / count
+            nominal = 3.9e-6 / count * copy
+            figures.update({f"i(vp{name}_n)": nominal, f"i(vp{name}_w)": nominal * (1 + 0.96 * 0.002),
+                            f"i(vp{name}_l)": nominal * (1 - 1.6 * 0.002), f"i(vp{name}_b)": nominal * (1 + 0.97 * 0.001)})
+    return figures
+
+
+def test_weight_figures_are_read_into_devices_and_factors():
+    devices_ = sizer.read_weights(weight_figures([2, 3]), [2, 3])
+    assert sorted(devices_) == [1, 2, 3] and len(devices_[3]) == 3
+    first = devices_[3][0]
+    assert (first.w, first.c) == (pytest.approx(10 / 3), pytest.approx(1 / 3))
+    assert (first.k_w, first.k_l, first.k_beta) == (pytest.approx(0.96), pytest.approx(1.6), pytest.approx(0.97))
+    factors = sizer.stack_factors(devices_, unit(0.03, l_um=0.525), SQUARES)
+    assert factors == {2: pytest.approx(1.0, abs=1e-9), 3: pytest.approx(1.0, abs=1e-9)}
+    # the device at the stack's drain weighs three times the one at VDD
+    rising = weight_figures([3], w=lambda count, stage: 10.0 * stage / 6 if count == 3 else 10.0)
+    factor = sizer.stack_factors(sizer.read_weights(rising, [3]), unit(0.03, l_um=0.525), SQUARES)[3]
+    assert 1.0 < factor < math.sqrt(3 * 14) / 6 * 1.0001
+
+
+@pytest.mark.parametrize("copy, passed", [(1 + 0.0099, True), (1 + 0.0101, False), (1 - 0.0099, True),
+                                          (1 - 0.0101, False)])
+def test_a_copy_just_past_its_tolerance_is_refused(copy, passed):
+    figures = weight_figures([2])
+    figures["i(vp2_2_n)"] *= copy
+    if passed:
+        sizer.read_weights(figures, [2])
+    else:
+        with pytest.raises(DacresError, match="copy of device 2 of the stack of 2 carries"):
+            sizer.read_weights(figures, [2])
+
+
+@pytest.mark.parametrize("share, passed", [(1.00099, True), (1.00101, False), (0.99901, True), (0.99899, False)])
+def test_weights_whose_shares_miss_1_just_past_the_tolerance_are_refused(share, passed):
+    figures = weight_figures([3], share=share)
+    if passed:
+        sizer.read_weights(figures, [3])
+    else:
+        with pytest.raises(DacresError, match="devices of the stack of 1 reach its current by"):
+            sizer.read_weights(figures, [3])
+
+
+def test_weight_runs_with_a_missing_figure_or_lone_device_fail():
+    figures = weight_figures([2])
+    del figures["i(vp2_1_l)"]
+    with pytest.raises(DacresError, match=r"figure i\(vp2_1_l\) is missing"):
+        sizer.read_weights(figures, [2])
+    devices_ = sizer.read_weights(weight_figures([2]), [2])
+    del devices_[1]
+    with pytest.raises(DacresError, match="lone source device is missing"):
+        sizer.stack_factors(devices_, unit(0.03), SQUARES)
+
+
+def test_stack_factor_of_cells_is_1_and_a_missing_one_is_refused():
+    assert sizer.stack_factor(Source(cells=3), {}) == 1.0
+    assert sizer.stack_factor(Source(stack=3), {3: 1.04}) == 1.04
+    for factors in ({}, {3: 0.0}, {3: float("nan")}, None):
+        with pytest.raises(DacresError, match="the stack of 3 has no weighted spread"):
+            sizer.stack_factor(Source(stack=3), factors)
+
+
+def test_factors_lower_the_confidence_and_a_design_without_them_is_refused():
+    design = _design((0.02, 0.015))
+    errors = [{8: 0.0, 9: 0.0, 5: 0.0, 3: 0.0, 2: 0.0}] * 2
+    sources = design.ratios.sources
+    plain = confidences(sources, 8, design.unit.sigma, BINDING, numpy.zeros(6))
+    assert numpy.array_equal(confidences(sources, 8, design.unit.sigma, BINDING, numpy.zeros(6), alike(errors)), plain)
+    wider = confidences(sources, 8, design.unit.sigma, BINDING, numpy.zeros(6), alike(errors, 1.07))
+    assert numpy.all(wider < plain)
+    # the first bound source, source 1 (a stack of 9 after a stack of 8), takes both stacks' spreads
+    assert wider[0, 0] == pytest.approx(plain[0, 0] / 1.07, rel=1e-12)
+    with pytest.raises(DacresError, match="no weighted spreads"):
+        check_design(design, errors, BINDING, None)
+    with pytest.raises(DacresError, match="the stack of 5 has no weighted spread"):
+        check_design(design, errors, BINDING, [{8: 1.0, 9: 1.0, 3: 1.0, 2: 1.0}] * 2)
+    with pytest.raises(DacresError, match="given at 1 corners, not 2"):
+        check_design(design, errors, BINDING, alike(errors)[:1])
+
+
+def test_linearity_sources_take_the_factors():
+    design = _design((0.02, 0.015))
+    errors = [{8: 0.0, 9: 0.0, 5: 0.0, 3: 0.0, 2: 0.0}] * 2
+    _, plain = sizer.linearity_sources(design, 1, 1024, errors)
+    _, wider = sizer.linearity_sources(design, 1, 1024, errors, alike(errors, 1.05))
+    assert numpy.allclose(wider[:5], plain[:5] * 1.05, rtol=1e-12) and wider[5] == plain[5]
+
+
+def test_source_sigmas_weigh_the_stack_and_refuse_a_missing_factor():
+    sources = (Source(stack=4), Source(cells=2))
+    sized = dataclasses.replace(fake_sized(_design((0.02,)), ["tt"], s_ref=0.004, cell_sigma=0.025),
+                                cascode_share=(0.015,))
+    rows = devices.source_sigmas(sources, sized, ["tt"], (0.02,), [{4: 1.07}])
+    # the stack: sqrt((1.07 * 2%)^2 + 1.5%^2) / 2 with the reference's 0.4%; the cells: 2.5% / sqrt(2)
+    assert rows[0]["tt"] == pytest.approx(math.hypot(math.sqrt(0.0214 ** 2 + 0.015 ** 2) / 2, 0.004) * 100, rel=1e-5)
+    assert rows[1]["tt"] == pytest.approx(math.hypot(0.025 / math.sqrt(2), 0.004) * 100, rel=1e-5)
+    with pytest.raises(DacresError, match="stack of 4 has no weighted spread at tt"):
+        devices.source_sigmas(sources, sized, ["tt"], (0.02,), [{}])
+    with pytest.raises(DacresError, match="at each of 1 corners"):
+        devices.source_sigmas(sources, sized, ["tt"], (0.02,), None)
+
+
+def test_weight_runs_of_the_kit(tmp_path):
+    # stacks of 2 and 3 of the 5/0.525 um device at 3.90625 uA and VSD = 0.45 V, tt
+    corner = Corner("tt", "tt", 3.3, 27)
+    device_ = Unit(4, 3.90625e-6, 1, 5.0, 0.525, (10.4,), (0.16,), (0.031,))
+    settings = dataclasses.replace(load_settings(SETTINGS), source_vsd=0.45)
+    runs = sizer.weight_runs(device_, corner, [2, 3], settings, tmp_path)
+    sweep, copies = run_all(runs, jobs=2, label="test")
+    found = sizer.read_weights({**sweep, **copies}, [2, 3])
+    lone = found[1][0]
+    assert lone.c == pytest.approx(1.0, abs=1e-3) and 8 < lone.w < 13
+    for count in (2, 3):
+        stack = found[count]
+        # the device at the drain end weighs more than the one at VDD, by its gate and by its current
+        assert stack[-1].w > 1.5 * stack[0].w and stack[-1].c > 0.9 * stack[0].c
+        assert 0.9 < stack[0].k_beta < 1.1 and 0.9 < stack[0].k_w < 1.1 and 1.0 < stack[-1].k_l < 4.0
+    factors = sizer.stack_factors(found, device_, SQUARES)
+    assert 1.01 < factors[2] < factors[3] < 1.08

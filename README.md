@@ -53,8 +53,8 @@ built, with its reason.
 | `make venv` | only the venv `.venv` with the package and its test extras |
 | `make tables` | gm/ID tables of `sg13_hv_nmos` and `sg13_hv_pmos` at the five locked corners into `build/tables/`, their check against direct operating points on the grid and between its lengths (`build/tables/check.txt`) and plots into `build/plots/` |
 | `make mismatch` | mismatch coefficients of both devices fitted from the kit's Monte Carlo at tt into `build/mismatch.json`, their check against the kit's own parameters and a geometry left out of the fit (`build/mismatch/check.txt`) and a plot into `build/plots/` |
-| `make size` | the sized core from `design/dac10.yaml`, the tables and the fit into `build/design/dac10.json`: the source array with k the least count whose behavioural linearity yield (self-measurement and pre-correction over 10,000 draws) holds, the cascode, the switch and the bias, with the predicted full-scale current, Rout, noise, compliance, spreads and linearity yield at every corner, a report with the cost of each stage, the table of designs for k = 11 to 16 and four plots into `build/plots/` |
-| `make size-checks` | the checks of the chosen design into `build/design/checks/`: the kit's Monte Carlo of its sources' spread and of its reference, and its unit cell in ngspice at every corner, against the predictions; `build/design/checks.txt` is written only when every check passes |
+| `make size` | the sized core from `design/dac10.yaml`, the tables and the fit into `build/design/dac10.json`: the source array with each stack's spread from its devices' weights and k the least count whose behavioural linearity yield (self-measurement and pre-correction over 10,000 draws) holds, the cascode, the switch and the bias, with the predicted full-scale current, Rout, noise, compliance, spreads and linearity yield at every corner, a report with the cost of each stage, the table of designs for k = 11 to 16 and four plots into `build/plots/` |
+| `make size-checks` | the checks of the chosen design into `build/design/checks/`: the kit's Monte Carlo of its sources' spread, of two of its stacks (2000 each, against the spread from their devices' weights) and of its reference, and its unit cell in ngspice at every corner, against the predictions; `build/design/checks.txt` is written only when every check passes |
 | `make design` | copies the design file into `design/dac10.json`, where it is committed, once its checks pass |
 | `make views` | from the design file `design/dac10.json` into `build/views/`: the schematics of the unit cell, the switch pair, the source array `dac10_csa` and the core `dac10_core`, the symbols of the last two, the layout parameters, the placement of the source array (`placement.tcl`, and `placement.txt` as a map) and the five benches (mc, fullscale, rout, noise, compliance) |
 | `make schematics` | copies the generated schematics and symbols into `xschem/` and the benches into `benches/`, where they are committed |

@@ -1118,23 +1118,31 @@ def spread_parts(stack):
     """Sources in each run for one kind of source. A stack's inner nodes slow the operating point
     down far faster than their count (100 stacks of 32 did not finish in 16 minutes at ff_cold, 25
     took 19 s), so a run holds at most SPREAD_DEVICES devices."""
-    size = max(1, min(100, SPREAD_DEVICES // stack))
-    counts = [size] * (SPREAD_INSTANCES // size)
-    if SPREAD_INSTANCES % size:
-        counts.append(SPREAD_INSTANCES % size)
+    return instance_parts(SPREAD_INSTANCES, max(1, min(100, SPREAD_DEVICES // stack)))
+
+
+def instance_parts(instances, size):
+    """instances split into runs of size, the last run holding what is left."""
+    counts = [size] * (instances // size)
+    if instances % size:
+        counts.append(instances % size)
     return counts
 
 
-def spread_runs(checked, corners, settings, folder):
-    unit = checked.design.unit
+def spread_deck(unit, corner, settings, stack, count):
+    """Kit Monte Carlo deck of count sources of one kind (a unit cell's source device, stack 1, or a
+    stack) at the unit cell's VB."""
     device = f"w={unit.w_um:.10g}u l={unit.l_um:.10g}u ng={unit.fingers} m=1"
+    return deck_template("spread_mc.sp.j2").render(corner=corner, device=device, current_ua=unit.current_a * 1e6,
+                                                   vsd=settings.source_vsd, stack=stack, count=count)
+
+
+def spread_runs(checked, corners, settings, folder):
     runs = []
     for place, stack in spread_plan(checked, corners):
         corner = corners[place]
         for part, count in enumerate(spread_parts(stack), start=1):
-            deck = deck_template("spread_mc.sp.j2").render(
-                corner=corner, device=device, current_ua=unit.current_a * 1e6, vsd=settings.source_vsd,
-                stack=stack, count=count)
+            deck = spread_deck(checked.design.unit, corner, settings, stack, count)
             runs.append(Run(name=f"{corner.name} spread of {stack} part {part}",
                             folder=Path(folder) / f"{corner.name}_{stack}_{part}", deck=deck,
                             figures=tuple(f"i_{index}" for index in range(count)),
@@ -1214,23 +1222,15 @@ def stack_check_plan(checked, corners):
 
 
 def stack_check_parts(stack):
-    size = max(1, STACK_CHECK_DEVICES // stack)
-    counts = [size] * (STACK_CHECK_INSTANCES // size)
-    if STACK_CHECK_INSTANCES % size:
-        counts.append(STACK_CHECK_INSTANCES % size)
-    return counts
+    return instance_parts(STACK_CHECK_INSTANCES, max(1, STACK_CHECK_DEVICES // stack))
 
 
 def stack_check_runs(checked, corners, settings, folder):
-    unit = checked.design.unit
-    device = f"w={unit.w_um:.10g}u l={unit.l_um:.10g}u ng={unit.fingers} m=1"
     runs = []
     for place, index, stack in stack_check_plan(checked, corners):
         corner = corners[place]
         for part, count in enumerate(stack_check_parts(stack), start=1):
-            deck = deck_template("spread_mc.sp.j2").render(
-                corner=corner, device=device, current_ua=unit.current_a * 1e6, vsd=settings.source_vsd,
-                stack=stack, count=count)
+            deck = spread_deck(checked.design.unit, corner, settings, stack, count)
             runs.append(Run(name=f"{corner.name} source {index}, stack of {stack}, part {part}",
                             folder=Path(folder) / f"{corner.name}_source{index}_{part}", deck=deck,
                             figures=tuple(f"i_{number}" for number in range(count)),

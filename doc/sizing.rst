@@ -654,8 +654,9 @@ Limits of the model
   corners it rests on the weight runs and on the 400-sample check at ff_cold.
 - The search walks and screens its candidates with the devices of a stack taken alike; only the
   design it finds for each k is held to lambda and to the yield with the factors.
-- The unit cell's gm/ID and spread are taken at VSD = 0.45 V at every corner; the bias puts the
-  source devices at 0.331 V (sf_hot) to 0.527 V (fs_cold).
+- The unit cell's gm/ID and spread are taken at VSD = 0.45 V at every corner, and so are the
+  stacks' ratio errors and weights; the bias puts the source devices at 0.331 V (sf_hot) to
+  0.527 V (fs_cold).
 - The table's noise is taken at VDS = 1 V and equal gm/ID; the source devices sit near 0.45 V. The
   check above holds the unit cell within 0.40% at tt.
 - Rout is small-signal, from the table's gds. A stack's resistance is understated. The array's

@@ -699,6 +699,7 @@ def test_checks_with_a_spread_past_the_tolerance_fail(inputs, monkeypatch, capsy
     monkeypatch.setattr(sizer, "device_checks", passing_checks)
     monkeypatch.setattr(sizer, "spread_check", lambda checked, corners, *rest, **keywords: [
         sizer.Spread("tt", 1, 0.02, 0.021, 7.8, 400), sizer.Spread("tt", 30, 0.002, 0.0025, 0.26, 400)])
+    monkeypatch.setattr(sizer, "stack_check", passing_stacks)
     assert checks_command(inputs) == 1
     assert "misses the kit's Monte Carlo by more than 15% (worst 20.0%)" in capsys.readouterr().err
     assert not (Path(inputs.out) / sizer.CHECKED).exists()
@@ -1189,6 +1190,111 @@ def test_spread_runs_of_the_kit(tmp_path, monkeypatch):
         assert 0.5 < row.measured / row.predicted < 2
     assert rows[0].mean_ua == pytest.approx(7.8125, rel=0.02)
     assert rows[2].mean_ua == pytest.approx(7.8125 / 3, rel=0.05)
+
+
+
+# TWO STACKS AGAINST THE KIT'S MONTE CARLO, FROM THEIR DEVICES' WEIGHTS
+
+def _stack_checked(factors=None):
+    """A design whose source 0 is a stack of 27 and source 5 a stack of 3, as in the k = 16 design."""
+    stacks = (27, 29, 15, 8, 5, 3, 2)
+    sources = tuple(Source(stack=count) for count in stacks) + (Source(cells=1), Source(cells=2))
+    design = Design(len(sources), Ratios(sources, 4, sum(source.alpha(4) for source in sources)),
+                    Unit(4, 3.90625e-6, 1, 5.0, 0.525, (10.4, 8.5), (0.2, 0.17), (0.0311, 0.0259)), None)
+    factors = factors or [{count: 1.0 + 0.003 * count for count in stacks}, {count: 1.0 for count in stacks}]
+    return sizer.Checked(design, [], None, None, Least(4.4, 0, 2), 0.0, factors=factors)
+
+
+def test_stack_check_plan_takes_sources_0_and_5_at_tt_and_refuses_otherwise():
+    assert sizer.stack_check_plan(_stack_checked(), CORNERS) == [(0, 0, 27), (0, 5, 3)]
+    assert sizer.stack_check_plan(_stack_checked(), CORNERS[::-1]) == [(1, 0, 27), (1, 5, 3)]
+    with pytest.raises(DacresError, match="the limits have no corner tt"):
+        sizer.stack_check_plan(_stack_checked(), CORNERS[1:])
+    checked = _checked(stacks=(30, 2, 9))       # source 5 is a source of whole cells there
+    with pytest.raises(DacresError, match="source 5 of the chosen design is not a stack"):
+        sizer.stack_check_plan(checked, CORNERS)
+
+
+@pytest.mark.parametrize("stack", [1, 3, 27, 29, 32])
+def test_stack_check_runs_hold_every_stack_within_their_device_count(stack):
+    counts = sizer.stack_check_parts(stack)
+    assert sum(counts) == sizer.STACK_CHECK_INSTANCES == 2000
+    assert max(counts) * stack <= sizer.STACK_CHECK_DEVICES
+
+
+def _stack_figures(checked, scale):
+    """Currents whose spread is the weighted prediction times scale(stack), exactly."""
+    generator = numpy.random.default_rng(5)
+    figures = []
+    for place, index, stack in sizer.stack_check_plan(checked, CORNERS):
+        z = generator.standard_normal(sizer.STACK_CHECK_INSTANCES)
+        z = (z - z.mean()) / z.std(ddof=1)
+        predicted = checked.design.unit.sigma[place] / math.sqrt(stack) * checked.factors[place][stack]
+        currents = 0.14e-6 * (1 + predicted * scale(stack) * z)
+        start = 0
+        for count in sizer.stack_check_parts(stack):
+            figures.append({f"i_{number}": float(value) for number, value in enumerate(currents[start:start + count])})
+            start += count
+    return figures
+
+
+@pytest.mark.parametrize("error, passed", [(0.0499, True), (0.0501, False), (-0.0499, True), (-0.0501, False)])
+@pytest.mark.parametrize("which", [27, 3])
+def test_stack_check_just_inside_and_past_its_tolerance_both_ways(error, passed, which):
+    checked = _stack_checked()
+    rows = sizer.stack_check_rows(checked, CORNERS, _stack_figures(
+        checked, lambda stack: 1 / (1 + error) if stack == which else 1.0))
+    assert [row.stack for row in rows] == [27, 3]
+    row = rows[[27, 3].index(which)]
+    # the prediction carries the stack's factor at tt: 1.081 for 27, 1.009 for 3
+    assert row.predicted == pytest.approx(0.0311 / math.sqrt(which) * (1 + 0.003 * which), rel=1e-12)
+    assert row.error == pytest.approx(error, abs=1e-9)
+    assert [other.passed for other in rows].count(False) == (0 if passed else 1)
+    assert row.samples == 2000 and row.tolerance == 0.05
+
+
+def test_stack_check_of_missing_or_garbled_runs_or_factors_fails():
+    checked = _stack_checked()
+    figures = _stack_figures(checked, lambda stack: 1.0)
+    with pytest.raises(DacresError, match="stack check: .* runs for .* planned"):
+        sizer.stack_check_rows(checked, CORNERS, figures[:-1])
+    figures[0]["i_5"] = 0.0
+    with pytest.raises(DacresError, match="source 0, the stack of 27, at tt has 2000 currents for 2000, or one"):
+        sizer.stack_check_rows(checked, CORNERS, figures)
+    figures = _stack_figures(checked, lambda stack: 1.0)
+    del figures[-1]["i_0"]
+    with pytest.raises(DacresError, match="source 5, the stack of 3, at tt has 1999 currents"):
+        sizer.stack_check_rows(checked, CORNERS, figures)
+    without = _stack_checked([{27: 1.08}, {}])
+    with pytest.raises(DacresError, match="stack check at tt: the stack of 3 has no weighted spread"):
+        sizer.stack_check_rows(without, CORNERS, _stack_figures(_stack_checked(), lambda stack: 1.0))
+
+
+def test_stack_check_report_sets_the_spread_of_n_alike_beside_the_weighted_one():
+    checked = _stack_checked()
+    rows = [sizer.Spread("tt", 27, 0.0311 / math.sqrt(27) * 1.081, 0.0065, 0.14, 2000, 0.05)]
+    text = sizer.stack_check_report(rows, checked, CORNERS)
+    alike = 0.0311 / math.sqrt(27)
+    assert f"{alike * 100:12.4f}" in text and f"{(alike / 0.0065 - 1) * 100:+7.2f}%" in text
+    assert "2000 stacks of each" in text and "limit 5%" in text and "pass" in text
+
+
+@pytest.mark.parametrize("measured, count, worst", [((0.0185, 0.0190), 2, "8.1%"), ((0.0190, 0.0185), 2, "8.1%")])
+def test_checks_with_a_stack_past_its_tolerance_fail(inputs, monkeypatch, capsys, measured, count, worst):
+    monkeypatch.setattr(sizer, "stack_errors", fake_stack_errors)
+    monkeypatch.setattr(sizer, "stack_weights", fake_stack_weights)
+    monkeypatch.setattr(devices, "size_devices", fake_device_sizing)
+    assert size_command(inputs) == 0
+    monkeypatch.setattr(sizer, "device_checks", passing_checks)
+    monkeypatch.setattr(sizer, "spread_check", passing_spreads)
+    monkeypatch.setattr(sizer, "stack_check", lambda checked, corners, *rest, **keywords: [
+        sizer.Spread("tt", 27, 0.02, measured[0], 0.14, 2000, 0.05),
+        sizer.Spread("tt", 3, 0.02, measured[1], 1.3, 2000, 0.05)])
+    assert checks_command(inputs) == 1
+    assert (f"the spread of {count} stack(s) from their devices' weights misses the kit's Monte Carlo by more than 5% "
+            f"(worst {worst})") in capsys.readouterr().err
+    assert not (Path(inputs.out) / sizer.CHECKED).exists()
+    assert "FAIL" in (Path(inputs.out) / "checks" / "report.txt").read_text()
 
 
 # DELIBERATE TEST BUG

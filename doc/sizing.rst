@@ -172,7 +172,7 @@ with the stack's length, and are largest at the cold corners, whose higher gm/ID
 nearer weak inversion, and smallest at the hot ones. With the factors, the least confidence of the
 stacks falls from 4.737 to 4.360, both at source 2 (the stack of 15) at ff_cold, and that of source
 1 from 5.05 to 4.64. 4.360 is now the design's least confidence; before, it was 4.392 at source 8
-(2 cells), which the factors do not touch except through the stacks before it.
+(2 cells), which the factors touch only through the stacks before it (now 4.38).
 
 The chosen design did not change: the search takes the same candidates in the same order, since it
 takes the devices alike, and the design it finds for k = 16 holds lambda = 4 and 99% yield with the
@@ -181,8 +181,9 @@ against 99.92%, 99.93% and 99.93% before; with 10,000 draws a yield near 99.93% 
 error of 0.03 points). No design was refused for its confidence with the factors. k = 14 and 15
 gave no design before their stacks were weighed, at the screen or at the stacks' budget. Their
 screens take the devices alike; with the factors the stacks spread wider, which is expected to
-lower a screen's yield, not to raise it. The screens were not run again with the factors. ``make size-checks`` holds the weighted
-spreads of the stacks of 27 and of 3 to the kit's Monte Carlo (section Checks).
+lower a screen's yield, not to raise it. The screens were not run again with the factors.
+``make size-checks`` holds the weighted spreads of the stacks of 27 and of 3 to the kit's Monte
+Carlo (section Checks).
 
 Search
 ------

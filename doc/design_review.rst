@@ -74,9 +74,9 @@ Review of the architecture
        source array). ``make design`` commits no design file whose checks fail. The check runs in
        ``make size-checks`` rather than in pytest, since it needs the kit and the sized design. The
        sigma rows are printed by the mc bench: on the core's schematic, 200 runs at tt give a
-       standard deviation of zsig of 0.885 to 1.106 for all 16 sources, with the stacks' spreads
-       from their devices' weights (``make mc``, seeds 1 to 200, 2026-12-21, design note Core
-       schematic and the Monte Carlo bench).
+       standard deviation of zsig of 0.884 to 1.106 for all 16 sources, with the stacks' spreads
+       from their devices' weights (``make mc``, seeds 1 to 200, 2026-12-21, and signoff's spec
+       check in the CI run of 2026-12-21, design note Core schematic and the Monte Carlo bench).
    * - R4
      - With its body on the VDD n-well (about 1.8 V of body bias) the on switch stays saturated.
        Rout is then 52 MOhm with a 2 um cascode and 13.7 MOhm with 0.4 um, so the short-cascode
@@ -125,8 +125,8 @@ Review of the architecture
        tt, fixed seeds, within 5%: -0.95% and -1.07% in its run of 2026-12-21, against -7.94% and
        -5.11% with the devices taken alike. It also holds the unit cell and the shortest and
        longest stacks to a kit Monte Carlo of 400 sources each at tt and at ff_cold, within 15%:
-       at most 5.68% (the stack of 2 at tt). On the core's schematic the sigma_lsb rows give 0.885
-       to 0.995 for the seven stacks, 200 runs at tt (``make mc``, 2026-12-21); section Results on
+       at most 5.68% (the stack of 2 at tt). On the core's schematic the sigma_lsb rows give 0.884
+       to 0.996 for the seven stacks, 200 runs at tt (``make mc``, 2026-12-21); section Results on
        the schematic of note Core schematic and the Monte Carlo bench discusses why they lie below
        1.
    * - R6

@@ -569,9 +569,9 @@ the drain 10 mV either side, together with its source device alone at the predic
 The kit's Monte Carlo draws 400 references (92 cells and the level shift, IREF from an ideal
 source), each with one unit cell and one unit cell drawn without mismatch (the kit's ``mm_ok=0``),
 two references to a run of at most 400 devices, each run with its own fixed seed. The cell without
-mismatch moves with the reference's VB and VC alone, so its spread is s_ref itself, measured
-without the fit. Both figures come from 400 samples, with a standard error of 3.5% against the 15%
-limit. Until the run of 2026-12-20, a copy of the reference's 92 cells stood in place of the cell without
+mismatch moves with the reference's VB and VC alone, so its spread is s_ref itself, measured without
+the fit. Both figures come from 400 samples, with a standard error of 3.5% against the 15% limit.
+Until the run of 2026-12-20, a copy of the reference's 92 cells stood in place of the cell without
 mismatch and spread by sqrt(2) s_ref. That copy doubled the devices of every reference to 371 and
 cost about 4.2 s a run on one core, some 1700 CPU-s for the 400 runs; it gave s_ref +1.80% and the
 unit cell +1.40% on the same design. Each run starts from the sizer's VB and VC, which spares it
@@ -670,38 +670,51 @@ Cost
 
 Both commands count the runs and the processor seconds of every stage, ngspice and the worker
 processes included, and print them at the end of their reports (``build/design/cost.rst`` and
-``build/design/checks/cost.rst``). The tables below come from one run of each on two cores
-(``taskset -c 0,1``) on 2026-12-20, the runs of the tables above. For the stages in the sizer's
-own process the runs are the unit-cell trials at every corner, the search rounds and the designs
-whose devices were sized. ``make size`` took 2 min 3 s and ``make size-checks`` 5 min 18 s there.
+``build/design/checks/cost.rst``). The tables below come from the CI run of commit 8cb5401 on a
+clean clone on two cores (``taskset -c 0,1``) on 2026-12-21, which wrote the committed design file
+and the check figures above again. For the stages in the sizer's own process the runs are the
+unit-cell trials at every corner, the search rounds and the designs whose devices were sized.
+``make size`` took 2 min 55 s and ``make size-checks`` 6 min 44 s there, against their budgets of 5
+and 15 CPU-min in the architecture's section Budgets of the flow.
 
-.. table:: Cost of make size on two cores (2026-12-20)
+.. table:: Cost of make size on two cores (CI run of 2026-12-21)
 
    ======================  ====  =======
    stage                   runs  CPU (s)
    ======================  ====  =======
-   unit cells              1440  2.7
-   ratios and candidates   1     9.4
-   screens                 236   43.2
-   stacks                  113   43.5
-   full judgements         3     6.9
-   judgements with stacks  3     6.3
-   devices                 1     13.1
-   report and plots        0     3.6
-   total                   1797  128.6
+   unit cells              1440  4.8
+   ratios and candidates   1     15.1
+   screens                 236   66.4
+   stacks                  113   48.5
+   stack weights           10    23.6
+   full judgements         3     8.9
+   judgements with stacks  3     10.7
+   devices                 1     15.3
+   report and plots        0     3.9
+   total                   1807  197.2
    ======================  ====  =======
 
-.. table:: Cost of make size-checks on two cores (2026-12-20)
+.. table:: Cost of make size-checks on two cores (CI run of 2026-12-21)
 
    ================================  ====  =======
    stage                             runs  CPU (s)
    ================================  ====  =======
-   kit Monte Carlo of the spread     78    158.4
-   unit cell at every corner         5     0.6
-   kit Monte Carlo of the reference  200   459.8
+   kit Monte Carlo of the spread     78    171.0
+   kit Monte Carlo of two stacks     77    295.6
+   unit cell at every corner         5     0.5
+   kit Monte Carlo of the reference  200   312.3
    report                            0     0.0
-   total                             283   618.8
+   total                             360   779.4
    ================================  ====  =======
+
+The run of 2026-12-20 on two cores, before the stacks were weighed, took 128.6 CPU-s for ``make
+size`` and 618.8 CPU-s for ``make size-checks``. The weight runs add 23.6 CPU-s to the sizing; the
+rest of its rise, about 45 CPU-s, lies in stages that this change left as they were (the screens
+took 66.4 CPU-s against 43.2); the screens took 68.4 to 73.1 CPU-s in the four other runs of ``make
+size`` of 2026-12-21 (three on six cores, one on two cores beside other work). The check of two
+stacks adds 295.6 CPU-s to the checks, and the start of the reference check at the sizer's VB and VC
+takes about 120 CPU-s from it (464.5 against 344.3 CPU-s in two runs on six cores, section Checks);
+without that start the checks would come to about 900 CPU-s, their whole budget.
 
 Before the screen came ahead of the stacks, ``make size`` held its checks as well and took 2817 s of
 user and 56 s of system time on eight cores (8 min 23 s, one run of 2026-12-20 that wrote the

@@ -653,8 +653,10 @@ Limits of the model
 - A stack's factor comes from small-signal weights at the nominal operating point. The kit's
   Monte Carlo above holds it within 1.1% for the stacks of 27 and 3 at tt only; at the other
   corners it rests on the weight runs and on the 400-sample check at ff_cold.
-- The search walks and screens its candidates with the devices of a stack taken alike; only the
-  design it finds for each k is held to lambda and to the yield with the factors.
+- The search builds its ratios, walks its unit cells and screens its candidates with the devices of
+  a stack taken alike; only the design it finds for each k is held to lambda and to the yield with
+  the factors. Ratios built with the factors could take other stack lengths; that was not run. The
+  design found here holds lambda with the factors.
 - The unit cell's gm/ID and spread are taken at VSD = 0.45 V at every corner, and so are the
   stacks' ratio errors and weights; the bias puts the source devices at 0.331 V (sf_hot) to
   0.527 V (fs_cold).

@@ -501,13 +501,8 @@ def fake_stack_errors(designs, corners, *rest, **keywords):
 
 
 def fake_weights(factor=1.05):
-    calls = []
-
-    def weigh(designs, places):
-        calls.append(([design.unit for design in designs], tuple(places)))
-        return [[{source.stack: factor for source in design.ratios.sources if source.stack}] * len(places)
-                for design in designs]
-    return weigh, calls
+    """The sizer's weigher: every stack's factor, in the shape of fake_stacks' errors."""
+    return fake_stacks(factor)
 
 
 def fake_stack_weights(designs, corners, *rest, **keywords):

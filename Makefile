@@ -26,7 +26,7 @@ DESIGN := design/dac10.json
 TEMPLATES := $(wildcard dacres/templates/*.j2)
 BENCHES := mc fullscale rout noise compliance
 
-.PHONY: all venv tables mismatch size size-checks design views schematics netlists layout gradients char mc superposition benches test signoff clean
+.PHONY: all venv tables mismatch size size-checks design views schematics netlists layout gradients char mc superposition benches postlayout test signoff clean
 
 all: tables mismatch size size-checks views netlists layout gradients char
 
@@ -120,7 +120,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 # LAYOUT
 # The unit cell, the switch pair and the source array, whose placement dacres views writes.
-LAYOUTS := $(CELLS) dac10_csa
+LAYOUTS := $(CELLS) dac10_csa dac10_core
 
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
@@ -156,8 +156,10 @@ char: build/xschem/dac10_unit.spice build/xschem/dac10_switch.spice | $(VENV_STA
 RUNS ?= 40
 SEED ?= 1
 CORNERS ?= tt ss_hot ff_cold
-mc: build/xschem/dac10_core.spice | $(VENV_STAMP)
-	$(DACRES) mc --design $(DESIGN) --netlist build/xschem/dac10_core.spice --deck benches/mc.sp \
+# MC_NETLIST=build/extracted/dac10_core.spice runs it on the extracted core, as signoff judges it.
+MC_NETLIST ?= build/xschem/dac10_core.spice
+mc: $(MC_NETLIST) | $(VENV_STAMP)
+	$(DACRES) mc --design $(DESIGN) --netlist $(MC_NETLIST) --deck benches/mc.sp \
 		--runs $(RUNS) --seed $(SEED) --corners $(CORNERS) --out build/mc
 
 # Every corrected code of one sample at transistor level against the sum of its per-source
@@ -172,6 +174,18 @@ superposition: build/xschem/dac10_core.spice | $(VENV_STAMP)
 # and the noise against the sum of the device contributions that ngspice reports.
 benches: build/xschem/dac10_core.spice | $(VENV_STAMP)
 	$(DACRES) benches --design $(DESIGN) --netlist build/xschem/dac10_core.spice --benches benches --out build/benches
+
+# THE EXTRACTED CORE
+# signoff's own extraction of dac10_core (Magic, parasitics "rc"), as the spec rows are judged
+# on it, and each source's nominal current on it against the schematic's at every corner: the
+# change of every redundancy against its share eps_sys alpha_j of the margin. It fails beyond it.
+build/extracted/dac10_core.spice: build/gds/dac10_core.gds $(SCHEMATICS:%=build/xschem/%.spice) signoff/dac10.toml
+	signoff extract signoff/dac10.toml dac10_core
+	@test -s $@ || { echo "extract: signoff wrote no $@" >&2; exit 1; }
+
+postlayout: build/extracted/dac10_core.spice build/xschem/dac10_core.spice | $(VENV_STAMP)
+	$(DACRES) postlayout --design $(DESIGN) --limits signoff/dac10.limits.toml --deck benches/mc.sp \
+		--schematic build/xschem/dac10_core.spice --extracted build/extracted/dac10_core.spice --out build/postlayout
 
 test: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q -rx

@@ -35,7 +35,7 @@ def render(design_path):
         "reference_cells": core.reference_cells,
         **_array(core),
         "switches": [{"index": source.index, "name": _bus(f"xw{source.index}", source.switch_pairs),
-                      "x": 200 * source.index} for source in core.sources],
+                      "pairs": source.switch_pairs, "x": 200 * source.index} for source in core.sources],
         "drains": [f"D{index}" for index in reversed(range(core.k))],
     }
     views = {f"xschem/{name}.sch": environment.get_template(f"{name}.sch.j2").render(values) for name in CELLS}

@@ -3,6 +3,7 @@ source $here/devices.tcl
 source $here/dac10_unit.tcl
 source $here/dac10_switch.tcl
 source $here/dac10_csa.tcl
+source $here/dac10_core.tcl
 
 # Each cell goes to build/gds/CELL.gds and build/mag/CELL.mag.
 proc write_cell {name body} {
@@ -40,5 +41,9 @@ write_cell dac10_switch {
 write_cell dac10_csa {
     dac10_csa $array_rows $array_columns $array_pitch_x $array_pitch_y $array_placement \
         $unit_source_l $unit_cascode_l $unit_source_w $array_currents
+}
+write_cell dac10_core {
+    dac10_core $switch_w $switch_l $switch_fingers $switch_pairs $switch_body $bias_reference_cells \
+        $shift_w $shift_l $shift_fingers $array_pitch_x $array_pitch_y
 }
 quit -noprompt

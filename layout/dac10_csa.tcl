@@ -11,6 +11,7 @@ namespace eval csa {
     variable ring_w      0.5    ;# n-tap and p-tap rings
     variable well_over   0.62   ;# n-well past the n-tap ring, and n-well to the p-tap ring (NW.f1)
     variable via_in      0.2    ;# centre of a bridge's via1 inside the used cell next to it
+    variable drawn       {}     ;# the drawn array's size, buses, straps and ring, for the core
 }
 
 # Lines of a row of height wf + 2 well_over, as dac10_unit draws them.
@@ -240,6 +241,7 @@ proc dac10_csa {rows columns pitch_x pitch_y placement source_l cascode_l wf cur
         lassign [dict get $buses $source] x0 x1
         lappend widths [format %.2f [expr {$x1 - $x0}]]
     }
+    set csa::drawn [dict create width $width height $height buses $buses straps $straps ring $ring unit_d $unit_d wf $wf]
     puts "layout: dac10_csa drain buses of sources [lsort -integer [dict keys $buses]], $widths um wide"
     puts "layout: dac10_csa has [llength $straps] VDD straps of $csa::strap_w um on metal4"
 }

@@ -86,7 +86,7 @@ def build_layout(folder, params, placement=None):
 def test_layout_from_params(tmp_path):
     result = build_layout(tmp_path, render(DESIGN)["layout/params.tcl"])
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    for cell in ("dac10_unit", "dac10_switch", "dac10_csa"):
+    for cell in ("dac10_unit", "dac10_switch", "dac10_csa", "dac10_core"):
         assert (tmp_path / f"build/gds/{cell}.gds").stat().st_size > 1000
         assert f"layout: {cell} is " in result.stdout
     assert "layout: dac10_csa drain buses of sources " + " ".join(map(str, range(16))) + "," in result.stdout
@@ -104,6 +104,14 @@ def test_layout_refuses_a_strip_it_cannot_draw(tmp_path, old, new, message):
     result = build_layout(tmp_path, params.replace(old, new))
     assert result.returncode != 0
     assert message in result.stdout + result.stderr
+
+
+def test_core_refuses_switch_bodies_off_vdd(tmp_path):
+    params = render(DESIGN)["layout/params.tcl"]
+    assert "set switch_body vdd\n" in params
+    result = build_layout(tmp_path, params.replace("set switch_body vdd\n", "set switch_body source\n"))
+    assert result.returncode != 0
+    assert "draws the switch bodies on VDD, not on source" in result.stdout + result.stderr
 
 
 def test_switch_pair_of_two_fingers(tmp_path):

@@ -34,7 +34,10 @@ RAMP = (0.0, 0.0, 0.0, 0.02, 0.05, 0.09, 0.13, 0.17, 0.21, 0.25, 0.29, 0.33, 0.4
 # less than 1e-7 of the source (doc/core.rst); each run measures the last source at both.
 OFF_STEP_V = 1.2
 CODE_STEPS = 4                 # points from one code to the next in the superposition check's code sweep
-MC_OPTIONS = "klu reltol=1e-4 abstol=1e-14 vntol=1e-6"
+# On the extracted core KLU's default pivot threshold (1e-3) let a pivot at a stack's inner node
+# fall to zero at the first states, and every fallback after it failed; pivrel 0.5 keeps the
+# sweep in Newton at every corner (note Core layout and extraction, section Benches on the extracted core).
+MC_OPTIONS = "klu reltol=1e-4 abstol=1e-14 vntol=1e-6 pivrel=0.5"
 
 
 # DECK

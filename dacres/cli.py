@@ -93,6 +93,17 @@ def main(argv=None):
     gradients.add_argument("--plots", default="build/plots/gradients.png", help="plot of the errors of every source")
     gradients.add_argument("--map", default="build/plots/placement.png", help="map of both placements")
 
+    postlayout = commands.add_parser("postlayout", help="each source's nominal current on the extracted core against "
+                                                        "the schematic's, and the change of every redundancy against eps_sys")
+    postlayout.add_argument("--design", default="design/dac10.json")
+    postlayout.add_argument("--limits", default="signoff/dac10.limits.toml")
+    postlayout.add_argument("--deck", default="benches/mc.sp")
+    postlayout.add_argument("--schematic", default="build/xschem/dac10_core.spice")
+    postlayout.add_argument("--extracted", default="build/extracted/dac10_core.spice")
+    postlayout.add_argument("--corners", nargs="+", help="corners to run (default: every locked corner)")
+    postlayout.add_argument("--out", default="build/postlayout")
+    postlayout.add_argument("--jobs", type=int, default=0, help="worker processes (0: one per core)")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "views":
@@ -111,6 +122,8 @@ def main(argv=None):
             from .bench import superposition_main as command
         elif args.command == "benches":
             from .fullscale import benches_main as command
+        elif args.command == "postlayout":
+            from .postlayout import main as command
         elif args.command == "gradients":
             from .gradients import main as command
         else:

@@ -59,12 +59,13 @@ built, with its reason.
 | `make views` | from the design file `design/dac10.json` into `build/views/`: the schematics of the unit cell, the switch pair, the source array `dac10_csa` and the core `dac10_core`, the symbols of the last two, the layout parameters, the placement of the source array (`placement.tcl`, and `placement.txt` as a map) and the five benches (mc, fullscale, rout, noise, compliance) |
 | `make schematics` | copies the generated schematics and symbols into `xschem/` and the benches into `benches/`, where they are committed |
 | `make netlists` | SPICE netlists of the schematics into `build/xschem/` (xschem with the kit's xschemrc) |
-| `make layout` | GDS and .mag of the unit cell, the switch pair and the source array `dac10_csa` into `build/gds/` and `build/mag/` (Magic in batch), the array from the placement that `make views` writes; the core has no layout yet |
+| `make layout` | GDS and .mag of the unit cell, the switch pair, the source array `dac10_csa` and the core `dac10_core` into `build/gds/` and `build/mag/` (Magic in batch), the array from the placement that `make views` writes |
 | `make gradients` | the ratio error of every source under linear and quadratic gradients of 1% across the array, for the array's placement and a row-by-row one, against the sizer's eps_sys, into `build/gradients/`, with plots of the errors and of both placements in `build/plots/` |
 | `make char` | unit current, sub-unit ratios and switch drop at the five locked corners into `build/char/` |
-| `make mc RUNS=N SEED=S` | the mc bench on the core's schematic over the kit's mismatch, N runs from seed S (default 40 from 1) at tt, ss_hot and ff_cold (`CORNERS=...`), with the same figures as signoff, the spread of every source, the leakage taken out of every source, each run's Newton iterations and CPU-s (reading the netlist and solving apart) and every run that fell back to ngspice's gmin or source stepping, into `build/mc/`, and a plot of the spreads into `build/plots/mc_spread.png` |
+| `make mc RUNS=N SEED=S` | the mc bench on the core's schematic (or on the extracted core with `MC_NETLIST=build/extracted/dac10_core.spice`) over the kit's mismatch, N runs from seed S (default 40 from 1) at tt, ss_hot and ff_cold (`CORNERS=...`), with the same figures as signoff, the spread of every source, the leakage taken out of every source, each run's Newton iterations and CPU-s (reading the netlist and solving apart) and every run that fell back to ngspice's gmin or source stepping, into `build/mc/`, and a plot of the spreads into `build/plots/mc_spread.png` |
 | `make superposition` | every code of the pre-correction of one sample (tt, seed 1) at transistor level against the sum of its per-source currents, within 0.01 LSB, into `build/superposition/` |
 | `make benches` | the fullscale, rout, noise and compliance benches on the core's schematic at the five locked corners against the sizer's predictions, and their second checks at tt (Rout against a 1 Hz small-signal run, noise against the sum of the device contributions), into `build/benches/`, with a plot of the compliance sweeps in `build/plots/compliance.png` |
+| `make postlayout` | signoff's extraction of `dac10_core` with parasitics "rc" into `build/extracted/`, and the mc bench without mismatch on it and on the schematic at the five locked corners: each source's current against the schematic's and the sizer's, and the change of every redundancy against its share of the systematic margin eps_sys, into `build/postlayout/`; it fails where a change exceeds that share |
 | `make signoff` | the sign-off run |
 
 ## Folders
@@ -75,7 +76,7 @@ built, with its reason.
 | `design/` | `dac10.yaml` (sizer settings) and `dac10.json` (the sized design, generated and committed) |
 | `xschem/` | the unit cell's and the switch pair's symbols, and the generated schematics and symbols |
 | `benches/` | the mc bench and the four full-scale benches, generated from the design file |
-| `layout/` | Magic Tcl that draws the cells and the source array |
+| `layout/` | Magic Tcl that draws the cells, the source array and the core |
 | `signoff/` | `dac10.toml`, the copy of the locked limits, and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs that the project writes, `tests/fixtures/` data taken from the references and `tests/faults/` deliberate test bugs as patches |
 | `doc/` | design notes and the design-review table |

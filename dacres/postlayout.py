@@ -100,30 +100,32 @@ def report(results, eps_sys, design, netlists):
              f"worst ratio {worst.worst_ratio:.3f} (source {worst.worst} at {worst.name}); the margin holds "
              + ("at every corner" if worst.worst_ratio <= 1 else "NOT at every corner"), ""]
     for result in results:
-        outcome = result.outcome
         lines += [f"{result.name}: full scale {sum(result.schematic_ua) / 1e3:.6f} mA on the schematic, "
                   f"{sum(result.extracted_ua) / 1e3:.6f} mA extracted ({result.full_scale_change * 100:+.3f}%)",
                   "  source  design (uA)  schematic (uA)  extracted (uA)  change (%)  e_j (%)  dr_j (LSB)  "
                   "eps_sys alpha_j (LSB)  ratio"]
-        for index in range(len(outcome.alphas)):
-            ratio = outcome.ratios[index]
-            lines.append(f"  {index:6d}  {result.design_ua[index]:11.5g}  {result.schematic_ua[index]:14.6g}  "
-                         f"{result.extracted_ua[index]:14.6g}  {outcome.gbar[index] * 100:10.4f}  "
-                         f"{outcome.errors[index] * 100:7.4f}  {outcome.changes[index]:10.6f}  "
-                         f"{eps_sys * outcome.alphas[index]:21.6f}  " + ("    -" if ratio is None else f"{ratio:5.3f}"))
+        for row in source_rows(result, eps_sys):
+            index, _, design, schematic, extracted, change, error, dr, margin, ratio = row
+            lines.append(f"  {index:6d}  {design:11.5g}  {schematic:14.6g}  {extracted:14.6g}  {change * 100:10.4f}  "
+                         f"{error * 100:7.4f}  {dr:10.6f}  {margin:21.6f}  "
+                         + ("    -" if ratio is None else f"{ratio:5.3f}"))
     return lines
+
+
+def source_rows(result, eps_sys):
+    """(source, alpha, design, schematic and extracted current, change, e_j, dr_j, margin share, ratio)."""
+    outcome = result.outcome
+    return [(index, alpha, result.design_ua[index], result.schematic_ua[index], result.extracted_ua[index],
+             outcome.gbar[index], outcome.errors[index], outcome.changes[index], eps_sys * alpha,
+             outcome.ratios[index]) for index, alpha in enumerate(outcome.alphas)]
 
 
 def csv_rows(results, eps_sys):
     rows = ["corner,source,alpha_lsb,design_ua,schematic_ua,extracted_ua,change,error,dr_lsb,margin_lsb,ratio"]
     for result in results:
-        outcome = result.outcome
-        for index, alpha in enumerate(outcome.alphas):
-            ratio = outcome.ratios[index]
-            rows.append(f"{result.name},{index},{alpha:.10g},{result.design_ua[index]:.10g},"
-                        f"{result.schematic_ua[index]:.10g},{result.extracted_ua[index]:.10g},"
-                        f"{outcome.gbar[index]:.10g},{outcome.errors[index]:.10g},{outcome.changes[index]:.10g},"
-                        f"{eps_sys * alpha:.10g}," + ("" if ratio is None else f"{ratio:.10g}"))
+        for row in source_rows(result, eps_sys):
+            rows.append(f"{result.name},{row[0]}," + ",".join(f"{value:.10g}" for value in row[1:-1]) + ","
+                        + ("" if row[-1] is None else f"{row[-1]:.10g}"))
     return rows
 
 

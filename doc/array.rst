@@ -115,8 +115,8 @@ extraction rules), shows where it matters. Along a row between two straps (15 um
 metal3 in parallel, 1.05 uA per um of row) the drop is 2 uV at most. Each strap carries about one
 sixth of the full scale over 94 um. Fed at one end it would drop 0.43 mV to the other, about 0.4%
 of a source's current at gm/ID = 10 and close to eps_sys. Fed at both ends it drops 0.11 mV. The
-core's grid on the upper metals must therefore feed every strap along its length. The drop after
-extraction is checked with the core's layout.
+core's grid on the upper metals must therefore feed every strap along its length, as the core's
+metal5 stripes do (note Core layout and extraction).
 
 Guard ring
 ----------
@@ -171,5 +171,5 @@ The tests build the array from the placement, and refuse a placement row that fi
 of slots, an unknown kind of item, a wrong count of rows, a row pitch other than the unit cell's
 height, and a row with cells of eight sources (a row with seven builds).
 
-Not covered here: the array inside the core, the extraction with wire resistance and the drop on
-VDD after it, which come with the core's layout.
+The array inside the core, its extraction with wire resistance and the drop on VDD after it are
+in the note Core layout and extraction.

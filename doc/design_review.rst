@@ -162,8 +162,11 @@ Review of the architecture
        p-tap ring outside the n-well is the array's only substrate tie and carries VSS. signoff's
        drc (LU.a included) and lvs pass on dac10_csa (run in the work tree of 2026-12-21, note
        Source array layout), and the fault ``guard_ring_removed``, the array drawn without its
-       rings, fails lvs on the lost port VSS. The p-tap near N+ in the bias (LU.b) comes with the
-       bias layout of issue 11 (Core layout, extraction and post-layout sign-off).
+       rings, fails lvs on the lost port VSS. Core: built. The bias of dac10_core is PMOS only,
+       its level shift in an n-well of its own on VB with an n-tap between every two strips, so it
+       holds no N+ diffusion outside an n-well and LU.b has nothing to hold (the kit's KLayout deck
+       has no LU.b rule either). signoff's drc and lvs pass on dac10_core (note Core layout and
+       extraction).
    * - R8
      - The min-to-max swap in the worst-case confidence could not fail the redundancy row. With the
        ratios rebuilt at each unit area, every source meets lambda by construction and min or max

@@ -91,6 +91,22 @@ def test_layout_from_params(tmp_path):
         assert f"layout: {cell} is " in result.stdout
     assert "layout: dac10_csa drain buses of sources " + " ".join(map(str, range(16))) + "," in result.stdout
 
+    # The core's ports in the schematic's order, each labelled on metal in the top cell, and VB named
+    labels, order = {}, {}
+    lines = (tmp_path / "build/mag/dac10_core.mag").read_text().splitlines()
+    for line, after in zip(lines, lines[1:] + [""]):
+        if line.startswith("rlabel "):
+            fields = line.split()
+            labels[fields[-1]] = fields[1]
+            if after.startswith("port "):
+                order[int(after.split()[1])] = fields[-1]
+    expected = ["VDD", "VSS", "IREF", *(f"SP[{index}]" for index in range(15, -1, -1)),
+                *(f"SN[{index}]" for index in range(15, -1, -1)), "OUTP", "OUTN"]
+    assert sorted(order) == list(range(1, len(expected) + 1))
+    assert [order[index] for index in sorted(order)] == expected
+    assert all(labels[name].startswith("metal") for name in expected)
+    assert labels["VB"] == "metal2" and "VB" not in order.values()
+
 
 @pytest.mark.parametrize("old, new, message", [
     ("set unit_cascode_w 5\nset unit_cascode_l 0.4\nset unit_cascode_fingers 1",

@@ -52,7 +52,7 @@ The 92 reference cells are unit cells in four rows of 23, with the same lines as
 Each cell's drain is on VB and its cascode gate on IREF (VC), as in the schematic. The level shift
 from VB down to IREF (3090/0.4 um) has its own n-well on VB, 2 um from the VDD well (NW.b1 asks
 1.8 um). It is drawn as 6 rows of three strips of 35, 34 and 34 fingers, with an n-tap on VB between
-every two strips and at both ends, so that every P+ diffusion lies within 14 um of a tie (LU.a).
+every two strips and at both ends, so that every P+ diffusion lies within 15 um of a tie (LU.a).
 
 VB carries no current to the array's gates, but the reference current (359.4 uA) flows from the
 reference drains to the level shift. The two are kept apart, so that this current sets up no drop
@@ -112,6 +112,9 @@ tree of commit e988654 (2026-12-21) gives for ``dac10_core``:
   parallel devices (the level shift's 618 fingers into one, for instance).
 - pex: 2934 fF of wiring capacitance.
 
+The whole ``signoff run`` of the 2-core CI run of commit 9d99243 gave the same and passed every
+check, the spec rows on the extracted core included (below).
+
 ``signoff extract signoff/dac10.toml dac10_core`` writes a flat netlist of 1622 devices (the 152
 dummies and the level shift's 618 fingers among them), 17093 resistors and 11208 capacitors.
 ngspice solves 15999 equations for it in the mc bench.
@@ -145,7 +148,71 @@ bench, section Cost), with 6467 equations (DACRES architecture, section Budgets 
 Figures after extraction
 ------------------------
 
-FIGURES
+signoff's spec check of the 2-core CI run of commit 9d99243 (2026-12-21, clean clone, ``taskset
+-c 0,1``) judged every row on the extracted core, and all hold. The schematic's figures beside them
+are those of ``signoff sim signoff/dac10.toml BENCH --schematic`` for the four full-scale benches
+and of ``dacres mc`` on the schematic for the mc rows (seeds 1 to 40 at each corner, and 1 to 200 at
+tt for the sigma rows, signoff's own samples), all run on 2026-12-21 with the decks committed here.
+
+.. table:: Spec rows on the schematic and on the extracted core
+
+   ===================  =======  =========  =========  ====================
+   row                  corner   schematic  extracted  limit
+   ===================  =======  =========  =========  ====================
+   redundancy (LSB)     tt       0.0084     0.0068     at least 0
+   redundancy (LSB)     ss_hot   0.0088     0.0075     at least 0
+   redundancy (LSB)     ff_cold  0.0082     0.0062     at least 0
+   linearity            all      1.000      1.000      at least 0.95
+   inl_worst (LSB)      tt       0.3366     0.3059     at most 0.5 (stretch)
+   inl_worst (LSB)      ss_hot   0.3331     0.3053     at most 0.5 (stretch)
+   inl_worst (LSB)      ff_cold  0.4030     0.3334     at most 0.5 (stretch)
+   dnl_worst (LSB)      tt       0.3890     0.4050     at most 0.5 (stretch)
+   dnl_worst (LSB)      ss_hot   0.4405     0.3952     at most 0.5 (stretch)
+   dnl_worst (LSB)      ff_cold  0.3365     0.3857     at most 0.5 (stretch)
+   sigma rows           tt       0.884 to   0.894 to   0.75 to 1.25
+                                 1.106      1.041
+   fullscale (mA)       tt       0.99781    1.00071    0.9 to 1.1
+   fullscale (mA)       ss_hot   0.99792    1.00029    0.9 to 1.1
+   fullscale (mA)       ff_cold  0.99791    1.00128    0.9 to 1.1
+   fullscale (mA)       sf_hot   0.99865    1.00108    0.9 to 1.1
+   fullscale (mA)       fs_cold  0.99763    1.00089    0.9 to 1.1
+   rout (MOhm)          tt       51.393     50.642     at least 1
+   rout (MOhm)          ss_hot   26.719     26.277     at least 1
+   rout (MOhm)          ff_cold  59.928     59.102     at least 1
+   rout (MOhm)          sf_hot   18.382     18.107     at least 1
+   rout (MOhm)          fs_cold  73.929     72.961     at least 1
+   noise (pA/rtHz)      tt       25.794     26.369     at most 30
+   noise (pA/rtHz)      ss_hot   27.151     27.632     at most 30
+   noise (pA/rtHz)      ff_cold  24.332     24.964     at most 30
+   noise (pA/rtHz)      sf_hot   27.299     27.801     at most 30
+   noise (pA/rtHz)      fs_cold  24.201     24.798     at most 30
+   compliance (V)       tt       2.6588     2.6464     none (stretch)
+   compliance (V)       ss_hot   2.3182     2.3068     none (stretch)
+   compliance (V)       ff_cold  2.9653     2.9539     none (stretch)
+   compliance (V)       sf_hot   2.4413     2.4374     none (stretch)
+   compliance (V)       fs_cold  2.6219     2.6090     none (stretch)
+   ===================  =======  =========  =========  ====================
+
+The full-scale figures move by little, and every row keeps its margin:
+
+- Full scale rises by 0.24% to 0.34%, through the reference's lower VDD (section Systematic margin
+  after extraction).
+- Compliance falls by 4 to 13 mV, the drop of 1 mA on 4 to 13 Ohm. For scale, the OUTP line across
+  the switch row alone is 8.1 Ohm from end to end (92.6 squares of metal3 at 88 mOhm).
+- Rout falls by 1.3% to 1.7% and noise rises by 1.8% to 2.6%. Neither change was taken apart here:
+  the checks by part of ``make benches`` name devices by their schematic instances, which the
+  extracted netlist does not keep. The worst corners stay sf_hot for both, 18.1 MOhm against the
+  row's 1 MOhm and 27.80 against 30 pA/rtHz.
+
+The mc rows cannot be compared sample by sample. The kit draws a device's mismatch as ngspice reads
+the netlist, and the extracted netlist lists the devices in another order than the schematic, so a
+seed gives another draw: source 7 of seed 1 at tt reads 10.3% higher on the extracted core than on
+the schematic, 3.3 of its predicted sigma. As sets of 40 and 200 draws the two agree, and every
+sample holds the redundancy and linearity rows on both. The least redundancy stays r_1 = I_0 - I_1,
+which the sizer sets to about 0.01 LSB.
+
+The schematic's mc figures above, made with pivrel 0.5, are those of the table in the note Core
+schematic and the Monte Carlo bench (made with KLU's default threshold) in every printed digit.
 
 Systematic margin after extraction
 ----------------------------------
@@ -186,3 +253,37 @@ than the cells. The spread over the array is about 0.03 mV, ten times below the 
 strap fed at both ends (note Source array layout), since the stripes feed every strap along its
 length. The full scale stays within 0.13% of 1 mA at every corner, against the row's 0.9 to 1.1
 mA, so the reference was not moved.
+
+Cost of the flow
+----------------
+
+The 2-core CI run of commit 9d99243 (2026-12-21, clean clone beside the project, ``taskset -c
+0,1``, empty HOME, nothing else running) took 3649 s and 6939 CPU-s (115.7 CPU-min), 1.9 cores
+busy on average. It ended 49 s past the 60 minutes that CI is allowed on 2 cores. Its stages against
+the budget table of the DACRES architecture (section Budgets of the flow):
+
+.. table:: Stages of the 2-core CI run of commit 9d99243
+
+   ====================================  ===========================  ==============
+   stage                                 measured                     budget
+   ====================================  ===========================  ==============
+   tests (765 and one listed miss)       115 s on one core            4 CPU-min
+   gm/ID tables                          about 180 s wall             7 CPU-min
+   mismatch fit                          113 s wall                   5 CPU-min
+   ``make size``                         105 CPU-s                    3.5 CPU-min
+   ``make size-checks``                  495 CPU-s                    14 CPU-min
+   DRC, LVS and extraction, four cells   115 s wall                   8 CPU-min
+   mc bench, 280 samples                 5002 s, 83.4 CPU-min         30 CPU-min
+   full-scale benches, five corners      375 s, 6.3 CPU-min           5 CPU-min
+   faults (two layout faults)            44 s wall                    25 CPU-min
+   whole CI                              3649 s, 115.7 CPU-min        3600 s, 105 CPU-min
+   ====================================  ===========================  ==============
+
+The mc bench and the full-scale benches are the sums of the times of signoff's run folders, each
+run on a core of its own. The mc bench took 12.0 to 23.8 s a sample (median 17.7 s) and is 72% of
+the run's CPU time; on the schematic it was 5.5 to 6.9 CPU-s a sample in the 2-core CI runs
+before (note Core schematic and the Monte Carlo bench, section Cost). The noise bench, which has no
+KLU, took 16.9 to 32.0 s a corner. The machine was faster in this run than in those before: the
+sizer took 105 CPU-s against 184 to 210. The mc bench and the full-scale benches miss their budgets,
+and so does the whole run; the cuts that bring it back within 60 minutes on 2 cores, with room for
+the required faults, are not taken here.

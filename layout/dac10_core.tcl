@@ -95,7 +95,7 @@ proc core::shift {x0 y0 w l fingers} {
         set taps [list [hv::ntap $x $y [expr {$y + $wf}]]]
         set sources {}
         set drains {}
-        set straps {}
+        set strap_x0 {}
         for {set index 0} {$index < $per_row} {incr index} {
             set count [lindex $counts [expr {$row * $per_row + $index}]]
             set x [expr {$x + $hv::contact + 2 * $hv::cont_diff + $core::tap_space}]
@@ -104,8 +104,9 @@ proc core::shift {x0 y0 w l fingers} {
             for {set column 0} {$column < [llength $columns]} {incr column} {
                 if {$column % 2} {lappend drains [lindex $columns $column]} else {lappend sources [lindex $columns $column]}
             }
-            set gates [dict get $strip gates]
-            lappend straps [expr {[lindex $gates 0] - 0.2}]
+            if {$strap_x0 eq {}} {
+                set strap_x0 [expr {[lindex [dict get $strip gates] 0] - 0.2}]
+            }
             set x [expr {[dict get $strip x1] + $core::tap_space}]
             lappend taps [hv::ntap $x $y [expr {$y + $wf}]]
         }
@@ -117,7 +118,7 @@ proc core::shift {x0 y0 w l fingers} {
         foreach cx [concat $taps $sources] {hv::via1 $cx {*}$vb}
         foreach cx $drains {hv::via1 $cx {*}$iref}
         lappend rows [dict create vb $vb iref $iref strap [dict get $strip strap_top] \
-            first_drain [tcl::mathfunc::min {*}$drains] last_tap [lindex $taps end] strap_x0 [lindex $straps 0]]
+            first_drain [tcl::mathfunc::min {*}$drains] last_tap [lindex $taps end] strap_x0 $strap_x0]
     }
     set x1 [expr {$right + $hv::well_over}]
     set y1 [expr {$y0 + 2 * $hv::well_over + ($shift_rows - 1) * $pitch + $wf}]

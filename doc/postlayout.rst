@@ -127,12 +127,23 @@ stack's inner node at the first state after the start, and gmin stepping, source
 ngspice's transient start all failed after it (tt, seed 1, and without mismatch too). A threshold
 of 1e-2 carried the same sample past the first states and failed at state 11; 0.1 finished with one
 singular-matrix warning in 484 Newton iterations; 0.5 and 1 finished in 223 iterations with no
-warning. The bench now sets ``pivrel=0.5``. The other decks were left as they were: the fullscale,
-rout and compliance sweeps (KLU) and the noise run (pivrel 1e-2, no KLU) reached their figures on
-the extracted core at all five corners. One stand-alone ``signoff sim`` of the compliance deck at
-sf_hot, made while three other extractions of the core ran at the same time, failed with ngspice's
-transient start; the same deck passed alone and in signoff's spec check, and the failure was not
-reproduced.
+warning. The bench now sets ``pivrel=0.5``.
+
+The fullscale, rout and compliance sweeps (KLU) reached their figures with the default threshold,
+but rout_dc did not hold from one extraction to the next. Magic's two extractions of the same layout
+in the CI runs of commits 9d99243 and bbe4c43 list the nets in another order, and with the default
+threshold rout_dc read 18.107 and 9.645 MOhm at sf_hot and 50.642 and 52.317 MOhm at tt. rout_dc is
+20 mV over the difference of two 1 mA currents, 0.4 nA at 50 MOhm, so it sees every error of the
+solve. With pivrel 0.5 the two netlists give rout_dc within 6e-5 of each other at every corner, and
+at tt and sf_hot within 0.05% of the 1 Hz small-signal Rout of the extracted core (50.646 and
+18.115 MOhm, the ac check of ``make benches`` run on the extracted netlist). Full scale and
+compliance agree within 5e-7 between the two netlists with it. The three sweeps now take pivrel 0.5
+too. The noise run (pivrel 1e-2, no KLU) gave the same figure on both netlists within 3e-10 and was
+left as it was.
+
+One stand-alone ``signoff sim`` of the compliance deck at sf_hot, made while three other
+extractions of the core ran at the same time, failed with ngspice's transient start; the same deck
+passed alone and in both CI runs, and the failure was not reproduced.
 
 The threshold picks pivots and leaves the solution to the bench's tolerances. On the same sample
 (tt, seed 1, extracted) the 16 currents of pivrel 0.5, of pivrel 1 and of ngspice's default solver
@@ -149,10 +160,13 @@ Figures after extraction
 ------------------------
 
 signoff's spec check of the 2-core CI run of commit 9d99243 (2026-12-21, clean clone, ``taskset
--c 0,1``) judged every row on the extracted core, and all hold. The schematic's figures beside them
-are those of ``signoff sim signoff/dac10.toml BENCH --schematic`` for the four full-scale benches
-and of ``dacres mc`` on the schematic for the mc rows (seeds 1 to 40 at each corner, and 1 to 200 at
-tt for the sigma rows, signoff's own samples), all run on 2026-12-21 with the decks committed here.
+-c 0,1``) judged every row on the extracted core, and all hold. Its rout figures are replaced below
+by those of the rout deck with pivrel 0.5 on the netlist that run extracted (section Benches on the
+extracted core); its full-scale and compliance figures are the same with it in their printed
+digits. The schematic's figures beside them are those of ``make benches`` for the four full-scale
+benches and of ``dacres mc`` on the schematic for the mc rows (seeds 1 to 40 at each corner, and 1
+to 200 at tt for the sigma rows, signoff's own samples), all run on 2026-12-21 with the decks
+committed here.
 
 .. table:: Spec rows on the schematic and on the extracted core
 
@@ -176,11 +190,11 @@ tt for the sigma rows, signoff's own samples), all run on 2026-12-21 with the de
    fullscale (mA)       ff_cold  0.99791    1.00128    0.9 to 1.1
    fullscale (mA)       sf_hot   0.99865    1.00108    0.9 to 1.1
    fullscale (mA)       fs_cold  0.99763    1.00089    0.9 to 1.1
-   rout (MOhm)          tt       51.393     50.642     at least 1
+   rout (MOhm)          tt       51.393     50.631     at least 1
    rout (MOhm)          ss_hot   26.719     26.277     at least 1
-   rout (MOhm)          ff_cold  59.928     59.102     at least 1
-   rout (MOhm)          sf_hot   18.382     18.107     at least 1
-   rout (MOhm)          fs_cold  73.929     72.961     at least 1
+   rout (MOhm)          ff_cold  59.913     59.123     at least 1
+   rout (MOhm)          sf_hot   18.382     18.108     at least 1
+   rout (MOhm)          fs_cold  73.929     72.953     at least 1
    noise (pA/rtHz)      tt       25.794     26.369     at most 30
    noise (pA/rtHz)      ss_hot   27.151     27.632     at most 30
    noise (pA/rtHz)      ff_cold  24.332     24.964     at most 30

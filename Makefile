@@ -119,7 +119,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "netlists: xschem wrote no subcircuit $* into $@" >&2; exit 1; }
 
 # LAYOUT
-# The unit cell, the switch pair and the source array, whose placement dacres views writes.
+# The unit cell, the switch pair, the source array, whose placement dacres views writes, and the core.
 LAYOUTS := $(CELLS) dac10_csa dac10_core
 
 layout: $(LAYOUTS:%=build/gds/%.gds)

@@ -143,7 +143,7 @@ left as it was.
 
 One stand-alone ``signoff sim`` of the compliance deck at sf_hot, made while three other
 extractions of the core ran at the same time, failed with ngspice's transient start; the same deck
-passed alone and in both CI runs, and the failure was not reproduced.
+passed alone and in every CI run, and the failure was not reproduced.
 
 The threshold picks pivots and leaves the solution to the bench's tolerances. On the same sample
 (tt, seed 1, extracted) the 16 currents of pivrel 0.5, of pivrel 1 and of ngspice's default solver

@@ -187,8 +187,18 @@ postlayout: build/extracted/dac10_core.spice build/xschem/dac10_core.spice | $(V
 	$(DACRES) postlayout --design $(DESIGN) --limits signoff/dac10.limits.toml --deck benches/mc.sp \
 		--schematic build/xschem/dac10_core.spice --extracted build/extracted/dac10_core.spice --out build/postlayout
 
+# Two workers, each every second test (tests/conftest.py, --shard), so that both cores of a
+# 2-core machine are busy; the second worker's report follows the first's, and either failing
+# fails the target.
 test: $(VENV_STAMP)
-	$(PYTHON) -m pytest -q -rx
+	@mkdir -p build/test
+	@echo "make test: two workers; the second's report follows the first's (build/test/worker1.log)"
+	@$(PYTHON) -m pytest -q -rx -p no:cacheprovider --shard=1/2 --basetemp=build/test/worker1 \
+		>build/test/worker1.log 2>&1 & second=$$!; \
+	$(PYTHON) -m pytest -q -rx --shard=0/2 --basetemp=build/test/worker0; first=$$?; \
+	wait $$second; status=$$?; \
+	echo "--- second worker"; cat build/test/worker1.log; \
+	test $$first -eq 0 && test $$status -eq 0
 
 signoff:
 	signoff run signoff/dac10.toml

@@ -44,12 +44,20 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGN
 everything that failed is listed in `signoff/pending`, which names every row, cell and fault not yet
 built, with its reason.
 
+## CI
+
+`bash .ci/run` on a fresh clone runs `make test`, then make's stages one by one, `make size-checks`
+beside `signoff run signoff/dac10.toml` (signoff reads nothing that it writes), then `make`, which
+finds nothing left to build, and prints `signoff/pending`; a failure of either fails it. Each step
+prints its wall and processor time as a line starting `ci:`; the design note Cost of the flow holds
+the measured runs against the budget of each stage.
+
 ## Make targets
 
 | Target | Does |
 |---|---|
 | `make` | gm/ID tables, mismatch fit, sizing and its checks, views, netlists, layouts, the gradient study and the characterisation |
-| `make test` | the tests (pytest), with the reason of every expected failure |
+| `make test` | the tests (pytest) in two workers, each every second test, so that both cores of a 2-core machine are busy; the second worker's report follows the first's (also in `build/test/worker1.log`), with the reason of every expected failure |
 | `make venv` | only the venv `.venv` with the package and its test extras |
 | `make tables` | gm/ID tables of `sg13_hv_nmos` and `sg13_hv_pmos` at the five locked corners into `build/tables/`, their check against direct operating points on the grid and between its lengths (`build/tables/check.txt`) and plots into `build/plots/` |
 | `make mismatch` | mismatch coefficients of both devices fitted from the kit's Monte Carlo at tt into `build/mismatch.json`, their check against the kit's own parameters and a geometry left out of the fit (`build/mismatch/check.txt`) and a plot into `build/plots/` |
@@ -79,4 +87,4 @@ built, with its reason.
 | `layout/` | Magic Tcl that draws the cells, the source array and the core |
 | `signoff/` | `dac10.toml`, the copy of the locked limits, and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs that the project writes, `tests/fixtures/` data taken from the references and `tests/faults/` deliberate test bugs as patches |
-| `doc/` | design notes and the design-review table |
+| `doc/` | design notes, the design-review table and the cost of the flow (note Cost of the flow) |

@@ -46,11 +46,10 @@ built, with its reason.
 
 ## CI
 
-`bash .ci/run` on a fresh clone runs `make test`, then make's stages one by one, `make size-checks`
-beside `signoff run signoff/dac10.toml` (signoff reads nothing that it writes), then `make`, which
-finds nothing left to build, and prints `signoff/pending`; a failure of either fails it. Each step
-prints its wall and processor time as a line starting `ci:`; the design note Cost of the flow holds
-the measured runs against the budget of each stage.
+`bash .ci/run` on a fresh clone runs `make test`, then make's stages one by one and `make` for the
+rest, then `signoff run signoff/dac10.toml`, and prints `signoff/pending`. Each step prints its
+wall and processor time as a line starting `ci:`; the design note Cost of the flow holds the
+measured runs against the budget of each stage.
 
 ## Make targets
 

@@ -1,10 +1,11 @@
 Design review
 =============
 
-These tables hold the findings of the Design review of the architecture (R1 to R9) and the cases of
-later reviews of the plan that held (S1 onward), each with its fix and the test or run that covers
-it. The fixes are part of the design in DACRES architecture, sections Sizer, Self-measurement and
-pre-correction, and Layout. Where the covering part is not built yet, the row names the issue that
+These tables hold the findings of the Design review of the architecture (R1 to R9), those of the
+review of the post-layout plan (P1 to P5) and the cases of later reviews of the plan that held (S1
+onward), each with its fix and the test or run that covers it. The fixes are part of the design in
+DACRES architecture, sections Sizer, Self-measurement and pre-correction, Layout, and Budgets of
+the flow. Where the covering part is not built yet, the row names the issue that
 will build it. Later issues fill in their rows as they build them.
 
 Review of the architecture
@@ -205,6 +206,85 @@ Review of the architecture
        (``make benches``, 2026-12-21, note Full-scale benches). At tt the reference cells give
        22.12 pA/rtHz against the predicted 22.03, and the sum of the 853 devices' contributions
        equals ngspice's total.
+
+Review of the post-layout plan
+------------------------------
+
+The findings of the Design review of the architecture, section Review of the post-layout plan:
+one reviewer's review of the plan for the array after extraction, the source-8 and sizer faults,
+the budget of the flow with the core's layout and the faults, and the sizer as a package of its
+steps.
+
+.. list-table:: Findings of the review of the post-layout plan
+   :header-rows: 1
+   :widths: 4 36 7 28 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The sizer fault would never reach the redundancy row. Its patch changes the code that writes
+       ``build/design/dac10.json``, but the views, benches and layouts are built from the committed
+       ``design/dac10.json``, so a build of ``make size`` alone leaves the layout, the extraction
+       and the deck as they were, and the row passes. Going through ``make design`` instead adds
+       11 to 14 CPU-min of kit Monte Carlo checks that no row needs.
+     - high
+     - The fault's build runs ``make size``, copies the new design file over the committed one and
+       runs ``make schematics netlists layout``.
+     - The sizer-swap fault in signoff, which issue 12 (The required faults and the CI time budget)
+       adds; not built yet.
+   * - P2
+     - The projected cost of the mc bench on the extracted core was below the plan's own
+       measurements: 280 samples took 25 to 35 CPU-min on the schematic in CI, 5.4 to 7.5 CPU-s a
+       sample, and extraction adds to that. A probe of the array alone gives 4.4 CPU-s a sample on
+       the schematic against 8.7 extracted, so the bench is 45 to 56 CPU-min and the two redundancy
+       faults about as much again.
+     - high
+     - The budget table projects 9.7 to 12 CPU-s a sample and 137 to 160 CPU-min in all, and a
+       repair of the flow's cost comes between the core's layout and the faults.
+     - The 2-core CI runs with the extracted core (note Cost of the flow): the mc bench took 9.64 to
+       17.7 s a sample (medians of five runs of 2026-12-21; 11.48 s and 54.2 CPU-min in that of
+       commit 8932791), above the projection's 9.7 to 12 CPU-s in the slower runs and above the 30
+       CPU-min of the budget in all. The variants tried on the bench (its start, its moves, its
+       tolerances, KLU's threshold, the default solver) and what a fault on the redundancy row costs
+       (120 samples on one worker: 19.3 to 35.4 minutes) are in the same note; no cut of the bench
+       was taken.
+   * - P3
+     - A sum of 118 CPU-min of budgets does not fit 60 minutes on 2 cores: the 2-core runs kept 1.7
+       to 1.8 cores busy, since pytest, Magic and netgen run on one core. At 1.8 cores 118 CPU-min
+       take 66 minutes.
+     - high
+     - The budgets add up to about 100 CPU-min, the table counts wall time beside CPU time, and
+       keeping both cores busy is one of the cuts.
+     - The same runs, wall and CPU per stage (note Cost of the flow, whose table counts both).
+       ``make test`` runs in two workers (49.0 and 65.1 s against 82.9 s in one), and the run of
+       commit 8932791 kept 1.92 cores busy (2459 s, 78.7 CPU-min). ``make size-checks`` beside
+       signoff was tried and taken out: its gain is bounded by the core that signoff's LVS, DRC and
+       extraction leave idle, about 70 s.
+   * - P4
+     - The source-8 fault named the wrong cell count (source 8 has two cells, not three) and claimed
+       that one cell short is absorbed. With one cell gone r_9 to r_12 fall from 5.05 to 1.15 uA,
+       and r_12 (spread 0.83 uA at tt) goes below zero in about one run in eleven: on 1160 measured
+       runs with half of source 8's current taken out, 88 of 1000 fail at tt, 6 of 40 at ff_cold and
+       1 of 40 at ss_hot.
+     - medium
+     - The patch leaves source 8 one cell of its two; the doc gives the failing runs of signoff's
+       own samples. Both cells removed fail every run.
+     - The source-8 fault in signoff, which issue 12 adds; not built yet.
+   * - P5
+     - The noise bench and the Rout check's ac run take no KLU, so on the extracted netlist each of
+       their iterations costs three to four times as much as on the schematic, and they gmin-step
+       at the cold corners. The plan's 4 CPU-min for the other benches becomes 5.5 to 7.
+     - medium
+     - The budget table projects 5.5 to 7 CPU-min for them, and their start is one of the cuts.
+     - The same runs: the four full-scale benches took 3.4 to 4.1 CPU-min over the five corners in
+       the last three runs (5.4 and 6.3 before), the noise bench 9.0 to 18.4 s a corner in that of
+       commit 8932791. ngspice's noise analysis refuses KLU, and its other starts (fixed gmin
+       stepping, source stepping, Newton first) took longer or failed at fs_cold. No bench but the
+       noise bench, which starts with gmin stepping by design, fell back at any corner. The Rout
+       check's ac run is part of ``make benches``, which CI does not run.
 
 Later reviews
 -------------

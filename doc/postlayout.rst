@@ -234,7 +234,7 @@ Systematic margin after extraction
 ``make postlayout`` runs the mc bench without mismatch on the schematic and on the extracted core
 at every corner. Each source's change is judged as the gradient study judges a gradient (note
 Process gradients): its error e_j against the change of the full scale, the change dr_j of every
-redundancy r_j in LSB, and the ratio of |dr_j| to the share eps_sys alpha_j of the margin m_j that
+redundancy r_j in LSB, and the ratio of ``|dr_j|`` to the share eps_sys alpha_j of the margin m_j that
 the sizer set aside for gradients and IR drop. The command fails where a ratio exceeds 1.
 
 .. table:: The extracted core against the schematic without mismatch, ``make postlayout``, 2026-12-21
@@ -271,33 +271,8 @@ mA, so the reference was not moved.
 Cost of the flow
 ----------------
 
-The 2-core CI run of commit 9d99243 (2026-12-21, clean clone beside the project, ``taskset -c
-0,1``, empty HOME, nothing else running) took 3649 s and 6939 CPU-s (115.7 CPU-min), 1.9 cores
-busy on average. It ended 49 s past the 60 minutes that CI is allowed on 2 cores. Its stages against
-the budget table of the DACRES architecture (section Budgets of the flow):
-
-.. table:: Stages of the 2-core CI run of commit 9d99243
-
-   ====================================  ===========================  ==============
-   stage                                 measured                     budget
-   ====================================  ===========================  ==============
-   tests (765 and one listed miss)       115 s on one core            4 CPU-min
-   gm/ID tables                          about 180 s wall             7 CPU-min
-   mismatch fit                          113 s wall                   5 CPU-min
-   ``make size``                         105 CPU-s                    3.5 CPU-min
-   ``make size-checks``                  495 CPU-s                    14 CPU-min
-   DRC, LVS and extraction, four cells   115 s wall                   8 CPU-min
-   mc bench, 280 samples                 5002 s, 83.4 CPU-min         30 CPU-min
-   full-scale benches, five corners      375 s, 6.3 CPU-min           5 CPU-min
-   faults (two layout faults)            44 s wall                    25 CPU-min
-   whole CI                              3649 s, 115.7 CPU-min        3600 s, 105 CPU-min
-   ====================================  ===========================  ==============
-
-The mc bench and the full-scale benches are the sums of the times of signoff's run folders, each
-run on a core of its own. The mc bench took 12.0 to 23.8 s a sample (median 17.7 s) and is 72% of
-the run's CPU time; on the schematic it was 5.5 to 6.9 CPU-s a sample in the 2-core CI runs
-before (note Core schematic and the Monte Carlo bench, section Cost). The noise bench, which has no
-KLU, took 16.9 to 32.0 s a corner. The machine was faster in this run than in those before: the
-sizer took 105 CPU-s against 184 to 210. The mc bench and the full-scale benches miss their budgets,
-and so does the whole run; the cuts that bring it back within 60 minutes on 2 cores, with room for
-the required faults, are not taken here.
+The 2-core CI run of commit 9d99243 (2026-12-21), the first with the extracted core, took 3649 s and
+115.7 CPU-min, 49 s past the 60 minutes that CI is allowed on 2 cores; its mc bench took 17.7 s a
+sample (median), 72% of the run. The note Cost of the flow holds the later runs stage by stage
+against the architecture's budgets, what was tried on the mc bench and what a fault on a spec row
+costs.

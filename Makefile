@@ -24,6 +24,7 @@ SCHEMATICS := $(CELLS) dac10_csa dac10_core
 SYMBOLS := dac10_csa dac10_core
 DESIGN := design/dac10.json
 TEMPLATES := $(wildcard dacres/templates/*.j2)
+SIZER := $(wildcard dacres/sizer/*.py)
 BENCHES := mc fullscale rout noise compliance
 
 .PHONY: all venv tables mismatch size size-checks design views schematics netlists layout gradients char mc superposition benches postlayout test signoff clean
@@ -72,7 +73,7 @@ build/mismatch.json: signoff/dac10.limits.toml dacres/mismatch.py dacres/plots.p
 size: build/design/dac10.json
 
 build/design/dac10.json build/design/sized.pickle &: design/dac10.yaml signoff/dac10.limits.toml $(TABLES) \
-		build/mismatch.json dacres/__init__.py dacres/sizer.py dacres/devices.py dacres/gmid.py dacres/mismatch.py \
+		build/mismatch.json dacres/__init__.py $(SIZER) dacres/devices.py dacres/gmid.py dacres/mismatch.py \
 		dacres/corners.py dacres/design.py dacres/characterise.py dacres/plots.py dacres/selfcal.py dacres/linearity.py dacres/spice.py \
 		layout/devices.tcl dacres/templates/stack_ratio.sp.j2 dacres/templates/stack_weights.sp.j2 | $(VENV_STAMP)
 	$(DACRES) size --settings design/dac10.yaml --limits signoff/dac10.limits.toml --tables build/tables \
@@ -80,7 +81,7 @@ build/design/dac10.json build/design/sized.pickle &: design/dac10.yaml signoff/d
 
 size-checks: build/design/checks.txt
 
-build/design/checks.txt: build/design/sized.pickle dacres/sizer.py dacres/devices.py dacres/spice.py \
+build/design/checks.txt: build/design/sized.pickle $(SIZER) dacres/devices.py dacres/spice.py \
 		dacres/templates/spread_mc.sp.j2 dacres/templates/cell_check.sp.j2 dacres/templates/reference_mc.sp.j2 | $(VENV_STAMP)
 	$(DACRES) size-checks --state build/design/sized.pickle --out build/design
 

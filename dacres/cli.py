@@ -113,9 +113,9 @@ def main(argv=None):
         elif args.command == "mismatch":
             from .mismatch import main as command
         elif args.command == "size":
-            from .sizer import main as command
+            from .sizer.commands import main as command
         elif args.command == "size-checks":
-            from .sizer import checks_main as command
+            from .sizer.commands import checks_main as command
         elif args.command == "mc":
             from .bench import mc_main as command
         elif args.command == "superposition":

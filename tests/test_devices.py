@@ -8,7 +8,9 @@ from dacres import DacresError, devices
 from dacres.devices import (Cell, Comparison, Device, DeviceSettings, Noise, Op, Option, Prediction, Reference,
                             RowLimits, cell_point, over_source, reference_point, switch_point)
 from dacres.gmid import Lookup, Table
-from dacres.sizer import Design, Ratios, Source, Unit
+from dacres.sizer.ratios import Ratios, Source
+from dacres.sizer.search import Design
+from dacres.sizer.unit import Unit
 
 U_T = 0.025852
 KT4 = 4 * 1.380649e-23 * 300.15

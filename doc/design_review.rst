@@ -54,9 +54,9 @@ Review of the architecture
        hold, and k = 16 holds 99.92% at the least (tt) with alpha_0 = 0.149 LSB; the later run that
        screens first wrote the same design file. alpha_0 alone was not enough: the weights' drift and the comparator
        noise add to it, and with single comparisons the k = 16 design falls to 98.40%, so every
-       search decision is the majority of 9 comparisons. Tests in ``tests/test_sizer.py`` refuse a
-       yield just below 99% and accept one just above, in the search and with the simulated
-       stacks. The mc bench on the core's schematic holds the linearity row in every run: 200 at tt and 40
+       search decision is the majority of 9 comparisons. Tests in ``tests/test_sizer_search.py`` and
+       ``tests/test_sizer_commands.py`` refuse a yield just below 99% and accept one just above, in
+       the search and with the simulated stacks. The mc bench on the core's schematic holds the linearity row in every run: 200 at tt and 40
        at each of the four other corners, INL at most 0.403 LSB and DNL at most 0.441 LSB (``make mc``,
        2026-12-21, design note Core schematic and the Monte Carlo bench).
    * - R3

@@ -229,7 +229,7 @@ candidate that passes all three first, nor the set of candidates judged in full.
 after the stacks until the run of 2026-12-20 below: a stack run costs about ten times a screen, and
 most candidates whose screen holds still miss the stack budget, so the stacks are now simulated for
 81 candidates rather than 231, mostly at one corner. ``test_search_with_the_screen_first_finds_the_design_of_the_stacks_first_order``
-in ``tests/test_sizer.py`` holds the search to the earlier order on five seeded draws of screen,
+in ``tests/test_sizer_search.py`` holds the search to the earlier order on five seeded draws of screen,
 stack and full results over the candidates of a synthetic table, and the run below wrote the
 committed design file again byte for byte.
 
@@ -579,29 +579,29 @@ dynamic gmin stepping (146 Newton iterations and 1.14 s of analysis for a run at
 with the start); the check took 464 CPU-s without the start and 344 CPU-s with it, on six cores on
 2026-12-21, and gave the same figures in every printed digit.
 
-.. list-table:: Second checks of the sizer's figures (``tests/test_sizer.py``, ``tests/test_devices.py``)
+.. list-table:: Second checks of the sizer's figures
    :header-rows: 1
 
    * - Figure
      - Check
-   * - ratios under the binding row
+   * - ratios under the binding row (``tests/test_sizer_ratios.py``)
      - the first three sources of one setting (u = 8 LSB, sigma_u = 2%, source 0 a stack of 20)
        against a hand calculation: stacks of 22 and 12, with the confidences of the stacks one
        shorter (3.822 and 3.575) and of the chosen ones (11.37 and 17.56)
-   * - the thesis's criterion
+   * - the thesis's criterion (``tests/test_sizer_ratios.py``)
      - equation 4.15 at sigma_u = 7.5% and lambda = 4 gives table 4.5 to its four printed
        decimals, and alpha_0 = 0.741644 from the closed form sqrt(alpha_0) = (-0.3 + sqrt(4.09)) / 2.
        The sizer's criterion gives exactly lambda at every one of those ratios.
-   * - gm/ID of the unit cell
+   * - gm/ID of the unit cell (``tests/test_sizer_unit.py``)
      - the table inverted at a given width against the closed form of a synthetic table, on a grid
        line and between two, within 0.5%
-   * - the table at a given VGS
+   * - the table at a given VGS (``tests/test_gmid.py``)
      - on a grid node it is the table; between grid lines in L, VDS and VSB at once it agrees with
        the gm/ID path within 0.5% on a synthetic table
-   * - stack ratio error
+   * - stack ratio error (``tests/test_sizer_stacks.py``)
      - the stack deck against the sub-unit deck of ``make char`` for a stack of eight 3.4/1.0 um
        devices at tt, within 2e-5
-   * - a stack's spread from its devices' weights
+   * - a stack's spread from its devices' weights (``tests/test_sizer_stacks.py``)
      - equal weights give sigma_u / sqrt(n) to 1e-12 for stacks of 2, 3 and 27; the same weights in
        reversed order give the same factor; with the threshold term alone, weights 1 and 3 give the
        hand figure sqrt(2 x 10) / 4 = 1.1180, and a current term enters through c, not w; a missing,
@@ -610,30 +610,31 @@ with the start); the check took 464 CPU-s without the start and 344 CPU-s with i
        either way; the weight runs of the kit at tt for stacks of 2 and 3 (the device at the drain
        end weighs more, and 1 < F_2 < F_3 < 1.08). In ``make size-checks`` against the kit's Monte
        Carlo of 2000 stacks of 27 and of 3, above
-   * - worst-case confidence
+   * - worst-case confidence (``tests/test_sizer_ratios.py``, ``tests/test_sizer_stacks.py``)
      - a design just below lambda is refused and one just above accepted, a stack just past its
        budget is refused, and the least over sources and corners is picked with unequal values in
        both orders
-   * - Rout of one unit cell
+   * - Rout of one unit cell (``tests/test_devices.py``)
      - against a hand calculation r1 + r2 + (gm2 + gmb2) r1 r2 with gm, gds and gmb from the gm/ID
        path of a synthetic table, within 2%, and against the current of two more solves 10 mV
        either side of the drain, within 5%; in ``make size-checks`` against ngspice, above
-   * - noise, full scale and Rout of a design
+   * - noise, full scale and Rout of a design (``tests/test_devices.py``)
      - the reference's noise against M^2 N_R times a reference cell's, the full scale against the
        sum of the sources and Rout against the sources in parallel, on a synthetic table
-   * - rows and headroom
+   * - rows and headroom (``tests/test_devices.py``)
      - Rout, noise, full scale (both edges) and compliance each just inside and just past its limit,
        each saturation margin just past it, the worst cascode and the noisier corner in both orders
-   * - area estimate
+   * - area estimate (``tests/test_devices.py``)
      - the cell's strip against signoff's area of the unit cell's layout
-   * - order of the search's tests
+   * - order of the search's tests (``tests/test_sizer_search.py``, ``tests/test_sizer_commands.py``)
      - the search with the screen first finds the design of the earlier order with the stacks first,
        on five seeded draws of screen, stack and full results over the candidates of a synthetic
        table; the stacks of a candidate are simulated first at the corner of the most misses, and
        one that misses there takes no more runs
-   * - behavioural Monte Carlo over worker processes
+   * - behavioural Monte Carlo over worker processes (``tests/test_sizer_behavioural.py``)
      - INL, DNL, gaps and passes equal to the bit to those of one process
-   * - linearity yield and k
+   * - linearity yield and k (``tests/test_sizer_search.py``, ``tests/test_sizer_behavioural.py``,
+       ``tests/test_sizer_commands.py``)
      - a yield just below 99% is refused and one just above accepted, in the search and with the
        simulated stacks; a screen just below its floor skips the full run; the least yield over
        corners is picked with unequal values in both orders; the least k with a design is chosen.
@@ -733,3 +734,31 @@ each with the same results, except the reference check, whose Monte Carlo is new
   device sizing takes 13 s rather than 53 to 73 s on one core, with the same doubles).
 - The reference check draws a cell without mismatch in place of a copy of the reference's cells
   (section Checks).
+
+Code
+----
+
+The sizer is the package ``dacres.sizer``, one module a step in the order in which ``make size``
+runs them. A module imports only those before it. Each module has its own test file,
+``tests/test_sizer_<module>.py``, and the helpers that several of them share (the synthetic table
+and fit, one sizing from them, the fake stack runs) are in ``tests/sizer_helpers.py``.
+
+.. table:: Modules of the sizer
+
+   ===============  ==========================================================================
+   module           step
+   ===============  ==========================================================================
+   ``settings``     the settings file, the rows of the limits file that the sizer answers to,
+                    and the inputs of ``dacres size``
+   ``unit``         the unit cell's source device at every corner, for every trial
+   ``ratios``       sources, the criterion and its confidence, the ratios of a k, the thesis's
+                    ratios
+   ``search``       the candidates of a k in order of gate area, and the search over them
+   ``stacks``       the stacks' ratio errors and device weights in ngspice, and the check of a
+                    design with them
+   ``behavioural``  the behavioural linearity yield, over worker processes
+   ``design_file``  the design file, its reader and the tables of the report
+   ``checks``       the kit's Monte Carlo of the spread, of two stacks and of the reference, and
+                    the unit cell at every corner, for ``make size-checks``
+   ``commands``     the sizing over k, and the commands ``dacres size`` and ``dacres size-checks``
+   ===============  ==========================================================================

@@ -79,7 +79,7 @@ measured runs against the budget of each stage.
 
 | Folder | Holds |
 |---|---|
-| `dacres/` | the package: ngspice runner, corners, gm/ID tables, mismatch fit, sizer, self-measurement and pre-correction model, INL and DNL, design file reader, placement of the source array, view and bench generators, the mc bench's post script, the own runs of the benches and their second checks, characterisation |
+| `dacres/` | the package: ngspice runner, corners, gm/ID tables, mismatch fit, the sizer (`dacres/sizer/`, one module a step: `settings`, `unit`, `ratios`, `search`, `stacks`, `behavioural`, `design_file`, `checks`, `commands`), self-measurement and pre-correction model, INL and DNL, design file reader, placement of the source array, view and bench generators, the mc bench's post script, the own runs of the benches and their second checks, characterisation |
 | `design/` | `dac10.yaml` (sizer settings) and `dac10.json` (the sized design, generated and committed) |
 | `xschem/` | the unit cell's and the switch pair's symbols, and the generated schematics and symbols |
 | `benches/` | the mc bench and the four full-scale benches, generated from the design file |

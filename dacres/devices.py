@@ -35,7 +35,7 @@ BOLTZMANN = 1.380649e-23            # J/K
 KELVIN = 273.15
 LAYOUT_CONSTANTS = Path(__file__).resolve().parent.parent / "layout" / "devices.tcl"
 NWELL_SPACE_UM = 1.8                # the kit's rule NW.b1: p-well between n-wells of different nets
-GUARD_RING_UM = 2.0                 # n-tap ring and p-tap ring with their spaces, per side of the array
+ASPECT = (0.8, 1.25)                # width over height of the array's grid of slots
 COMPLIANCE_LOSS = 0.001             # the compliance row: full scale within 0.1%
 COMPLIANCE_STEP_V = 0.1             # scan step before bisection
 BODIES = ("source", "vdd")
@@ -249,7 +249,8 @@ def layout_constants(path=LAYOUT_CONSTANTS):
     """The layout's own sizes (the variables of namespace hv), so that the estimates follow them."""
     text = read_text(path, "layout constants")
     values = dict(re.findall(r"^\s*variable\s+(\w+)\s+([0-9.]+)", text, flags=re.M))
-    needed = ("sd_end", "sd_inner", "contact", "cont_diff", "well_over", "diff_space")
+    needed = ("sd_end", "sd_inner", "contact", "cont_diff", "well_over", "diff_space", "ring_gap", "ring_w",
+              "ring_well", "tgo_over")
     missing = [name for name in needed if name not in values]
     if missing:
         raise DacresError(f"{path}: no variable {', '.join(missing)}")
@@ -265,10 +266,39 @@ def strip_um(constants, finger_w_um, lengths):
     return width, finger_w_um + 2 * c["well_over"]
 
 
+def ring_um(constants):
+    """How far the array's layout reaches past its dummy cells on every side: the n-tap ring, the
+    n-well past it and the p-tap ring, as layout/dac10_csa.tcl draws them, and the thick gate oxide
+    that Magic writes past the p-tap ring's diffusion."""
+    c = constants
+    return c["ring_gap"] + 2 * c["ring_w"] + 2 * c["ring_well"] + c["tgo_over"]
+
+
+def strip_slots(width_um, pitch_x):
+    """Unit-cell slots that a stack's strip of width_um takes in a row."""
+    return math.ceil(width_um / pitch_x - 1e-9)
+
+
+def array_grid(slots, widest, pitch_x, pitch_y):
+    """(rows, columns) of the least grid that holds the slots, about square, inside the dummy ring."""
+    best = None
+    for rows in range(1, slots + 1):
+        columns = max(math.ceil(slots / rows), widest)
+        aspect = columns * pitch_x / (rows * pitch_y)
+        if not ASPECT[0] <= aspect <= ASPECT[1]:
+            continue
+        key = (rows * columns, abs(math.log(aspect)))
+        if best is None or key < best[0]:
+            best = key, (rows, columns)
+    if best is None:
+        raise DacresError(f"no grid of {slots} slots is within the aspect ratios {ASPECT[0]:.2f} to {ASPECT[1]:.2f}")
+    return best[1]
+
+
 @dataclasses.dataclass(frozen=True)
 class Area:
     cell_um2: float         # one unit cell
-    array_um2: float        # cells, stacks, a ring of dummy cells and the guard ring
+    array_um2: float        # cells, stacks, the ring of dummy cells and the guard ring
     switches_um2: float     # the switch pairs
     bias_gate_um2: float    # reference cells, level shift and filter capacitor, in gate area
 
@@ -278,23 +308,36 @@ class Area:
 
 
 def area_estimate(constants, design, cascode, switch_l_um, fingers, body, bias_gate_um2):
-    """Estimate of the layout's areas. The array is taken as a square of its cells and stacks, with a
-    ring of dummy cells and the guard ring around it; each switch pair as two strips with a 1.2 um
-    gap, as the switch cell is drawn, plus a p-well space between the pairs' n-wells when each pair
-    has its own well."""
+    """Estimate of the layout's areas. The array is taken as the placement lays it out: its cells and
+    stacks in the least grid of unit-cell slots that holds them, a ring of dummy cells and the guard
+    ring around it. Each switch pair is taken as two strips with a 1.2 um gap, as the switch cell is
+    drawn, plus a p-well space between the pairs' n-wells when each pair has its own well."""
     unit = design.unit
     finger_w = unit.finger_w_um
     upper = [cascode.l_um] * cascode.fingers
-    width, height = strip_um(constants, finger_w, [unit.l_um] * unit.fingers + upper)
-    cell = width * height
+    pitch_x, pitch_y = strip_um(constants, finger_w, [unit.l_um] * unit.fingers + upper)
+    cell = pitch_x * pitch_y
+    slots = 0
+    widest = 1
     used = 0.0
     for source in design.ratios.sources:
         if source.cells:
+            slots += source.cells
             used += source.cells * cell
         else:
-            w, h = strip_um(constants, finger_w, [unit.l_um] * source.stack + upper)
-            used += w * h
-    side = math.sqrt(used) + 2 * height + 2 * GUARD_RING_UM
+            width, height = strip_um(constants, finger_w, [unit.l_um] * source.stack + upper)
+            count = strip_slots(width, pitch_x)
+            slots += count
+            widest = max(widest, count)
+            used += width * height
+    edge = ring_um(constants)
+    try:
+        rows, columns = array_grid(slots, widest, pitch_x, pitch_y)
+        array = ((columns + 2) * pitch_x + 2 * edge) * ((rows + 2) * pitch_y + 2 * edge)
+    except DacresError:
+        # A few slots may fit no grid within the placement's aspect ratios; such an array is taken
+        # as a square of its cells and stacks, and the placement refuses it later.
+        array = (math.sqrt(used) + 2 * pitch_y + 2 * edge) ** 2
     switches = 0.0
     for count in fingers:
         w, h = strip_um(constants, finger_w, [switch_l_um] * count)
@@ -302,7 +345,7 @@ def area_estimate(constants, design, cascode, switch_l_um, fingers, body, bias_g
         if body == "source":
             pair += NWELL_SPACE_UM * (2 * h + 1.2)
         switches += pair
-    return Area(cell, side * side, switches, bias_gate_um2)
+    return Area(cell, array, switches, bias_gate_um2)
 
 
 # PREDICTION AT ONE CORNER

@@ -3,12 +3,11 @@ import math
 
 from . import DacresError
 from .core import load_core
-from .devices import layout_constants, strip_um
+from .devices import array_grid, layout_constants, strip_slots, strip_um
 
 SMALL_CELLS = 4                     # a source of fewer unit cells sits near the centre
 CELL_TRACKS = 7                     # metal3 drain tracks of a row for cell sources, as layout/dac10_csa.tcl draws them
 STACK_MARGIN = 2                    # slots by which the block of stacks may be wider than the widest stack
-ASPECT = (0.8, 1.25)                # width over height of the grid
 KINDS = ("cell", "stack", "dummy")
 
 
@@ -78,7 +77,7 @@ def pitches(core, constants=None):
     for source in core.sources:
         if source.kind == "stack":
             width, _ = strip_um(constants, finger, [core.source.l_um] * source.stack + [core.cascode.l_um])
-            slots[source.index] = math.ceil(width / pitch_x - 1e-9)
+            slots[source.index] = strip_slots(width, pitch_x)
     return pitch_x, pitch_y, slots
 
 
@@ -247,25 +246,9 @@ def _frame(core, constants):
     pitch_x, pitch_y, stack_slots = pitches(core, constants)
     cells = {source.index: source.cells for source in core.sources if source.kind == "cells"}
     stacks = {source.index: source.stack for source in core.sources if source.kind == "stack"}
-    inner_rows, inner_columns = _grid(sum(cells.values()) + sum(stack_slots.values()),
-                                      max(stack_slots.values(), default=1), pitch_x, pitch_y)
+    inner_rows, inner_columns = array_grid(sum(cells.values()) + sum(stack_slots.values()),
+                                           max(stack_slots.values(), default=1), pitch_x, pitch_y)
     return pitch_x, pitch_y, stack_slots, cells, stacks, inner_rows, inner_columns
-
-
-def _grid(slots, widest, pitch_x, pitch_y):
-    """(rows, columns) of the least grid that holds the slots, about square."""
-    best = None
-    for rows in range(1, slots + 1):
-        columns = max(math.ceil(slots / rows), widest)
-        aspect = columns * pitch_x / (rows * pitch_y)
-        if not ASPECT[0] <= aspect <= ASPECT[1]:
-            continue
-        key = (rows * columns, abs(math.log(aspect)))
-        if best is None or key < best[0]:
-            best = key, (rows, columns)
-    if best is None:
-        raise DacresError(f"no grid of {slots} slots is within the aspect ratios {ASPECT[0]:.2f} to {ASPECT[1]:.2f}")
-    return best[1]
 
 
 def _rows_from_centre(rows):

@@ -124,8 +124,10 @@ Guard ring
 The dummy ring is surrounded, 0.3 um out, by an n-tap ring of 0.5 um in the array's n-well, tied
 to VDD by the straps. The n-well ends 0.62 um past it, and a p-tap ring of 0.5 um lies 0.62 um
 outside the n-well (NW.f1). The p-tap ring is the array's only substrate tie and carries the port
-VSS, so an array without its guard ring loses VSS. The ring adds 2.54 um on every side, against the
-2 um of the sizer's area estimate.
+VSS, so an array without its guard ring loses VSS. The ring reaches 2.54 um past the dummy cells on
+every side, and the thick gate oxide that Magic writes 0.27 um past the p-tap ring's diffusion
+(TGO.a) puts the cell's edge 2.81 um out. The ring's sizes are variables of ``layout/devices.tcl``,
+which the sizer's area estimate reads too.
 
 .. list-table:: Ports of ``dac10_csa``
    :header-rows: 1
@@ -159,8 +161,10 @@ Checks
 - drc: no violation in the kit's KLayout deck, LU.a included.
 - lvs: 604 devices and 20 ports match (508 in the unit cells and 96 in the stacks); the 152
   devices of the 76 dummy cells are shorted and dropped.
-- area: 94.72 x 98.68 um, 9451.7 um2, against the sizer's estimate of 9484 um2 and the stretch
-  row's 50000 um2.
+- area: 95.26 x 99.22 um (the p-tap ring's outer edge at 94.72 x 98.68 um), 9451.7 um2, against
+  the stretch row's 50000 um2 and the sizer's estimate of 9484 um2 at that commit. The estimate now
+  takes the array as the placement lays it out, with the ring as drawn, and gives 9451.7 um2
+  (``make design`` of 2026-12-22).
 - pex: 1729.7 fF of wiring capacitance.
 - faults: ``guard_ring_removed`` is caught (below).
 

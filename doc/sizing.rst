@@ -380,13 +380,13 @@ IREF is 359.375 uA (92 unit currents) and M = 2.78. The level shift must drop on
 VSD + VSG_cascode - VSG_R at 359 uA, which puts it in weak inversion at 618 fingers (1236 um2 of
 gate, most of the bias's 1662 um2). A longer device would need still more width at that VSG.
 
-.. table:: Body connections of the switch (make size of 2026-12-20)
+.. table:: Body connections of the switch (make design of 2026-12-22)
 
    ===========  =========  =================  ====================  ===================  ======
    switch body  cascode    least Rout (MOhm)  least compliance (V)  area estimate (um2)  result
    ===========  =========  =================  ====================  ===================  ======
-   source       5/0.45 um  2.04               2.264                 11939
-   vdd          5/0.4 um   17.6               2.291                 11936                chosen
+   source       5/0.45 um  2.04               2.264                 11928
+   vdd          5/0.4 um   17.6               2.291                 11904                chosen
    ===========  =========  =================  ====================  ===================  ======
 
 With its body on VDD the on switch stays saturated and cascodes the source a second time, and the
@@ -474,12 +474,17 @@ The budgets of the architecture's hand estimates, recomputed with the table valu
        cells and 89 stack devices
    * - Array area
      - about 130 unit cells of 40 um2 with dummies, taps and guard ring, below 0.02 mm2
-     - 9484 um2 for the array (unit cells of 23.3 um2 with stacks, a ring of dummy cells and a
-       2 um guard ring), 790 um2 for the switch pairs, 1662 um2 of gate in the bias
+     - 9452 um2 for the array (unit cells of 23.3 um2 and stacks in 13 rows of 22 slots, a ring of
+       dummy cells and the guard ring), 790 um2 for the switch pairs, 1662 um2 of gate in the bias
 
 The area estimate takes the cell's strip from the layout's own sizes (``layout/devices.tcl``): the
 3.4/1.0 um unit cell with two 3.4/0.4 um cascode fingers comes to 23.154 um2, as signoff measured
-that layout.
+that layout. The array is taken as the placement lays it out (note Source array layout): its cells
+and stacks in the least grid of unit-cell slots whose width over height lies from 0.8 to 1.25, a
+ring of dummy cells, and the guard ring with the thick gate oxide past it, 2.81 um on every side,
+from the same file. For the design that is 9451.7 um2, the area that signoff measured of
+``dac10_csa``. A design of so few slots that no grid lies within those ratios is taken as a square
+of its cells and stacks; the placement refuses such a design.
 
 Checks
 ------
@@ -625,7 +630,9 @@ with the start); the check took 464 CPU-s without the start and 344 CPU-s with i
      - Rout, noise, full scale (both edges) and compliance each just inside and just past its limit,
        each saturation margin just past it, the worst cascode and the noisier corner in both orders
    * - area estimate (``tests/test_devices.py``)
-     - the cell's strip against signoff's area of the unit cell's layout
+     - the cell's strip against signoff's area of the unit cell's layout; the array of the design
+       against the placement's grid with the guard ring, and against signoff's area of
+       ``dac10_csa`` in the CI run of b6faf47 (95.26 x 99.22 um), within 0.1%
    * - order of the search's tests (``tests/test_sizer_search.py``, ``tests/test_sizer_commands.py``)
      - the search with the screen first finds the design of the earlier order with the stacks first,
        on five seeded draws of screen, stack and full results over the candidates of a synthetic
@@ -665,8 +672,9 @@ Limits of the model
   check above holds the unit cell within 0.40% at tt.
 - Rout is small-signal, from the table's gds. A stack's resistance is understated. The array's
   wiring, the switch's off half and the outputs' parasitics are left out until the benches.
-- The area is an estimate: a square array, one ring of dummy cells and a 2 um guard ring, and the
-  switch pairs as drawn in dac10_switch with a 1.8 um p-well between own wells (rule NW.b1).
+- The area is an estimate: the array as the placement lays it out with its guard ring, and the
+  switch pairs as drawn in dac10_switch with a 1.8 um p-well between own wells (rule NW.b1). The
+  core's wiring, the bias beyond its gate area and the space between the core's blocks are left out.
 
 Cost
 ----

@@ -7,9 +7,6 @@ namespace eval csa {
     variable strap_w     1.6    ;# metal4 VDD straps
     variable strap_every 4      ;# slots between VDD straps
     variable spine_w     0.5    ;# metal2 VB and VC spines over the n-tap ring
-    variable ring_gap    0.3    ;# dummy cells to the n-tap ring's diffusion
-    variable ring_w      0.5    ;# n-tap and p-tap rings
-    variable well_over   0.62   ;# n-well past the n-tap ring, and n-well to the p-tap ring (NW.f1)
     variable via_in      0.2    ;# centre of a bridge's via1 inside the used cell next to it
     variable drawn       {}     ;# the drawn array's size, buses, straps and ring, for the core
 }
@@ -262,16 +259,14 @@ proc csa::place {cell x y} {
 }
 
 # Distances of the guard ring's bands outside the dummy cells, on every side.
+# The sizer's area estimate reads the same sizes from devices.tcl.
 proc csa::ring_sizes {} {
-    variable ring_gap
-    variable ring_w
-    variable well_over
     variable spine_w
-    set ntap_x0 $ring_gap
-    set ntap_x1 [expr {$ntap_x0 + $ring_w}]
-    set well_x [expr {$ntap_x1 + $well_over}]
-    set ptap_x0 [expr {$well_x + $well_over}]
-    set ptap_x1 [expr {$ptap_x0 + $ring_w}]
+    set ntap_x0 $hv::ring_gap
+    set ntap_x1 [expr {$ntap_x0 + $hv::ring_w}]
+    set well_x [expr {$ntap_x1 + $hv::ring_well}]
+    set ptap_x0 [expr {$well_x + $hv::ring_well}]
+    set ptap_x1 [expr {$ptap_x0 + $hv::ring_w}]
     # The spines lie over the n-tap ring's metal1, 0.21 um clear of the cells' metal2.
     set spine_x0 0.21
     set spine_x1 [expr {$spine_x0 + $spine_w}]

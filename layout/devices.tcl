@@ -11,6 +11,10 @@ namespace eval hv {
     variable poly_over  0.07   ;# poly around a poly contact
     variable well_over  0.62   ;# n-well around thick-oxide diffusion (NW.c1, NW.e1)
     variable diff_space 0.21   ;# Act.b
+    variable ring_gap   0.3    ;# the array's dummy cells to its n-tap ring's diffusion
+    variable ring_w     0.5    ;# the array's n-tap and p-tap rings
+    variable ring_well  0.62   ;# n-well past the n-tap ring, and n-well to the p-tap ring (NW.f1)
+    variable tgo_over   0.27   ;# thick gate oxide that Magic writes past hv diffusion (TGO.a)
     variable via        0.20
     variable grid       0.005  ;# drawing grid
 }

@@ -1,5 +1,8 @@
 import dataclasses
+import json
 import math
+import types
+from pathlib import Path
 
 import numpy
 import pytest
@@ -7,11 +10,14 @@ import pytest
 from dacres import DacresError, devices
 from dacres.devices import (Cell, Comparison, Device, DeviceSettings, Noise, Op, Option, Prediction, Reference,
                             RowLimits, cell_point, over_source, reference_point, switch_point)
+from dacres.core import load_core
 from dacres.gmid import Lookup, Table
+from dacres.placement import place
 from dacres.sizer.ratios import Ratios, Source
 from dacres.sizer.search import Design
 from dacres.sizer.unit import Unit
 
+DESIGN = Path(__file__).resolve().parents[1] / "design" / "dac10.json"
 U_T = 0.025852
 KT4 = 4 * 1.380649e-23 * 300.15
 
@@ -346,6 +352,69 @@ def test_missing_or_garbled_layout_constants_fail(tmp_path):
     path.write_text("namespace eval hv {\n    variable sd_end 0.34\n}\n")
     with pytest.raises(DacresError, match="no variable sd_inner"):
         devices.layout_constants(path)
+
+
+def test_grid_is_the_least_about_square():
+    assert devices.array_grid(284, 8, 3.735, 6.24) == (13, 22)
+    rows, columns = devices.array_grid(100, 1, 3.735, 6.24)
+    assert rows * columns >= 100 and 0.8 <= columns * 3.735 / (rows * 6.24) <= 1.25
+
+
+def test_grid_refuses_what_no_grid_holds_about_square():
+    # one slot is 3.735 by 6.24 um, an aspect of 0.599, just past the least of 0.8
+    with pytest.raises(DacresError, match="aspect ratios"):
+        devices.array_grid(1, 1, 3.735, 6.24)
+    assert devices.array_grid(1, 1, 5.0, 6.24) == (1, 1)
+
+
+def test_ring_reaches_as_drawn():
+    # n-tap 0.3 out and 0.5 wide, n-well 0.62 past it, p-tap 0.62 out and 0.5 wide, and the thick
+    # gate oxide 0.27 past the p-tap: dac10_csa's bounding box in the CI run of b6faf47 reached
+    # from -2.81 um to 2.81 um past the dummy cells on both axes
+    assert devices.ring_um(devices.layout_constants()) == pytest.approx(0.3 + 2 * 0.5 + 2 * 0.62 + 0.27, abs=1e-12)
+    assert devices.ring_um(devices.layout_constants()) == pytest.approx(2.81, abs=1e-12)
+
+
+def committed_array():
+    """The committed design's sources and unit cell as the sizer holds them, and its cascode."""
+    record = json.loads(DESIGN.read_text())
+    sources = tuple(Source(cells=source["cells"]) if source["cells"] else Source(stack=source["stack"])
+                    for source in record["sources"])
+    unit = record["unit"]
+    u_lsb = 4
+    ratios = Ratios(sources, u_lsb, sum(source.alpha(u_lsb) for source in sources))
+    cell = Unit(u_lsb, unit["current_ua"] * 1e-6, unit["fingers"], unit["finger_w_um"], unit["l_um"], (), (), ())
+    cascode = record["cascode"]
+    return Design(record["k"], ratios, cell, None), types.SimpleNamespace(l_um=cascode["l_um"],
+                                                                          fingers=cascode["fingers"])
+
+
+def test_array_estimate_is_the_placement_and_the_drawn_area():
+    design, cascode = committed_array()
+    constants = devices.layout_constants()
+    area = devices.area_estimate(constants, design, cascode, 0.4, [1], "vdd", 0.0)
+    placement = place(load_core(DESIGN))
+    ring = devices.ring_um(constants)
+    assert area.array_um2 == pytest.approx((placement.width + 2 * ring) * (placement.height + 2 * ring), rel=1e-12)
+    # signoff's area of dac10_csa in the CI run of b6faf47: 95.26 x 99.22 um
+    assert area.array_um2 == pytest.approx(9451.6972, rel=1e-3)
+    assert area.array_um2 == pytest.approx(95.26 * 99.22, rel=1e-9)
+
+
+def test_array_of_no_grid_within_the_aspect_ratios_is_taken_as_a_square():
+    # the small design: 7 cells of 4.31 x 6.24 um (a 1.0 um source and a 0.5 um cascode) and a stack of
+    # 2 of 5.69 um in 2 slots; 9 slots fit no grid from 0.8 to 1.25
+    constants = devices.layout_constants()
+    design = small_design()
+    width, height = devices.strip_um(constants, 5.0, [1.0, 0.5])
+    stack_width, _ = devices.strip_um(constants, 5.0, [1.0, 1.0, 0.5])
+    assert (width, stack_width, height) == (pytest.approx(4.31), pytest.approx(5.69), pytest.approx(6.24))
+    assert devices.strip_slots(stack_width, width) == 2
+    with pytest.raises(DacresError, match="no grid of 9 slots"):
+        devices.array_grid(9, 2, width, height)
+    area = devices.area_estimate(constants, design, CASCODE, 0.4, [1], "vdd", 0.0)
+    side = math.sqrt(7 * width * height + stack_width * height) + 2 * height + 2 * 2.81
+    assert area.array_um2 == pytest.approx(side * side, rel=1e-12)
 
 
 def test_own_wells_cost_their_spaces():

@@ -5,7 +5,7 @@ import pytest
 
 from dacres import DacresError
 from dacres.core import load_core
-from dacres.placement import (CELL_TRACKS, SMALL_CELLS, Item, Placement, _check, _grid, pitches, place, placement_of,
+from dacres.placement import (CELL_TRACKS, SMALL_CELLS, Item, Placement, _check, pitches, place, placement_of,
                               row_by_row, tcl, text_map)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -92,21 +92,6 @@ def test_two_large_sources_in_both_orders(edited_design, first, second):
     for index in (14, 15):
         x, y = placement.centroid(index)
         assert abs(x) <= placement.pitch_x / 2 and abs(y) <= placement.pitch_y / 2
-
-
-# GRID
-
-def test_grid_is_the_least_about_square():
-    assert _grid(284, 8, 3.735, 6.24) == (13, 22)
-    rows, columns = _grid(100, 1, 3.735, 6.24)
-    assert rows * columns >= 100 and 0.8 <= columns * 3.735 / (rows * 6.24) <= 1.25
-
-
-def test_grid_refuses_what_no_grid_holds_about_square():
-    # one slot is 3.735 by 6.24 um, an aspect of 0.599, just past the least of 0.8
-    with pytest.raises(DacresError, match="aspect ratios"):
-        _grid(1, 1, 3.735, 6.24)
-    assert _grid(1, 1, 5.0, 6.24) == (1, 1)
 
 
 # REFUSALS

@@ -54,11 +54,16 @@ def ramp_points(core):
     return points + [(len(RAMP), f"{{{core.v_out:g} - vdd}}")]
 
 
+def held_points(points, last_state):
+    """The (state, value) points of a pwl() over v(state), held flat before the first point and after
+    the last."""
+    first, last = points[0], points[-1]
+    return [(first[0] - 1, first[1]), *points, (last_state + 1, last[1])]
+
+
 def pwl(points, last_state):
     """The pwl() arguments over v(state), held flat before the first point and after the last."""
-    first, last = points[0], points[-1]
-    held = [(first[0] - 1, first[1]), *points, (last_state + 1, last[1])]
-    return ", ".join(f"{state}, {value}" for state, value in held)
+    return ", ".join(f"{state}, {value}" for state, value in held_points(points, last_state))
 
 
 def gate_points(k, states_before=0):
@@ -418,8 +423,7 @@ def code_deck(deck_text, k, signs):
                 sp = sp + [(step, "0" if on else "{vdd}") for step, on in zip(steps, codes[:, index])]
                 sn = sn + [(step, "{vdd}" if on else "0") for step, on in zip(steps, codes[:, index])]
                 for name, points in ((f"bsp{index} sp{index}", sp), (f"bsn{index} sn{index}", sn)):
-                    pairs = pwl(points, end).split(", ")
-                    pairs = [f"{pairs[at]}, {pairs[at + 1]}" for at in range(0, len(pairs), 2)]
+                    pairs = [f"{state}, {value}" for state, value in held_points(points, end)]
                     lines.append(f"{name} vss v = pwl(v(state,vss),")
                     lines += ["+ " + ", ".join(pairs[at:at + 16]) + ("," if at + 16 < len(pairs) else ")")
                               for at in range(0, len(pairs), 16)]

@@ -64,11 +64,15 @@ def decks(core, design):
         "outn": pwl(ramp_points(core), len(RAMP)),
         **start_values(core),
     }
+    outputs = output_points(core)
     rendered = {}
     for name in BENCHES:
-        points, at_v_out, last = output_points(core).get(name, ([(0, "0")], 0, 0))
-        rendered[name] = deck_template(f"{name}.sp.j2").render(bench=name, outp=pwl(points, last), at_v_out=at_v_out,
-                                                              **values)
+        # the noise bench holds OUTP at V_OUT and sweeps no state
+        sweep = {}
+        if name in outputs:
+            points, at_v_out, last = outputs[name]
+            sweep = {"outp": pwl(points, last), "at_v_out": at_v_out}
+        rendered[name] = deck_template(f"{name}.sp.j2").render(bench=name, **sweep, **values)
     return rendered
 
 

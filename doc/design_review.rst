@@ -35,10 +35,8 @@ Review of the architecture
        source (``tests/test_selfcal.py``). The test that every weight lies within one omega_0 of
        its current fails and stands as a listed miss: the weights carry the excess of the sets
        below them and drift by up to 1.18 omega_0 after scaling (note Self-measurement,
-       pre-correction and the linearity yield). The behavioural yield picks k in ``make size``.
-       The mc bench on the core's schematic holds the linearity row in every run: 200 at tt and 40 at
-       each of the four other corners, INL at most 0.403 LSB and DNL at most 0.441 LSB (``make mc``,
-       2026-12-21, design note Core schematic and the Monte Carlo bench).
+       pre-correction and the linearity yield). The behavioural yield picks k in ``make size``, and
+       row R2 gives the INL and DNL of the mc bench on the core's schematic.
    * - R2
      - The pre-correction leaves every code within ±alpha_0/2, so adjacent codes can differ from
        one LSB by alpha_0, and alpha_0 <= 0.6 LSB cannot hold DNL <= 0.5 LSB. With exact weights,

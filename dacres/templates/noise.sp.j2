@@ -14,10 +14,9 @@ hsense sense 0 vsense 1
 * Node 0 is VDD, so ngspice's first guess, every node at 0 V, puts the core at VDD. The noise
 * analysis finds its own operating point and can take none from a sweep before it, and Newton
 * from that guess fails on the stacks of series devices; noopiter sends it straight to ngspice's
-* gmin stepping, and to source stepping where that fails (doc/core.rst, section Cost). VB and VC,
-* nets of dac10_core's top level, are set from the sizer's tt predictions as offsets from VDD;
-* no net inside the array, a unit cell or a switch pair is set.
-.nodeset v(xdut.vb)=-{{ vb_below_vdd }} v(iref)=-{{ vc_below_vdd }}
+* gmin stepping, and to source stepping where that fails (note Core schematic and the Monte Carlo
+* bench, section Cost).
+{% include "core_nodeset.sp.j2" %}
 .options noopiter
 {% endblock %}
 {% block options %}

@@ -369,8 +369,8 @@ def test_grid_refuses_what_no_grid_holds_about_square():
 
 def test_ring_reaches_as_drawn():
     # n-tap 0.3 out and 0.5 wide, n-well 0.62 past it, p-tap 0.62 out and 0.5 wide, and the thick
-    # gate oxide 0.27 past the p-tap: dac10_csa's bounding box in the CI run of b6faf47 reached
-    # from -2.81 um to 2.81 um past the dummy cells on both axes
+    # gate oxide 0.27 past the p-tap; signoff's area of dac10_csa in the CI run of b6faf47 is that of
+    # 95.26 x 99.22 um, 2.81 um past the 89.64 x 93.6 um of its slots on every side
     assert devices.ring_um(devices.layout_constants()) == pytest.approx(0.3 + 2 * 0.5 + 2 * 0.62 + 0.27, abs=1e-12)
     assert devices.ring_um(devices.layout_constants()) == pytest.approx(2.81, abs=1e-12)
 

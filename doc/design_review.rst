@@ -322,3 +322,10 @@ Later reviews
        the simulated errors at the worst corner. In the k = 16 design of 2026-12-20 the worst stack
        error is 0.921% and delta_j is 0.029 LSB from source 6 on. The redundancy row at tt, ss_hot
        and ff_cold covers the case once the Monte Carlo bench is built (issue 8).
+   * - S2
+     - Unsaid conditions of use.
+     - Extracted core: weights of 27 C fail at 125 C (26 of 40); Rout below 1 MOhm before
+       compliance; IREF noise reaches OUTP times 2.79.
+     - medium
+     - Stated.
+     - Notes Self-measurement, pre-correction and the linearity yield; Full-scale benches.

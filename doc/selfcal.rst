@@ -7,8 +7,13 @@ The core finds the weight of each of its k sources at start-up, by comparisons o
 all smaller sources on, so that it works under the redundancy row (review R1). In this release the
 band-pass filter and comparator of the measurement loop are a behavioural model in
 ``dacres/selfcal.py``; ``dacres/linearity.py`` computes INL and DNL. The sizer runs both over
-10,000 draws of the sources to pick k (review R2), and the mc bench will run them on the simulated
-currents of each Monte Carlo run.
+10,000 draws of the sources to pick k (review R2), and the mc bench runs them on the simulated
+currents of each Monte Carlo run. The weights hold at the temperature at which they were measured: a
+source's random error is mostly its threshold error times its gm/ID, which falls as the temperature
+rises, so the sources' deviations from their shares move with temperature while held weights keep
+the old ones. The linearity row is met with the self-measurement run at the temperature of use.
+Weights measured at 27 C or at -40 C and held at 125 C fail the row, so the self-measurement must be
+run again once the temperature has moved (section Temperature of the weights).
 
 Search
 ------
@@ -187,3 +192,48 @@ runs about 5000 draws a second on one core (1000 draws of the k = 16 design at t
 model in 0.20 s, the median of seven runs of 2026-12-20), so a full judgement of one design, 10,000
 draws at each of three corners, takes about 6 s of processor time, which the sizer spreads over its
 worker processes.
+
+Temperature of the weights
+--------------------------
+
+The sizer's linearity yield and the mc bench measure the weights and take the transfer at the same
+corner, so neither shows what held weights do once the temperature moves. A scratch run of
+2026-12-22, not part of ``make``, ran the mc bench (``benches/mc.sp``) on the extracted core
+(signoff's extraction of the layout of commit d41b2f4) at the tt process, seeds 1 to 40, at six
+temperatures and supplies. It then took the search with the currents of one condition and the
+pre-correction with those of another, with the design file's comparator (0.05 LSB rms, 9 votes a
+decision, 21 of 23 for the gap test) and each run's seed as the mc bench's post script takes it.
+A seed draws the same mismatch at every condition: each source's deviation from its mean share at
+125 C correlates with that at 27 C by at least 0.998 over the 40 runs.
+
+.. table:: Weights held from one condition to another, extracted core, tt, seeds 1 to 40 (scratch run of 2026-12-22)
+
+   ==================  ==================  ==========================  ======================
+   weights measured    run at              runs with INL and DNL at    greatest INL / DNL
+   at                                      most 0.5 LSB (row: at       (LSB)
+                                           least 38 of 40)
+   ==================  ==================  ==========================  ======================
+   27 C, 3.3 V         27 C, 3.3 V         40                          0.306 / 0.405
+   70 C, 3.3 V         70 C, 3.3 V         40                          0.338 / 0.353
+   125 C, 3.0 V        125 C, 3.0 V        40                          0.359 / 0.320
+   -40 C, 3.6 V        -40 C, 3.6 V        40                          0.326 / 0.344
+   27 C, 3.3 V         27 C, 3.0 V         40                          0.306 / 0.405
+   27 C, 3.3 V         70 C, 3.3 V         38                          0.416 / 0.562
+   27 C, 3.3 V         -40 C, 3.6 V        38                          0.549 / 0.670
+   27 C, 3.3 V         125 C, 3.3 V        26                          0.684 / 0.908
+   27 C, 3.3 V         125 C, 3.0 V        26                          0.685 / 0.908
+   125 C, 3.0 V        27 C, 3.3 V         32                          0.629 / 0.609
+   -40 C, 3.6 V        125 C, 3.0 V        10                          1.037 / 1.548
+   125 C, 3.0 V        -40 C, 3.6 V        11                          0.966 / 1.076
+   ==================  ==================  ==========================  ======================
+
+With the weights measured where the chip runs, each of the six conditions holds 40 of 40 (the two
+that the table leaves out, 125 C at 3.3 V and 27 C at 3.0 V, give 0.359 / 0.323 and 0.306 / 0.405
+LSB). Weights measured at 27 C hold the row at 70 C and at -40 C with no run to spare, and fail it
+at 125 C; weights measured at one end of the range fail it at the other. From 27 C and 3.3 V to 125
+C and 3.0 V each source's deviation from its mean share shrinks to 0.83 to 0.85 of itself (the
+least-squares slope over the 40 runs), and at -40 C and 3.6 V it grows to 1.12 to 1.14 of itself, as
+gm/ID of the source devices falls with temperature. The largest deviations are those of sources 13
+and 14, 0.78 and 0.72 LSB rms at 27 C. Supply alone moves little: from 3.3 V to 3.0 V at 27 C no
+source's share moved by more than 1.2e-4 of itself, and the figures stayed the same in their printed
+digits. The ss and ff processes were not run.

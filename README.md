@@ -3,7 +3,11 @@
 DACRES sizes redundant current-steering DAC cores on the 3.3 V devices of IHP SG13G2, and proves the
 sizing on a real block: a 10-bit core with a 1 mA full scale, made of k PMOS current sources with
 sub-binary ratios, a start-up self-measurement of their weights and a digital pre-correction. The
-method is the one of "Concepts for Smart AD and DA Converters", chapters 4 and 5.
+method is the one of "Concepts for Smart AD and DA Converters", chapters 4 and 5. The weights hold
+at the temperature at which they were measured: the linearity row is met with the self-measurement
+run at the temperature of use, and weights measured at 27 C or at -40 C and held at 125 C fail it,
+so the self-measurement must be run again once the temperature has moved (note Self-measurement,
+pre-correction and the linearity yield).
 
 The product is the Python package `dacres` and the circuit views it generates: xschem schematics,
 Magic layouts built from Tcl scripts, and ngspice benches. Everything it builds goes into `build/`.
